@@ -1,0 +1,93 @@
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+KITS = ("sky130A",)
+MIN_L_UM = 0.35
+MIN_W_UM = 0.42   # narrowest lvt device that the kit's models bin
+CORE_DEVICES = {
+    "MN1": "nfet_01v8_lvt",
+    "MN2": "nfet_01v8_lvt",
+    "MP1": "pfet_01v8_lvt",
+    "MP2": "pfet_01v8_lvt",
+}
+
+
+class RecordError(ValueError):
+    """A design record that can't be used, with the field that is wrong."""
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    w: float      # um, one unit
+    l: float      # um
+    units: int
+
+    @property
+    def kit_model(self):
+        return f"sky130_fd_pr__{self.model}"
+
+
+@dataclass(frozen=True)
+class Record:
+    path: Path
+    kit: str
+    devices: dict
+
+    def __getitem__(self, name):
+        return self.devices[name]
+
+
+def _field(table, key, where, source):
+    if not isinstance(table, dict) or key not in table:
+        raise RecordError(f"{source}: missing key '{where}{key}'")
+    return table[key]
+
+
+def _size(value, field, source, minimum):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise RecordError(f"{source}: {field} must be a number in um, not {value!r}")
+    if not math.isfinite(value) or value <= 0:
+        raise RecordError(f"{source}: {field} must be positive, not {value}")
+    if value < minimum:
+        raise RecordError(f"{source}: {field} = {value} um is under the {minimum} um minimum")
+    return float(value)
+
+
+def load(path):
+    """Read and check a design record; every fault names its field."""
+    path = Path(path)
+    source = str(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise RecordError(f"{source}: can't read the design record ({error.strerror})") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise RecordError(f"{source}: garbled design record ({error})") from None
+
+    kit = _field(data, "kit", "", source)
+    if kit not in KITS:
+        raise RecordError(f"{source}: kit '{kit}' is not a kit this tool knows (known: {', '.join(KITS)})")
+
+    cell = _field(data, "transconductor", "", source)
+    units = _field(cell, "units", "transconductor.", source)
+    if isinstance(units, bool) or not isinstance(units, int) or units < 1:
+        raise RecordError(f"{source}: transconductor.units must be a whole number of 1 or more, not {units!r}")
+
+    devices = {}
+    for name, model in CORE_DEVICES.items():
+        where = f"transconductor.{name}."
+        entry = _field(cell, name, "transconductor.", source)
+        given = _field(entry, "model", where, source)
+        if given != model:
+            raise RecordError(f"{source}: {where}model is '{given}', the transconductor needs '{model}'")
+        w = _size(_field(entry, "w", where, source), where + "w", source, MIN_W_UM)
+        l = _size(_field(entry, "l", where, source), where + "l", source, MIN_L_UM)
+        devices[name] = Device(name, model, w, l, units)
+
+    return Record(path, kit, devices)

@@ -1,0 +1,68 @@
+Design review
+=============
+
+The gm_cell plan went through one design review before any design work started.
+It was looked at from three sides, namely ordinary operation, limits and mode changes, and the budgets.
+The reviewers worked only from the requirements and the plan.
+Every finding rests on a short schematic-level ngspice run on the kit's models with the reviewers' trial sizes, ideal sources where noted and no extraction.
+D2 and D3 were rerun independently before the plan was fixed, and no requirement or limit was eased.
+
+The findings are given in full in *Design review of the gm_cell plan*.
+Parts are numbered and titled as in *gm_cell architecture*, section Order of work.
+The work so far is part 1, the transconductor cell through layout and signoff in CI.
+A test that belongs to a later part is marked as not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 16 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - At tt, 27 C, Ibias 1 uA the replica current rose 7.6 to 10.4% from VDD 1.2 to 1.8 V with uncascoded mirrors at L of 4 to 8 um.
+     - Blocks binding row ``ugf_supply_drift``.
+     - MN9 is cascoded and MP9 uses L of 8 um or more. The drift is budgeted stage by stage.
+     - A DC sweep of the bias generator with ``Ir(1.8 V)/Ir(1.2 V) - 1`` at most 3% at every corner and temperature comes with part 4, the bias generator and gm_cell. The supply_sweep bench follows in part 5, benches and every spec row after extraction. Neither is built yet.
+   * - D2
+     - At tt, 27 C and -40 C, 1.2 to 1.5 V, Ibias 1 uA, 10 kohm inductive at vpos at the unity-gain frequency took the phase to -93.4 to -97.5 degrees.
+     - Blocks binding row ``phase_at_ugf``.
+     - ``|Z_vpos(f_u)|`` is bounded at 0.035/gs (about 1.2 kohm) as a line of its own in the phase budget. The follower gets about 0.35 uA, paid for by running MP8 and MN9 at Ibias/8.
+     - An AC current injected at vpos, printing ``|Z(f_u)|`` at every corner, comes with part 4, the bias generator and gm_cell. The integrator bench with the real follower against an ideal vpos, within 0.8 degrees at tt, comes with part 5, benches and every spec row after extraction. Neither is built yet.
+   * - D3
+     - With nfet_01v8_lvt filters (1/0.35 um) vbn - vm was -207 mV at -40 C, -93 mV at 27 C and -51 mV at 125 C, an input offset of 25 to 90 mV.
+     - Blocks ``offset_3sigma`` through its mean and moves the bias point at -40 C.
+     - Both filters are anti-parallel pfet_01v8_lvt pairs with L of about 4 um in an n-well tied to vm. The DC error budget is 0.3 mV.
+     - The operating-point figures vm - vbn and vm - vbp must stay under 0.3 mV at ss/-40 C and ff/125 C on the extracted bias generator, in part 4, the bias generator and gm_cell. The offset bench at ff/125 C follows in part 5, benches and every spec row after extraction. Neither is built yet.
+   * - D4
+     - 40 dB needs vrep of 1.076 V or more at ss, -40 C, 3 uA, and at ff, 125 C, 0.1 uA vrep falls to 0.14 to 0.27 V, too low for an NMOS-pair follower.
+     - Blocks ``dc_gain`` at ff/125 C or ``gm_flatness`` at ss/-40 C/1.2 V.
+     - Sizing starts with the two-ended window check from the tables, which stops with a clear message when the window is empty. The follower form is chosen by simulation. A row that can't be met is recorded as out of reach after analysis and three recorded attempts.
+     - The window check comes with part 3, laws and sizing. The vpos operating point at ss, -40 C, 1.2 V, 3 uA comes with part 4, the bias generator and gm_cell. The integrator bench at ff, 125 C, 1.2 V, 1 uA and the gm_sweep bench at ss, -40 C, 1.2 V, on the schematic and then extracted, come with part 5, benches and every spec row after extraction. None is built yet.
+   * - D5
+     - With the input on the saturated devices, halving the load moved the phase from -89.6 to -90.2 degrees at tt/27 C and from -85.6 to -86.6 at ff/125 C, so the row never fails.
+     - Blocks an acceptance item, not a binding row.
+     - No design change, because the better design is not weakened to catch a fault. If the fault survives, ``design:fault:half_integrator_cap`` stays on the pending list with its measured shift.
+     - The fault run at every corner, with its figures recorded, comes with part 7, the remaining faults, and is not built yet.
+   * - D6
+     - A replica four times denser kept the core-to-replica ratio at 16.31 to 16.23 over 0.1 to 3 uA, and the core alone spread 22% at tt against the 15% limit.
+     - Blocks ``gm_flatness`` at nominal conditions.
+     - The density lever is removed. Core and replica are identical units at one L, and flatness comes from weak inversion and from weighting gm toward the N stack. In part 1 every core device is built from four identical units in the netlist and in the layout.
+     - The tool's ratio check (within 1% of the unit count, with equal N and P currents at out = vm) comes with part 3, laws and sizing. The gm_sweep bench at tt/27 C and ss/-40 C/1.2 V comes with part 5, benches and every spec row after extraction. Neither is built yet.
+   * - D7
+     - Lengthening only the saturated devices moved gm from the equal-device law's 22.7 uS to 28.3, 20.7 and 16.7 uS.
+     - Blocks the prediction requirement. The ``slope_factor_one`` fault would be judged against the wrong law.
+     - The laws take each device's specific current and VT from the tables at its own L, giving ``gm = (Iq/(n UT)) It/(It + Is)`` with the input on the saturated device. In the part 1 netlist the saturated devices MN2 and MP2 take the input.
+     - The law against ngspice for an N stack with the saturated device at twice the triode device's L, within 5%, comes with part 3, laws and sizing, and is not built yet.
+   * - D8
+     - At tt, 27 C, Ibias 1 uA vrep was 0.823 V at 1.2 V and 0.919 V at 1.8 V with the P wells at vdd, against 0.732 V at both with the wells at vrep.
+     - Degrades headroom, gain and drift margins, and puts a few percent of error into n and gm.
+     - Every P stack's n-well is tied to its top node, and the tables carry a VSB axis. In part 1 the body terminals of MP1 and MP2 are on vpos in ``netlist/transconductor.spice``, and the layout ties their n-well to vpos.
+     - The lvs check of signoff compares the extracted transconductor layout with that netlist, which covers the well tie in part 1. The VSB axis comes with part 2, device tables, and the predicted vrep against ngspice at 1.2 and 1.8 V within 20 mV with part 3, laws and sizing. Neither is built yet.
+   * - D9
+     - The locked table implies about 738 runs, and 4.5 s of model loading each makes 55 CPU-minutes (28 minutes on 2 cores) before tables, DRC, LVS, extraction and the tests.
+     - Erodes the 60-minute CI margin.
+     - The plan carries a CI time table. The offset bench is one operating point with an ideal servo, and the MP9 fault rebuilds only sizing, netlist and layout.
+     - Part 1 times ``make check`` pinned to two cores (``taskset -c 0,1``) and keeps the record in doc/ci_time.md. The timing is repeated whenever the run count grows.
