@@ -1,0 +1,47 @@
+PYTHON ?= python3
+VENV ?= .venv
+BIN := $(VENV)/bin
+ALTOGM := $(BIN)/altogm
+RECORD := design/gm_cell.toml
+SOURCES := $(wildcard altogm/*.py altogm/layout/*.py altogm/templates/*.j2)
+
+.PHONY: all venv netlist layout test signoff check clean
+
+all: build/netlist/transconductor.spice build/gds/transconductor.gds
+
+$(BIN)/.installed: requirements.txt pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(BIN)/pip install --quiet --disable-pip-version-check --no-deps -e .
+	touch $@
+
+venv: $(BIN)/.installed
+
+# NETLISTS
+# The build writes under build/; `make netlist` renews the committed copy,
+# which signoff's rebuilt check holds to the built one.
+build/netlist/transconductor.spice: $(RECORD) $(SOURCES) | venv
+	$(ALTOGM) netlist --record $(RECORD) --out build/netlist
+
+netlist: build/netlist/transconductor.spice
+	cp build/netlist/transconductor.spice netlist/transconductor.spice
+
+# LAYOUT
+build/gds/transconductor.gds: $(RECORD) $(SOURCES) | venv
+	$(ALTOGM) layout --record $(RECORD) --out build/gds
+
+layout: build/gds/transconductor.gds
+
+# CHECKS
+test: all
+	$(BIN)/pytest -q
+
+signoff: all
+	signoff run signoff/gm_cell.toml
+
+check: test signoff
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,24 @@
+# Test case: the unit count is missing.
+kit = "sky130A"
+
+[transconductor]
+
+[transconductor.MN1]
+model = "nfet_01v8_lvt"
+w = 4.0              # um, one unit
+l = 0.5
+
+[transconductor.MN2]
+model = "nfet_01v8_lvt"
+w = 4.0
+l = 0.5
+
+[transconductor.MP1]
+model = "pfet_01v8_lvt"
+w = 8.0
+l = 0.5
+
+[transconductor.MP2]
+model = "pfet_01v8_lvt"
+w = 8.0
+l = 0.5

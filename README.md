@@ -1,0 +1,51 @@
+# alto-gm
+
+gm_cell is the current-efficient transconductor of Serdijn et al., "Current-efficient CMOS transconductor for continuous-time gm-C filters" (Electronics Letters, 1997), with its one-current bias and tuning generator, built on sky130 from nfet_01v8_lvt and pfet_01v8_lvt. It runs from 1.2 to 1.8 V over -40 to 125 C and is tuned by one current, Ibias, from 0.1 to 3 uA. altogm is the Python tool that sizes the cells and writes their netlists and layouts from one design record, design/gm_cell.toml.
+
+The specification is locked in signoff/gm_cell.limits.toml. Everything not met yet is listed, with its reason, in signoff/pending.
+
+## On a fresh machine
+
+    make            # virtual environment in .venv, then the netlist and the layout under build/
+    make check      # pytest, then `signoff run signoff/gm_cell.toml`, then signoff/pending
+
+`make netlist` renews the committed netlist/transconductor.spice from the record, and `make layout` writes build/gds/transconductor.gds. `bash .ci/run` is what CI runs: it installs the system packages that a fresh machine lacks and runs both commands with an empty HOME.
+
+## Sign-off
+
+Sign-off is the machine's `signoff` command, run whole by `make check`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is on signoff/pending, so the design is not finished. SIGNOFF FAIL and SIGNOFF ERROR fail CI.
+
+## Tools
+
+These come with the machine and are not installed by the project:
+
+| tool | used for |
+|---|---|
+| ngspice | simulation (signoff's benches, altogm's device sweeps) |
+| Magic | extraction and DRC, through signoff |
+| netgen | LVS, through signoff |
+| KLayout | DRC through signoff; its Python module klayout.db is also installed from PyPI |
+| xschem | schematics and symbols |
+| OpenVAF | the Verilog-A model |
+| signoff | the project's sign-off |
+| sky130A under $PDK_ROOT | models, rules and extraction decks |
+
+Python packages are pinned in requirements.txt and come from PyPI as named. laygo2 0.6.9 declares no dependencies, so numpy, matplotlib, PyYAML and gdspy (which builds from source, hence g++) are listed beside it.
+
+## Layout
+
+The layouts are drawn with laygo2 on our own sky130 technology in altogm/layout: the layer map, a 10 nm placement grid, met1/met2 and met2/met3 routing grids, and templates for MOS rows (units in a line with a dummy at each end, gate straps on li1 and met1), tap guard rings (p+ around NMOS, n+ in the n-well around PMOS) and vias. The transconductor's N and P stacks each sit in one row with their units in ABBA order.
+
+klayout.db is used after laygo2's GDS export, in altogm/layout/export.py, for two mends. laygo2 0.6.9's gdspy writer puts pin texts on layer 0/0, where Magic and KLayout attach them to nothing, so each text is moved onto the label layer of its pin's metal. The same writer takes our nm integers for um, so the layout is scaled by 1/1000. The tests also read the GDS with klayout.db.
+
+## Repository
+
+| path | holds |
+|---|---|
+| altogm/ | the tool, with templates/ for Jinja2 and layout/ for the laygo2 technology and generators |
+| design/ | design records |
+| netlist/ | generated netlists, committed and held to a rebuild by signoff |
+| signoff/ | gm_cell.toml, the locked limits and pending |
+| tests/ | pytest suites, cases/ for our own inputs, fixtures/ for files from elsewhere, faults/ for deliberate test bugs |
+| doc/ | design notes, design_review.rst and ci_time.md |
+| build/ | everything built, never committed |
