@@ -1,0 +1,472 @@
+import math
+import os
+import shutil
+import subprocess
+import tempfile
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+CORNERS = ("tt", "ss", "ff")
+DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt")
+TEMPERATURES = (-40, 27, 125)
+LENGTHS = (0.35, 0.5, 0.7, 1.0, 2.0, 4.0, 8.0)        # um
+WIDTH = 5.0                                            # um, every swept device
+VGS_STEP = 0.01
+VGS_MAX = 1.8
+VDS = (0.05, 0.1, 0.2, 0.4, 0.9)
+VSB = (0.0, 0.1, 0.2)
+PARAMETERS = ("id", "gm", "gds", "vth", "cgg", "cdd")
+
+MISMATCH_SIZES = ((0.5, 0.5), (1.0, 1.0), (2.0, 2.0), (4.0, 4.0))   # w, l in um
+MISMATCH_SAMPLES = 100
+MISMATCH_SEED = 20261223
+MISMATCH_BIAS = (0.6, 0.1)                             # |VGS|, |VDS| in V
+
+COLUMNS = ("l_um", "vds", "vsb", "vgs", "id", "gm", "gds", "gm_id", "n", "vt", "cgg", "cdd", "n_wi", "ispec_sq")
+MISMATCH_COLUMNS = ("w_um", "l_um", "area_um2", "samples", "vt_mean", "sigma_vt_mv")
+BOLTZMANN_Q = 8.617333262e-5                           # k/q in V/K
+
+ABOUT_N = ("n = id / (gm UT) at each point, which is the slope factor where the device is in weak inversion; "
+           "n_wi is the least n of the curve, the weak-inversion plateau")
+ABOUT_ISPEC = ("ispec_sq = Is / (W/L), with Is = id / 2 where gm n_wi UT / id = 0.5 "
+               "(inversion coefficient 2 of the ACM law gm n UT / id = 2 / (1 + sqrt(1 + 4 id/Is)))")
+
+
+class TableError(RuntimeError):
+    """A table that can't be built or can't be used, with the reason."""
+
+
+def thermal_voltage(temperature):
+    return BOLTZMANN_Q * (temperature + 273.15)
+
+
+def kit_library(pdk_root=None):
+    root = pdk_root or os.environ.get("PDK_ROOT")
+    if not root:
+        raise TableError("PDK_ROOT is not set, so the sky130A models can't be found")
+    library = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not library.is_file():
+        raise TableError(f"no combined sky130A model library at {library}")
+    return library
+
+
+def _kit_path(library):
+    return str(Path(library).parents[2])
+
+
+# DECKS
+
+def _instance(device, kind):
+    return f"@m.{device}.msky130_fd_pr__{kind}fet_01v8_lvt"
+
+
+def sweep_plan():
+    """Every swept device: (name, kind, l, vds)."""
+    # NMOS and PMOS instances alternate; ngspice 45 took half as long again to
+    # expand the kit's subcircuits when all of one kind came first
+    return [(f"x{kind}{li}_{di}", kind, l, vds)
+            for li, l in enumerate(LENGTHS) for di, vds in enumerate(VDS) for kind in ("n", "p")]
+
+
+def sweep_file(temperature):
+    return f"sweep_{temperature}.txt"
+
+
+def sweep_deck(library, corner):
+    """One instance for each device, L and VDS; VGS and VSB are swept together, once per temperature."""
+    vsb_step = VSB[1] - VSB[0]
+    if not np.allclose(np.diff(VSB), vsb_step) or VSB[0] != 0:
+        raise TableError(f"VSB values {VSB} must start at 0 in even steps, for ngspice's nested sweep")
+    lines = [f"* altogm device sweep, corner {corner}", f".lib {library} {corner}",
+             "vgn gn 0 0", "egp gp 0 gn 0 -1", "vbp bp 0 0", "ebn bn 0 bp 0 -1"]
+    for index, vds in enumerate(VDS):
+        lines += [f"vdn{index} dn{index} 0 {vds}", f"vdp{index} dp{index} 0 {-vds}"]
+    plan = sweep_plan()
+    for name, kind, l, vds in plan:
+        lines.append(f"{name} d{kind}{VDS.index(vds)} g{kind} 0 b{kind} "
+                     f"sky130_fd_pr__{kind}fet_01v8_lvt w={WIDTH} l={l}")
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set noaskquit"]
+    # saves grouped by kind: alternating them made ngspice 45 slower and larger
+    vectors = [f"{_instance(name, kind)}[{parameter}]"
+               for wanted in ("n", "p") for name, kind, *_ in plan if kind == wanted for parameter in PARAMETERS]
+    for start in range(0, len(vectors), 60):
+        lines.append("save " + " ".join(vectors[start:start + 60]))
+    files = []
+    for temperature in TEMPERATURES:
+        lines.append(f"option temp={temperature}")
+        lines.append(f"dc vgn 0 {VGS_MAX} {VGS_STEP} vbp 0 {VSB[-1]} {vsb_step}")
+        lines.append(f"wrdata {sweep_file(temperature)} " + " ".join(vectors))
+        files.append(sweep_file(temperature))
+    lines += ["echo altogm sweep finished", ".endc", ".end"]
+    return "\n".join(lines) + "\n", files
+
+
+def mismatch_deck(library, corner):
+    vgs, vds = MISMATCH_BIAS
+    lines = [f"* altogm mismatch sample, corner {corner}_mm, seed {MISMATCH_SEED}",
+             f".lib {library} {corner}_mm", f".option seed={MISMATCH_SEED}",
+             f"vgn gn 0 {vgs}", f"vgp gp 0 {-vgs}", f"vdn dn 0 {vds}", f"vdp dp 0 {-vds}"]
+    vectors = []
+    for size, (w, l) in enumerate(MISMATCH_SIZES):
+        for sample in range(MISMATCH_SAMPLES):
+            for kind in ("n", "p"):
+                name = f"xm{kind}{size}_{sample}"
+                lines.append(f"{name} d{kind} g{kind} 0 0 sky130_fd_pr__{kind}fet_01v8_lvt w={w} l={l}")
+                vectors.append(f"{_instance(name, kind)}[vth]")
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set noaskquit"]
+    vectors = sorted(vectors, key=lambda vector: vector.split(".")[1][2])   # saves grouped by kind, as in the sweep
+    for start in range(0, len(vectors), 60):
+        lines.append("save " + " ".join(vectors[start:start + 60]))
+    lines.append("op")
+    files = []
+    for start in range(0, len(vectors), 100):
+        path = f"mismatch_{start // 100}.txt"
+        lines.append(f"wrdata {path} " + " ".join(vectors[start:start + 100]))
+        files.append(path)
+    lines += ["echo altogm mismatch finished", ".endc", ".end"]
+    return "\n".join(lines) + "\n", files
+
+
+def bare_deck(library, corner):
+    return (f"* altogm bare model load, corner {corner}\n.lib {library} {corner}\n"
+            ".control\necho altogm load finished\n.endc\n.end\n"), []
+
+
+# NGSPICE
+
+def run_ngspice(deck, folder, outputs, marker, timeout=900):
+    """Run one batch ngspice in its own folder; every failure raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                                timeout=timeout, env=environment)
+    except FileNotFoundError:
+        raise TableError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise TableError(f"ngspice in {folder} ran past {timeout} s") from None
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0:
+        raise TableError(f"ngspice in {folder} exited with {result.returncode}; see run.log")
+    for line in log.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or " error" in lowered or "could not find" in lowered:
+            raise TableError(f"ngspice in {folder}: {line.strip()}")
+    if marker not in log:
+        raise TableError(f"ngspice in {folder} stopped before its end; see run.log")
+    for name in outputs:
+        if not (folder / name).is_file():
+            raise TableError(f"ngspice in {folder} wrote no {name}")
+
+
+def read_wrdata(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    lines = path.read_text().splitlines()
+    if len(lines) < 2:
+        raise TableError(f"{path}: no data")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(value) for value in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise TableError(f"{path}: unparsed value ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise TableError(f"{path}: {len(names)} names but rows of another length")
+    if not np.all(np.isfinite(data)):
+        raise TableError(f"{path}: a value is not finite")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+# CURVES
+
+def curve_figures(vgs, raw, temperature, l):
+    """Table columns of one swept curve, with magnitudes for the PMOS."""
+    ut = thermal_voltage(temperature)
+    id_ = np.abs(raw["id"])
+    gm = np.abs(raw["gm"])
+    if np.any(id_ <= 0) or np.any(gm <= 0):
+        raise TableError("a swept curve has zero current or gm")
+    gm_id = gm / id_
+    n = id_ / (gm * ut)
+    below = np.abs(vgs) <= np.abs(raw["vth"]).max()
+    n_wi = float(n[below].min()) if below.any() else float(n.min())
+    normalised = gm * n_wi * ut / id_
+    if normalised.min() > 0.5:
+        raise TableError("the sweep ends before inversion coefficient 2")
+    # first crossing of 0.5, between two swept points
+    k = int(np.argmax(normalised <= 0.5))
+    t = (normalised[k - 1] - 0.5) / (normalised[k - 1] - normalised[k])
+    id_at = math.exp(math.log(id_[k - 1]) + t * (math.log(id_[k]) - math.log(id_[k - 1])))
+    ispec_sq = id_at / 2 / (WIDTH / l)
+    return {
+        "id": id_, "gm": gm, "gds": np.abs(raw["gds"]), "gm_id": gm_id, "n": n,
+        "vt": np.abs(raw["vth"]), "cgg": np.abs(raw["cgg"]), "cdd": np.abs(raw["cdd"]),
+        "n_wi": np.full_like(id_, n_wi), "ispec_sq": np.full_like(id_, ispec_sq),
+    }
+
+
+# TABLE FILES
+
+@dataclass
+class Table:
+    path: Path
+    header: dict
+    data: dict = field(repr=False)
+
+    def curve(self, l, vds, vsb):
+        mask = (np.isclose(self.data["l_um"], l) & np.isclose(self.data["vds"], vds)
+                & np.isclose(self.data["vsb"], vsb))
+        if not mask.any():
+            raise TableError(f"{self.path}: no curve at l {l} um, vds {vds} V, vsb {vsb} V")
+        order = np.argsort(self.data["vgs"][mask])
+        return {name: column[mask][order] for name, column in self.data.items()}
+
+    def gm_id_at(self, current, w, l, vds, vsb=0.0):
+        """gm/ID of a w/l device at drain current `current`, interpolated in log(ID)."""
+        curve = self.curve(l, vds, vsb)
+        per_device = curve["id"] * (w / l) / (WIDTH / l)
+        if not per_device[0] < current < per_device[-1]:
+            raise TableError(f"{current} A lies outside the swept currents of a {w}/{l} um device")
+        return float(np.interp(math.log(current), np.log(per_device), curve["gm_id"]))
+
+
+def table_name(device, corner, temperature):
+    return f"{device}_{corner}_{temperature}C.tsv"
+
+
+def write_table(path, header, columns):
+    lines = [f"# {key}: {value}" for key, value in header.items()]
+    lines.append("\t".join(COLUMNS))
+    count = len(columns["vgs"])
+    for row in range(count):
+        lines.append("\t".join(f"{columns[name][row]:.6g}" for name in COLUMNS))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def load_table(path, corner=None, device=None, kit=None):
+    """Read a table and refuse one of another corner, device or kit."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise TableError(f"{path}: can't read the table ({error.strerror})") from None
+    header, rows, names = {}, [], None
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("# "):
+            key, separator, value = line[2:].partition(": ")
+            if not separator:
+                raise TableError(f"{path}:{number}: garbled header line")
+            header[key] = value
+        elif names is None:
+            names = line.split("\t")
+        elif line.strip():
+            rows.append((number, line.split("\t")))
+    for key in ("table", "kit", "corner", "device", "temperature_c", "w_um"):
+        if key not in header:
+            raise TableError(f"{path}: header has no {key}")
+    if header["table"] != "altogm device table":
+        raise TableError(f"{path}: not an altogm device table")
+    if names is None or not rows:
+        raise TableError(f"{path}: no rows")
+    missing = [name for name in COLUMNS if name not in names]
+    if missing:
+        raise TableError(f"{path}: missing column {', '.join(missing)}")
+    data = {name: [] for name in names}
+    for number, values in rows:
+        if len(values) != len(names):
+            raise TableError(f"{path}:{number}: {len(values)} values for {len(names)} columns")
+        try:
+            for name, value in zip(names, values):
+                data[name].append(float(value))
+        except ValueError:
+            raise TableError(f"{path}:{number}: garbled value") from None
+    data = {name: np.array(column) for name, column in data.items()}
+    if not all(np.all(np.isfinite(column)) for column in data.values()):
+        raise TableError(f"{path}: a value is not finite")
+    for key, wanted in (("corner", corner), ("device", device), ("kit", kit)):
+        if wanted is not None and header[key] != str(wanted):
+            raise TableError(f"{path}: a table of {key} {header[key]}, not {wanted}")
+    return Table(path, header, data)
+
+
+def write_mismatch(path, header, rows):
+    lines = [f"# {key}: {value}" for key, value in header.items()]
+    lines.append("\t".join(MISMATCH_COLUMNS))
+    for row in rows:
+        lines.append("\t".join(f"{row[name]:.6g}" for name in MISMATCH_COLUMNS))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def pelgrom(rows):
+    """A_VT in mV um, least squares of sigma = A_VT / sqrt(W L) through the origin."""
+    x = np.array([1 / math.sqrt(row["area_um2"]) for row in rows])
+    y = np.array([row["sigma_vt_mv"] for row in rows])
+    return float(np.dot(x, y) / np.dot(x, x))
+
+
+# BUILD
+
+@dataclass
+class CornerResult:
+    corner: str
+    tables: list
+    seconds: float
+
+
+def _sweep_corner(library, corner, folder):
+    start = time.monotonic()
+    deck, outputs = sweep_deck(library, corner)
+    run_ngspice(deck, folder, outputs, "altogm sweep finished")
+    kit = _kit_path(library)
+    points = int(round(VGS_MAX / VGS_STEP)) + 1
+    written = []
+    for temperature in TEMPERATURES:
+        raw = read_wrdata(Path(folder) / sweep_file(temperature))
+        vgs = raw.get("v-sweep")
+        if vgs is None:
+            raise TableError(f"{folder}: sweep file without its v-sweep column")
+        if len(vgs) != points * len(VSB):
+            raise TableError(f"{folder}: {len(vgs)} sweep points, expected {points * len(VSB)}")
+        for kind, device in (("n", DEVICES[0]), ("p", DEVICES[1])):
+            columns = {name: [] for name in COLUMNS}
+            for name, curve_kind, l, vds in sweep_plan():
+                if curve_kind != kind:
+                    continue
+                vectors = {}
+                for parameter in PARAMETERS:
+                    vector = f"{_instance(name, kind)}[{parameter}]"
+                    if vector not in raw:
+                        raise TableError(f"{folder}: ngspice wrote no {vector}")
+                    vectors[parameter] = raw[vector]
+                for block, vsb in enumerate(VSB):
+                    # the VSB source is the outer loop of the nested sweep
+                    part = slice(block * points, (block + 1) * points)
+                    try:
+                        figures = curve_figures(vgs[part], {key: value[part] for key, value in vectors.items()},
+                                                temperature, l)
+                    except TableError as error:
+                        raise TableError(f"{device} {corner} {temperature} C l {l} vds {vds} vsb {vsb}: {error}") from None
+                    columns["l_um"] += [l] * points
+                    columns["vds"] += [vds] * points
+                    columns["vsb"] += [vsb] * points
+                    columns["vgs"] += list(np.abs(vgs[part]))
+                    for column in COLUMNS[4:]:
+                        columns[column] += list(figures[column])
+            header = {
+                "table": "altogm device table", "kit": kit, "library": str(library), "corner": corner,
+                "device": device, "temperature_c": temperature, "w_um": WIDTH,
+                "units": "V, A, S, F; vgs, vds, vsb, id and vt are magnitudes from the source",
+                "n": ABOUT_N, "ispec_sq": ABOUT_ISPEC,
+            }
+            path = Path(folder) / table_name(device, corner, temperature)
+            write_table(path, header, {name: np.array(column) for name, column in columns.items()})
+            written.append(path)
+    return CornerResult(corner, written, time.monotonic() - start)
+
+
+def _mismatch_corner(library, corner, folder):
+    start = time.monotonic()
+    deck, outputs = mismatch_deck(library, corner)
+    run_ngspice(deck, folder, outputs, "altogm mismatch finished")
+    values = {}
+    for name in outputs:
+        values.update(read_wrdata(Path(folder) / name))
+    written = []
+    for kind, device in (("n", DEVICES[0]), ("p", DEVICES[1])):
+        rows = []
+        for size, (w, l) in enumerate(MISMATCH_SIZES):
+            sample = []
+            for index in range(MISMATCH_SAMPLES):
+                vector = f"{_instance(f'xm{kind}{size}_{index}', kind)}[vth]"
+                if vector not in values:
+                    raise TableError(f"{folder}: ngspice wrote no {vector}")
+                sample.append(abs(float(values[vector][0])))
+            sample = np.array(sample)
+            rows.append({"w_um": w, "l_um": l, "area_um2": w * l, "samples": len(sample),
+                         "vt_mean": sample.mean(), "sigma_vt_mv": 1000 * sample.std(ddof=1)})
+        header = {
+            "table": "altogm mismatch table", "kit": _kit_path(library), "library": str(library),
+            "corner": f"{corner}_mm", "device": device, "temperature_c": 27, "seed": MISMATCH_SEED,
+            "bias": f"|vgs| {MISMATCH_BIAS[0]} V, |vds| {MISMATCH_BIAS[1]} V",
+            "avt_mv_um": f"{pelgrom(rows):.4g}",
+            "sigma_vt": "sample standard deviation of the model's vth over the devices of one size",
+        }
+        path = Path(folder) / f"mismatch_{device}_{corner}.tsv"
+        write_mismatch(path, header, rows)
+        written.append(path)
+    return CornerResult(f"{corner}_mm", written, time.monotonic() - start)
+
+
+def _bare_corner(library, corner, folder):
+    start = time.monotonic()
+    deck, outputs = bare_deck(library, corner)
+    run_ngspice(deck, folder, outputs, "altogm load finished")
+    return CornerResult(corner, [], time.monotonic() - start)
+
+
+def default_jobs():
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+def _run_all(tasks, jobs, report):
+    results = []
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(function, *arguments) for function, *arguments in tasks]
+        errors = []
+        for future in futures:
+            try:
+                result = future.result()
+            except TableError as error:
+                errors.append(str(error))
+                continue
+            results.append(result)
+            report(f"tables: {result.corner} done in {result.seconds:.1f} s")
+    if errors:
+        raise TableError("; ".join(errors))
+    return results
+
+
+def measure_floor(library, corners=CORNERS, jobs=None, work=None, report=print):
+    """Wall time of one bare model load per corner, run side by side as the build runs them."""
+    jobs = jobs or default_jobs()
+    with tempfile.TemporaryDirectory(dir=work) as folder:
+        start = time.monotonic()
+        _run_all([(_bare_corner, library, corner, Path(folder) / f"bare_{corner}") for corner in corners],
+                 jobs, lambda line: None)
+        return time.monotonic() - start
+
+
+def build(out, library=None, corners=CORNERS, jobs=None, mismatch=True, report=print):
+    """Build every table into out; a failure leaves out's tables as they were and no partial one."""
+    library = library or kit_library()
+    out = Path(out)
+    runs = out / "runs"
+    shutil.rmtree(runs, ignore_errors=True)
+    runs.mkdir(parents=True)
+    jobs = jobs or default_jobs()
+    tasks = [(_sweep_corner, library, corner, runs / f"sweep_{corner}") for corner in corners]
+    if mismatch:
+        tasks += [(_mismatch_corner, library, corner, runs / f"mismatch_{corner}") for corner in corners]
+    report(f"tables: {len(tasks)} ngspice runs for {', '.join(corners)} on {jobs} cores, folders in {runs}")
+    start = time.monotonic()
+    try:
+        results = _run_all(tasks, jobs, report)
+    except BaseException:
+        for partial in runs.glob("*/*.tsv"):
+            partial.unlink()
+        raise
+    seconds = time.monotonic() - start
+    written = []
+    for result in results:
+        for path in result.tables:
+            target = out / path.name
+            os.replace(path, target)
+            written.append(target)
+    return written, seconds
