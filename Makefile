@@ -5,9 +5,9 @@ ALTOGM := $(BIN)/altogm
 RECORD := design/gm_cell.toml
 SOURCES := $(wildcard altogm/*.py altogm/layout/*.py altogm/templates/*.j2)
 
-.PHONY: all venv netlist layout test signoff check clean
+.PHONY: all venv tables plots netlist layout test signoff check clean
 
-all: build/netlist/transconductor.spice build/gds/transconductor.gds
+all: build/tables/.built build/netlist/transconductor.spice build/gds/transconductor.gds
 
 $(BIN)/.installed: requirements.txt pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -16,6 +16,16 @@ $(BIN)/.installed: requirements.txt pyproject.toml
 	touch $@
 
 venv: $(BIN)/.installed
+
+# DEVICE TABLES
+build/tables/.built: altogm/devices.py | venv
+	$(ALTOGM) tables --out build/tables --floor
+	touch $@
+
+tables: build/tables/.built
+
+plots: build/tables/.built
+	$(ALTOGM) tables --out build/tables --plot
 
 # NETLISTS
 # The build writes under build/; `make netlist` renews the committed copy,

@@ -37,6 +37,39 @@ def layout(arguments):
     print(f"altogm: wrote {target}")
 
 
+def tables(arguments):
+    from altogm import devices
+    out = Path(arguments.out)
+    corners = tuple(arguments.corners.split(","))
+    unknown = [corner for corner in corners if corner not in devices.CORNERS]
+    if unknown:
+        raise devices.TableError(f"unknown corner {', '.join(unknown)} (known: {', '.join(devices.CORNERS)})")
+    library = devices.kit_library()
+    jobs = arguments.jobs or devices.default_jobs()
+    wanted = [out / devices.table_name(device, corner, temperature)
+              for device in devices.DEVICES for corner in corners for temperature in devices.TEMPERATURES]
+    if arguments.plot and all(path.exists() for path in wanted):
+        print(f"altogm: plotting the tables in {out}")
+    else:
+        floor = devices.measure_floor(library, corners, jobs) if arguments.floor else None
+        written, seconds = devices.build(out, library, corners, jobs, mismatch=not arguments.no_mismatch)
+        print(f"altogm: {len(written)} tables in {out}, "
+              + ", ".join(f"{step} {value:.1f} s" for step, value in seconds.items()))
+        if floor is not None:
+            after = devices.measure_floor(library, corners, jobs)
+            mean = (floor + after) / 2
+            lines = [f"floor {mean:.2f} s: one bare model load per corner, {len(corners)} side by side on "
+                     f"{jobs} cores, {floor:.2f} s before the build and {after:.2f} s after"]
+            lines += [f"{step} {value:.2f} s, {value / mean:.2f} times the floor" for step, value in seconds.items()]
+            (out / "timing.txt").write_text("\n".join(lines) + "\n")
+            for line in lines:
+                print(f"altogm: {line}")
+    if arguments.plot:
+        from altogm import plots
+        written = plots.write_plots(out, Path(arguments.plots))
+        print(f"altogm: {len(written)} plots in {arguments.plots}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="altogm", description="gm_cell sizing tool")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -51,11 +84,25 @@ def main(argv=None):
     command.add_argument("--out", default="build/gds")
     command.set_defaults(run=layout)
 
+    command = commands.add_parser("tables", help="build the device tables from batch ngspice sweeps")
+    command.add_argument("--out", default="build/tables")
+    command.add_argument("--corners", default="tt,ss,ff")
+    command.add_argument("--jobs", type=int, default=0, help="ngspice runs side by side (default: every core)")
+    command.add_argument("--no-mismatch", action="store_true", help="skip the sigma(VT) samples")
+    command.add_argument("--floor", action="store_true",
+                         help="time one bare model load per corner before and after the build")
+    command.add_argument("--plot", action="store_true", help="write PNGs of the tables")
+    command.add_argument("--plots", default="build/plots")
+    command.set_defaults(run=tables)
+
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
     except records.RecordError as error:
         print(f"altogm: {error}", file=sys.stderr)
+        return 2
+    except RuntimeError as error:
+        print(f"altogm {arguments.command}: {error}", file=sys.stderr)
         return 2
     except ValueError as error:
         print(f"altogm {arguments.command}: {error}", file=sys.stderr)

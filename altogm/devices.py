@@ -4,7 +4,7 @@ import shutil
 import subprocess
 import tempfile
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -16,6 +16,7 @@ TEMPERATURES = (-40, 27, 125)
 LENGTHS = (0.35, 0.5, 0.7, 1.0, 2.0, 4.0, 8.0)        # um
 WIDTH = 5.0                                            # um, every swept device
 VGS_STEP = 0.01
+VGS_MIN = -0.4             # below zero, where the lvt PMOS still conducts 0.1 uA at 125 C
 VGS_MAX = 1.8
 VDS = (0.05, 0.1, 0.2, 0.4, 0.9)
 VSB = (0.0, 0.1, 0.2)
@@ -98,7 +99,7 @@ def sweep_deck(library, corner):
     files = []
     for temperature in TEMPERATURES:
         lines.append(f"option temp={temperature}")
-        lines.append(f"dc vgn 0 {VGS_MAX} {VGS_STEP} vbp 0 {VSB[-1]} {vsb_step}")
+        lines.append(f"dc vgn {VGS_MIN} {VGS_MAX} {VGS_STEP} vbp 0 {VSB[-1]} {vsb_step}")
         lines.append(f"wrdata {sweep_file(temperature)} " + " ".join(vectors))
         files.append(sweep_file(temperature))
     lines += ["echo altogm sweep finished", ".endc", ".end"]
@@ -132,8 +133,10 @@ def mismatch_deck(library, corner):
 
 
 def bare_deck(library, corner):
+    # batch ngspice exits 1 on a deck with no circuit, so the floor solves one resistor
     return (f"* altogm bare model load, corner {corner}\n.lib {library} {corner}\n"
-            ".control\necho altogm load finished\n.endc\n.end\n"), []
+            "vload load 0 0\nrload load 0 1k\n"
+            ".control\nset num_threads=1\nop\necho altogm load finished\n.endc\n.end\n"), []
 
 
 # NGSPICE
@@ -169,16 +172,18 @@ def run_ngspice(deck, folder, outputs, marker, timeout=900):
 def read_wrdata(path):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
-    lines = path.read_text().splitlines()
-    if len(lines) < 2:
-        raise TableError(f"{path}: no data")
-    names = lines[0].split()
     try:
-        data = np.array([[float(value) for value in line.split()] for line in lines[1:] if line.strip()])
+        with open(path) as stream:
+            names = stream.readline().split()
+            data = np.loadtxt(stream, ndmin=2)
+    except OSError as error:
+        raise TableError(f"{path}: can't read ({error.strerror})") from None
     except ValueError as error:
-        raise TableError(f"{path}: unparsed value ({error})") from None
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise TableError(f"{path}: {len(names)} names but rows of another length")
+        raise TableError(f"{path}: unparsed value or a short row ({error})") from None
+    if not names or data.size == 0:
+        raise TableError(f"{path}: no data")
+    if data.shape[1] != len(names):
+        raise TableError(f"{path}: {len(names)} names but rows of {data.shape[1]} values")
     if not np.all(np.isfinite(data)):
         raise TableError(f"{path}: a value is not finite")
     return {name: data[:, index] for index, name in enumerate(names)}
@@ -195,13 +200,17 @@ def curve_figures(vgs, raw, temperature, l):
         raise TableError("a swept curve has zero current or gm")
     gm_id = gm / id_
     n = id_ / (gm * ut)
-    below = np.abs(vgs) <= np.abs(raw["vth"]).max()
+    below = vgs <= np.abs(raw["vth"]).max()
     n_wi = float(n[below].min()) if below.any() else float(n.min())
     normalised = gm * n_wi * ut / id_
-    if normalised.min() > 0.5:
+    # first crossing of 0.5 above the plateau, between two swept points; below the
+    # plateau leakage also pulls gm/id down
+    plateau = int(np.argmin(np.where(below, n, np.inf))) if below.any() else int(np.argmin(n))
+    if normalised[plateau:].min() > 0.5:
         raise TableError("the sweep ends before inversion coefficient 2")
-    # first crossing of 0.5, between two swept points
-    k = int(np.argmax(normalised <= 0.5))
+    k = plateau + int(np.argmax(normalised[plateau:] <= 0.5))
+    if k == 0:
+        raise TableError("the sweep starts above inversion coefficient 2")
     t = (normalised[k - 1] - 0.5) / (normalised[k - 1] - normalised[k])
     id_at = math.exp(math.log(id_[k - 1]) + t * (math.log(id_[k]) - math.log(id_[k - 1])))
     ispec_sq = id_at / 2 / (WIDTH / l)
@@ -244,10 +253,12 @@ def table_name(device, corner, temperature):
 def write_table(path, header, columns):
     lines = [f"# {key}: {value}" for key, value in header.items()]
     lines.append("\t".join(COLUMNS))
-    count = len(columns["vgs"])
-    for row in range(count):
-        lines.append("\t".join(f"{columns[name][row]:.6g}" for name in COLUMNS))
-    Path(path).write_text("\n".join(lines) + "\n")
+    data = np.column_stack([np.asarray(columns[name], dtype=float) for name in COLUMNS])
+    # one format over the whole array; savetxt's row loop took most of a corner's post-processing
+    row = "\t".join(["%.6g"] * len(COLUMNS)) + "\n"
+    with open(path, "w") as stream:
+        stream.write("\n".join(lines) + "\n")
+        stream.write((row * len(data)) % tuple(data.ravel()))
 
 
 def load_table(path, corner=None, device=None, kit=None):
@@ -278,16 +289,19 @@ def load_table(path, corner=None, device=None, kit=None):
     missing = [name for name in COLUMNS if name not in names]
     if missing:
         raise TableError(f"{path}: missing column {', '.join(missing)}")
-    data = {name: [] for name in names}
-    for number, values in rows:
-        if len(values) != len(names):
-            raise TableError(f"{path}:{number}: {len(values)} values for {len(names)} columns")
-        try:
-            for name, value in zip(names, values):
-                data[name].append(float(value))
-        except ValueError:
-            raise TableError(f"{path}:{number}: garbled value") from None
-    data = {name: np.array(column) for name, column in data.items()}
+    try:
+        array = np.array([[float(value) for value in values] for _, values in rows if len(values) == len(names)])
+    except ValueError:
+        array = None
+    if array is None or len(array) != len(rows):
+        for number, values in rows:
+            if len(values) != len(names):
+                raise TableError(f"{path}:{number}: {len(values)} values for {len(names)} columns")
+            try:
+                [float(value) for value in values]
+            except ValueError:
+                raise TableError(f"{path}:{number}: garbled value") from None
+    data = {name: array[:, index] for index, name in enumerate(names)}
     if not all(np.all(np.isfinite(column)) for column in data.values()):
         raise TableError(f"{path}: a value is not finite")
     for key, wanted in (("corner", corner), ("device", device), ("kit", kit)):
@@ -302,6 +316,28 @@ def write_mismatch(path, header, rows):
     for row in rows:
         lines.append("\t".join(f"{row[name]:.6g}" for name in MISMATCH_COLUMNS))
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def load_mismatch(path, corner=None, device=None, kit=None):
+    """Read a mismatch table: its header (with avt_mv_um as a number) and its rows."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise TableError(f"{path}: can't read the table ({error.strerror})") from None
+    header = dict(line[2:].split(": ", 1) for line in lines if line.startswith("# ") and ": " in line)
+    body = [line.split("\t") for line in lines if line and not line.startswith("#")]
+    if header.get("table") != "altogm mismatch table" or not body or body[0] != list(MISMATCH_COLUMNS):
+        raise TableError(f"{path}: not an altogm mismatch table")
+    try:
+        header["avt_mv_um"] = float(header["avt_mv_um"])
+        rows = [dict(zip(MISMATCH_COLUMNS, map(float, values), strict=True)) for values in body[1:]]
+    except (KeyError, ValueError):
+        raise TableError(f"{path}: garbled mismatch table") from None
+    for key, wanted in (("corner", corner), ("device", device), ("kit", kit)):
+        if wanted is not None and header.get(key) != str(wanted):
+            raise TableError(f"{path}: a table of {key} {header.get(key)}, not {wanted}")
+    return header, rows
 
 
 def pelgrom(rows):
@@ -320,55 +356,60 @@ class CornerResult:
     seconds: float
 
 
-def _sweep_corner(library, corner, folder):
+def _sweep_run(library, corner, folder):
     start = time.monotonic()
     deck, outputs = sweep_deck(library, corner)
     run_ngspice(deck, folder, outputs, "altogm sweep finished")
+    return CornerResult(corner, [], time.monotonic() - start)
+
+
+def _sweep_tables(library, corner, folder, temperature):
+    """The NMOS and PMOS tables of one corner and temperature, from the sweep's output."""
+    start = time.monotonic()
     kit = _kit_path(library)
-    points = int(round(VGS_MAX / VGS_STEP)) + 1
+    points = int(round((VGS_MAX - VGS_MIN) / VGS_STEP)) + 1
     written = []
-    for temperature in TEMPERATURES:
-        raw = read_wrdata(Path(folder) / sweep_file(temperature))
-        vgs = raw.get("v-sweep")
-        if vgs is None:
-            raise TableError(f"{folder}: sweep file without its v-sweep column")
-        if len(vgs) != points * len(VSB):
-            raise TableError(f"{folder}: {len(vgs)} sweep points, expected {points * len(VSB)}")
-        for kind, device in (("n", DEVICES[0]), ("p", DEVICES[1])):
-            columns = {name: [] for name in COLUMNS}
-            for name, curve_kind, l, vds in sweep_plan():
-                if curve_kind != kind:
-                    continue
-                vectors = {}
-                for parameter in PARAMETERS:
-                    vector = f"{_instance(name, kind)}[{parameter}]"
-                    if vector not in raw:
-                        raise TableError(f"{folder}: ngspice wrote no {vector}")
-                    vectors[parameter] = raw[vector]
-                for block, vsb in enumerate(VSB):
-                    # the VSB source is the outer loop of the nested sweep
-                    part = slice(block * points, (block + 1) * points)
-                    try:
-                        figures = curve_figures(vgs[part], {key: value[part] for key, value in vectors.items()},
-                                                temperature, l)
-                    except TableError as error:
-                        raise TableError(f"{device} {corner} {temperature} C l {l} vds {vds} vsb {vsb}: {error}") from None
-                    columns["l_um"] += [l] * points
-                    columns["vds"] += [vds] * points
-                    columns["vsb"] += [vsb] * points
-                    columns["vgs"] += list(np.abs(vgs[part]))
-                    for column in COLUMNS[4:]:
-                        columns[column] += list(figures[column])
-            header = {
-                "table": "altogm device table", "kit": kit, "library": str(library), "corner": corner,
-                "device": device, "temperature_c": temperature, "w_um": WIDTH,
-                "units": "V, A, S, F; vgs, vds, vsb, id and vt are magnitudes from the source",
-                "n": ABOUT_N, "ispec_sq": ABOUT_ISPEC,
-            }
-            path = Path(folder) / table_name(device, corner, temperature)
-            write_table(path, header, {name: np.array(column) for name, column in columns.items()})
-            written.append(path)
-    return CornerResult(corner, written, time.monotonic() - start)
+    raw = read_wrdata(Path(folder) / sweep_file(temperature))
+    vgs = raw.get("v-sweep")
+    if vgs is None:
+        raise TableError(f"{folder}: sweep file without its v-sweep column")
+    if len(vgs) != points * len(VSB):
+        raise TableError(f"{folder}: {len(vgs)} sweep points, expected {points * len(VSB)}")
+    for kind, device in (("n", DEVICES[0]), ("p", DEVICES[1])):
+        columns = {name: [] for name in COLUMNS}
+        for name, curve_kind, l, vds in sweep_plan():
+            if curve_kind != kind:
+                continue
+            vectors = {}
+            for parameter in PARAMETERS:
+                vector = f"{_instance(name, kind)}[{parameter}]"
+                if vector not in raw:
+                    raise TableError(f"{folder}: ngspice wrote no {vector}")
+                vectors[parameter] = raw[vector]
+            for block, vsb in enumerate(VSB):
+                # the VSB source is the outer loop of the nested sweep
+                part = slice(block * points, (block + 1) * points)
+                try:
+                    figures = curve_figures(vgs[part], {key: value[part] for key, value in vectors.items()},
+                                            temperature, l)
+                except TableError as error:
+                    raise TableError(f"{device} {corner} {temperature} C l {l} vds {vds} vsb {vsb}: {error}") from None
+                columns["l_um"] += [l] * points
+                columns["vds"] += [vds] * points
+                columns["vsb"] += [vsb] * points
+                columns["vgs"] += list(vgs[part])      # the PMOS gate is driven at minus this
+                for column in COLUMNS[4:]:
+                    columns[column] += list(figures[column])
+        header = {
+            "table": "altogm device table", "kit": kit, "library": str(library), "corner": corner,
+            "device": device, "temperature_c": temperature, "w_um": WIDTH,
+            "units": "V, A, S, F; for the PMOS, vgs is source to gate and vds, vsb, id and vt are magnitudes",
+            "n": ABOUT_N, "ispec_sq": ABOUT_ISPEC,
+        }
+        path = Path(folder) / table_name(device, corner, temperature)
+        write_table(path, header, {name: np.array(column) for name, column in columns.items()})
+        written.append(path)
+    return CornerResult(f"{corner} {temperature} C", written, time.monotonic() - start)
 
 
 def _mismatch_corner(library, corner, folder):
@@ -417,10 +458,11 @@ def default_jobs():
 
 def _run_all(tasks, jobs, report):
     results = []
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
+    # processes, not threads, so that the corners' post-processing runs side by side too
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(function, *arguments) for function, *arguments in tasks]
         errors = []
-        for future in futures:
+        for future in as_completed(futures):
             try:
                 result = future.result()
             except TableError as error:
@@ -443,26 +485,62 @@ def measure_floor(library, corners=CORNERS, jobs=None, work=None, report=print):
         return time.monotonic() - start
 
 
+def _sweep_step(library, corners, runs, jobs, report):
+    """Sweeps side by side; each corner's tables are written as soon as its ngspice run ends."""
+    results = []
+    errors = []
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        pending = {pool.submit(_sweep_run, library, corner, runs / f"sweep_{corner}"): corner for corner in corners}
+        while pending:
+            future = next(as_completed(pending))
+            corner = pending.pop(future)
+            try:
+                result = future.result()
+            except TableError as error:
+                errors.append(str(error))
+                continue
+            if isinstance(corner, str):
+                report(f"tables: {corner} sweep done in {result.seconds:.1f} s")
+                for temperature in TEMPERATURES:
+                    task = pool.submit(_sweep_tables, library, corner, runs / f"sweep_{corner}", temperature)
+                    pending[task] = (corner, temperature)
+            else:
+                report(f"tables: {result.corner} written in {result.seconds:.1f} s")
+                results.append(result)
+    if errors:
+        raise TableError("; ".join(errors))
+    return results
+
+
 def build(out, library=None, corners=CORNERS, jobs=None, mismatch=True, report=print):
-    """Build every table into out; a failure leaves out's tables as they were and no partial one."""
+    """Build every table into out; a failure leaves out's tables as they were and no partial one.
+
+    The sweeps run side by side first, then the mismatch samples, so that each
+    step can be timed against one bare model load per corner. Returns the
+    tables written and the seconds of each step.
+    """
     library = library or kit_library()
     out = Path(out)
     runs = out / "runs"
     shutil.rmtree(runs, ignore_errors=True)
     runs.mkdir(parents=True)
     jobs = jobs or default_jobs()
-    tasks = [(_sweep_corner, library, corner, runs / f"sweep_{corner}") for corner in corners]
-    if mismatch:
-        tasks += [(_mismatch_corner, library, corner, runs / f"mismatch_{corner}") for corner in corners]
-    report(f"tables: {len(tasks)} ngspice runs for {', '.join(corners)} on {jobs} cores, folders in {runs}")
-    start = time.monotonic()
+    count = len(corners) * (2 if mismatch else 1)
+    report(f"tables: {count} ngspice runs for {', '.join(corners)} on {jobs} cores, folders in {runs}")
+    seconds, results = {}, []
     try:
-        results = _run_all(tasks, jobs, report)
+        start = time.monotonic()
+        results += _sweep_step(library, corners, runs, jobs, report)
+        seconds["sweeps"] = time.monotonic() - start
+        if mismatch:
+            start = time.monotonic()
+            tasks = [(_mismatch_corner, library, corner, runs / f"mismatch_{corner}") for corner in corners]
+            results += _run_all(tasks, jobs, report)
+            seconds["mismatch"] = time.monotonic() - start
     except BaseException:
         for partial in runs.glob("*/*.tsv"):
             partial.unlink()
         raise
-    seconds = time.monotonic() - start
     written = []
     for result in results:
         for path in result.tables:

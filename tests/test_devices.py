@@ -1,0 +1,316 @@
+import math
+import os
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from altogm import devices
+from conftest import CASES, ROOT
+
+TABLES = ROOT / "build" / "tables"
+GOOD = CASES / "table_good.tsv"
+LENGTH = 1.0                                           # um
+VDS = 0.2
+STEP = 0.002                                           # V, each side of the table's VGS
+SWEEP_END = 0.6
+THERMAL_VOLTAGE = 1.380649e-23 * 300.15 / 1.602176634e-19
+SIGNS = {"n": 1, "p": -1}                              # PMOS biased at minus the table's magnitudes
+KINDS = {"nfet_01v8_lvt": "n", "pfet_01v8_lvt": "p"}
+MARKER = "second simulation finished"
+
+
+def table_path(device):
+    path = TABLES / devices.table_name(device, "tt", 27)
+    if not path.is_file():
+        pytest.fail(f"no device table at {path}; run `make tables` first")
+    return path
+
+
+# SECOND SIMULATION
+
+def weak_point(curve):
+    """Index of the last VGS on the grid whose n is within 10% of n_wi."""
+    weak = curve["n"] <= 1.1 * curve["n_wi"]
+    assert weak[0] and not weak.all(), "table curve has no weak-inversion edge"
+    return int(np.argmin(weak)) - 1
+
+
+def second_deck(library, gates):
+    lines = ["* altogm second simulation, tt, 27 C", f".lib {library} tt", ".temp 27"]
+    for kind, sign in SIGNS.items():
+        lines += [f"vg{kind} g{kind} 0 {sign * gates[kind]:.4f}", f"vd{kind} d{kind} 0 {sign * VDS}",
+                  f"x{kind} d{kind} g{kind} 0 0 sky130_fd_pr__{kind}fet_01v8_lvt w={devices.WIDTH} l={LENGTH}"]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set noaskquit"]
+
+    # two operating points around each table VGS
+    for name, offset in (("low", -STEP), ("high", STEP)):
+        for kind, sign in SIGNS.items():
+            lines.append(f"alter vg{kind} dc = {sign * (gates[kind] + offset):.4f}")
+        lines += ["op", f"wrdata {name}.txt i(vdn) i(vdp)"]
+
+    # fine gate sweeps
+    for kind, sign in SIGNS.items():
+        lines += [f"dc vg{kind} 0 {sign * SWEEP_END} {sign * 0.001}", f"wrdata sweep_{kind}.txt i(vd{kind})"]
+    lines += [f"echo {MARKER}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_columns(path):
+    names = path.read_text().split("\n", 1)[0].split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    assert data.shape[1] == len(names), f"{path}: {len(names)} names, {data.shape[1]} columns"
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def crossing(vgs, current, target):
+    """VGS where the current reaches target, interpolated in log(ID)."""
+    rising = np.all(np.diff(current) > 0)
+    assert rising and current[0] < target < current[-1], f"{target} A is not on the swept curve"
+    return float(np.interp(math.log(target), np.log(current), vgs))
+
+
+def mean_slope_factor(curve, low, high):
+    """Table n averaged over ln(ID) from low to high, trapezoids through the table rows."""
+    log_id = np.log(curve["id"])
+    inside = (log_id > math.log(low)) & (log_id < math.log(high))
+    x = np.concatenate(([math.log(low)], log_id[inside], [math.log(high)]))
+    y = np.interp(x, log_id, curve["n"])
+    return float(np.trapezoid(y, x) / (x[-1] - x[0]))
+
+
+@pytest.fixture(scope="module")
+def second(tmp_path_factory):
+    library = devices.kit_library()
+    kit = str(library.parents[2])
+    curves, gates = {}, {}
+    for device, kind in KINDS.items():
+        table = devices.load_table(table_path(device), corner="tt", device=device, kit=kit)
+        assert table.header["library"] == str(library)
+        curve = table.curve(LENGTH, VDS, 0.0)
+        point = weak_point(curve)
+        curves[device] = (curve, point)
+        gates[kind] = float(curve["vgs"][point])
+
+    # one ngspice for both devices
+    folder = tmp_path_factory.mktemp("second_simulation")
+    (folder / "deck.sp").write_text(second_deck(library, gates))
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    assert result.returncode == 0, f"ngspice exited with {result.returncode}; see {folder / 'run.log'}"
+    assert MARKER in result.stdout, f"ngspice stopped early; see {folder / 'run.log'}"
+    low = read_columns(folder / "low.txt")
+    high = read_columns(folder / "high.txt")
+
+    figures = {}
+    for device, kind in KINDS.items():
+        curve, point = curves[device]
+        id_low = abs(float(low[f"i(vd{kind})"][0]))
+        id_high = abs(float(high[f"i(vd{kind})"][0]))
+        sweep = read_columns(folder / f"sweep_{kind}.txt")
+        sweep_vgs = np.abs(sweep["v-sweep"])
+        sweep_id = np.abs(sweep[f"i(vd{kind})"])
+
+        # a decade ending at the table point
+        current = float(curve["id"][point]) / 10
+        vgs_low = crossing(sweep_vgs, sweep_id, current)
+        vgs_high = crossing(sweep_vgs, sweep_id, 10 * current)
+        figures[device] = {
+            "vgs": gates[kind],
+            "id_per_square": float(curve["id"][point]) * LENGTH / devices.WIDTH,
+            "gm_id_table": float(curve["gm_id"][point]),
+            "gm_id_second": (id_high - id_low) / (2 * STEP * math.sqrt(id_low * id_high)),
+            "decade": (current, 10 * current),
+            "n_table": mean_slope_factor(curve, current, 10 * current),
+            "n_second": (vgs_high - vgs_low) / (THERMAL_VOLTAGE * math.log(10)),
+        }
+    return figures
+
+
+@pytest.mark.parametrize("device", devices.DEVICES)
+def test_gm_id_matches_second_simulation(second, device):
+    figures = second[device]
+    assert figures["id_per_square"] > 1e-10, "table point is too near leakage"
+    assert figures["gm_id_second"] == pytest.approx(figures["gm_id_table"], rel=0.02)
+
+
+@pytest.mark.parametrize("device", devices.DEVICES)
+def test_slope_factor_matches_second_simulation(second, device):
+    figures = second[device]
+    assert figures["n_second"] == pytest.approx(figures["n_table"], rel=0.02)
+
+
+# LOADING
+
+def test_good_case_loads():
+    table = devices.load_table(GOOD, corner="tt", device="nfet_01v8_lvt")
+    assert len(table.data["vgs"]) == 4
+    assert set(devices.COLUMNS) <= set(table.data)
+
+
+@pytest.mark.parametrize("case, fault", [
+    ("table_garbled.tsv", r":\d+: garbled value"),
+    ("table_broken_header.tsv", r":\d+: garbled header line"),
+    ("table_missing_column.tsv", "missing column gm_id"),
+])
+def test_bad_table_fails(case, fault):
+    with pytest.raises(devices.TableError, match=fault):
+        devices.load_table(CASES / case)
+
+
+@pytest.mark.parametrize("wanted, fault", [
+    ({"corner": "ss"}, "corner tt, not ss"),
+    ({"device": "pfet_01v8_lvt"}, "device nfet_01v8_lvt, not pfet_01v8_lvt"),
+])
+def test_other_table_fails(wanted, fault):
+    with pytest.raises(devices.TableError, match=fault):
+        devices.load_table(GOOD, **wanted)
+
+
+def test_nokit_table_fails():
+    kit = str(devices.kit_library().parents[2])
+    with pytest.raises(devices.TableError, match=r"kit \S*/nokit, not "):
+        devices.load_table(CASES / "table_nokit.tsv", kit=kit)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(devices.TableError, match="can't read the table"):
+        devices.load_table(tmp_path / "absent.tsv")
+
+
+# CRASHED NGSPICE
+
+def fake_ngspice(folder, body):
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\n# deliberate test fake of ngspice, planted by tests/test_devices.py\n" + body)
+    script.chmod(0o755)
+    return folder
+
+
+def build_with(tmp_path, monkeypatch, fake):
+    out = tmp_path / "tables"
+    out.mkdir()
+    older = out / devices.table_name("nfet_01v8_lvt", "tt", 27)
+    shutil.copyfile(GOOD, older)
+    before = older.read_bytes()
+    monkeypatch.setenv("PATH", f"{fake}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(devices.TableError) as error:
+        devices.build(out, corners=("tt",), jobs=1, mismatch=False, report=lambda line: None)
+    assert older.read_bytes() == before
+    assert sorted(out.rglob("*.tsv")) == [older]
+    return str(error.value)
+
+
+def test_crashed_ngspice_leaves_no_table(tmp_path, monkeypatch):
+    fake = fake_ngspice(tmp_path / "fake", "exit 1\n")
+    assert "exited with 1" in build_with(tmp_path, monkeypatch, fake)
+
+
+@pytest.mark.parametrize("spoil, fault", [
+    ("rm -f sweep_27.txt", "wrote no sweep_27.txt"),
+    ("head -c 1000000 sweep_125.txt > cut.txt && mv cut.txt sweep_125.txt", "sweep_125.txt"),
+])
+def test_failed_measure_leaves_no_table(tmp_path, monkeypatch, spoil, fault):
+    real = shutil.which("ngspice")
+    assert real, "ngspice is not on PATH"
+    fake = fake_ngspice(tmp_path / "fake", f'"{real}" "$@"\nstatus=$?\n{spoil}\nexit $status\n')
+    assert fault in build_with(tmp_path, monkeypatch, fake)
+
+
+# HELPERS
+
+def test_read_wrdata_refuses_non_finite():
+    with pytest.raises(devices.TableError, match="not finite"):
+        devices.read_wrdata(CASES / "wrdata_not_finite.txt")
+
+
+def test_read_wrdata_refuses_short_row():
+    with pytest.raises(devices.TableError, match="wrdata_short_row.txt"):
+        devices.read_wrdata(CASES / "wrdata_short_row.txt")
+
+
+def test_curve_figures_refuses_zero_gm():
+    vgs = np.linspace(0, 1.8, 181)
+    raw = {"id": 1e-12 * np.exp(vgs / 0.035), "gm": np.full_like(vgs, 1e-6), "gds": np.full_like(vgs, 1e-9),
+           "vth": np.full_like(vgs, 0.45), "cgg": np.full_like(vgs, 1e-15), "cdd": np.full_like(vgs, 1e-16)}
+    raw["gm"][90] = 0.0
+    with pytest.raises(devices.TableError, match="zero current or gm"):
+        devices.curve_figures(vgs, raw, 27, 1.0)
+
+
+def test_pelgrom_ignores_row_order():
+    rows = [{"area_um2": area, "sigma_vt_mv": sigma} for area, sigma in ((0.25, 11.8), (1, 5.8), (4, 2.6), (16, 1.5))]
+    forward = devices.pelgrom(rows)
+    assert devices.pelgrom(rows[::-1]) == pytest.approx(forward, rel=1e-12)
+    products = [row["sigma_vt_mv"] * math.sqrt(row["area_um2"]) for row in rows]
+    assert min(products) < forward < max(products)
+
+
+def test_pelgrom_hand_value():
+    rows = [{"area_um2": 1.0, "sigma_vt_mv": 5.0}, {"area_um2": 4.0, "sigma_vt_mv": 2.5}]
+    assert devices.pelgrom(rows) == 5.0
+    assert devices.pelgrom(rows[::-1]) == 5.0
+
+
+# MISMATCH AGAINST THE KIT'S OWN COEFFICIENT
+
+def kit_coefficient(device):
+    """A_VT in mV um from the kit: delvto = sw_mm_vth0 AGAUSS(0, 1, 1) / sqrt(l w mult), l and w in um."""
+    text = (devices.kit_library().parent / "continuous" / "models_global.spice").read_text()
+    for line in text.splitlines():
+        fields = line.replace("+", " ").split()
+        if len(fields) >= 3 and fields[0] == f"sw_mm_vth0_sky130_fd_pr__{device}" and fields[1] == "=":
+            return 1000 * float(fields[2])
+    raise AssertionError(f"no sw_mm_vth0 for {device} in the kit")
+
+
+@pytest.mark.parametrize("device", devices.DEVICES)
+def test_sigma_vt_matches_the_kit(device):
+    path = TABLES / f"mismatch_{device}_tt.tsv"
+    assert path.exists(), f"{path} is missing: run `make tables` first"
+    header, rows = devices.load_mismatch(path, corner="tt_mm", device=device)
+    # 100 samples a size give about 7% on each sigma; 15% still catches a factor of 2 or a sqrt(2)
+    assert header["avt_mv_um"] == pytest.approx(kit_coefficient(device), rel=0.15)
+    assert [row["samples"] for row in rows] == [devices.MISMATCH_SAMPLES] * len(devices.MISMATCH_SIZES)
+
+
+def test_mismatch_of_another_corner_fails():
+    with pytest.raises(devices.TableError, match="corner tt_mm, not ss_mm"):
+        devices.load_mismatch(TABLES / "mismatch_nfet_01v8_lvt_tt.tsv", corner="ss_mm")
+
+
+# CASE FILES
+
+def write_cases(source=TABLES / "nfet_01v8_lvt_tt_27C.tsv"):
+    """Cut the committed table cases from a built table; run this file as a script."""
+    lines = source.read_text().splitlines()
+    header = [line for line in lines if line.startswith("# ")]
+    names = lines[len(header)].split("\t")
+    rows = [line.split("\t") for line in lines[len(header) + 1:]]
+    wanted = [row for row in rows if [float(value) for value in row[:3]] == [LENGTH, VDS, 0.0]
+              and 0.295 < float(row[3]) < 0.335]
+
+    def write(name, note, header=header, names=names, rows=wanted):
+        text = [header[0], f"# note: test case, {note}; cut from a built table by write_cases in tests/test_devices.py",
+                *header[1:], "\t".join(names)]
+        (CASES / name).write_text("\n".join(text + ["\t".join(row) for row in rows]) + "\n")
+
+    write("table_good.tsv", "a good nfet_01v8_lvt tt table cut to four rows")
+    garbled = [list(row) for row in wanted]
+    garbled[1][names.index("gm")] = "n/a"
+    write("table_garbled.tsv", "the gm of the second row is not a number", rows=garbled)
+    write("table_broken_header.tsv", "the w_um header line has no colon",
+          header=[line.replace("# w_um: ", "# w_um ") for line in header])
+    keep = [index for index, name in enumerate(names) if name != "gm_id"]
+    write("table_missing_column.tsv", "the gm_id column is missing", names=[names[index] for index in keep],
+          rows=[[row[index] for index in keep] for row in wanted])
+    write("table_nokit.tsv", "kit nokit in place of sky130A",
+          header=[line.replace("/sky130A", "/nokit") if line.startswith(("# kit:", "# library:")) else line
+                  for line in header])
+
+
+if __name__ == "__main__":
+    write_cases()
