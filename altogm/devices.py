@@ -15,8 +15,10 @@ DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt")
 TEMPERATURES = (-40, 27, 125)
 LENGTHS = (0.35, 0.5, 0.7, 1.0, 2.0, 4.0, 8.0)        # um
 WIDTH = 5.0                                            # um, every swept device
-VGS_STEP = 0.01
 VGS_MIN = -0.4             # below zero, where the lvt PMOS still conducts 0.1 uA at 125 C
+VGS_STEP = 0.01            # through weak and moderate inversion, up to VGS_KNEE
+VGS_KNEE = 1.0
+VGS_COARSE_STEP = 0.05     # strong inversion, above the knee
 VGS_MAX = 1.8
 VDS = (0.05, 0.1, 0.2, 0.4, 0.9)
 VSB = (0.0, 0.1, 0.2)
@@ -73,8 +75,17 @@ def sweep_plan():
             for li, l in enumerate(LENGTHS) for di, vds in enumerate(VDS) for kind in ("n", "p")]
 
 
-def sweep_file(temperature):
-    return f"sweep_{temperature}.txt"
+def sweep_file(temperature, part):
+    return f"sweep_{temperature}_{part}.raw"
+
+
+def _vgs_parts():
+    """The two gate sweeps: fine to the knee, coarse above it."""
+    return ((VGS_MIN, VGS_KNEE, VGS_STEP), (round(VGS_KNEE + VGS_COARSE_STEP, 6), VGS_MAX, VGS_COARSE_STEP))
+
+
+def _points(low, high, step):
+    return int(round((high - low) / step)) + 1
 
 
 def sweep_deck(library, corner):
@@ -90,7 +101,7 @@ def sweep_deck(library, corner):
     for name, kind, l, vds in plan:
         lines.append(f"{name} d{kind}{VDS.index(vds)} g{kind} 0 b{kind} "
                      f"sky130_fd_pr__{kind}fet_01v8_lvt w={WIDTH} l={l}")
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set noaskquit"]
+    lines += [".control", "set num_threads=1", "set filetype=binary", "set noaskquit"]
     # saves grouped by kind: alternating them made ngspice 45 slower and larger
     vectors = [f"{_instance(name, kind)}[{parameter}]"
                for wanted in ("n", "p") for name, kind, *_ in plan if kind == wanted for parameter in PARAMETERS]
@@ -99,9 +110,11 @@ def sweep_deck(library, corner):
     files = []
     for temperature in TEMPERATURES:
         lines.append(f"option temp={temperature}")
-        lines.append(f"dc vgn {VGS_MIN} {VGS_MAX} {VGS_STEP} vbp 0 {VSB[-1]} {vsb_step}")
-        lines.append(f"wrdata {sweep_file(temperature)} " + " ".join(vectors))
-        files.append(sweep_file(temperature))
+        for part, (low, high, step) in enumerate(_vgs_parts()):
+            lines.append(f"dc vgn {low} {high} {step} vbp 0 {VSB[-1]} {vsb_step}")
+            # a binary raw file: wrdata's text took more instructions than the sweep itself
+            lines.append(f"write {sweep_file(temperature, part)}")
+            files.append(sweep_file(temperature, part))
     lines += ["echo altogm sweep finished", ".endc", ".end"]
     return "\n".join(lines) + "\n", files
 
@@ -187,6 +200,43 @@ def read_wrdata(path):
     if not np.all(np.isfinite(data)):
         raise TableError(f"{path}: a value is not finite")
     return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def read_raw(path):
+    """Columns of an ngspice binary raw file of one real plot, named as saved."""
+    path = Path(path)
+    try:
+        blob = path.read_bytes()
+    except OSError as error:
+        raise TableError(f"{path}: can't read ({error.strerror})") from None
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise TableError(f"{path}: not a binary raw file")
+    header = blob[:marker].decode("ascii", errors="replace").splitlines()
+    fields = dict(line.split(": ", 1) for line in header if ": " in line and not line.startswith("\t"))
+    if fields.get("Flags", "").strip() != "real":
+        raise TableError(f"{path}: flags {fields.get('Flags')!r}, expected real")
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise TableError(f"{path}: garbled raw header") from None
+    start = header.index("Variables:") + 1 if "Variables:" in header else None
+    if start is None or len(header) < start + count:
+        raise TableError(f"{path}: {count} variables announced, fewer listed")
+    names = []
+    for line in header[start:start + count]:
+        name = line.split("\t")[2]
+        if name[:2] in ("i(", "v(") and name.endswith(")"):
+            name = name[2:-1]
+        names.append(name)
+    data = blob[marker + len(b"Binary:\n"):]
+    if len(data) != 8 * count * points:
+        raise TableError(f"{path}: {len(data)} bytes of data, expected {8 * count * points}")
+    values = np.frombuffer(data, dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(values)):
+        raise TableError(f"{path}: a value is not finite")
+    return {name: values[:, index] for index, name in enumerate(names)}
 
 
 # CURVES
@@ -367,37 +417,43 @@ def _sweep_tables(library, corner, folder, temperature):
     """The NMOS and PMOS tables of one corner and temperature, from the sweep's output."""
     start = time.monotonic()
     kit = _kit_path(library)
-    points = int(round((VGS_MAX - VGS_MIN) / VGS_STEP)) + 1
+    parts = []
+    for part, (low, high, step) in enumerate(_vgs_parts()):
+        path = Path(folder) / sweep_file(temperature, part)
+        raw = read_raw(path)
+        if "v-sweep" not in raw:
+            raise TableError(f"{path}: no v-sweep column")
+        points = _points(low, high, step)
+        if len(raw["v-sweep"]) != points * len(VSB):
+            raise TableError(f"{path}: {len(raw['v-sweep'])} sweep points, expected {points * len(VSB)}")
+        parts.append((raw, points))
+
+    def joined(name, block):
+        # the VSB source is the outer loop of each nested sweep
+        return np.concatenate([raw[name][block * points:(block + 1) * points] for raw, points in parts])
+
     written = []
-    raw = read_wrdata(Path(folder) / sweep_file(temperature))
-    vgs = raw.get("v-sweep")
-    if vgs is None:
-        raise TableError(f"{folder}: sweep file without its v-sweep column")
-    if len(vgs) != points * len(VSB):
-        raise TableError(f"{folder}: {len(vgs)} sweep points, expected {points * len(VSB)}")
     for kind, device in (("n", DEVICES[0]), ("p", DEVICES[1])):
         columns = {name: [] for name in COLUMNS}
         for name, curve_kind, l, vds in sweep_plan():
             if curve_kind != kind:
                 continue
-            vectors = {}
             for parameter in PARAMETERS:
                 vector = f"{_instance(name, kind)}[{parameter}]"
-                if vector not in raw:
+                if any(vector not in raw for raw, _ in parts):
                     raise TableError(f"{folder}: ngspice wrote no {vector}")
-                vectors[parameter] = raw[vector]
             for block, vsb in enumerate(VSB):
-                # the VSB source is the outer loop of the nested sweep
-                part = slice(block * points, (block + 1) * points)
+                vgs = joined("v-sweep", block)
+                values = {parameter: joined(f"{_instance(name, kind)}[{parameter}]", block) for parameter in PARAMETERS}
                 try:
-                    figures = curve_figures(vgs[part], {key: value[part] for key, value in vectors.items()},
-                                            temperature, l)
+                    figures = curve_figures(vgs, values, temperature, l)
                 except TableError as error:
                     raise TableError(f"{device} {corner} {temperature} C l {l} vds {vds} vsb {vsb}: {error}") from None
-                columns["l_um"] += [l] * points
-                columns["vds"] += [vds] * points
-                columns["vsb"] += [vsb] * points
-                columns["vgs"] += list(vgs[part])      # the PMOS gate is driven at minus this
+                count = len(vgs)
+                columns["l_um"] += [l] * count
+                columns["vds"] += [vds] * count
+                columns["vsb"] += [vsb] * count
+                columns["vgs"] += list(vgs)      # the PMOS gate is driven at minus this
                 for column in COLUMNS[4:]:
                     columns[column] += list(figures[column])
         header = {

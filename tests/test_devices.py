@@ -210,8 +210,8 @@ def test_crashed_ngspice_leaves_no_table(tmp_path, monkeypatch):
 
 
 @pytest.mark.parametrize("spoil, fault", [
-    ("rm -f sweep_27.txt", "wrote no sweep_27.txt"),
-    ("head -c 1000000 sweep_125.txt > cut.txt && mv cut.txt sweep_125.txt", "sweep_125.txt"),
+    ("rm -f sweep_27_0.raw", "wrote no sweep_27_0.raw"),
+    ("head -c 1000000 sweep_125_0.raw > cut.raw && mv cut.raw sweep_125_0.raw", "sweep_125_0.raw: 9"),
 ])
 def test_failed_measure_leaves_no_table(tmp_path, monkeypatch, spoil, fault):
     real = shutil.which("ngspice")

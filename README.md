@@ -6,10 +6,10 @@ The specification is locked in signoff/gm_cell.limits.toml. Everything not met y
 
 ## On a fresh machine
 
-    make            # virtual environment in .venv, then the netlist and the layout under build/
+    make            # virtual environment in .venv, then the device tables, the netlist and the layout under build/
     make check      # pytest, then `signoff run signoff/gm_cell.toml`, then signoff/pending
 
-`make netlist` renews the committed netlist/transconductor.spice from the record, and `make layout` writes build/gds/transconductor.gds. `bash .ci/run` is what CI runs: it installs the system packages that a fresh machine lacks and runs both commands with an empty HOME.
+`make tables` builds the device tables in build/tables (doc/devices.md), `make plots` draws them in build/plots, `make netlist` renews the committed netlist/transconductor.spice from the record, and `make layout` writes build/gds/transconductor.gds. `bash .ci/run` is what CI runs: it installs the system packages that a fresh machine lacks and runs both commands with an empty HOME.
 
 ## Sign-off
 
@@ -47,5 +47,5 @@ klayout.db is used after laygo2's GDS export, in altogm/layout/export.py, for tw
 | netlist/ | generated netlists, committed and held to a rebuild by signoff |
 | signoff/ | gm_cell.toml, the locked limits and pending |
 | tests/ | pytest suites, cases/ for our own inputs, fixtures/ for files from elsewhere, faults/ for deliberate test bugs |
-| doc/ | design notes, design_review.rst and ci_time.md |
+| doc/ | design notes: devices.md, performance.md, design_review.rst and ci_time.md |
 | build/ | everything built, never committed |
