@@ -39,6 +39,11 @@ ABOUT_ISPEC = ("ispec_sq = Is / (W/L), with Is = id / 2 where gm n_wi UT / id = 
                "(inversion coefficient 2 of the ACM law gm n UT / id = 2 / (1 + sqrt(1 + 4 id/Is)))")
 
 
+# the settings of the kit's own libs.tech/ngspice/spinit, and one thread; ngspice
+# reads them from the run folder, and without them the mismatch deck took half as long again
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
 class TableError(RuntimeError):
     """A table that can't be built or can't be used, with the reason."""
 
@@ -158,6 +163,7 @@ def run_ngspice(deck, folder, outputs, marker, timeout=900):
     """Run one batch ngspice in its own folder; every failure raises."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "deck.sp").write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:

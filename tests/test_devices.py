@@ -95,6 +95,7 @@ def second(tmp_path_factory):
 
     # one ngspice for both devices
     folder = tmp_path_factory.mktemp("second_simulation")
+    (folder / ".spiceinit").write_text(devices.SPICEINIT)
     (folder / "deck.sp").write_text(second_deck(library, gates))
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                             env=dict(os.environ, OMP_NUM_THREADS="1"))

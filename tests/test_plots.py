@@ -1,5 +1,9 @@
+import math
+import os
 import struct
+import subprocess
 
+import numpy as np
 import pytest
 
 from altogm import devices, plots
@@ -53,3 +57,33 @@ def test_missing_tables_directory_fails(tmp_path, record):
     with pytest.raises(devices.TableError, match="no tables directory"):
         plots.write_plots(tmp_path / "none", tmp_path / "plots", record, report=lambda line: None)
     assert not (tmp_path / "plots").exists()
+
+
+# SECOND SIMULATION OF THE FALL
+
+def test_fall_matches_a_second_simulation(tables, record, tmp_path):
+    """gm/ID at both ends of the band, from a fine sweep of each core device at its own size."""
+    rows = {row.device: row for row in plots.gm_id_fall(tables, record) if (row.corner, row.temperature) == ("tt", 27)}
+    library = devices.kit_library()
+    lines = ["* altogm second simulation of the gm/ID fall, tt, 27 C", f".lib {library} tt", ".temp 27"]
+    for kind, row in (("n", rows["nfet_01v8_lvt"]), ("p", rows["pfet_01v8_lvt"])):
+        sign = 1 if kind == "n" else -1
+        lines += [f"vg{kind} g{kind} 0 0", f"vd{kind} d{kind} 0 {sign * plots.VDS}",
+                  f"x{kind} d{kind} g{kind} 0 0 sky130_fd_pr__{kind}fet_01v8_lvt w={row.w} l={row.l}"]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for kind, sign in (("n", 1), ("p", -1)):
+        lines += [f"dc vg{kind} 0 {sign * 0.7} {sign * 0.001}", f"wrdata fall_{kind}.txt i(vd{kind})"]
+    lines += ["echo fall sweep finished", ".endc", ".end"]
+    (tmp_path / ".spiceinit").write_text(devices.SPICEINIT)
+    (tmp_path / "deck.sp").write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    assert result.returncode == 0 and "fall sweep finished" in result.stdout, result.stdout[-2000:]
+
+    for kind, device in (("n", "nfet_01v8_lvt"), ("p", "pfet_01v8_lvt")):
+        data = np.loadtxt(tmp_path / f"fall_{kind}.txt", skiprows=1)
+        vgs, current = np.abs(data[:, 0]), np.abs(data[:, 1])
+        slope = np.gradient(np.log(current), vgs)          # gm/ID
+        for target, table_value in zip(plots.FALL_BAND, (rows[device].gm_id_low, rows[device].gm_id_high)):
+            second = float(np.interp(math.log(target), np.log(current), slope))
+            assert second == pytest.approx(table_value, rel=0.03), (device, target)

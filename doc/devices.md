@@ -1,0 +1,74 @@
+# Device tables
+
+altogm builds its own tables of nfet_01v8_lvt and pfet_01v8_lvt from batch ngspice runs on the kit's combined model library (libs.tech/combined/sky130.lib.spice). Every later sizing step reads them: the window check, the flatness levers, the laws, the body effect and the offset budget. `make tables` writes them to build/tables, and `make plots` draws them in build/plots.
+
+## Sweeps
+
+There is one ngspice process for each corner (tt, ss and ff), and the three run side by side with one thread each. Each process loads the library once and does all of its work in its control block:
+
+| axis | values |
+|---|---|
+| device | nfet_01v8_lvt, pfet_01v8_lvt, W = 5 um |
+| L | 0.35, 0.5, 0.7, 1, 2, 4 and 8 um |
+| VDS | 0.05 (the triode device), 0.1, 0.2, 0.4 and 0.9 V |
+| VSB | 0, 0.1 and 0.2 V |
+| VGS | -0.4 to 1.0 V in 10 mV steps, then to 1.8 V in 50 mV steps |
+| temperature | -40, 27 and 125 C |
+
+Each device, L and VDS is one instance, so a deck holds 70 instances. VGS and VSB are swept together in one nested DC sweep for each temperature and VGS range, and the device's own operating-point values (id, gm, gds, vth, cgg, cdd) are saved and written as binary raw files. The PMOS is biased at minus the NMOS voltages, and its table gives VGS from source to gate, so a positive VGS turns it on. The sweep starts at -0.4 V because the lvt PMOS at 125 C still carries more than 0.1 uA at VGS = 0 in the transconductor's sizes.
+
+## Tables
+
+There is one file for each device, corner and temperature, named like nfet_01v8_lvt_tt_27C.tsv. The header gives the kit path, the library, the corner, the device, the temperature and the swept W, and it says how n and the specific current are found. The loader refuses a table of another corner, device or kit, a garbled row or header line, and a missing column.
+
+| column | meaning |
+|---|---|
+| l_um, vds, vsb, vgs | the bias point (V) |
+| id, gm, gds | drain current (A), transconductance and output conductance (S) |
+| gm_id | gm / id (1/V) |
+| n | id / (gm UT), the slope factor where the device is in weak inversion |
+| vt | the model's threshold voltage at that point (V) |
+| cgg, cdd | gate and drain capacitance (F) |
+| n_wi | the least n of the curve at VGS up to VT, its deep weak-inversion value |
+| ispec_sq | the specific current per square, Is / (W/L) |
+
+In the kit's models n_wi is reached at the bottom of the sweep and hardly moves with temperature (1.3574 at -40 and 27 C, 1.3575 at 125 C for the NMOS at L = 0.5 um, tt), while n in the bias range of 1 nA to 1 uA a square is a few percent higher. The specific current is taken from the ACM law gm n UT / id = 2 / (1 + sqrt(1 + 4 id / Is)). Where gm n_wi UT / id falls to 0.5 the inversion coefficient is 2, so Is is half the current there. The crossing is looked for only above the plateau, because leakage also lowers gm/id at the bottom of the sweep.
+
+## Mismatch
+
+sigma(VT) comes from the kit's mismatch sections (tt_mm, ss_mm and ff_mm), one more ngspice process for each corner. Each holds 100 devices of each of four sizes (W = L = 0.5, 1, 2 and 4 um) for each device kind, biased at |VGS| = 0.6 V and |VDS| = 0.1 V, with the fixed seed 20261223. sigma is the sample standard deviation of the model's vth over the 100 devices of one size, and A_VT is the least-squares fit of sigma = A_VT / sqrt(W L). Because the seed is fixed, the three corners draw the same samples, and their figures differ only through the corner's effect on vth. The files are named like mismatch_nfet_01v8_lvt_tt.tsv.
+
+The run that made these figures was `make tables` at bf0edca on 2026-12-23.
+
+| device | A_VT at tt (mV um) | at ss | at ff | kit's sw_mm_vth0 (mV um) |
+|---|---|---|---|---|
+| nfet_01v8_lvt | 5.86 | 5.861 | 5.86 | 5.456 |
+| pfet_01v8_lvt | 11.49 | 11.5 | 11.49 | 10.89 |
+
+The kit adds sw_mm_vth0 AGAUSS(0, 1, 1) / sqrt(W L) to each device's threshold, so sw_mm_vth0 is the A_VT that the sample should find. The sample lies 7.4% and 5.5% above it, where 100 samples give each sigma a standard error of about 7%. tests/test_devices.py holds the fit to the kit's coefficient within 15%.
+
+## Checks against a second simulation
+
+tests/test_devices.py runs one more ngspice process on its own deck at tt, 27 C, L = 1 um, VDS = 0.2 V and VSB = 0. It takes gm/ID from two operating points 4 mV apart and n from the gate voltage that moves ID by a decade. The figures below are from that run at bf0edca.
+
+| device | VGS (V) | gm/ID, table (1/V) | gm/ID, second run | n, table over the decade | n, second run |
+|---|---|---|---|---|---|
+| nfet_01v8_lvt | 0.33 | 27.691 | 27.705 | 1.3488 | 1.3487 |
+| pfet_01v8_lvt | 0.17 | 25.171 | 25.177 | 1.4853 | 1.4861 |
+
+Both lie well inside the tests' 2% limit.
+
+## The fall of gm/ID with current
+
+The PMOS lvt model's gm/ID falls with current even where the device is still near weak inversion. build/plots/gm_id_fall.png shows it beside the NMOS for the transconductor's first-cut core devices (design/gm_cell.toml: MN1 and MN2 at W/L = 16/0.5 um, MP1 and MP2 at 32/0.5 um, four units each), at |VDS| = 0.2 V and VSB = 0. The figures are from `make plots` on the tables above.
+
+| device | corner | -40 C | 27 C | 125 C |
+|---|---|---|---|---|
+| nfet_01v8_lvt, 16/0.5 um | tt | 33.69 to 27.67, 17.9% | 26.82 to 23.42, 12.7% | 20.43 to 18.46, 9.6% |
+| | ss | 18.0% | 12.8% | 9.7% |
+| | ff | 17.8% | 12.6% | 9.5% |
+| pfet_01v8_lvt, 32/0.5 um | tt | 25.75 to 19.53, 24.2% | 23.02 to 17.03, 26.0% | 18.61 to 14.80, 20.5% |
+| | ss | 24.5% | 25.6% | 19.8% |
+| | ff | 23.9% | 26.5% | 21.1% |
+
+Each cell gives gm/ID (1/V) at 0.1 uA and at 3 uA and the fall between them, 100 (1 - gm/ID(3 uA) / gm/ID(0.1 uA)). The PMOS falls about twice as far as the NMOS at 27 C. At 3 uA the first-cut sizes put the NMOS at an inversion coefficient of 0.11 (27 C) to 0.14 (-40 C) and the PMOS at 0.49 to 0.73, from the tables' ispec_sq at tt. The ACM law alone would lower gm/ID by about 11% at an inversion coefficient of 0.14, so part of each fall is moderate inversion, and wider devices are needed before either stack stays in weak inversion up to 3 uA.
