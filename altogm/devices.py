@@ -397,10 +397,15 @@ def load_mismatch(path, corner=None, device=None, kit=None):
 
 
 def pelgrom(rows):
-    """A_VT in mV um, least squares of sigma = A_VT / sqrt(W L) through the origin."""
-    x = np.array([1 / math.sqrt(row["area_um2"]) for row in rows])
-    y = np.array([row["sigma_vt_mv"] for row in rows])
-    return float(np.dot(x, y) / np.dot(x, x))
+    """A_VT in mV um: the mean of sigma sqrt(W L) over the sizes.
+
+    Each size's sigma carries the same relative error (100 samples), so each
+    counts once; a least-squares line through the origin would weight the
+    smallest size 64 times the largest.
+    """
+    if not rows:
+        raise TableError("no mismatch rows to fit")
+    return float(np.mean([row["sigma_vt_mv"] * math.sqrt(row["area_um2"]) for row in rows]))
 
 
 # BUILD

@@ -250,6 +250,11 @@ def test_pelgrom_ignores_row_order():
     assert min(products) < forward < max(products)
 
 
+def test_pelgrom_without_rows_fails():
+    with pytest.raises(devices.TableError, match="no mismatch rows"):
+        devices.pelgrom([])
+
+
 def test_pelgrom_hand_value():
     rows = [{"area_um2": 1.0, "sigma_vt_mv": 5.0}, {"area_um2": 4.0, "sigma_vt_mv": 2.5}]
     assert devices.pelgrom(rows) == 5.0

@@ -36,7 +36,7 @@ In the kit's models n_wi is reached at the bottom of the sweep and hardly moves 
 
 ## Mismatch
 
-sigma(VT) comes from the kit's mismatch sections (tt_mm, ss_mm and ff_mm), one more ngspice process for each corner. Each holds 100 devices of each of four sizes (W = L = 0.5, 1, 2 and 4 um) for each device kind, biased at |VGS| = 0.6 V and |VDS| = 0.1 V, with the fixed seed 20261223. sigma is the sample standard deviation of the model's vth over the 100 devices of one size, and A_VT is the least-squares fit of sigma = A_VT / sqrt(W L). Because the seed is fixed, the three corners draw the same samples, and their figures differ only through the corner's effect on vth. The files are named like mismatch_nfet_01v8_lvt_tt.tsv.
+sigma(VT) comes from the kit's mismatch sections (tt_mm, ss_mm and ff_mm), one more ngspice process for each corner. Each holds 100 devices of each of four sizes (W = L = 0.5, 1, 2 and 4 um) for each device kind, biased at |VGS| = 0.6 V and |VDS| = 0.1 V, with the fixed seed 20261223. sigma is the sample standard deviation of the model's vth over the 100 devices of one size, and A_VT is the mean of sigma sqrt(W L) over the four sizes. Because the seed is fixed, the three corners draw the same samples, and their figures differ only through the corner's effect on vth. The files are named like mismatch_nfet_01v8_lvt_tt.tsv.
 
 The run that made these figures was `make tables` at bf0edca on 2026-12-23.
 
