@@ -4,7 +4,7 @@ altogm builds its own tables of nfet_01v8_lvt and pfet_01v8_lvt from batch ngspi
 
 ## Sweeps
 
-There is one ngspice process for each corner (tt, ss and ff), and the three run side by side with one thread each. Each process loads the library once and does all of its work in its control block:
+There is one ngspice process for each corner (tt, ss and ff), and the three run side by side with one thread each. Each process loads the library once and does all of its work in its control block. Its run folder holds a .spiceinit with the settings of the kit's own libs.tech/ngspice/spinit (ngbehavior=hsa, ng_nomodcheck) and num_threads=1.
 
 | axis | values |
 |---|---|
@@ -38,37 +38,37 @@ In the kit's models n_wi is reached at the bottom of the sweep and hardly moves 
 
 sigma(VT) comes from the kit's mismatch sections (tt_mm, ss_mm and ff_mm), one more ngspice process for each corner. Each holds 100 devices of each of four sizes (W = L = 0.5, 1, 2 and 4 um) for each device kind, biased at |VGS| = 0.6 V and |VDS| = 0.1 V, with the fixed seed 20261223. sigma is the sample standard deviation of the model's vth over the 100 devices of one size, and A_VT is the mean of sigma sqrt(W L) over the four sizes. Because the seed is fixed, the three corners draw the same samples, and their figures differ only through the corner's effect on vth. The files are named like mismatch_nfet_01v8_lvt_tt.tsv.
 
-The run that made these figures was `make tables` at bf0edca on 2026-12-23.
+The run that made these figures was `make tables` at 86c5b2e on 2026-12-23.
 
-| device | A_VT at tt (mV um) | at ss | at ff | kit's sw_mm_vth0 (mV um) |
-|---|---|---|---|---|
-| nfet_01v8_lvt | 5.86 | 5.861 | 5.86 | 5.456 |
-| pfet_01v8_lvt | 11.49 | 11.5 | 11.49 | 10.89 |
+| device | A_VT at tt, ss and ff (mV um) | kit's sw_mm_vth0 (mV um) |
+|---|---|---|
+| nfet_01v8_lvt | 5.884 | 5.456 |
+| pfet_01v8_lvt | 10.68 | 10.89 |
 
-The kit adds sw_mm_vth0 AGAUSS(0, 1, 1) / sqrt(W L) to each device's threshold, so sw_mm_vth0 is the A_VT that the sample should find. The sample lies 7.4% and 5.5% above it, where 100 samples give each sigma a standard error of about 7%. tests/test_devices.py holds the fit to the kit's coefficient within 15%.
+The kit adds sw_mm_vth0 AGAUSS(0, 1, 1) / sqrt(W L) to each device's threshold, so sw_mm_vth0 is the A_VT that the sample should find. The sample lies 7.8% above it for the NMOS and 1.9% below it for the PMOS, where 100 samples give each sigma a standard error of about 7%. tests/test_devices.py holds the sample to the kit's coefficient within 15%. A least-squares line through the origin, which we used first, gave 5.849 and 9.509 mV um on the same samples, because it weights the smallest size 64 times the largest.
 
 ## Checks against a second simulation
 
-tests/test_devices.py runs one more ngspice process on its own deck at tt, 27 C, L = 1 um, VDS = 0.2 V and VSB = 0. It takes gm/ID from two operating points 4 mV apart and n from the gate voltage that moves ID by a decade. The figures below are from that run at bf0edca.
+tests/test_devices.py runs one more ngspice process on its own deck at tt, 27 C, L = 1 um, VDS = 0.2 V and VSB = 0. It takes gm/ID from two operating points 4 mV apart and n from the gate voltage that moves ID by a decade. The figures below are from that test at 86c5b2e.
 
 | device | VGS (V) | gm/ID, table (1/V) | gm/ID, second run | n, table over the decade | n, second run |
 |---|---|---|---|---|---|
 | nfet_01v8_lvt | 0.33 | 27.691 | 27.705 | 1.3488 | 1.3487 |
-| pfet_01v8_lvt | 0.17 | 25.171 | 25.177 | 1.4853 | 1.4861 |
+| pfet_01v8_lvt | 0.17 | 25.171 | 25.177 | 1.4853 | 1.4862 |
 
-Both lie well inside the tests' 2% limit.
+Both lie well inside the tests' 2% limit. tests/test_plots.py checks the gm/ID figures of the next section the same way, from a fine sweep of each core device at its own size.
 
 ## The fall of gm/ID with current
 
-The PMOS lvt model's gm/ID falls with current even where the device is still near weak inversion. build/plots/gm_id_fall.png shows it beside the NMOS for the transconductor's first-cut core devices (design/gm_cell.toml: MN1 and MN2 at W/L = 16/0.5 um, MP1 and MP2 at 32/0.5 um, four units each), at |VDS| = 0.2 V and VSB = 0. The figures are from `make plots` on the tables above.
+The PMOS lvt model's gm/ID falls with current even where the device is still near weak inversion. build/plots/gm_id_fall.png shows it beside the NMOS for the transconductor's first-cut core devices (design/gm_cell.toml: MN1 and MN2 at W/L = 16/0.5 um, MP1 and MP2 at 32/0.5 um, four units each), at |VDS| = 0.2 V and VSB = 0. The figures are from `make plots` on the tables of 86c5b2e.
 
 | device | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|---|
 | nfet_01v8_lvt, 16/0.5 um | tt | 33.69 to 27.67, 17.9% | 26.82 to 23.42, 12.7% | 20.43 to 18.46, 9.6% |
-| | ss | 18.0% | 12.8% | 9.7% |
-| | ff | 17.8% | 12.6% | 9.5% |
+| | ss | 18.1% | 12.9% | 9.7% |
+| | ff | 17.6% | 12.5% | 9.5% |
 | pfet_01v8_lvt, 32/0.5 um | tt | 25.75 to 19.53, 24.2% | 23.02 to 17.03, 26.0% | 18.61 to 14.80, 20.5% |
-| | ss | 24.5% | 25.6% | 19.8% |
-| | ff | 23.9% | 26.5% | 21.1% |
+| | ss | 24.5% | 25.7% | 20.0% |
+| | ff | 23.9% | 26.3% | 21.0% |
 
 Each cell gives gm/ID (1/V) at 0.1 uA and at 3 uA and the fall between them, 100 (1 - gm/ID(3 uA) / gm/ID(0.1 uA)). The PMOS falls about twice as far as the NMOS at 27 C. At 3 uA the first-cut sizes put the NMOS at an inversion coefficient of 0.11 (27 C) to 0.14 (-40 C) and the PMOS at 0.49 to 0.73, from the tables' ispec_sq at tt. The ACM law alone would lower gm/ID by about 11% at an inversion coefficient of 0.14, so part of each fall is moderate inversion, and wider devices are needed before either stack stays in weak inversion up to 3 uA.

@@ -1,0 +1,41 @@
+# Performance of the table build
+
+The cost that no table build can avoid is loading the model library, so we time the build against a floor of one bare model load per corner. The floor deck loads the combined library at the corner and solves one resistor, under the same run-folder settings as the build, and the three corners run side by side as the build runs them. `altogm tables --floor` times the floor once before the build and once after it and divides each step of the build by the mean. The goal is at most 1.3 times the floor.
+
+The build has two steps, because the mismatch samples need the kit's mismatch sections (tt_mm, ss_mm and ff_mm), whose switch is a global parameter read when the library is loaded:
+
+- sweeps: one process a corner loads the library and sweeps every device, L, VDS, VSB, VGS and temperature, and each corner's tables are written as soon as its process ends;
+- mismatch: one process a corner loads the mismatch section and solves 800 devices (100 of each of four sizes for each kind) at one operating point.
+
+## Measured
+
+Each line is one run of `altogm tables --out /tmp/perf... --floor` at 86c5b2e on 2026-12-23, three on all eight cores and three pinned to two cores with `taskset -c 0,1`. The wall times move by about 20% from run to run on this machine, floor included.
+
+| cores | floor (s) | sweeps (s) | sweeps / floor | mismatch (s) | mismatch / floor | whole build / floor |
+|---|---|---|---|---|---|---|
+| 8 | 5.29 | 7.09 | 1.34 | 6.62 | 1.25 | 2.59 |
+| 8 | 5.58 | 6.69 | 1.20 | 7.25 | 1.30 | 2.50 |
+| 8 | 4.94 | 6.73 | 1.36 | 7.80 | 1.58 | 2.94 |
+| 2 | 7.93 | 9.58 | 1.21 | 10.46 | 1.32 | 2.53 |
+| 2 | 8.37 | 11.21 | 1.34 | 11.17 | 1.33 | 2.67 |
+| 2 | 8.01 | 10.33 | 1.29 | 9.80 | 1.22 | 2.51 |
+
+Because wall times are this noisy, we also counted instructions with `valgrind --tool=callgrind` on one corner's decks (tt), which repeats exactly:
+
+| deck | instructions | against the bare load |
+|---|---|---|
+| bare load | 17.22 G | 1 |
+| sweeps | 22.73 G | 1.32 |
+| mismatch | 23.64 G | 1.37 |
+
+## Against the goal
+
+Each step alone is at the goal or within a few tenths above it: the sweeps took 1.20 to 1.36 times the floor and 1.32 in instructions, the mismatch step 1.22 to 1.58 and 1.37. The whole build takes 2.5 to 2.9 times the floor, so the goal is not met for the whole, because it loads the library twice per corner. We found no way to draw the mismatch samples in the sweep's process: the mismatch switch is read at load time, and `alterparam` followed by `reset` on it stopped ngspice 45 with undefined parameters of the kit.
+
+These changes brought the build to this point, each measured on its own:
+
+- binary raw output in place of wrdata, whose text took more instructions than the sweep itself (25.97 G down to 23.39 G for the sweep deck);
+- VGS in 10 mV steps only to 1.0 V and in 50 mV steps above;
+- VDS as instances and VGS and VSB as one nested sweep a temperature, three DC analyses in all, where stepping VDS and VSB with `alter` had needed 45;
+- the kit's own ngspice settings (ngbehavior=hsa, ng_nomodcheck), under which the mismatch deck fell from 38.03 G to 23.64 G instructions;
+- the corners' post-processing in processes rather than threads, and one format call for a whole table.
