@@ -2,8 +2,9 @@
 
 CI must end within 60 minutes on two cores. We time `make check` pinned to two cores with `taskset -c 0,1` on a clean clone, after `make`, whenever the number of ngspice runs grows.
 
-| run | make check | .ci/run whole | ngspice runs |
-|---|---|---|---|
-| clean clone of bf21aa7, 2026-12-23, `taskset -c 0,1` | 8.4 s | 41.9 s | 0 |
+| run | make check | .ci/run whole | ngspice runs in make check | ngspice runs in make |
+|---|---|---|---|---|
+| clean clone of bf21aa7, 2026-12-23 | 8.4 s | 41.9 s | 0 | 0 |
+| clean clone of e3aa4be, 2026-12-23 | 39.8 s | 120.3 s | 4 | 12 |
 
-In that run pytest took 2.3 s and `signoff run` about 7 s (DRC 5 s, LVS and extraction 1 s each). No bench exists yet, so signoff started no ngspice run. The whole of .ci/run includes the virtual environment and the pip installs with an empty HOME, so nothing came from a cache.
+At e3aa4be pytest took 35 s, most of it in the four ngspice runs of tests/test_devices.py and tests/test_plots.py, and `signoff run` about 7 s (DRC 4 s, LVS and extraction 1 s each). `make` builds the device tables in six ngspice runs and times six bare model loads for the floor of doc/performance.md. No bench exists yet, so signoff started no ngspice run. The whole of .ci/run includes the virtual environment and the pip installs with an empty HOME, so nothing came from a cache, and it was pinned to the same two cores.
