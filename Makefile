@@ -38,7 +38,7 @@ netlist: build/netlist/transconductor.spice
 
 # LAYOUT
 build/gds/transconductor.gds: $(RECORD) $(SOURCES) | venv
-	$(ALTOGM) layout --record $(RECORD) --out build/gds
+	$(ALTOGM) layout --record $(RECORD) --out build/gds --png build/plots/transconductor.png
 
 layout: build/gds/transconductor.gds
 

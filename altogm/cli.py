@@ -35,6 +35,9 @@ def layout(arguments):
     for kind, plan in plans.items():
         print(f"altogm: {kind} row of {len(plan.gates)} gates, w {plan.w} nm, l {plan.l} nm")
     print(f"altogm: wrote {target}")
+    if arguments.png:
+        from altogm.layout import view
+        print(f"altogm: wrote {view.write_png(target, arguments.png)}")
 
 
 def tables(arguments):
@@ -82,6 +85,7 @@ def main(argv=None):
     command = commands.add_parser("layout", help="draw the layouts from the design record")
     command.add_argument("--record", default=DEFAULT_RECORD)
     command.add_argument("--out", default="build/gds")
+    command.add_argument("--png", help="also write a picture of the layout here")
     command.set_defaults(run=layout)
 
     command = commands.add_parser("tables", help="build the device tables from batch ngspice sweeps")

@@ -9,7 +9,7 @@ D2 and D3 were rerun independently before the plan was fixed, and no requirement
 
 The findings are given in full in *Design review of the gm_cell plan*.
 Parts are numbered and titled as in *gm_cell architecture*, section Order of work.
-The work so far is part 1, the transconductor cell through layout and signoff in CI.
+The work so far is part 1, the transconductor cell through layout and signoff in CI, and part 2, the device tables.
 A test that belongs to a later part is marked as not built yet.
 
 .. list-table::
@@ -60,7 +60,7 @@ A test that belongs to a later part is marked as not built yet.
      - At tt, 27 C, Ibias 1 uA vrep was 0.823 V at 1.2 V and 0.919 V at 1.8 V with the P wells at vdd, against 0.732 V at both with the wells at vrep.
      - Degrades headroom, gain and drift margins, and puts a few percent of error into n and gm.
      - Every P stack's n-well is tied to its top node, and the tables carry a VSB axis. In part 1 the body terminals of MP1 and MP2 are on vpos in ``netlist/transconductor.spice``, and the layout ties their n-well to vpos.
-     - The lvs check of signoff compares the extracted transconductor layout with that netlist, which covers the well tie in part 1. The VSB axis comes with part 2, device tables, and the predicted vrep against ngspice at 1.2 and 1.8 V within 20 mV with part 3, laws and sizing. Neither is built yet.
+     - The lvs check of signoff compares the extracted transconductor layout with that netlist, which covers the well tie in part 1. The device tables of part 2 carry VSB of 0, 0.1 and 0.2 V (doc/devices.md). The predicted vrep against ngspice at 1.2 and 1.8 V within 20 mV comes with part 3, laws and sizing, and is not built yet.
    * - D9
      - The locked table implies about 738 runs, and 4.5 s of model loading each makes 55 CPU-minutes (28 minutes on 2 cores) before tables, DRC, LVS, extraction and the tests.
      - Erodes the 60-minute CI margin.

@@ -14,7 +14,7 @@ GOOD = CASES / "table_good.tsv"
 LENGTH = 1.0                                           # um
 VDS = 0.2
 STEP = 0.002                                           # V, each side of the table's VGS
-SWEEP_END = 0.6
+SWEEP_END = 0.9
 THERMAL_VOLTAGE = 1.380649e-23 * 300.15 / 1.602176634e-19
 SIGNS = {"n": 1, "p": -1}                              # PMOS biased at minus the table's magnitudes
 KINDS = {"nfet_01v8_lvt": "n", "pfet_01v8_lvt": "p"}
@@ -118,7 +118,12 @@ def second(tmp_path_factory):
         current = float(curve["id"][point]) / 10
         vgs_low = crossing(sweep_vgs, sweep_id, current)
         vgs_high = crossing(sweep_vgs, sweep_id, 10 * current)
+        # the table's specific current sets the inversion coefficient 2 point, where gm n UT / id is 0.5
+        target = 2 * float(curve["ispec_sq"][0]) * devices.WIDTH / LENGTH
+        slope = np.gradient(np.log(sweep_id), sweep_vgs)
+        normalised = float(np.interp(math.log(target), np.log(sweep_id), slope)) * float(curve["n_wi"][0]) * THERMAL_VOLTAGE
         figures[device] = {
+            "ispec_normalised": normalised,
             "vgs": gates[kind],
             "id_per_square": float(curve["id"][point]) * LENGTH / devices.WIDTH,
             "gm_id_table": float(curve["gm_id"][point]),
@@ -141,6 +146,12 @@ def test_gm_id_matches_second_simulation(second, device):
 def test_slope_factor_matches_second_simulation(second, device):
     figures = second[device]
     assert figures["n_second"] == pytest.approx(figures["n_table"], rel=0.02)
+
+
+@pytest.mark.parametrize("device", devices.DEVICES)
+def test_specific_current_matches_second_simulation(second, device):
+    # a factor of 2 in Is moves this to 0.62 or 0.39
+    assert second[device]["ispec_normalised"] == pytest.approx(0.5, rel=0.03)
 
 
 # LOADING
@@ -231,6 +242,44 @@ def test_read_wrdata_refuses_non_finite():
 def test_read_wrdata_refuses_short_row():
     with pytest.raises(devices.TableError, match="wrdata_short_row.txt"):
         devices.read_wrdata(CASES / "wrdata_short_row.txt")
+
+
+def acm_curve(n=1.4, ispec=2e-7, temperature=27, dip=None):
+    """An ideal ACM device: gm n UT / id = 2 / (1 + sqrt(1 + 4 IC)), from a hand formula."""
+    ut = devices.thermal_voltage(temperature)
+    vgs = np.linspace(-0.4, 1.8, 221)
+    # ACM: (vgs - vt) / (n UT) = sqrt(1 + 4 IC) - 2 + ln(sqrt(1 + 4 IC) - 1), solved for IC by bisection
+    q = (vgs - 0.45) / (n * ut)
+    low, high = np.full_like(q, 1e-14), np.full_like(q, 1e6)
+    for _ in range(200):
+        middle = np.sqrt(low * high)
+        root = np.sqrt(1 + 4 * middle)
+        above = root - 2 + np.log(root - 1) > q
+        high = np.where(above, middle, high)
+        low = np.where(above, low, middle)
+    inversion = np.sqrt(low * high)
+    id_ = ispec * inversion
+    gm = id_ / (n * ut) * 2 / (1 + np.sqrt(1 + 4 * inversion))
+    if dip is not None:
+        gm[dip] *= 1.05          # a local n 5% under the plateau
+    flat = np.full_like(vgs, 1.0)
+    return vgs, {"id": id_, "gm": gm, "gds": 1e-9 * flat, "vth": 0.45 * flat, "cgg": 1e-15 * flat, "cdd": 1e-16 * flat}
+
+
+def test_curve_figures_hand_values():
+    vgs, raw = acm_curve()
+    figures = devices.curve_figures(vgs, raw, 27, 1.0)
+    assert figures["n_wi"][0] == pytest.approx(1.4, rel=1e-3)
+    assert figures["ispec_sq"][0] == pytest.approx(2e-7 / (devices.WIDTH / 1.0), rel=0.01)
+
+
+@pytest.mark.parametrize("dip", [5, 30])
+def test_slope_factor_takes_the_least(dip):
+    vgs, raw = acm_curve(dip=dip)
+    n = raw["id"] / (raw["gm"] * devices.thermal_voltage(27))
+    figures = devices.curve_figures(vgs, raw, 27, 1.0)
+    assert figures["n_wi"][0] == pytest.approx(n[dip], rel=1e-9)
+    assert figures["n_wi"][0] == pytest.approx(1.4 / 1.05, rel=1e-3)
 
 
 def test_curve_figures_refuses_zero_gm():

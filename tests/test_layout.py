@@ -162,3 +162,12 @@ def test_no_port_texts_fails(tmp_path):
     layout.write(str(path))
     with pytest.raises(export.ExportError, match="no port texts"):
         export.move_labels(path, "top", {"vbn": "met1"})
+
+
+def test_picture_of_the_layout(record, tmp_path):
+    from altogm.layout import view
+    gds = tmp_path / "transconductor.gds"
+    generator.write(record, gds)
+    png = view.write_png(gds, tmp_path / "transconductor.png", pixels=300)
+    assert png.read_bytes().startswith(b"\x89PNG\r\n\x1a\n")
+    assert png.stat().st_size > 5000

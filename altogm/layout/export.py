@@ -2,6 +2,7 @@ import os
 import tempfile
 from pathlib import Path
 
+import gdspy
 import klayout.db as kdb
 import laygo2.interface.gdspy
 
@@ -67,6 +68,9 @@ def write_gds(library, cellname, path):
     os.close(handle)
     with tempfile.NamedTemporaryFile("w", suffix=".layermap", delete=False) as layermap:
         layermap.write(tech.layermap_text())
+    # gdspy files every new cell in a library of its own as well, so a second
+    # export of the same cell in one process would fail without a fresh one
+    gdspy.current_library = gdspy.GdsLibrary()
     try:
         laygo2.interface.gdspy.export(library, filename=temporary, cellname=cellname, scale=1e-9,
                                       layermapfile=layermap.name)

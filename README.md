@@ -9,7 +9,7 @@ The specification is locked in signoff/gm_cell.limits.toml. Everything not met y
     make            # virtual environment in .venv, then the device tables, the netlist and the layout under build/
     make check      # pytest, then `signoff run signoff/gm_cell.toml`, then signoff/pending
 
-`make tables` builds the device tables in build/tables (doc/devices.md), `make plots` draws them in build/plots, `make netlist` renews the committed netlist/transconductor.spice from the record, and `make layout` writes build/gds/transconductor.gds. `bash .ci/run` is what CI runs: it installs the system packages that a fresh machine lacks and runs both commands with an empty HOME.
+`make tables` builds the device tables in build/tables (doc/devices.md), `make plots` draws them in build/plots, `make netlist` renews the committed netlist/transconductor.spice from the record, and `make layout` writes build/gds/transconductor.gds with a picture of it in build/plots/transconductor.png. `bash .ci/run` is what CI runs: it installs the system packages that a fresh machine lacks and runs both commands with an empty HOME.
 
 ## Sign-off
 

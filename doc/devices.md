@@ -56,7 +56,7 @@ tests/test_devices.py runs one more ngspice process on its own deck at tt, 27 C,
 | nfet_01v8_lvt | 0.33 | 27.691 | 27.705 | 1.3488 | 1.3487 |
 | pfet_01v8_lvt | 0.17 | 25.171 | 25.177 | 1.4853 | 1.4862 |
 
-Both lie well inside the tests' 2% limit. tests/test_plots.py checks the gm/ID figures of the next section the same way, from a fine sweep of each core device at its own size.
+Both lie well inside the tests' 2% limit. At the current that the table's ispec_sq gives for an inversion coefficient of 2, the same run finds gm n_wi UT / id = 0.4991 for the NMOS and 0.4996 for the PMOS, against 0.5, where a factor of 2 in the specific current would give 0.62 or 0.39. tests/test_plots.py checks the gm/ID figures of the next section the same way, from a fine sweep of each core device at its own size.
 
 ## The fall of gm/ID with current
 
