@@ -34,13 +34,13 @@ MISMATCH_COLUMNS = ("w_um", "l_um", "area_um2", "samples", "vt_mean", "sigma_vt_
 BOLTZMANN_Q = 8.617333262e-5                           # k/q in V/K
 
 ABOUT_N = ("n = id / (gm UT) at each point, which is the slope factor where the device is in weak inversion; "
-           "n_wi is the least n of the curve, the weak-inversion plateau")
+           "n_wi is the least n of the curve at VGS up to VT, its deep weak-inversion value")
 ABOUT_ISPEC = ("ispec_sq = Is / (W/L), with Is = id / 2 where gm n_wi UT / id = 0.5 "
                "(inversion coefficient 2 of the ACM law gm n UT / id = 2 / (1 + sqrt(1 + 4 id/Is)))")
 
 
 # the settings of the kit's own libs.tech/ngspice/spinit, and one thread; ngspice
-# reads them from the run folder, and without them the mismatch deck took half as long again
+# reads them from the run folder, and without them the mismatch deck took 1.6 times the instructions
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
@@ -74,8 +74,6 @@ def _instance(device, kind):
 
 def sweep_plan():
     """Every swept device: (name, kind, l, vds)."""
-    # NMOS and PMOS instances alternate; ngspice 45 took half as long again to
-    # expand the kit's subcircuits when all of one kind came first
     return [(f"x{kind}{li}_{di}", kind, l, vds)
             for li, l in enumerate(LENGTHS) for di, vds in enumerate(VDS) for kind in ("n", "p")]
 
@@ -107,7 +105,6 @@ def sweep_deck(library, corner):
         lines.append(f"{name} d{kind}{VDS.index(vds)} g{kind} 0 b{kind} "
                      f"sky130_fd_pr__{kind}fet_01v8_lvt w={WIDTH} l={l}")
     lines += [".control", "set num_threads=1", "set filetype=binary", "set noaskquit"]
-    # saves grouped by kind: alternating them made ngspice 45 slower and larger
     vectors = [f"{_instance(name, kind)}[{parameter}]"
                for wanted in ("n", "p") for name, kind, *_ in plan if kind == wanted for parameter in PARAMETERS]
     for start in range(0, len(vectors), 60):
@@ -117,7 +114,7 @@ def sweep_deck(library, corner):
         lines.append(f"option temp={temperature}")
         for part, (low, high, step) in enumerate(_vgs_parts()):
             lines.append(f"dc vgn {low} {high} {step} vbp 0 {VSB[-1]} {vsb_step}")
-            # a binary raw file: wrdata's text took more instructions than the sweep itself
+            # a binary raw file: wrdata's text cost almost as many instructions as the sweep
             lines.append(f"write {sweep_file(temperature, part)}")
             files.append(sweep_file(temperature, part))
     lines += ["echo altogm sweep finished", ".endc", ".end"]
@@ -137,7 +134,6 @@ def mismatch_deck(library, corner):
                 lines.append(f"{name} d{kind} g{kind} 0 0 sky130_fd_pr__{kind}fet_01v8_lvt w={w} l={l}")
                 vectors.append(f"{_instance(name, kind)}[vth]")
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set noaskquit"]
-    vectors = sorted(vectors, key=lambda vector: vector.split(".")[1][2])   # saves grouped by kind, as in the sweep
     for start in range(0, len(vectors), 60):
         lines.append("save " + " ".join(vectors[start:start + 60]))
     lines.append("op")

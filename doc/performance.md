@@ -32,10 +32,10 @@ Because wall times are this noisy, we also counted instructions with `valgrind -
 
 Each step alone is at the goal or within a few tenths above it: the sweeps took 1.20 to 1.36 times the floor and 1.32 in instructions, the mismatch step 1.22 to 1.58 and 1.37. The whole build takes 2.5 to 2.9 times the floor, so the goal is not met for the whole, because it loads the library twice per corner. We found no way to draw the mismatch samples in the sweep's process: the mismatch switch is read at load time, and `alterparam` followed by `reset` on it stopped ngspice 45 with undefined parameters of the kit.
 
-These changes brought the build to this point, each measured on its own:
+These changes brought the build to this point:
 
-- binary raw output in place of wrdata, whose text took more instructions than the sweep itself (25.97 G down to 23.39 G for the sweep deck);
+- binary raw output in place of wrdata, whose text cost almost as many instructions as the DC sweeps themselves (25.97 G down to 23.39 G for the sweep deck);
 - VGS in 10 mV steps only to 1.0 V and in 50 mV steps above;
-- VDS as instances and VGS and VSB as one nested sweep a temperature, three DC analyses in all, where stepping VDS and VSB with `alter` had needed 45;
+- VDS as instances and VGS and VSB as nested sweeps, six DC analyses in all (two VGS ranges at each temperature), where stepping VDS and VSB with `alter` had needed 45;
 - the kit's own ngspice settings (ngbehavior=hsa, ng_nomodcheck), under which the mismatch deck fell from 38.03 G to 23.64 G instructions;
-- the corners' post-processing in processes rather than threads, and one format call for a whole table.
+- the corners' post-processing in processes rather than threads, and one format call for a whole table in place of numpy's savetxt (about 0.17 s down to 0.14 s a table, in one profile).
