@@ -232,6 +232,29 @@ def test_failed_measure_leaves_no_table(tmp_path, monkeypatch, spoil, fault):
     assert fault in build_with(tmp_path, monkeypatch, fake)
 
 
+# COMMAND LINE
+
+def test_unknown_corner_stops_the_command(tmp_path, capsys):
+    from altogm import cli
+    assert cli.main(["tables", "--out", str(tmp_path), "--corners", "tt,nokit"]) == 2
+    assert "unknown corner nokit" in capsys.readouterr().err
+    assert not list(tmp_path.iterdir())
+
+
+def test_missing_pdk_root_stops_the_command(tmp_path, capsys, monkeypatch):
+    from altogm import cli
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert cli.main(["tables", "--out", str(tmp_path)]) == 2
+    assert "PDK_ROOT is not set" in capsys.readouterr().err
+
+
+def test_kit_without_the_library_stops_the_command(tmp_path, capsys, monkeypatch):
+    from altogm import cli
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    assert cli.main(["tables", "--out", str(tmp_path / "tables")]) == 2
+    assert "no combined sky130A model library" in capsys.readouterr().err
+
+
 # HELPERS
 
 def test_read_wrdata_refuses_non_finite():
