@@ -38,7 +38,7 @@ In the kit's models n_wi is reached at the bottom of the sweep and hardly moves 
 
 sigma(VT) comes from the kit's mismatch sections (tt_mm, ss_mm and ff_mm), one more ngspice process for each corner. Each holds 100 devices of each of four sizes (W = L = 0.5, 1, 2 and 4 um) for each device kind, biased at |VGS| = 0.6 V and |VDS| = 0.1 V, with the fixed seed 20261223. sigma is the sample standard deviation of the model's vth over the 100 devices of one size, and A_VT is the mean of sigma sqrt(W L) over the four sizes. Because the seed is fixed, the three corners draw the same samples, and their figures differ only through the corner's effect on vth. The files are named like mismatch_nfet_01v8_lvt_tt.tsv.
 
-The run that made these figures was `make tables` at 86c5b2e on 2026-12-23.
+The run that made these figures was `make tables` at 077c585 on 2026-12-23.
 
 | device | A_VT at tt, ss and ff (mV um) | kit's sw_mm_vth0 (mV um) |
 |---|---|---|
@@ -49,7 +49,7 @@ The kit adds sw_mm_vth0 AGAUSS(0, 1, 1) / sqrt(W L) to each device's threshold, 
 
 ## Checks against a second simulation
 
-tests/test_devices.py runs one more ngspice process on its own deck at tt, 27 C, L = 1 um, VDS = 0.2 V and VSB = 0. It takes gm/ID from two operating points 4 mV apart and n from the gate voltage that moves ID by a decade. The figures below are from that test at 86c5b2e.
+tests/test_devices.py runs one more ngspice process on its own deck at tt, 27 C, L = 1 um, VDS = 0.2 V and VSB = 0. It takes gm/ID from two operating points 4 mV apart and n from the gate voltage that moves ID by a decade. The figures below are from that test at 077c585.
 
 | device | VGS (V) | gm/ID, table (1/V) | gm/ID, second run | n, table over the decade | n, second run |
 |---|---|---|---|---|---|
@@ -60,7 +60,7 @@ Both lie well inside the tests' 2% limit. At the current that the table's ispec_
 
 ## The fall of gm/ID with current
 
-The PMOS lvt model's gm/ID falls with current even where the device is still near weak inversion. build/plots/gm_id_fall.png shows it beside the NMOS for the transconductor's first-cut core devices (design/gm_cell.toml: MN1 and MN2 at W/L = 16/0.5 um, MP1 and MP2 at 32/0.5 um, four units each), at |VDS| = 0.2 V and VSB = 0. The figures are from `make plots` on the tables of 86c5b2e.
+The PMOS lvt model's gm/ID falls with current even where the device is still near weak inversion. build/plots/gm_id_fall.png shows it beside the NMOS for the transconductor's first-cut core devices (design/gm_cell.toml: MN1 and MN2 at W/L = 16/0.5 um, MP1 and MP2 at 32/0.5 um, four units each), at |VDS| = 0.2 V and VSB = 0. The figures are from `make plots` on the tables of 077c585.
 
 | device | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|---|
