@@ -23,7 +23,7 @@ def finger_order(units):
     return [None] + order + [None]
 
 
-def diffusion_nets(order, triode, saturated, rail, middle, output, dummy_net):
+def diffusion_nets(order, rail, middle, output, dummy_net):
     terminals = {"A": (rail, middle), "B": (middle, output), None: (dummy_net, dummy_net)}
     nets = [dummy_net]
     for gate in order:
@@ -52,7 +52,7 @@ def stack_plan(kind, record, units):
     rail, middle, output, bias, signal = nets
     order = finger_order(units)
     gates = [None if gate is None else names[0] if gate == "A" else names[1] for gate in order]
-    diffusions = diffusion_nets(order, names[0], names[1], rail, middle, output, rail)
+    diffusions = diffusion_nets(order, rail, middle, output, rail)
     return templates.plan_row(
         kind, triode.w * 1000, triode.l * 1000, gates, diffusions,
         {names[0]: bias, names[1]: signal}, sides, rail, dummy_side)
@@ -76,7 +76,7 @@ def _tracks(plan, nets, offset_y):
 
 
 def build(record):
-    """Place, route and label the transconductor; returns the laygo2 library."""
+    """Place, route and label the transconductor; returns the laygo2 library and the two row plans."""
     units = record["MN1"].units
     row = templates.mos_row_template()
     ring = templates.guard_ring_template()
