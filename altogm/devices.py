@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
+from altogm.layout.rules import SD_WIDTH
+
 CORNERS = ("tt", "ss", "ff")
 DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt")
 TEMPERATURES = (-40, 27, 125)
@@ -22,7 +24,7 @@ VGS_COARSE_STEP = 0.05     # strong inversion, above the knee
 VGS_MAX = 1.8
 VDS = (0.05, 0.1, 0.2, 0.4, 0.9)
 VSB = (0.0, 0.1, 0.2)
-PARAMETERS = ("id", "gm", "gds", "vth", "cgg", "cdd")
+PARAMETERS = ("id", "gm", "gds", "vth", "cgg", "cdd", "cgso", "cgdo", "cgbo", "capbd")
 
 MISMATCH_SIZES = ((0.5, 0.5), (1.0, 1.0), (2.0, 2.0), (4.0, 4.0))   # w, l in um
 MISMATCH_SAMPLES = 100
@@ -35,6 +37,9 @@ BOLTZMANN_Q = 8.617333262e-5                           # k/q in V/K
 
 ABOUT_N = ("n = id / (gm UT) at each point, which is the slope factor where the device is in weak inversion; "
            "n_wi is the least n of the curve at VGS up to VT, its deep weak-inversion value")
+ABOUT_CAPACITANCE = ("cgg = cggb + cgso + cgdo + cgbo and cdd = cddb + cgdo + capbd, BSIM4's charge terms with the "
+                     "overlap and junction capacitances, for diffusions of half a shared source or drain "
+                     "(ad = as = W * 0.17 um, pd = ps = W + 0.34 um)")
 ABOUT_ISPEC = ("ispec_sq = Is / (W/L), with Is = id / 2 where gm n_wi UT / id = 0.5 "
                "(inversion coefficient 2 of the ACM law gm n UT / id = 2 / (1 + sqrt(1 + 4 id/Is)))")
 
@@ -67,6 +72,12 @@ def _kit_path(library):
 
 
 # DECKS
+
+def diffusions(w):
+    """Drain and source areas and perimeters of one unit that shares each diffusion with a neighbour."""
+    area = w * SD_WIDTH / 2
+    return f"ad={area:.4g} as={area:.4g} pd={w + SD_WIDTH:.4g} ps={w + SD_WIDTH:.4g}"
+
 
 def _instance(device, kind):
     return f"@m.{device}.msky130_fd_pr__{kind}fet_01v8_lvt"
@@ -103,7 +114,7 @@ def sweep_deck(library, corner):
     plan = sweep_plan()
     for name, kind, l, vds in plan:
         lines.append(f"{name} d{kind}{VDS.index(vds)} g{kind} 0 b{kind} "
-                     f"sky130_fd_pr__{kind}fet_01v8_lvt w={WIDTH} l={l}")
+                     f"sky130_fd_pr__{kind}fet_01v8_lvt w={WIDTH} l={l} {diffusions(WIDTH)}")
     lines += [".control", "set num_threads=1", "set filetype=binary", "set noaskquit"]
     vectors = [f"{_instance(name, kind)}[{parameter}]"
                for wanted in ("n", "p") for name, kind, *_ in plan if kind == wanted for parameter in PARAMETERS]
@@ -268,7 +279,9 @@ def curve_figures(vgs, raw, temperature, l):
     ispec_sq = id_at / 2 / (WIDTH / l)
     return {
         "id": id_, "gm": gm, "gds": np.abs(raw["gds"]), "gm_id": gm_id, "n": n,
-        "vt": np.abs(raw["vth"]), "cgg": np.abs(raw["cgg"]), "cdd": np.abs(raw["cdd"]),
+        "vt": np.abs(raw["vth"]),
+        "cgg": np.abs(raw["cgg"]) + np.abs(raw["cgso"]) + np.abs(raw["cgdo"]) + np.abs(raw["cgbo"]),
+        "cdd": np.abs(raw["cdd"]) + np.abs(raw["cgdo"]) + np.abs(raw["capbd"]),
         "n_wi": np.full_like(id_, n_wi), "ispec_sq": np.full_like(id_, ispec_sq),
     }
 
@@ -467,7 +480,7 @@ def _sweep_tables(library, corner, folder, temperature):
             "table": "altogm device table", "kit": kit, "library": str(library), "corner": corner,
             "device": device, "temperature_c": temperature, "w_um": WIDTH,
             "units": "V, A, S, F; for the PMOS, vgs is source to gate and vds, vsb, id and vt are magnitudes",
-            "n": ABOUT_N, "ispec_sq": ABOUT_ISPEC,
+            "n": ABOUT_N, "ispec_sq": ABOUT_ISPEC, "capacitance": ABOUT_CAPACITANCE,
         }
         path = Path(folder) / table_name(device, corner, temperature)
         write_table(path, header, {name: np.array(column) for name, column in columns.items()})

@@ -14,6 +14,8 @@ GOOD = CASES / "table_good.tsv"
 LENGTH = 1.0                                           # um
 VDS = 0.2
 STEP = 0.002                                           # V, each side of the table's VGS
+DRAIN_STEP = 0.005                                     # V, each side of the table's VDS
+FREQUENCY = 1e3                                        # Hz, for the capacitances
 SWEEP_END = 0.9
 THERMAL_VOLTAGE = 1.380649e-23 * 300.15 / 1.602176634e-19
 SIGNS = {"n": 1, "p": -1}                              # PMOS biased at minus the table's magnitudes
@@ -40,8 +42,9 @@ def weak_point(curve):
 def second_deck(library, gates):
     lines = ["* altogm second simulation, tt, 27 C", f".lib {library} tt", ".temp 27"]
     for kind, sign in SIGNS.items():
-        lines += [f"vg{kind} g{kind} 0 {sign * gates[kind]:.4f}", f"vd{kind} d{kind} 0 {sign * VDS}",
-                  f"x{kind} d{kind} g{kind} 0 0 sky130_fd_pr__{kind}fet_01v8_lvt w={devices.WIDTH} l={LENGTH}"]
+        lines += [f"vg{kind} g{kind} 0 {sign * gates[kind]:.4f} ac 1", f"vd{kind} d{kind} 0 {sign * VDS} ac 0",
+                  f"x{kind} d{kind} g{kind} 0 0 sky130_fd_pr__{kind}fet_01v8_lvt w={devices.WIDTH} l={LENGTH} "
+                  f"{devices.diffusions(devices.WIDTH)}"]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set noaskquit"]
 
     # two operating points around each table VGS
@@ -49,6 +52,25 @@ def second_deck(library, gates):
         for kind, sign in SIGNS.items():
             lines.append(f"alter vg{kind} dc = {sign * (gates[kind] + offset):.4f}")
         lines += ["op", f"wrdata {name}.txt i(vdn) i(vdp)"]
+
+    # two drain voltages around VDS at the table VGS
+    for kind, sign in SIGNS.items():
+        lines.append(f"alter vg{kind} dc = {sign * gates[kind]:.4f}")
+    for name, offset in (("drain_low", -DRAIN_STEP), ("drain_high", DRAIN_STEP)):
+        for kind, sign in SIGNS.items():
+            lines.append(f"alter vd{kind} dc = {sign * (VDS + offset):.4f}")
+        lines += ["op", f"wrdata {name}.txt i(vdn) i(vdp)"]
+    for kind, sign in SIGNS.items():
+        lines.append(f"alter vd{kind} dc = {sign * VDS:.4f}")
+    # the gate's and then the drain's admittance at a low frequency, the other node held
+    lines += [f"ac lin 1 {FREQUENCY} {FREQUENCY}",
+              f"let cgg_n = abs(imag(i(vgn))) / (2 * pi * {FREQUENCY})",
+              f"let cgg_p = abs(imag(i(vgp))) / (2 * pi * {FREQUENCY})", "wrdata gate.txt cgg_n cgg_p"]
+    for kind in SIGNS:
+        lines += [f"alter vg{kind} acmag = 0", f"alter vd{kind} acmag = 1"]
+    lines += [f"ac lin 1 {FREQUENCY} {FREQUENCY}",
+              f"let cdd_n = abs(imag(i(vdn))) / (2 * pi * {FREQUENCY})",
+              f"let cdd_p = abs(imag(i(vdp))) / (2 * pi * {FREQUENCY})", "wrdata drain.txt cdd_n cdd_p"]
 
     # fine gate sweeps
     for kind, sign in SIGNS.items():
@@ -118,11 +140,22 @@ def second(tmp_path_factory):
         current = float(curve["id"][point]) / 10
         vgs_low = crossing(sweep_vgs, sweep_id, current)
         vgs_high = crossing(sweep_vgs, sweep_id, 10 * current)
+        drain_low = abs(float(read_columns(folder / "drain_low.txt")[f"i(vd{kind})"][0]))
+        drain_high = abs(float(read_columns(folder / "drain_high.txt")[f"i(vd{kind})"][0]))
+        gate = read_columns(folder / "gate.txt")
+        drain = read_columns(folder / "drain.txt")
+
         # the table's specific current sets the inversion coefficient 2 point, where gm n UT / id is 0.5
         target = 2 * float(curve["ispec_sq"][0]) * devices.WIDTH / LENGTH
         slope = np.gradient(np.log(sweep_id), sweep_vgs)
         normalised = float(np.interp(math.log(target), np.log(sweep_id), slope)) * float(curve["n_wi"][0]) * THERMAL_VOLTAGE
         figures[device] = {
+            "gds_table": float(curve["gds"][point]),
+            "gds_second": (drain_high - drain_low) / (2 * DRAIN_STEP),
+            "cgg_table": float(curve["cgg"][point]),
+            "cgg_second": float(gate[f"cgg_{kind}"][0]),
+            "cdd_table": float(curve["cdd"][point]),
+            "cdd_second": float(drain[f"cdd_{kind}"][0]),
             "ispec_normalised": normalised,
             "vgs": gates[kind],
             "id_per_square": float(curve["id"][point]) * LENGTH / devices.WIDTH,
@@ -146,6 +179,15 @@ def test_gm_id_matches_second_simulation(second, device):
 def test_slope_factor_matches_second_simulation(second, device):
     figures = second[device]
     assert figures["n_second"] == pytest.approx(figures["n_table"], rel=0.02)
+
+
+@pytest.mark.parametrize("device", devices.DEVICES)
+def test_gds_and_capacitances_match_second_simulation(second, device):
+    # abs=0, since pytest's default absolute tolerance of 1e-12 would pass any capacitance
+    figures = second[device]
+    assert figures["gds_second"] == pytest.approx(figures["gds_table"], rel=0.02, abs=0)
+    assert figures["cgg_second"] == pytest.approx(figures["cgg_table"], rel=0.02, abs=0)
+    assert figures["cdd_second"] == pytest.approx(figures["cdd_table"], rel=0.02, abs=0)
 
 
 @pytest.mark.parametrize("device", devices.DEVICES)
@@ -286,14 +328,15 @@ def acm_curve(n=1.4, ispec=2e-7, temperature=27, dip=None):
     if dip is not None:
         gm[dip] *= 1.05          # a local n 5% under the plateau
     flat = np.full_like(vgs, 1.0)
-    return vgs, {"id": id_, "gm": gm, "gds": 1e-9 * flat, "vth": 0.45 * flat, "cgg": 1e-15 * flat, "cdd": 1e-16 * flat}
+    return vgs, {"id": id_, "gm": gm, "gds": 1e-9 * flat, "vth": 0.45 * flat, "cgg": 1e-15 * flat, "cdd": 1e-16 * flat,
+                 "cgso": 1e-16 * flat, "cgdo": 1e-16 * flat, "cgbo": 0 * flat, "capbd": 1e-16 * flat}
 
 
 def test_curve_figures_hand_values():
     vgs, raw = acm_curve()
     figures = devices.curve_figures(vgs, raw, 27, 1.0)
     assert figures["n_wi"][0] == pytest.approx(1.4, rel=1e-3)
-    assert figures["ispec_sq"][0] == pytest.approx(2e-7 / (devices.WIDTH / 1.0), rel=0.01)
+    assert figures["ispec_sq"][0] == pytest.approx(2e-7 / (devices.WIDTH / 1.0), rel=0.01, abs=0)
 
 
 @pytest.mark.parametrize("dip", [5, 30])
@@ -309,6 +352,7 @@ def test_curve_figures_refuses_zero_gm():
     vgs = np.linspace(0, 1.8, 181)
     raw = {"id": 1e-12 * np.exp(vgs / 0.035), "gm": np.full_like(vgs, 1e-6), "gds": np.full_like(vgs, 1e-9),
            "vth": np.full_like(vgs, 0.45), "cgg": np.full_like(vgs, 1e-15), "cdd": np.full_like(vgs, 1e-16)}
+    raw.update({name: np.full_like(vgs, 1e-16) for name in ("cgso", "cgdo", "cgbo", "capbd")})
     raw["gm"][90] = 0.0
     with pytest.raises(devices.TableError, match="zero current or gm"):
         devices.curve_figures(vgs, raw, 27, 1.0)
