@@ -15,7 +15,7 @@ There is one ngspice process for each corner (tt, ss and ff), and the three run 
 | VGS | -0.4 to 1.0 V in 10 mV steps, then to 1.8 V in 50 mV steps |
 | temperature | -40, 27 and 125 C |
 
-Each device, L and VDS is one instance, so a deck holds 70 instances. VGS and VSB are swept together in one nested DC sweep for each temperature and VGS range, and the device's own operating-point values (id, gm, gds, vth, cgg, cdd) are saved and written as binary raw files. The PMOS is biased at minus the NMOS voltages, and its table gives VGS from source to gate, so a positive VGS turns it on. The sweep starts at -0.4 V because the lvt PMOS at 125 C still carries more than 0.1 uA at VGS = 0 in the transconductor's sizes.
+Each device, L and VDS is one instance, so a deck holds 70 instances. Each has the drain and source areas of one layout unit that shares each diffusion with its neighbour (ad = as = W x 0.17 um, pd = ps = W + 0.34 um), as the transconductor's netlist gives them. VGS and VSB are swept together in one nested DC sweep for each temperature and VGS range, and the device's own operating-point values (id, gm, gds, vth, cgg, cdd, cgso, cgdo, cgbo, capbd) are saved and written as binary raw files. The PMOS is biased at minus the NMOS voltages, and its table gives VGS from source to gate, so a positive VGS turns it on. The sweep starts at -0.4 V because the lvt PMOS at 125 C still carries more than 0.1 uA at VGS = 0 in the transconductor's sizes.
 
 ## Tables
 
@@ -28,7 +28,7 @@ There is one file for each device, corner and temperature, named like nfet_01v8_
 | gm_id | gm / id (1/V) |
 | n | id / (gm UT), the slope factor where the device is in weak inversion |
 | vt | the model's threshold voltage at that point (V) |
-| cgg, cdd | gate and drain capacitance (F) |
+| cgg, cdd | the small-signal gate and drain capacitance (F), BSIM4's charge terms with the overlap and junction capacitances |
 | n_wi | the least n of the curve at VGS up to VT, its deep weak-inversion value |
 | ispec_sq | the specific current per square, Is / (W/L) |
 
@@ -38,7 +38,7 @@ In the kit's models n_wi is reached at the bottom of the sweep and hardly moves 
 
 sigma(VT) comes from the kit's mismatch sections (tt_mm, ss_mm and ff_mm), one more ngspice process for each corner. Each holds 100 devices of each of four sizes (W = L = 0.5, 1, 2 and 4 um) for each device kind, biased at |VGS| = 0.6 V and |VDS| = 0.1 V, with the fixed seed 20261223. sigma is the sample standard deviation of the model's vth over the 100 devices of one size, and A_VT is the mean of sigma sqrt(W L) over the four sizes. Because the seed is fixed, the three corners draw the same samples, and their figures differ only through the corner's effect on vth. The files are named like mismatch_nfet_01v8_lvt_tt.tsv.
 
-The run that made these figures was `make tables` at 077c585 on 2026-12-23.
+The run that made these figures was `make tables` at 2685f64 on 2026-12-23.
 
 | device | A_VT at tt, ss and ff (mV um) | kit's sw_mm_vth0 (mV um) |
 |---|---|---|
@@ -49,18 +49,25 @@ The kit adds sw_mm_vth0 AGAUSS(0, 1, 1) / sqrt(W L) to each device's threshold, 
 
 ## Checks against a second simulation
 
-tests/test_devices.py runs one more ngspice process on its own deck at tt, 27 C, L = 1 um, VDS = 0.2 V and VSB = 0. It takes gm/ID from two operating points 4 mV apart and n from the gate voltage that moves ID by a decade. The figures below are from that test at 077c585.
+tests/test_devices.py runs one more ngspice process on its own deck at tt, 27 C, L = 1 um, VDS = 0.2 V and VSB = 0. It takes gm/ID from two operating points 4 mV apart and n from the gate voltage that moves ID by a decade. The figures below are from that test at 2685f64.
 
 | device | VGS (V) | gm/ID, table (1/V) | gm/ID, second run | n, table over the decade | n, second run |
 |---|---|---|---|---|---|
 | nfet_01v8_lvt | 0.33 | 27.691 | 27.705 | 1.3488 | 1.3487 |
-| pfet_01v8_lvt | 0.17 | 25.171 | 25.177 | 1.4853 | 1.4862 |
+| pfet_01v8_lvt | 0.17 | 25.171 | 25.178 | 1.4853 | 1.4861 |
 
-Both lie well inside the tests' 2% limit. At the current that the table's ispec_sq gives for an inversion coefficient of 2, the same run finds gm n_wi UT / id = 0.4991 for the NMOS and 0.4996 for the PMOS, against 0.5, where a factor of 2 in the specific current would give 0.62 or 0.39. tests/test_plots.py checks the gm/ID figures of the next section the same way, from a fine sweep of each core device at its own size.
+The same run takes gds from two drain voltages 10 mV apart and the gate and drain capacitances from the imaginary part of the gate and drain source currents at 1 kHz, with the other node held.
+
+| device | gds, table (S) | gds, second run | cgg, table (F) | cgg, second run | cdd, table (F) | cdd, second run |
+|---|---|---|---|---|---|---|
+| nfet_01v8_lvt | 1.673e-08 | 1.673e-08 | 1.964e-14 | 1.964e-14 | 3.163e-15 | 3.163e-15 |
+| pfet_01v8_lvt | 1.195e-09 | 1.196e-09 | 1.037e-14 | 1.037e-14 | 1.792e-15 | 1.792e-15 |
+
+All lie well inside the tests' 2% limit. The capacitance check found that BSIM4's own cgg leaves out the overlap capacitances, 13% of the NMOS gate's total here, so the tables add them. At the current that the table's ispec_sq gives for an inversion coefficient of 2, the same run finds gm n_wi UT / id = 0.4991 for the NMOS and 0.4996 for the PMOS, against 0.5, where a factor of 2 in the specific current would give 0.62 or 0.39. tests/test_plots.py checks the gm/ID figures of the next section the same way, from a fine sweep of each core device at its own size.
 
 ## The fall of gm/ID with current
 
-The PMOS lvt model's gm/ID falls with current even where the device is still near weak inversion. build/plots/gm_id_fall.png shows it beside the NMOS for the transconductor's first-cut core devices (design/gm_cell.toml: MN1 and MN2 at W/L = 16/0.5 um, MP1 and MP2 at 32/0.5 um, four units each), at |VDS| = 0.2 V and VSB = 0. The figures are from `make plots` on the tables of 077c585.
+The PMOS lvt model's gm/ID falls with current even where the device is still near weak inversion. build/plots/gm_id_fall.png shows it beside the NMOS for the transconductor's first-cut core devices (design/gm_cell.toml: MN1 and MN2 at W/L = 16/0.5 um, MP1 and MP2 at 32/0.5 um, four units each), at |VDS| = 0.2 V and VSB = 0. The figures are from `make plots` on the tables of 2685f64.
 
 | device | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|---|

@@ -9,28 +9,28 @@ The build has two steps, because the mismatch samples need the kit's mismatch se
 
 ## Measured
 
-Each line is one run of `altogm tables --out /tmp/perf... --floor` at a3292fb on 2026-12-23, three on all eight cores and three pinned to two cores with `taskset -c 0,1`. On a busier machine earlier that day the wall times moved by about 20% from run to run, floor included.
+Each line is one run of `altogm tables --out /tmp/perf... --floor` at 2685f64 on 2026-12-23, three on all eight cores and three pinned to two cores with `taskset -c 0,1`. The wall times moved by about 20% from run to run on this machine, floor included.
 
 | cores | floor (s) | sweeps (s) | sweeps / floor | mismatch (s) | mismatch / floor | whole build / floor |
 |---|---|---|---|---|---|---|
-| 8 | 4.01 | 5.02 | 1.25 | 5.45 | 1.36 | 2.61 |
-| 8 | 3.96 | 5.32 | 1.34 | 5.29 | 1.34 | 2.68 |
-| 8 | 3.95 | 5.10 | 1.29 | 5.57 | 1.41 | 2.70 |
-| 2 | 8.01 | 10.33 | 1.29 | 11.40 | 1.42 | 2.71 |
-| 2 | 8.14 | 10.47 | 1.29 | 11.12 | 1.37 | 2.65 |
-| 2 | 8.65 | 10.80 | 1.25 | 11.60 | 1.34 | 2.59 |
+| 8 | 6.59 | 7.44 | 1.13 | 8.97 | 1.36 | 2.49 |
+| 8 | 5.52 | 6.68 | 1.21 | 6.08 | 1.10 | 2.31 |
+| 8 | 5.35 | 7.56 | 1.41 | 6.95 | 1.30 | 2.71 |
+| 2 | 8.26 | 11.89 | 1.44 | 10.51 | 1.27 | 2.71 |
+| 2 | 7.99 | 10.76 | 1.35 | 10.88 | 1.36 | 2.71 |
+| 2 | 8.15 | 10.36 | 1.27 | 10.57 | 1.30 | 2.57 |
 
-Because wall times are noisy, we also counted instructions with `valgrind --tool=callgrind` on one corner's decks (tt) at the same commit, a count that the machine's load does not move:
+Because wall times are noisy, we also counted instructions with `valgrind --tool=callgrind` on one corner's decks (tt), a count that the machine's load does not move. The sweep deck was counted at 2685f64, the other two at a3292fb, whose decks are the same:
 
 | deck | instructions | against the bare load |
 |---|---|---|
 | bare load | 17.22 G | 1 |
-| sweeps | 22.73 G | 1.32 |
+| sweeps | 24.34 G | 1.41 |
 | mismatch | 23.62 G | 1.37 |
 
 ## Against the goal
 
-Each step alone is at the goal or just above it: the sweeps took 1.25 to 1.34 times the floor and 1.32 in instructions, the mismatch step 1.34 to 1.42 and 1.37. The whole build takes 2.6 to 2.7 times the floor, so the goal is not met for the whole, because it loads the library twice per corner. We found no way to draw the mismatch samples in the sweep's process: the mismatch switch is read at load time, and `alterparam` followed by `reset` on it stopped ngspice 45 with undefined parameters of the kit.
+Each step alone is near the goal: the sweeps took 1.13 to 1.44 times the floor and 1.41 in instructions, the mismatch step 1.10 to 1.36 and 1.37. The sweeps' count rose from 1.32 to 1.41 when the tables took in the overlap and junction capacitances, four more saved values a device. The whole build takes 2.3 to 2.7 times the floor, so the goal is not met for the whole, because it loads the library twice per corner. We found no way to draw the mismatch samples in the sweep's process: the mismatch switch is read at load time, and `alterparam` followed by `reset` on it stopped ngspice 45 with undefined parameters of the kit.
 
 These changes brought the build to this point:
 
