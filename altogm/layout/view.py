@@ -1,6 +1,5 @@
 from pathlib import Path
 
-import klayout.db as kdb
 import klayout.lay as klay
 
 from altogm.devices import kit_library
