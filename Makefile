@@ -18,7 +18,7 @@ $(BIN)/.installed: requirements.txt pyproject.toml
 venv: $(BIN)/.installed
 
 # DEVICE TABLES
-build/tables/.built: altogm/devices.py | venv
+build/tables/.built: altogm/devices.py altogm/layout/rules.py | venv
 	$(ALTOGM) tables --out build/tables --floor
 	touch $@
 

@@ -105,10 +105,7 @@ def main(argv=None):
     except records.RecordError as error:
         print(f"altogm: {error}", file=sys.stderr)
         return 2
-    except RuntimeError as error:
-        print(f"altogm {arguments.command}: {error}", file=sys.stderr)
-        return 2
-    except ValueError as error:
+    except (RuntimeError, ValueError) as error:
         print(f"altogm {arguments.command}: {error}", file=sys.stderr)
         return 2
     return 0

@@ -302,13 +302,23 @@ class Table:
         order = np.argsort(self.data["vgs"][mask])
         return {name: column[mask][order] for name, column in self.data.items()}
 
+    def currents(self, w, l, vds, vsb=0.0):
+        """Drain current of a w/l device along the swept curve."""
+        return self.curve(l, vds, vsb)["id"] * w / WIDTH
+
     def gm_id_at(self, current, w, l, vds, vsb=0.0):
         """gm/ID of a w/l device at drain current `current`, interpolated in log(ID)."""
         curve = self.curve(l, vds, vsb)
-        per_device = curve["id"] * (w / l) / (WIDTH / l)
+        per_device = curve["id"] * w / WIDTH
         if not per_device[0] < current < per_device[-1]:
             raise TableError(f"{current} A lies outside the swept currents of a {w}/{l} um device")
         return float(np.interp(math.log(current), np.log(per_device), curve["gm_id"]))
+
+
+def _check_identity(path, header, corner, device, kit):
+    for key, wanted in (("corner", corner), ("device", device), ("kit", kit)):
+        if wanted is not None and header.get(key) != str(wanted):
+            raise TableError(f"{path}: a table of {key} {header.get(key)}, not {wanted}")
 
 
 def table_name(device, corner, temperature):
@@ -354,24 +364,19 @@ def load_table(path, corner=None, device=None, kit=None):
     missing = [name for name in COLUMNS if name not in names]
     if missing:
         raise TableError(f"{path}: missing column {', '.join(missing)}")
-    try:
-        array = np.array([[float(value) for value in values] for _, values in rows if len(values) == len(names)])
-    except ValueError:
-        array = None
-    if array is None or len(array) != len(rows):
-        for number, values in rows:
-            if len(values) != len(names):
-                raise TableError(f"{path}:{number}: {len(values)} values for {len(names)} columns")
-            try:
-                [float(value) for value in values]
-            except ValueError:
-                raise TableError(f"{path}:{number}: garbled value") from None
+    numbers = []
+    for number, values in rows:
+        if len(values) != len(names):
+            raise TableError(f"{path}:{number}: {len(values)} values for {len(names)} columns")
+        try:
+            numbers.append([float(value) for value in values])
+        except ValueError:
+            raise TableError(f"{path}:{number}: garbled value") from None
+    array = np.array(numbers)
     data = {name: array[:, index] for index, name in enumerate(names)}
     if not all(np.all(np.isfinite(column)) for column in data.values()):
         raise TableError(f"{path}: a value is not finite")
-    for key, wanted in (("corner", corner), ("device", device), ("kit", kit)):
-        if wanted is not None and header[key] != str(wanted):
-            raise TableError(f"{path}: a table of {key} {header[key]}, not {wanted}")
+    _check_identity(path, header, corner, device, kit)
     return Table(path, header, data)
 
 
@@ -399,9 +404,7 @@ def load_mismatch(path, corner=None, device=None, kit=None):
         rows = [dict(zip(MISMATCH_COLUMNS, map(float, values), strict=True)) for values in body[1:]]
     except (KeyError, ValueError):
         raise TableError(f"{path}: garbled mismatch table") from None
-    for key, wanted in (("corner", corner), ("device", device), ("kit", kit)):
-        if wanted is not None and header.get(key) != str(wanted):
-            raise TableError(f"{path}: a table of {key} {header.get(key)}, not {wanted}")
+    _check_identity(path, header, corner, device, kit)
     return header, rows
 
 
@@ -551,7 +554,7 @@ def _run_all(tasks, jobs, report):
     return results
 
 
-def measure_floor(library, corners=CORNERS, jobs=None, work=None, report=print):
+def measure_floor(library, corners=CORNERS, jobs=None, work=None):
     """Wall time of one bare model load per corner, run side by side as the build runs them."""
     jobs = jobs or default_jobs()
     with tempfile.TemporaryDirectory(dir=work) as folder:
@@ -566,16 +569,18 @@ def _sweep_step(library, corners, runs, jobs, report):
     results = []
     errors = []
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        pending = {pool.submit(_sweep_run, library, corner, runs / f"sweep_{corner}"): corner for corner in corners}
+        # a future's temperature is None for the ngspice run, and set for its tables
+        pending = {pool.submit(_sweep_run, library, corner, runs / f"sweep_{corner}"): (corner, None)
+                   for corner in corners}
         while pending:
             future = next(as_completed(pending))
-            corner = pending.pop(future)
+            corner, temperature = pending.pop(future)
             try:
                 result = future.result()
             except TableError as error:
                 errors.append(str(error))
                 continue
-            if isinstance(corner, str):
+            if temperature is None:
                 report(f"tables: {corner} sweep done in {result.seconds:.1f} s")
                 for temperature in TEMPERATURES:
                     task = pool.submit(_sweep_tables, library, corner, runs / f"sweep_{corner}", temperature)

@@ -73,7 +73,7 @@ def core_sizes(record):
 
 def gm_id_or_nan(table, current, w, l):
     """gm/ID of a w/l device, or NaN where the current lies outside its swept curve."""
-    swept = table.curve(l, VDS, VSB)["id"] * w / devices.WIDTH
+    swept = table.currents(w, l, VDS, VSB)
     if not swept[0] < current < swept[-1]:
         return math.nan
     return table.gm_id_at(current, w, l, VDS, VSB)
@@ -88,7 +88,7 @@ def _falls(tables, record):
                 if Path(table.header["kit"]).name != record.kit:
                     raise devices.TableError(f"{table.path}: a table of kit {table.header['kit']}, "
                                              f"the record is for {record.kit}")
-                least = float(table.curve(l, VDS, VSB)["id"][0] * w / devices.WIDTH)
+                least = float(table.currents(w, l, VDS, VSB)[0])
                 low, high = (gm_id_or_nan(table, current, w, l) for current in FALL_BAND)
                 rows.append(Fall(device, names, w, l, corner, temperature, least, low, high))
     return rows

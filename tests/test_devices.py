@@ -6,7 +6,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from altogm import devices
+from altogm import cli, devices
 from conftest import CASES, ROOT
 
 TABLES = ROOT / "build" / "tables"
@@ -47,21 +47,17 @@ def second_deck(library, gates):
                   f"{devices.diffusions(devices.WIDTH)}"]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set noaskquit"]
 
-    # two operating points around each table VGS
-    for name, offset in (("low", -STEP), ("high", STEP)):
+    def operating_points(source, centres, step, names):
+        # two operating points either side of each device's centre value, which is restored after
+        for name, offset in zip(names, (-step, step)):
+            for kind, sign in SIGNS.items():
+                lines.append(f"alter {source}{kind} dc = {sign * (centres[kind] + offset):.4f}")
+            lines.extend(["op", f"wrdata {name}.txt i(vdn) i(vdp)"])
         for kind, sign in SIGNS.items():
-            lines.append(f"alter vg{kind} dc = {sign * (gates[kind] + offset):.4f}")
-        lines += ["op", f"wrdata {name}.txt i(vdn) i(vdp)"]
+            lines.append(f"alter {source}{kind} dc = {sign * centres[kind]:.4f}")
 
-    # two drain voltages around VDS at the table VGS
-    for kind, sign in SIGNS.items():
-        lines.append(f"alter vg{kind} dc = {sign * gates[kind]:.4f}")
-    for name, offset in (("drain_low", -DRAIN_STEP), ("drain_high", DRAIN_STEP)):
-        for kind, sign in SIGNS.items():
-            lines.append(f"alter vd{kind} dc = {sign * (VDS + offset):.4f}")
-        lines += ["op", f"wrdata {name}.txt i(vdn) i(vdp)"]
-    for kind, sign in SIGNS.items():
-        lines.append(f"alter vd{kind} dc = {sign * VDS:.4f}")
+    operating_points("vg", gates, STEP, ("low", "high"))
+    operating_points("vd", {kind: VDS for kind in SIGNS}, DRAIN_STEP, ("drain_low", "drain_high"))
     # the gate's and then the drain's admittance at a low frequency, the other node held
     lines += [f"ac lin 1 {FREQUENCY} {FREQUENCY}",
               f"let cgg_n = abs(imag(i(vgn))) / (2 * pi * {FREQUENCY})",
@@ -277,21 +273,18 @@ def test_failed_measure_leaves_no_table(tmp_path, monkeypatch, spoil, fault):
 # COMMAND LINE
 
 def test_unknown_corner_stops_the_command(tmp_path, capsys):
-    from altogm import cli
     assert cli.main(["tables", "--out", str(tmp_path), "--corners", "tt,nokit"]) == 2
     assert "unknown corner nokit" in capsys.readouterr().err
     assert not list(tmp_path.iterdir())
 
 
 def test_missing_pdk_root_stops_the_command(tmp_path, capsys, monkeypatch):
-    from altogm import cli
     monkeypatch.delenv("PDK_ROOT", raising=False)
     assert cli.main(["tables", "--out", str(tmp_path)]) == 2
     assert "PDK_ROOT is not set" in capsys.readouterr().err
 
 
 def test_kit_without_the_library_stops_the_command(tmp_path, capsys, monkeypatch):
-    from altogm import cli
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     assert cli.main(["tables", "--out", str(tmp_path / "tables")]) == 2
     assert "no combined sky130A model library" in capsys.readouterr().err
