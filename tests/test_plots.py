@@ -69,7 +69,8 @@ def test_fall_matches_a_second_simulation(tables, record, tmp_path):
     for kind, row in (("n", rows["nfet_01v8_lvt"]), ("p", rows["pfet_01v8_lvt"])):
         sign = 1 if kind == "n" else -1
         lines += [f"vg{kind} g{kind} 0 0", f"vd{kind} d{kind} 0 {sign * plots.VDS}",
-                  f"x{kind} d{kind} g{kind} 0 0 sky130_fd_pr__{kind}fet_01v8_lvt w={row.w} l={row.l}"]
+                  f"x{kind} d{kind} g{kind} 0 0 sky130_fd_pr__{kind}fet_01v8_lvt w={row.w} l={row.l} "
+                  f"{devices.diffusions(row.w)}"]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for kind, sign in (("n", 1), ("p", -1)):
         lines += [f"dc vg{kind} 0 {sign * 0.7} {sign * 0.001}", f"wrdata fall_{kind}.txt i(vd{kind})"]

@@ -36,7 +36,7 @@ Python packages are pinned in requirements.txt and come from PyPI as named. layg
 
 The layouts are drawn with laygo2 on our own sky130 technology in altogm/layout: the layer map, a 10 nm placement grid, met1/met2 and met2/met3 routing grids, and templates for MOS rows (units in a line with a dummy at each end, gate straps on li1 and met1), tap guard rings (p+ around NMOS, n+ in the n-well around PMOS) and vias. The transconductor's N and P stacks each sit in one row with their units in ABBA order.
 
-klayout.db is used after laygo2's GDS export, in altogm/layout/export.py, for two mends. laygo2 0.6.9's gdspy writer puts pin texts on layer 0/0, where Magic and KLayout attach them to nothing, so each text is moved onto the label layer of its pin's metal. The same writer takes our nm integers for um, so the layout is scaled by 1/1000. The tests also read the GDS with klayout.db.
+klayout.db is used after laygo2's GDS export, in altogm/layout/export.py, for two mends. laygo2 0.6.9's gdspy writer puts pin texts on layer 0/0, where Magic and KLayout attach them to nothing, so each text is moved onto the label layer of its pin's metal. The same writer takes our nm integers for um, so the layout is scaled by 1/1000. The tests also read the GDS with klayout.db, and altogm/layout/view.py draws the layout's picture with klayout.lay.
 
 ## Repository
 
