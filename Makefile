@@ -18,14 +18,14 @@ $(BIN)/.installed: requirements.txt pyproject.toml
 venv: $(BIN)/.installed
 
 # DEVICE TABLES
-build/tables/.built: altogm/devices.py altogm/layout/rules.py | venv
+build/tables/.built: altogm/devices.py altogm/kit.py | venv
 	$(ALTOGM) tables --out build/tables --floor
 	touch $@
 
 tables: build/tables/.built
 
 plots: build/tables/.built
-	$(ALTOGM) tables --out build/tables --plot
+	$(ALTOGM) tables --out build/tables --plot --record $(RECORD)
 
 # NETLISTS
 # The build writes under build/; `make netlist` renews the committed copy,

@@ -28,8 +28,11 @@ def netlist(arguments):
 
 
 def layout(arguments):
+    from altogm import kit
     from altogm.layout import transconductor
     design = records.load(arguments.record)
+    if arguments.png:
+        kit.layer_properties()          # before anything is written
     target = Path(arguments.out) / "transconductor.gds"
     plans = transconductor.write(design, target)
     for kind, plan in plans.items():
@@ -41,13 +44,14 @@ def layout(arguments):
 
 
 def tables(arguments):
-    from altogm import devices
+    from altogm import devices, kit
     out = Path(arguments.out)
     corners = tuple(arguments.corners.split(","))
     unknown = [corner for corner in corners if corner not in devices.CORNERS]
     if unknown:
         raise devices.TableError(f"unknown corner {', '.join(unknown)} (known: {', '.join(devices.CORNERS)})")
-    library = devices.kit_library()
+    library = kit.model_library()
+    design = records.load(arguments.record) if arguments.plot else None
     jobs = arguments.jobs or devices.default_jobs()
     wanted = [out / devices.table_name(device, corner, temperature)
               for device in devices.DEVICES for corner in corners for temperature in devices.TEMPERATURES]
@@ -69,7 +73,7 @@ def tables(arguments):
                 print(f"altogm: {line}")
     if arguments.plot:
         from altogm import plots
-        written = plots.write_plots(out, Path(arguments.plots))
+        written = plots.write_plots(out, Path(arguments.plots), design)
         print(f"altogm: {len(written)} plots in {arguments.plots}")
 
 
@@ -97,6 +101,7 @@ def main(argv=None):
                          help="time one bare model load per corner before and after the build")
     command.add_argument("--plot", action="store_true", help="write PNGs of the tables")
     command.add_argument("--plots", default="build/plots")
+    command.add_argument("--record", default=DEFAULT_RECORD, help="design record whose core devices the gm/ID fall shows")
     command.set_defaults(run=tables)
 
     arguments = parser.parse_args(argv)

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import shutil
 import subprocess
 import tempfile
@@ -10,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from altogm.layout.rules import SD_WIDTH
+from altogm import kit
 
 CORNERS = ("tt", "ss", "ff")
 DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt")
@@ -39,7 +40,7 @@ ABOUT_N = ("n = id / (gm UT) at each point, which is the slope factor where the 
            "n_wi is the least n of the curve at VGS up to VT, its deep weak-inversion value")
 ABOUT_CAPACITANCE = ("cgg = cggb + cgso + cgdo + cgbo and cdd = cddb + cgdo + capbd, BSIM4's charge terms with the "
                      "overlap and junction capacitances, for diffusions of half a shared source or drain "
-                     "(ad = as = W * 0.17 um, pd = ps = W + 0.34 um)")
+                     f"(ad = as = W * {kit.SD_WIDTH / 2:g} um, pd = ps = W + {kit.SD_WIDTH:g} um)")
 ABOUT_ISPEC = ("ispec_sq = Is / (W/L), with Is = id / 2 where gm n_wi UT / id = 0.5 "
                "(inversion coefficient 2 of the ACM law gm n UT / id = 2 / (1 + sqrt(1 + 4 id/Is)))")
 
@@ -47,6 +48,14 @@ ABOUT_ISPEC = ("ispec_sq = Is / (W/L), with Is = id / 2 where gm n_wi UT / id = 
 # the settings of the kit's own libs.tech/ngspice/spinit, and one thread; ngspice
 # reads them from the run folder, and without them the mismatch deck took 1.6 times the instructions
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+# Newton iterations by count (operating point, each DC sweep point, each transient
+# step), so that a deck that does not converge stops on a count and not on the clock
+ITERATION_LIMITS = ".option itl1=100 itl2=50 itl4=10"
+
+# a hung process is stopped after this many seconds; the iteration limits stop any
+# deck that fails to converge long before it
+BACKSTOP_SECONDS = 900
 
 
 class TableError(RuntimeError):
@@ -57,27 +66,7 @@ def thermal_voltage(temperature):
     return BOLTZMANN_Q * (temperature + 273.15)
 
 
-def kit_library(pdk_root=None):
-    root = pdk_root or os.environ.get("PDK_ROOT")
-    if not root:
-        raise TableError("PDK_ROOT is not set, so the sky130A models can't be found")
-    library = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not library.is_file():
-        raise TableError(f"no combined sky130A model library at {library}")
-    return library
-
-
-def _kit_path(library):
-    return str(Path(library).parents[2])
-
-
 # DECKS
-
-def diffusions(w):
-    """Drain and source areas and perimeters of one unit that shares each diffusion with a neighbour."""
-    area = w * SD_WIDTH / 2
-    return f"ad={area:.4g} as={area:.4g} pd={w + SD_WIDTH:.4g} ps={w + SD_WIDTH:.4g}"
-
 
 def _instance(device, kind):
     return f"@m.{device}.msky130_fd_pr__{kind}fet_01v8_lvt"
@@ -107,14 +96,14 @@ def sweep_deck(library, corner):
     vsb_step = VSB[1] - VSB[0]
     if not np.allclose(np.diff(VSB), vsb_step) or VSB[0] != 0:
         raise TableError(f"VSB values {VSB} must start at 0 in even steps, for ngspice's nested sweep")
-    lines = [f"* altogm device sweep, corner {corner}", f".lib {library} {corner}",
+    lines = [f"* altogm device sweep, corner {corner}", f".lib {library} {corner}", ITERATION_LIMITS,
              "vgn gn 0 0", "egp gp 0 gn 0 -1", "vbp bp 0 0", "ebn bn 0 bp 0 -1"]
     for index, vds in enumerate(VDS):
         lines += [f"vdn{index} dn{index} 0 {vds}", f"vdp{index} dp{index} 0 {-vds}"]
     plan = sweep_plan()
     for name, kind, l, vds in plan:
         lines.append(f"{name} d{kind}{VDS.index(vds)} g{kind} 0 b{kind} "
-                     f"sky130_fd_pr__{kind}fet_01v8_lvt w={WIDTH} l={l} {diffusions(WIDTH)}")
+                     f"sky130_fd_pr__{kind}fet_01v8_lvt w={WIDTH} l={l} {kit.diffusion_text(WIDTH)}")
     lines += [".control", "set num_threads=1", "set filetype=binary", "set noaskquit"]
     vectors = [f"{_instance(name, kind)}[{parameter}]"
                for wanted in ("n", "p") for name, kind, *_ in plan if kind == wanted for parameter in PARAMETERS]
@@ -135,7 +124,7 @@ def sweep_deck(library, corner):
 def mismatch_deck(library, corner):
     vgs, vds = MISMATCH_BIAS
     lines = [f"* altogm mismatch sample, corner {corner}_mm, seed {MISMATCH_SEED}",
-             f".lib {library} {corner}_mm", f".option seed={MISMATCH_SEED}",
+             f".lib {library} {corner}_mm", ITERATION_LIMITS, f".option seed={MISMATCH_SEED}",
              f"vgn gn 0 {vgs}", f"vgp gp 0 {-vgs}", f"vdn dn 0 {vds}", f"vdp dp 0 {-vds}"]
     vectors = []
     for size, (w, l) in enumerate(MISMATCH_SIZES):
@@ -157,21 +146,35 @@ def mismatch_deck(library, corner):
     return "\n".join(lines) + "\n", files
 
 
+def deck_seed(path):
+    """The seed that a deck sets with .option seed=N; a deck without one draws a new sample each run."""
+    seeds = re.findall(r"^\.options? .*\bseed *= *(\d+)", Path(path).read_text(), re.M | re.I)
+    if len(seeds) != 1:
+        raise TableError(f"{path}: {len(seeds)} seed options, so its mismatch sample can't be repeated")
+    return int(seeds[0])
+
+
 def bare_deck(library, corner):
     # batch ngspice exits 1 on a deck with no circuit, so the floor solves one resistor
-    return (f"* altogm bare model load, corner {corner}\n.lib {library} {corner}\n"
+    return (f"* altogm bare model load, corner {corner}\n.lib {library} {corner}\n{ITERATION_LIMITS}\n"
             "vload load 0 0\nrload load 0 1k\n"
             ".control\nset num_threads=1\nop\necho altogm load finished\n.endc\n.end\n"), []
 
 
 # NGSPICE
 
-def run_ngspice(deck, folder, outputs, marker, timeout=900):
-    """Run one batch ngspice in its own folder; every failure raises."""
+def run_ngspice(deck, folder, outputs, marker, timeout=BACKSTOP_SECONDS, files=None):
+    """Run one batch ngspice in its own folder; every failure raises.
+
+    files are more inputs written beside the deck, such as circuits that its
+    control block sources.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "deck.sp").write_text(deck)
+    for name, text in (files or {}).items():
+        (folder / name).write_text(text)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
@@ -239,7 +242,10 @@ def read_raw(path):
         raise TableError(f"{path}: {count} variables announced, fewer listed")
     names = []
     for line in header[start:start + count]:
-        name = line.split("\t")[2]
+        fields = line.split("\t")
+        if len(fields) < 4 or fields[0] or not fields[2]:
+            raise TableError(f"{path}: garbled variable line {line!r}")
+        name = fields[2]
         if name[:2] in ("i(", "v(") and name.endswith(")"):
             name = name[2:-1]
         names.append(name)
@@ -336,24 +342,30 @@ def write_table(path, header, columns):
         stream.write((row * len(data)) % tuple(data.ravel()))
 
 
-def load_table(path, corner=None, device=None, kit=None):
-    """Read a table and refuse one of another corner, device or kit."""
-    path = Path(path)
+def _read_tsv(path):
+    """Header, column names and numbered rows of a table file; a header line without its colon raises."""
     try:
         text = path.read_text()
     except OSError as error:
         raise TableError(f"{path}: can't read the table ({error.strerror})") from None
     header, rows, names = {}, [], None
     for number, line in enumerate(text.splitlines(), 1):
-        if line.startswith("# "):
+        if line.startswith("#"):
             key, separator, value = line[2:].partition(": ")
-            if not separator:
+            if not line.startswith("# ") or not separator or not key:
                 raise TableError(f"{path}:{number}: garbled header line")
             header[key] = value
         elif names is None:
             names = line.split("\t")
         elif line.strip():
             rows.append((number, line.split("\t")))
+    return header, names, rows
+
+
+def load_table(path, corner=None, device=None, kit=None):
+    """Read a table and refuse one of another corner, device or kit (by name, such as sky130A)."""
+    path = Path(path)
+    header, names, rows = _read_tsv(path)
     for key in ("table", "kit", "corner", "device", "temperature_c", "w_um"):
         if key not in header:
             raise TableError(f"{path}: header has no {key}")
@@ -389,21 +401,25 @@ def write_mismatch(path, header, rows):
 
 
 def load_mismatch(path, corner=None, device=None, kit=None):
-    """Read a mismatch table: its header (with avt_mv_um as a number) and its rows."""
+    """Read a mismatch table: its header (with avt_mv_um and seed as numbers) and its rows."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise TableError(f"{path}: can't read the table ({error.strerror})") from None
-    header = dict(line[2:].split(": ", 1) for line in lines if line.startswith("# ") and ": " in line)
-    body = [line.split("\t") for line in lines if line and not line.startswith("#")]
-    if header.get("table") != "altogm mismatch table" or not body or body[0] != list(MISMATCH_COLUMNS):
+    header, names, body = _read_tsv(path)
+    if header.get("table") != "altogm mismatch table" or names != list(MISMATCH_COLUMNS) or not body:
         raise TableError(f"{path}: not an altogm mismatch table")
+    for key in ("kit", "corner", "device", "seed", "avt_mv_um"):
+        if key not in header:
+            raise TableError(f"{path}: header has no {key}")
     try:
         header["avt_mv_um"] = float(header["avt_mv_um"])
-        rows = [dict(zip(MISMATCH_COLUMNS, map(float, values), strict=True)) for values in body[1:]]
-    except (KeyError, ValueError):
-        raise TableError(f"{path}: garbled mismatch table") from None
+        header["seed"] = int(header["seed"])
+    except ValueError:
+        raise TableError(f"{path}: garbled avt_mv_um or seed in the header") from None
+    rows = []
+    for number, values in body:
+        try:
+            rows.append(dict(zip(MISMATCH_COLUMNS, map(float, values), strict=True)))
+        except ValueError:
+            raise TableError(f"{path}:{number}: garbled row") from None
     _check_identity(path, header, corner, device, kit)
     return header, rows
 
@@ -439,7 +455,6 @@ def _sweep_run(library, corner, folder):
 def _sweep_tables(library, corner, folder, temperature):
     """The NMOS and PMOS tables of one corner and temperature, from the sweep's output."""
     start = time.monotonic()
-    kit = _kit_path(library)
     parts = []
     for part, (low, high, step) in enumerate(_vgs_parts()):
         path = Path(folder) / sweep_file(temperature, part)
@@ -480,7 +495,8 @@ def _sweep_tables(library, corner, folder, temperature):
                 for column in COLUMNS[4:]:
                     columns[column] += list(figures[column])
         header = {
-            "table": "altogm device table", "kit": kit, "library": str(library), "corner": corner,
+            "table": "altogm device table", "kit": kit.kit_name(library), "library": kit.portable(library),
+            "corner": corner,
             "device": device, "temperature_c": temperature, "w_um": WIDTH,
             "units": "V, A, S, F; for the PMOS, vgs is source to gate and vds, vsb, id and vt are magnitudes",
             "n": ABOUT_N, "ispec_sq": ABOUT_ISPEC, "capacitance": ABOUT_CAPACITANCE,
@@ -495,6 +511,7 @@ def _mismatch_corner(library, corner, folder):
     start = time.monotonic()
     deck, outputs = mismatch_deck(library, corner)
     run_ngspice(deck, folder, outputs, "altogm mismatch finished")
+    seed = deck_seed(Path(folder) / "deck.sp")
     values = {}
     for name in outputs:
         values.update(read_wrdata(Path(folder) / name))
@@ -512,8 +529,8 @@ def _mismatch_corner(library, corner, folder):
             rows.append({"w_um": w, "l_um": l, "area_um2": w * l, "samples": len(sample),
                          "vt_mean": sample.mean(), "sigma_vt_mv": 1000 * sample.std(ddof=1)})
         header = {
-            "table": "altogm mismatch table", "kit": _kit_path(library), "library": str(library),
-            "corner": f"{corner}_mm", "device": device, "temperature_c": 27, "seed": MISMATCH_SEED,
+            "table": "altogm mismatch table", "kit": kit.kit_name(library), "library": kit.portable(library),
+            "corner": f"{corner}_mm", "device": device, "temperature_c": 27, "seed": seed,
             "bias": f"|vgs| {MISMATCH_BIAS[0]} V, |vds| {MISMATCH_BIAS[1]} V",
             "avt_mv_um": f"{pelgrom(rows):.4g}",
             "sigma_vt": "sample standard deviation of the model's vth over the devices of one size",
@@ -600,7 +617,7 @@ def build(out, library=None, corners=CORNERS, jobs=None, mismatch=True, report=p
     step can be timed against one bare model load per corner. Returns the
     tables written and the seconds of each step.
     """
-    library = library or kit_library()
+    library = library or kit.model_library()
     out = Path(out)
     runs = out / "runs"
     shutil.rmtree(runs, ignore_errors=True)

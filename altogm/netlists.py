@@ -2,18 +2,9 @@ from pathlib import Path
 
 import jinja2
 
-from altogm.layout.rules import SD_WIDTH
+from altogm import kit
 
 TEMPLATES = Path(__file__).parent / "templates"
-
-
-def _area(device):
-    # each unit owns half of the shared diffusion on either side
-    return f"{device.w * SD_WIDTH / 2:.4g}"
-
-
-def _perimeter(device):
-    return f"{device.w + SD_WIDTH:.4g}"
 
 
 def render_transconductor(record, record_name=None):
@@ -27,5 +18,5 @@ def render_transconductor(record, record_name=None):
         record=record_name or record.path,
         units=record["MN1"].units,
         mn1=record["MN1"], mn2=record["MN2"], mp1=record["MP1"], mp2=record["MP2"],
-        area=_area, perimeter=_perimeter,
+        diffusion=kit.diffusion_text,
     )

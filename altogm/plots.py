@@ -7,9 +7,6 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
 from altogm import devices
-from altogm import record as records
-
-RECORD = Path(__file__).resolve().parents[1] / "design" / "gm_cell.toml"
 VDS = 0.2                                              # V, magnitude
 VSB = 0.0
 SIZE = (6.4, 4.8)                                      # in
@@ -85,7 +82,7 @@ def _falls(tables, record):
         for corner in devices.CORNERS:
             for temperature in devices.TEMPERATURES:
                 table = tables[device, corner, temperature]
-                if Path(table.header["kit"]).name != record.kit:
+                if table.header["kit"] != record.kit:
                     raise devices.TableError(f"{table.path}: a table of kit {table.header['kit']}, "
                                              f"the record is for {record.kit}")
                 least = float(table.currents(w, l, VDS, VSB)[0])
@@ -94,9 +91,8 @@ def _falls(tables, record):
     return rows
 
 
-def gm_id_fall(tables_dir, record=None):
+def gm_id_fall(tables_dir, record):
     """gm/ID at both ends of the bias band for each core device size, corner and temperature."""
-    record = record or records.load(RECORD)
     return _falls(load_tables(tables_dir), record)
 
 
@@ -108,16 +104,11 @@ def _figure(columns=1):
     return figure, figure.subplots(1, columns, sharey=True, squeeze=False)[0]
 
 
-def _save(figure, path):
-    figure.savefig(path, dpi=DPI)
-    return path
-
-
 def _lengths(table):
     return np.unique(table.data["l_um"])
 
 
-def gm_id_figure(table, device, corner, temperature, path):
+def gm_id_figure(table, device, corner, temperature):
     figure, (axes,) = _figure()
     for l in _lengths(table):
         curve = table.curve(l, VDS, VSB)
@@ -127,10 +118,10 @@ def gm_id_figure(table, device, corner, temperature, path):
     axes.set_title(f"{device} {corner} {temperature} °C, {BIAS}")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize="small")
-    return _save(figure, path)
+    return figure
 
 
-def n_figure(table, device, corner, temperature, path):
+def n_figure(table, device, corner, temperature):
     figure, (axes,) = _figure()
     for l in _lengths(table):
         curve = table.curve(l, VDS, VSB)
@@ -142,10 +133,10 @@ def n_figure(table, device, corner, temperature, path):
     axes.set_title(f"{device} {corner} {temperature} °C, {BIAS}")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize="small")
-    return _save(figure, path)
+    return figure
 
 
-def fall_figure(tables, falls, path):
+def fall_figure(tables, falls):
     sizes = list(dict.fromkeys((row.device, row.w, row.l) for row in falls))
     figure, panels = _figure(len(sizes))
     currents = np.geomspace(*FALL_SPAN, 81)
@@ -169,12 +160,16 @@ def fall_figure(tables, falls, path):
         axes.legend(fontsize="x-small", loc="upper right")
     panels[0].set_ylabel("gm/ID (1/V)")
     figure.suptitle(f"gm/ID against current, {BIAS}", fontsize="medium")
-    return _save(figure, path)
+    return figure
 
 
-def write_plots(tables_dir, plots_dir, record=None, report=print):
+def _save(figure, path):
+    figure.savefig(path, dpi=DPI)
+    return path
+
+
+def write_plots(tables_dir, plots_dir, record, report=print):
     """PNG figures of every device table and of the core devices' gm/ID fall; returns their paths."""
-    record = record or records.load(RECORD)
     tables = load_tables(tables_dir)
     falls = _falls(tables, record)
     plots_dir = Path(plots_dir)
@@ -183,13 +178,13 @@ def write_plots(tables_dir, plots_dir, record=None, report=print):
 
     for prefix, draw, what in (("gm_id", gm_id_figure, "gm/ID against ID/(W/L)"),
                                ("n", n_figure, "n against VGS")):
-        paths = [draw(table, device, corner, temperature,
-                      plots_dir / f"{prefix}_{device}_{corner}_{temperature}C.png")
+        paths = [_save(draw(table, device, corner, temperature),
+                       plots_dir / f"{prefix}_{device}_{corner}_{temperature}C.png")
                  for (device, corner, temperature), table in tables.items()]
         report(f"plots: {len(paths)} figures of {what} in {plots_dir}")
         written += paths
 
-    written.append(fall_figure(tables, falls, plots_dir / "gm_id_fall.png"))
+    written.append(_save(fall_figure(tables, falls), plots_dir / "gm_id_fall.png"))
     summary = ", ".join(f"{row.device} {row.fall_percent:.0f} %" for row in falls
                         if (row.corner, row.temperature) == ("tt", 27))
     unbiased = sorted({f"{row.device} {row.corner} {row.temperature} °C" for row in falls

@@ -5,6 +5,18 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 RECORD = ROOT / "design" / "gm_cell.toml"
+FIGURES = ROOT / "build" / "tests"
+
+
+def hand_diffusion(w):
+    """ad, as, pd and ps of a unit W um wide, from the drawn geometry and not from altogm.
+
+    A source or drain column between two gates is a 0.17 um contact with 0.085 um
+    to each gate, 0.34 um in all, and each unit owns half of the columns on its sides.
+    """
+    column = 0.17 + 2 * 0.085
+    area = w * column / 2
+    return f"ad={area:.4g} as={area:.4g} pd={w + column:.4g} ps={w + column:.4g}"
 
 
 @pytest.fixture(scope="session")

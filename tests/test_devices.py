@@ -1,13 +1,12 @@
 import math
 import os
 import shutil
-import subprocess
 
 import numpy as np
 import pytest
 
-from altogm import cli, devices
-from conftest import CASES, ROOT
+from altogm import cli, devices, kit
+from conftest import CASES, FIGURES, ROOT, hand_diffusion
 
 TABLES = ROOT / "build" / "tables"
 GOOD = CASES / "table_good.tsv"
@@ -17,14 +16,24 @@ STEP = 0.002                                           # V, each side of the tab
 DRAIN_STEP = 0.005                                     # V, each side of the table's VDS
 FREQUENCY = 1e3                                        # Hz, for the capacitances
 SWEEP_END = 0.9
-THERMAL_VOLTAGE = 1.380649e-23 * 300.15 / 1.602176634e-19
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
 SIGNS = {"n": 1, "p": -1}                              # PMOS biased at minus the table's magnitudes
 KINDS = {"nfet_01v8_lvt": "n", "pfet_01v8_lvt": "p"}
 MARKER = "second simulation finished"
 
+# one circuit per corner, each at its own temperature, and two body biases in each
+AXES = (("tt", 27), ("ss", -40), ("ff", 125))
+BODY = (0.0, 0.2)                                      # VSB, V
+POINTS = [(corner, temperature, vsb, device) for corner, temperature in AXES for vsb in BODY for device in KINDS]
 
-def table_path(device):
-    path = TABLES / devices.table_name(device, "tt", 27)
+
+def thermal_voltage(temperature):
+    return BOLTZMANN * (temperature + 273.15) / CHARGE
+
+
+def table_path(device, corner="tt", temperature=27):
+    path = TABLES / devices.table_name(device, corner, temperature)
     if not path.is_file():
         pytest.fail(f"no device table at {path}; run `make tables` first")
     return path
@@ -39,25 +48,56 @@ def weak_point(curve):
     return int(np.argmin(weak)) - 1
 
 
-def second_deck(library, gates):
-    lines = ["* altogm second simulation, tt, 27 C", f".lib {library} tt", ".temp 27"]
-    for kind, sign in SIGNS.items():
-        lines += [f"vg{kind} g{kind} 0 {sign * gates[kind]:.4f} ac 1", f"vd{kind} d{kind} 0 {sign * VDS} ac 0",
-                  f"x{kind} d{kind} g{kind} 0 0 sky130_fd_pr__{kind}fet_01v8_lvt w={devices.WIDTH} l={LENGTH} "
-                  f"{devices.diffusions(devices.WIDTH)}"]
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set noaskquit"]
+def axis_name(kind, index):
+    return f"{kind}{index}"
 
-    def operating_points(source, centres, step, names):
-        # two operating points either side of each device's centre value, which is restored after
-        for name, offset in zip(names, (-step, step)):
+
+def axis_circuit(library, corner, gates):
+    """Both kinds at each body bias; the NMOS bulk sits at -VSB and the PMOS n-well at +VSB."""
+    lines = [f".lib {library} {corner}", devices.ITERATION_LIMITS]
+    for kind, sign in SIGNS.items():
+        for index, vsb in enumerate(BODY):
+            name = axis_name(kind, index)
+            lines += [f"vg{name} g{name} 0 {sign * gates[corner, vsb, kind]:.4f}",
+                      f"vd{name} d{name} 0 {sign * VDS}", f"vb{name} b{name} 0 {-sign * vsb}",
+                      f"xa{name} d{name} g{name} 0 b{name} sky130_fd_pr__{kind}fet_01v8_lvt "
+                      f"w={devices.WIDTH} l={LENGTH} {hand_diffusion(devices.WIDTH)}"]
+    return lines
+
+
+def axis_analyses(corner, temperature, gates):
+    """Three operating points at each axis point: the table's VGS and STEP either side."""
+    currents = " ".join(f"i(vd{axis_name(kind, index)})" for kind in SIGNS for index in range(len(BODY)))
+    lines = [f"option temp={temperature}"]
+    for label, offset in (("centre", 0.0), ("low", -STEP), ("high", STEP)):
+        for kind, sign in SIGNS.items():
+            for index, vsb in enumerate(BODY):
+                lines.append(f"alter vg{axis_name(kind, index)} dc = {sign * (gates[corner, vsb, kind] + offset):.4f}")
+        lines += ["op", f"wrdata {corner}_{label}.txt {currents}"]
+    return lines
+
+
+def second_deck(library, gates):
+    """The tt deck, which sources the ss and ff circuits in turn; returns the deck, its files and outputs."""
+    lines = ["* altogm second simulation, tt, ss and ff", *axis_circuit(library, "tt", gates)]
+    for kind, sign in SIGNS.items():
+        lines += [f"vg{kind} g{kind} 0 {sign * gates['tt', 0.0, kind]:.4f} ac 1", f"vd{kind} d{kind} 0 {sign * VDS} ac 0",
+                  f"x{kind} d{kind} g{kind} 0 0 sky130_fd_pr__{kind}fet_01v8_lvt w={devices.WIDTH} l={LENGTH} "
+                  f"{hand_diffusion(devices.WIDTH)}"]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set noaskquit"]
+    lines += axis_analyses("tt", 27, gates)
+    outputs = [f"{corner}_{label}.txt" for corner, _ in AXES for label in ("centre", "low", "high")]
+
+    def drain_points(names):
+        # two operating points either side of VDS, which is restored after
+        for name, offset in zip(names, (-DRAIN_STEP, DRAIN_STEP)):
             for kind, sign in SIGNS.items():
-                lines.append(f"alter {source}{kind} dc = {sign * (centres[kind] + offset):.4f}")
+                lines.append(f"alter vd{kind} dc = {sign * (VDS + offset):.4f}")
             lines.extend(["op", f"wrdata {name}.txt i(vdn) i(vdp)"])
         for kind, sign in SIGNS.items():
-            lines.append(f"alter {source}{kind} dc = {sign * centres[kind]:.4f}")
+            lines.append(f"alter vd{kind} dc = {sign * VDS:.4f}")
 
-    operating_points("vg", gates, STEP, ("low", "high"))
-    operating_points("vd", {kind: VDS for kind in SIGNS}, DRAIN_STEP, ("drain_low", "drain_high"))
+    drain_points(("drain_low", "drain_high"))
     # the gate's and then the drain's admittance at a low frequency, the other node held
     lines += [f"ac lin 1 {FREQUENCY} {FREQUENCY}",
               f"let cgg_n = abs(imag(i(vgn))) / (2 * pi * {FREQUENCY})",
@@ -71,8 +111,16 @@ def second_deck(library, gates):
     # fine gate sweeps
     for kind, sign in SIGNS.items():
         lines += [f"dc vg{kind} 0 {sign * SWEEP_END} {sign * 0.001}", f"wrdata sweep_{kind}.txt i(vd{kind})"]
+    outputs += ["drain_low.txt", "drain_high.txt", "gate.txt", "drain.txt", "sweep_n.txt", "sweep_p.txt"]
+
+    # the other corners, one model load each
+    files = {}
+    for corner, temperature in AXES[1:]:
+        files[f"{corner}.cir"] = "\n".join([f"* altogm second simulation, {corner}",
+                                            *axis_circuit(library, corner, gates), ".end"]) + "\n"
+        lines += [f"source {corner}.cir", *axis_analyses(corner, temperature, gates)]
     lines += [f"echo {MARKER}", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n", files, outputs
 
 
 def read_columns(path):
@@ -98,36 +146,61 @@ def mean_slope_factor(curve, low, high):
     return float(np.trapezoid(y, x) / (x[-1] - x[0]))
 
 
+def write_figures(axis, figures):
+    FIGURES.mkdir(parents=True, exist_ok=True)
+    lines = ["# second simulation of the device tables by tests/test_devices.py; L 1 um, W 5 um, |VDS| 0.2 V",
+             "device\tcorner\ttemperature_c\tvsb\tvgs\tfigure\ttable\tsecond"]
+    for (corner, temperature, vsb, device), values in axis.items():
+        for name in ("id", "gm_id", "n"):
+            lines.append(f"{device}\t{corner}\t{temperature}\t{vsb:g}\t{values['vgs']:.4f}\t{name}\t"
+                         f"{values[name + '_table']:.6g}\t{values[name + '_second']:.6g}")
+    for device, values in figures.items():
+        for name in ("gds", "cgg", "cdd", "n_decade"):
+            lines.append(f"{device}\ttt\t27\t0\t{values['vgs']:.4f}\t{name}\t"
+                         f"{values[name + '_table']:.6g}\t{values[name + '_second']:.6g}")
+        lines.append(f"{device}\ttt\t27\t0\t\tgm_n_ut_over_id_at_ic2\t0.5\t{values['ispec_normalised']:.4g}")
+    (FIGURES / "second_simulation.tsv").write_text("\n".join(lines) + "\n")
+
+
 @pytest.fixture(scope="module")
 def second(tmp_path_factory):
-    library = devices.kit_library()
-    kit = str(library.parents[2])
+    library = kit.model_library()
     curves, gates = {}, {}
-    for device, kind in KINDS.items():
-        table = devices.load_table(table_path(device), corner="tt", device=device, kit=kit)
-        assert table.header["library"] == str(library)
-        curve = table.curve(LENGTH, VDS, 0.0)
-        point = weak_point(curve)
-        curves[device] = (curve, point)
-        gates[kind] = float(curve["vgs"][point])
+    for corner, temperature in AXES:
+        for device, kind in KINDS.items():
+            table = devices.load_table(table_path(device, corner, temperature), corner=corner, device=device,
+                                       kit=kit.KIT)
+            assert float(table.header["temperature_c"]) == temperature
+            for vsb in BODY:
+                curve = table.curve(LENGTH, VDS, vsb)
+                point = weak_point(curve)
+                curves[corner, vsb, device] = (curve, point)
+                gates[corner, vsb, kind] = float(curve["vgs"][point])
 
-    # one ngspice for both devices
+    # one ngspice for both devices and every corner
     folder = tmp_path_factory.mktemp("second_simulation")
-    (folder / ".spiceinit").write_text(devices.SPICEINIT)
-    (folder / "deck.sp").write_text(second_deck(library, gates))
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    assert result.returncode == 0, f"ngspice exited with {result.returncode}; see {folder / 'run.log'}"
-    assert MARKER in result.stdout, f"ngspice stopped early; see {folder / 'run.log'}"
-    low = read_columns(folder / "low.txt")
-    high = read_columns(folder / "high.txt")
+    deck, files, outputs = second_deck(library, gates)
+    devices.run_ngspice(deck, folder, outputs, MARKER, files=files)
+
+    axis = {}
+    for corner, temperature, vsb, device in POINTS:
+        kind = KINDS[device]
+        column = f"i(vd{axis_name(kind, BODY.index(vsb))})"
+        centre, low, high = (abs(float(read_columns(folder / f"{corner}_{label}.txt")[column][0]))
+                             for label in ("centre", "low", "high"))
+        curve, point = curves[corner, vsb, device]
+        gm_id = (high - low) / (2 * STEP * math.sqrt(low * high))
+        axis[corner, temperature, vsb, device] = {
+            "vgs": gates[corner, vsb, kind],
+            "id_table": float(curve["id"][point]), "id_second": centre,
+            "gm_id_table": float(curve["gm_id"][point]), "gm_id_second": gm_id,
+            "n_table": float(curve["n"][point]), "n_second": 1 / (gm_id * thermal_voltage(temperature)),
+        }
 
     figures = {}
+    ut = thermal_voltage(27)
     for device, kind in KINDS.items():
-        curve, point = curves[device]
-        id_low = abs(float(low[f"i(vd{kind})"][0]))
-        id_high = abs(float(high[f"i(vd{kind})"][0]))
+        curve, point = curves["tt", 0.0, device]
         sweep = read_columns(folder / f"sweep_{kind}.txt")
         sweep_vgs = np.abs(sweep["v-sweep"])
         sweep_id = np.abs(sweep[f"i(vd{kind})"])
@@ -144,8 +217,10 @@ def second(tmp_path_factory):
         # the table's specific current sets the inversion coefficient 2 point, where gm n UT / id is 0.5
         target = 2 * float(curve["ispec_sq"][0]) * devices.WIDTH / LENGTH
         slope = np.gradient(np.log(sweep_id), sweep_vgs)
-        normalised = float(np.interp(math.log(target), np.log(sweep_id), slope)) * float(curve["n_wi"][0]) * THERMAL_VOLTAGE
+        normalised = float(np.interp(math.log(target), np.log(sweep_id), slope)) * float(curve["n_wi"][0]) * ut
         figures[device] = {
+            "vgs": gates["tt", 0.0, kind],
+            "id_per_square": float(curve["id"][point]) * LENGTH / devices.WIDTH,
             "gds_table": float(curve["gds"][point]),
             "gds_second": (drain_high - drain_low) / (2 * DRAIN_STEP),
             "cgg_table": float(curve["cgg"][point]),
@@ -153,34 +228,50 @@ def second(tmp_path_factory):
             "cdd_table": float(curve["cdd"][point]),
             "cdd_second": float(drain[f"cdd_{kind}"][0]),
             "ispec_normalised": normalised,
-            "vgs": gates[kind],
-            "id_per_square": float(curve["id"][point]) * LENGTH / devices.WIDTH,
-            "gm_id_table": float(curve["gm_id"][point]),
-            "gm_id_second": (id_high - id_low) / (2 * STEP * math.sqrt(id_low * id_high)),
-            "decade": (current, 10 * current),
-            "n_table": mean_slope_factor(curve, current, 10 * current),
-            "n_second": (vgs_high - vgs_low) / (THERMAL_VOLTAGE * math.log(10)),
+            "n_decade_table": mean_slope_factor(curve, current, 10 * current),
+            "n_decade_second": (vgs_high - vgs_low) / (ut * math.log(10)),
         }
-    return figures
+    write_figures(axis, figures)
+    return axis, figures
 
 
-@pytest.mark.parametrize("device", devices.DEVICES)
-def test_gm_id_matches_second_simulation(second, device):
-    figures = second[device]
-    assert figures["id_per_square"] > 1e-10, "table point is too near leakage"
+def point_id(point):
+    corner, temperature, vsb, device = point
+    return f"{device}-{corner}-{temperature}C-vsb{vsb:g}"
+
+
+@pytest.mark.parametrize("point", POINTS, ids=point_id)
+def test_current_matches_second_simulation(second, point):
+    # a corner, temperature or body-bias sign swapped moves the current by a factor of 2 or more
+    figures = second[0][point]
+    assert figures["id_table"] > 1e-10, "table point is too near leakage"
+    assert figures["id_second"] == pytest.approx(figures["id_table"], rel=0.01, abs=0)
+
+
+@pytest.mark.parametrize("point", POINTS, ids=point_id)
+def test_gm_id_matches_second_simulation(second, point):
+    figures = second[0][point]
     assert figures["gm_id_second"] == pytest.approx(figures["gm_id_table"], rel=0.02)
 
 
-@pytest.mark.parametrize("device", devices.DEVICES)
-def test_slope_factor_matches_second_simulation(second, device):
-    figures = second[device]
+@pytest.mark.parametrize("point", POINTS, ids=point_id)
+def test_slope_factor_uses_the_point_temperature(second, point):
+    # UT of 27 C at -40 C or 125 C would move n by 22% or 33%
+    figures = second[0][point]
     assert figures["n_second"] == pytest.approx(figures["n_table"], rel=0.02)
+
+
+@pytest.mark.parametrize("device", devices.DEVICES)
+def test_slope_factor_over_a_decade(second, device):
+    figures = second[1][device]
+    assert figures["n_decade_second"] == pytest.approx(figures["n_decade_table"], rel=0.02)
 
 
 @pytest.mark.parametrize("device", devices.DEVICES)
 def test_gds_and_capacitances_match_second_simulation(second, device):
     # abs=0, since pytest's default absolute tolerance of 1e-12 would pass any capacitance
-    figures = second[device]
+    figures = second[1][device]
+    assert figures["id_per_square"] > 1e-10, "table point is too near leakage"
     assert figures["gds_second"] == pytest.approx(figures["gds_table"], rel=0.02, abs=0)
     assert figures["cgg_second"] == pytest.approx(figures["cgg_table"], rel=0.02, abs=0)
     assert figures["cdd_second"] == pytest.approx(figures["cdd_table"], rel=0.02, abs=0)
@@ -189,7 +280,7 @@ def test_gds_and_capacitances_match_second_simulation(second, device):
 @pytest.mark.parametrize("device", devices.DEVICES)
 def test_specific_current_matches_second_simulation(second, device):
     # a factor of 2 in Is moves this to 0.62 or 0.39
-    assert second[device]["ispec_normalised"] == pytest.approx(0.5, rel=0.03)
+    assert second[1][device]["ispec_normalised"] == pytest.approx(0.5, rel=0.03)
 
 
 # LOADING
@@ -220,9 +311,16 @@ def test_other_table_fails(wanted, fault):
 
 
 def test_nokit_table_fails():
-    kit = str(devices.kit_library().parents[2])
-    with pytest.raises(devices.TableError, match=r"kit \S*/nokit, not "):
-        devices.load_table(CASES / "table_nokit.tsv", kit=kit)
+    with pytest.raises(devices.TableError, match="kit nokit, not sky130A"):
+        devices.load_table(CASES / "table_nokit.tsv", kit=kit.KIT)
+
+
+def test_committed_cases_hold_no_machine_path():
+    for path in sorted(CASES.glob("*.tsv")):
+        for line in path.read_text().splitlines():
+            if line.startswith(("# kit:", "# library:")):
+                value = line.split(": ", 1)[1]
+                assert value in ("sky130A", "nokit") or value.startswith("$PDK_ROOT/"), (path.name, line)
 
 
 def test_missing_table_fails(tmp_path):
@@ -302,6 +400,25 @@ def test_read_wrdata_refuses_short_row():
         devices.read_wrdata(CASES / "wrdata_short_row.txt")
 
 
+def raw_file(path, variables):
+    """A binary raw file of one point, written as ngspice writes its header."""
+    header = ["Title: * test case", "Date: Wed Dec 23 08:00:00  2026", "Plotname: DC transfer characteristic",
+              "Flags: real", f"No. Variables: {len(variables)}", "No. Points: 1", "Variables:", *variables, "Binary:"]
+    path.write_bytes(("\n".join(header) + "\n").encode() + np.arange(len(variables), dtype="<f8").tobytes())
+    return path
+
+
+def test_read_raw_names_its_columns(tmp_path):
+    path = raw_file(tmp_path / "good.raw", ["\t0\tv-sweep\tvoltage", "\t1\ti(vdn)\tcurrent"])
+    assert devices.read_raw(path) == {"v-sweep": pytest.approx([0.0]), "vdn": pytest.approx([1.0])}
+
+
+def test_read_raw_refuses_a_variable_line_without_tabs(tmp_path):
+    path = raw_file(tmp_path / "spaces.raw", ["\t0\tv-sweep\tvoltage", " 1 i(vdn) current"])
+    with pytest.raises(devices.TableError, match="garbled variable line"):
+        devices.read_raw(path)
+
+
 def acm_curve(n=1.4, ispec=2e-7, temperature=27, dip=None):
     """An ideal ACM device: gm n UT / id = 2 / (1 + sqrt(1 + 4 IC)), from a hand formula."""
     ut = devices.thermal_voltage(temperature)
@@ -374,7 +491,7 @@ def test_pelgrom_hand_value():
 
 def kit_coefficient(device):
     """A_VT in mV um from the kit: delvto = sw_mm_vth0 AGAUSS(0, 1, 1) / sqrt(l w mult), l and w in um."""
-    text = (devices.kit_library().parent / "continuous" / "models_global.spice").read_text()
+    text = (kit.model_library().parent / "continuous" / "models_global.spice").read_text()
     for line in text.splitlines():
         fields = line.replace("+", " ").split()
         if len(fields) >= 3 and fields[0] == f"sw_mm_vth0_sky130_fd_pr__{device}" and fields[1] == "=":
@@ -394,7 +511,60 @@ def test_sigma_vt_matches_the_kit(device):
 
 def test_mismatch_of_another_corner_fails():
     with pytest.raises(devices.TableError, match="corner tt_mm, not ss_mm"):
-        devices.load_mismatch(TABLES / "mismatch_nfet_01v8_lvt_tt.tsv", corner="ss_mm")
+        devices.load_mismatch(CASES / "mismatch_good.tsv", corner="ss_mm")
+
+
+@pytest.mark.parametrize("device", devices.DEVICES)
+def test_every_corner_draws_the_same_sample(device):
+    # the seed fixes the draw, so the corners differ only through vth's corner shift
+    tables = {corner: devices.load_mismatch(TABLES / f"mismatch_{device}_{corner}.tsv", corner=f"{corner}_mm",
+                                            device=device, kit=kit.KIT) for corner in devices.CORNERS}
+    reference = [row["sigma_vt_mv"] for row in tables["tt"][1]]
+    for corner in ("ss", "ff"):
+        assert [row["sigma_vt_mv"] for row in tables[corner][1]] == pytest.approx(reference, rel=1e-3)
+
+
+@pytest.mark.parametrize("corner", devices.CORNERS)
+def test_mismatch_header_names_the_seed_of_its_deck(corner):
+    deck = TABLES / "runs" / f"mismatch_{corner}" / "deck.sp"
+    assert deck.is_file(), f"{deck} is missing: run `make tables` first"
+    seed = devices.deck_seed(deck)
+    for device in devices.DEVICES:
+        header, _ = devices.load_mismatch(TABLES / f"mismatch_{device}_{corner}.tsv")
+        assert header["seed"] == seed
+
+
+def test_good_mismatch_case_loads():
+    header, rows = devices.load_mismatch(CASES / "mismatch_good.tsv", corner="tt_mm", device="nfet_01v8_lvt",
+                                         kit=kit.KIT)
+    assert header["seed"] == devices.MISMATCH_SEED
+    assert len(rows) == len(devices.MISMATCH_SIZES)
+
+
+@pytest.mark.parametrize("case, fault", [
+    ("mismatch_broken_header.tsv", r":\d+: garbled header line"),
+    ("mismatch_no_seed.tsv", "header has no seed"),
+    ("mismatch_garbled.tsv", r":\d+: garbled row"),
+])
+def test_bad_mismatch_table_fails(case, fault):
+    with pytest.raises(devices.TableError, match=fault):
+        devices.load_mismatch(CASES / case)
+
+
+@pytest.mark.parametrize("case, fault", [
+    ("deck_no_seed.sp", "0 seed options"),
+    ("deck_two_seeds.sp", "2 seed options"),
+])
+def test_deck_without_one_seed_fails(case, fault):
+    with pytest.raises(devices.TableError, match=fault):
+        devices.deck_seed(CASES / case)
+
+
+def test_deck_seed_of_the_mismatch_deck(tmp_path):
+    deck, _ = devices.mismatch_deck("library.spice", "tt")
+    path = tmp_path / "deck.sp"
+    path.write_text(deck)
+    assert devices.deck_seed(path) == devices.MISMATCH_SEED
 
 
 # CASE FILES
@@ -423,9 +593,30 @@ def write_cases(source=TABLES / "nfet_01v8_lvt_tt_27C.tsv"):
     write("table_missing_column.tsv", "the gm_id column is missing", names=[names[index] for index in keep],
           rows=[[row[index] for index in keep] for row in wanted])
     write("table_nokit.tsv", "kit nokit in place of sky130A",
-          header=[line.replace("/sky130A", "/nokit") if line.startswith(("# kit:", "# library:")) else line
+          header=[line.replace("sky130A", "nokit") if line.startswith(("# kit:", "# library:")) else line
                   for line in header])
+
+
+def write_mismatch_cases(source=TABLES / "mismatch_nfet_01v8_lvt_tt.tsv"):
+    lines = source.read_text().splitlines()
+    header = [line for line in lines if line.startswith("# ")]
+    body = lines[len(header):]
+
+    def write(name, note, header=header, body=body):
+        text = [header[0], f"# note: test case, {note}; cut from a built table by write_mismatch_cases "
+                           "in tests/test_devices.py", *header[1:], *body]
+        (CASES / name).write_text("\n".join(text) + "\n")
+
+    write("mismatch_good.tsv", "a good nfet_01v8_lvt tt_mm mismatch table")
+    write("mismatch_broken_header.tsv", "the seed header line has no colon",
+          header=[line.replace("# seed: ", "# seed ") for line in header])
+    write("mismatch_no_seed.tsv", "the seed header line is missing",
+          header=[line for line in header if not line.startswith("# seed:")])
+    garbled = list(body)
+    garbled[2] = garbled[2].replace("\t", "\tx", 1)
+    write("mismatch_garbled.tsv", "the second row's l_um is not a number", body=garbled)
 
 
 if __name__ == "__main__":
     write_cases()
+    write_mismatch_cases()

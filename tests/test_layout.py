@@ -171,3 +171,25 @@ def test_picture_of_the_layout(record, tmp_path):
     png = view.write_png(gds, tmp_path / "transconductor.png", pixels=300)
     assert png.read_bytes().startswith(b"\x89PNG\r\n\x1a\n")
     assert png.stat().st_size > 5000
+
+
+def test_picture_without_the_kit_layer_properties_fails(record, tmp_path, monkeypatch):
+    from altogm import kit
+    from altogm.layout import view
+    gds = tmp_path / "transconductor.gds"
+    generator.write(record, gds)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(kit.KitError, match="no KLayout layer properties at .*nokit"):
+        view.write_png(gds, tmp_path / "transconductor.png", pixels=300)
+    assert not (tmp_path / "transconductor.png").exists()
+
+
+def test_layout_command_stops_before_writing_without_layer_properties(record, tmp_path, monkeypatch, capsys):
+    from altogm import cli
+    from conftest import RECORD
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    out = tmp_path / "gds"
+    png = tmp_path / "transconductor.png"
+    assert cli.main(["layout", "--record", str(RECORD), "--out", str(out), "--png", str(png)]) == 2
+    assert "no KLayout layer properties" in capsys.readouterr().err
+    assert not out.exists() and not png.exists()

@@ -1,6 +1,6 @@
 # Lengths in nm on the 5 nm manufacturing grid, from the sky130 design rules.
 
-GRID = 5
+from altogm.kit import GRID, LICON, SD_WIDTH_NM   # shared with the device tables
 
 # LAYERS (name, purpose) -> GDS layer, datatype
 LAYERS = {
@@ -32,9 +32,7 @@ LAYERS = {
 }
 
 # CONTACTS AND VIAS
-LICON = 170
 LICON_SPACE = 170
-LICON_TO_GATE = 85          # rule 55, kept wider so both sides of a column match
 DIFF_ENCLOSE_LICON = 60
 TAP_ENCLOSE_LICON = 125
 POLY_ENCLOSE_LICON = 80
@@ -54,7 +52,6 @@ MET2_END_VIA2 = 85
 MET3_ENCLOSE_VIA2 = 100
 
 # DEVICES
-SD_WIDTH_NM = LICON + 2 * LICON_TO_GATE   # source or drain between two gates
 POLY_ENDCAP = 130
 IMPLANT_ENCLOSE_DIFF = 125
 LVTN_ENCLOSE_GATE = 180
@@ -75,8 +72,6 @@ MET3_WIDTH = 400
 RING_TAP = LICON + 2 * TAP_ENCLOSE_LICON
 RING_CLEARANCE = 400        # from the row's outermost implant or strap to the ring's tap
 WELL_GAP = 600              # from the p+ ring's implant to the next n-well
-
-SD_WIDTH = SD_WIDTH_NM / 1000   # um, for the netlist's diffusion areas
 
 
 def snap(value):

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import klayout.lay as klay
 
-from altogm.devices import kit_library
+from altogm import kit
 
 PIXELS = 1200
 
@@ -10,11 +10,10 @@ PIXELS = 1200
 def write_png(gds, png, pixels=PIXELS):
     """A picture of a layout, coloured by the kit's KLayout layer properties."""
     gds, png = Path(gds), Path(png)
-    properties = kit_library().parents[2] / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
+    properties = kit.layer_properties()
     view = klay.LayoutView()
     view.load_layout(str(gds), 0)
-    if properties.is_file():
-        view.load_layer_props(str(properties))
+    view.load_layer_props(str(properties))
     view.max_hier()
     view.zoom_fit()
     png.parent.mkdir(parents=True, exist_ok=True)

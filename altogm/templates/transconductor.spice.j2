@@ -3,15 +3,15 @@
 
 .subckt transconductor in out vbn vbp vpos vss
 {%- for unit in range(units) %}
-X{{ 'MN1_%d' % unit }} nn vbn vss vss {{ mn1.kit_model }} w={{ mn1.w }} l={{ mn1.l }} nf=1 ad={{ area(mn1) }} as={{ area(mn1) }} pd={{ perimeter(mn1) }} ps={{ perimeter(mn1) }}
+X{{ 'MN1_%d' % unit }} nn vbn vss vss {{ mn1.kit_model }} w={{ mn1.w }} l={{ mn1.l }} nf=1 {{ diffusion(mn1.w) }}
 {%- endfor %}
 {%- for unit in range(units) %}
-X{{ 'MN2_%d' % unit }} out in nn vss {{ mn2.kit_model }} w={{ mn2.w }} l={{ mn2.l }} nf=1 ad={{ area(mn2) }} as={{ area(mn2) }} pd={{ perimeter(mn2) }} ps={{ perimeter(mn2) }}
+X{{ 'MN2_%d' % unit }} out in nn vss {{ mn2.kit_model }} w={{ mn2.w }} l={{ mn2.l }} nf=1 {{ diffusion(mn2.w) }}
 {%- endfor %}
 {%- for unit in range(units) %}
-X{{ 'MP1_%d' % unit }} np vbp vpos vpos {{ mp1.kit_model }} w={{ mp1.w }} l={{ mp1.l }} nf=1 ad={{ area(mp1) }} as={{ area(mp1) }} pd={{ perimeter(mp1) }} ps={{ perimeter(mp1) }}
+X{{ 'MP1_%d' % unit }} np vbp vpos vpos {{ mp1.kit_model }} w={{ mp1.w }} l={{ mp1.l }} nf=1 {{ diffusion(mp1.w) }}
 {%- endfor %}
 {%- for unit in range(units) %}
-X{{ 'MP2_%d' % unit }} out in np vpos {{ mp2.kit_model }} w={{ mp2.w }} l={{ mp2.l }} nf=1 ad={{ area(mp2) }} as={{ area(mp2) }} pd={{ perimeter(mp2) }} ps={{ perimeter(mp2) }}
+X{{ 'MP2_%d' % unit }} out in np vpos {{ mp2.kit_model }} w={{ mp2.w }} l={{ mp2.l }} nf=1 {{ diffusion(mp2.w) }}
 {%- endfor %}
 .ends transconductor

@@ -1,0 +1,6 @@
+* test case: a mismatch deck whose seed option was dropped
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
+.option itl1=100 itl2=50 itl4=10
+vgn gn 0 0.6
+xm dn gn 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+.end
