@@ -60,7 +60,7 @@ A test that belongs to a later part is marked as not built yet.
      - At tt, 27 C, Ibias 1 uA vrep was 0.823 V at 1.2 V and 0.919 V at 1.8 V with the P wells at vdd, against 0.732 V at both with the wells at vrep.
      - Degrades headroom, gain and drift margins, and puts a few percent of error into n and gm.
      - Every P stack's n-well is tied to its top node, and the tables carry a VSB axis. In part 1 the body terminals of MP1 and MP2 are on vpos in ``netlist/transconductor.spice``, and the layout ties their n-well to vpos.
-     - The lvs check of signoff compares the extracted transconductor layout with that netlist, which covers the well tie in part 1. The device tables of part 2 carry VSB of 0, 0.1 and 0.2 V (doc/devices.md). The predicted vrep against ngspice at 1.2 and 1.8 V within 20 mV comes with part 3, laws and sizing, and is not built yet.
+     - The lvs check of signoff compares the extracted transconductor layout with that netlist, which covers the well tie in part 1. The device tables of part 2 carry VSB of 0, 0.1 and 0.2 V (doc/devices.md), and tests/test_devices.py compares them at VSB 0.2 V with a second simulation at tt, ss and ff. The predicted vrep against ngspice at 1.2 and 1.8 V within 20 mV comes with part 3, laws and sizing, and is not built yet.
    * - D9
      - The locked table implies about 738 runs, and 4.5 s of model loading each makes 55 CPU-minutes (28 minutes on 2 cores) before tables, DRC, LVS, extraction and the tests.
      - Erodes the 60-minute CI margin.

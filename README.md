@@ -9,7 +9,7 @@ The specification is locked in signoff/gm_cell.limits.toml. Everything not met y
     make            # virtual environment in .venv, then the device tables, the netlist and the layout under build/
     make check      # pytest, then `signoff run signoff/gm_cell.toml`, then signoff/pending
 
-`make tables` builds the device tables in build/tables (doc/devices.md), `make plots` draws them in build/plots, `make netlist` renews the committed netlist/transconductor.spice from the record, and `make layout` writes build/gds/transconductor.gds with a picture of it in build/plots/transconductor.png. `bash .ci/run` is what CI runs: it installs the system packages that a fresh machine lacks and runs both commands with an empty HOME.
+`make tables` builds the device tables in build/tables (doc/devices.md), `make plots` draws them in build/plots for the core devices of the design record, `make netlist` renews the committed netlist/transconductor.spice from the record, and `make layout` writes build/gds/transconductor.gds with a picture of it in build/plots/transconductor.png. `bash .ci/run` is what CI runs: it installs the system packages that a fresh machine lacks and runs both commands with an empty HOME. PDK_ROOT must name the folder that holds sky130A, and .ci/run stops with a message when it is not set.
 
 ## Sign-off
 
@@ -34,7 +34,7 @@ Python packages are pinned in requirements.txt and come from PyPI as named. layg
 
 ## Layout
 
-The layouts are drawn with laygo2 on our own sky130 technology in altogm/layout: the layer map, a 10 nm placement grid, met1/met2 and met2/met3 routing grids, and templates for MOS rows (units in a line with a dummy at each end, gate straps on li1 and met1), tap guard rings (p+ around NMOS, n+ in the n-well around PMOS) and vias. The transconductor's N and P stacks each sit in one row with their units in ABBA order.
+The contact and diffusion sizes that both the layout and the netlists' junction areas use are in altogm/kit.py, with the paths into the kit. The layouts are drawn with laygo2 on our own sky130 technology in altogm/layout: the layer map, a 10 nm placement grid, met1/met2 and met2/met3 routing grids, and templates for MOS rows (units in a line with a dummy at each end, gate straps on li1 and met1), tap guard rings (p+ around NMOS, n+ in the n-well around PMOS) and vias. The transconductor's N and P stacks each sit in one row with their units in ABBA order.
 
 klayout.db is used after laygo2's GDS export, in altogm/layout/export.py, for two mends. laygo2 0.6.9's gdspy writer puts pin texts on layer 0/0, where Magic and KLayout attach them to nothing, so each text is moved onto the label layer of its pin's metal. The same writer takes our nm integers for um, so the layout is scaled by 1/1000. The tests also read the GDS with klayout.db, and altogm/layout/view.py draws the layout's picture with klayout.lay.
 
@@ -46,6 +46,6 @@ klayout.db is used after laygo2's GDS export, in altogm/layout/export.py, for tw
 | design/ | design records |
 | netlist/ | generated netlists, committed and held to a rebuild by signoff |
 | signoff/ | gm_cell.toml, the locked limits and pending |
-| tests/ | pytest suites, cases/ for our own inputs, fixtures/ for files from elsewhere, faults/ for deliberate test bugs |
+| tests/ | pytest suites, with cases/ for our own inputs |
 | doc/ | design notes: devices.md, performance.md, design_review.rst and ci_time.md |
 | build/ | everything built, never committed |

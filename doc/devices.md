@@ -1,10 +1,10 @@
 # Device tables
 
-altogm builds its own tables of nfet_01v8_lvt and pfet_01v8_lvt from batch ngspice runs on the kit's combined model library (libs.tech/combined/sky130.lib.spice). Every later sizing step reads them: the window check, the flatness levers, the laws, the body effect and the offset budget. `make tables` writes them to build/tables, and `make plots` draws them in build/plots.
+altogm builds its own tables of nfet_01v8_lvt and pfet_01v8_lvt from batch ngspice runs on the kit's combined model library ($PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice). Every later sizing step reads them: the window check, the flatness levers, the laws, the body effect and the offset budget. `make tables` writes them to build/tables, and `make plots` draws them in build/plots.
 
 ## Sweeps
 
-There is one ngspice process for each corner (tt, ss and ff), and the three run side by side with one thread each. Each process loads the library once and does all of its work in its control block. Its run folder holds a .spiceinit with the settings of the kit's own libs.tech/ngspice/spinit (ngbehavior=hsa, ng_nomodcheck) and num_threads=1.
+There is one ngspice process for each corner (tt, ss and ff), and the three run side by side with one thread each. Each process loads the library once and does all of its work in its control block. Its run folder holds a .spiceinit with the settings of the kit's own libs.tech/ngspice/spinit (ngbehavior=hsa, ng_nomodcheck) and num_threads=1. Every deck sets the Newton iteration limits itl1 = 100 (operating point), itl2 = 50 (each DC sweep point) and itl4 = 10 (each transient step), so a deck that does not converge stops on a count. A process that hangs is stopped after 900 s, a backstop that no normal run comes near.
 
 | axis | values |
 |---|---|
@@ -15,11 +15,11 @@ There is one ngspice process for each corner (tt, ss and ff), and the three run 
 | VGS | -0.4 to 1.0 V in 10 mV steps, then to 1.8 V in 50 mV steps |
 | temperature | -40, 27 and 125 C |
 
-Each device, L and VDS is one instance, so a deck holds 70 instances. Each has the drain and source areas of one layout unit that shares each diffusion with its neighbour (ad = as = W x 0.17 um, pd = ps = W + 0.34 um), as the transconductor's netlist gives them. VGS and VSB are swept together in one nested DC sweep for each temperature and VGS range, and the device's own operating-point values (id, gm, gds, vth, cgg, cdd, cgso, cgdo, cgbo, capbd) are saved and written as binary raw files. The PMOS is biased at minus the NMOS voltages, and its table gives VGS from source to gate, so a positive VGS turns it on. The sweep starts at -0.4 V because the lvt PMOS at 125 C still carries more than 0.1 uA at VGS = 0 in the transconductor's sizes.
+Each device, L and VDS is one instance, so a deck holds 70 instances. Each has the drain and source areas of one layout unit that shares each diffusion with its neighbour (ad = as = W x 0.17 um, pd = ps = W + 0.34 um). altogm/kit.py holds that geometry once, for the tables, the netlists and the layout, and tests/test_netlist.py holds the sweep deck's values to the netlist's at the same W. VGS and VSB are swept together in one nested DC sweep for each temperature and VGS range, and the device's own operating-point values (id, gm, gds, vth, cgg, cdd, cgso, cgdo, cgbo, capbd) are saved and written as binary raw files. The PMOS is biased at minus the NMOS voltages, and its table gives VGS from source to gate, so a positive VGS turns it on. The sweep starts at -0.4 V because the lvt PMOS at 125 C still carries more than 0.1 uA at VGS = 0 in the transconductor's sizes.
 
 ## Tables
 
-There is one file for each device, corner and temperature, named like nfet_01v8_lvt_tt_27C.tsv. The header gives the kit path, the library, the corner, the device, the temperature and the swept W, and it says how n and the specific current are found. The loader refuses a table of another corner, device or kit, a garbled row or header line, and a missing column.
+There is one file for each device, corner and temperature, named like nfet_01v8_lvt_tt_27C.tsv. The header gives the kit's name (sky130A), the library as a path under $PDK_ROOT, the corner, the device, the temperature and the swept W, and it says how n and the specific current are found. The loader refuses a table of another corner, device or kit, a garbled row or header line, and a missing column.
 
 | column | meaning |
 |---|---|
@@ -36,7 +36,7 @@ In the kit's models n_wi is reached at the bottom of the sweep and hardly moves 
 
 ## Mismatch
 
-sigma(VT) comes from the kit's mismatch sections (tt_mm, ss_mm and ff_mm), one more ngspice process for each corner. Each holds 100 devices of each of four sizes (W = L = 0.5, 1, 2 and 4 um) for each device kind, biased at |VGS| = 0.6 V and |VDS| = 0.1 V, with the fixed seed 20261223. sigma is the sample standard deviation of the model's vth over the 100 devices of one size, and A_VT is the mean of sigma sqrt(W L) over the four sizes. Because the seed is fixed, the three corners draw the same samples, and their figures differ only through the corner's effect on vth. The files are named like mismatch_nfet_01v8_lvt_tt.tsv.
+sigma(VT) comes from the kit's mismatch sections (tt_mm, ss_mm and ff_mm), one more ngspice process for each corner. Each holds 100 devices of each of four sizes (W = L = 0.5, 1, 2 and 4 um) for each device kind, biased at |VGS| = 0.6 V and |VDS| = 0.1 V, with the fixed seed 20261223. sigma is the sample standard deviation of the model's vth over the 100 devices of one size, and A_VT is the mean of sigma sqrt(W L) over the four sizes. Because the seed is fixed, the three corners draw the same samples, and their figures differ only through the corner's effect on vth. A test holds each size's sigma at ss and ff to the one at tt within 1e-3, and the seed in each table's header is read from the deck that ran, so a deck without its seed stops the build. The files are named like mismatch_nfet_01v8_lvt_tt.tsv.
 
 The run that made these figures was `make tables` at 2685f64 on 2026-12-23.
 
@@ -49,21 +49,37 @@ The kit adds sw_mm_vth0 AGAUSS(0, 1, 1) / sqrt(W L) to each device's threshold, 
 
 ## Checks against a second simulation
 
-tests/test_devices.py runs one more ngspice process on its own deck at tt, 27 C, L = 1 um, VDS = 0.2 V and VSB = 0. It takes gm/ID from two operating points 4 mV apart and n from the gate voltage that moves ID by a decade. The figures below are from that test at 2685f64.
+tests/test_devices.py runs one more ngspice process with a deck of its own, through the same run_ngspice as the build, so that its log scan, output checks and limits apply. The deck loads the tt library for its first circuit and then sources an ss circuit and an ff circuit, with `option temp` set for each, so the three corners cost one process and three model loads. Each circuit holds both kinds at L = 1 um, |VDS| = 0.2 V and VSB of 0 and 0.2 V, with the NMOS bulk at -VSB and the PMOS n-well at +VSB. The junctions are written from the drawn geometry in tests/conftest.py and not from altogm, so a wrong diffusion in the tables shows up in cdd. At each point the test solves the operating point at the table's VGS and 2 mV either side, and compares:
 
-| device | VGS (V) | gm/ID, table (1/V) | gm/ID, second run | n, table over the decade | n, second run |
-|---|---|---|---|---|---|
-| nfet_01v8_lvt | 0.33 | 27.691 | 27.705 | 1.3488 | 1.3487 |
-| pfet_01v8_lvt | 0.17 | 25.171 | 25.178 | 1.4853 | 1.4861 |
+- the drain current with the table's id, within 1%, which a swapped corner, temperature or VSB sign misses by a factor of 2 or more;
+- gm/ID from the two outer points with the table's gm_id, within 2%;
+- n from that gm/ID and kT/q at the point's own temperature with the table's n, within 2%, which a thermal voltage taken at 27 C misses by 22% at -40 C and 33% at 125 C.
 
-The same run takes gds from two drain voltages 10 mV apart and the gate and drain capacitances from the imaginary part of the gate and drain source currents at 1 kHz, with the other node held.
+The test writes its figures to build/tests/second_simulation.tsv. Those below are from `pytest tests/test_devices.py` at 08d9354.
 
-| device | gds, table (S) | gds, second run | cgg, table (F) | cgg, second run | cdd, table (F) | cdd, second run |
-|---|---|---|---|---|---|---|
-| nfet_01v8_lvt | 1.673e-08 | 1.673e-08 | 1.964e-14 | 1.964e-14 | 3.163e-15 | 3.163e-15 |
-| pfet_01v8_lvt | 1.195e-09 | 1.196e-09 | 1.037e-14 | 1.037e-14 | 1.792e-15 | 1.792e-15 |
+| device | corner, temperature | VSB (V) | VGS (V) | id, table (A) | id, second run | n, table | n, second run |
+|---|---|---|---|---|---|---|---|
+| nfet_01v8_lvt | tt, 27 C | 0 | 0.33 | 3.15701e-08 | 3.15703e-08 | 1.3962 | 1.3955 |
+| nfet_01v8_lvt | tt, 27 C | 0.2 | 0.36 | 2.54288e-08 | 2.54292e-08 | 1.3568 | 1.3561 |
+| nfet_01v8_lvt | ss, -40 C | 0 | 0.39 | 9.96453e-09 | 9.96473e-09 | 1.3848 | 1.3837 |
+| nfet_01v8_lvt | ss, -40 C | 0.2 | 0.43 | 1.11089e-08 | 1.11093e-08 | 1.3644 | 1.3632 |
+| nfet_01v8_lvt | ff, 125 C | 0 | 0.23 | 5.33565e-08 | 5.33759e-08 | 1.3892 | 1.3893 |
+| nfet_01v8_lvt | ff, 125 C | 0.2 | 0.27 | 5.44028e-08 | 5.44226e-08 | 1.3606 | 1.3607 |
+| pfet_01v8_lvt | tt, 27 C | 0 | 0.17 | 1.22476e-09 | 1.22496e-09 | 1.5360 | 1.5356 |
+| pfet_01v8_lvt | tt, 27 C | 0.2 | 0.22 | 1.07087e-09 | 1.07127e-09 | 1.4865 | 1.4864 |
+| pfet_01v8_lvt | ss, -40 C | 0 | 0.38 | 3.29631e-10 | 3.29831e-10 | 1.5400 | 1.5399 |
+| pfet_01v8_lvt | ss, -40 C | 0.2 | 0.43 | 2.80787e-10 | 2.81187e-10 | 1.4905 | 1.4915 |
+| pfet_01v8_lvt | ff, 125 C | 0 | -0.08 | 5.01351e-09 | 5.01431e-09 | 1.5496 | 1.5495 |
+| pfet_01v8_lvt | ff, 125 C | 0.2 | -0.03 | 4.52722e-09 | 4.52822e-09 | 1.5004 | 1.5004 |
 
-All lie well inside the tests' 2% limit. The capacitance check found that BSIM4's own cgg leaves out the overlap capacitances, 13% of the NMOS gate's total here, so the tables add them. At the current that the table's ispec_sq gives for an inversion coefficient of 2, the same run finds gm n_wi UT / id = 0.4991 for the NMOS and 0.4996 for the PMOS, against 0.5, where a factor of 2 in the specific current would give 0.62 or 0.39. tests/test_plots.py checks the gm/ID figures of the next section the same way, from a fine sweep of each core device at its own size.
+gm/ID agrees within 0.1% at every point (the file has each pair). At the tt point with VSB = 0 the same run also takes n from the gate voltage that moves ID by a decade, gds from two drain voltages 10 mV apart, and the gate and drain capacitances from the imaginary part of the gate and drain source currents at 1 kHz, with the other node held.
+
+| device | n over the decade, table | second run | gds, table (S) | second run | cgg, table (F) | second run | cdd, table (F) | second run |
+|---|---|---|---|---|---|---|---|---|
+| nfet_01v8_lvt | 1.3488 | 1.3487 | 1.673e-08 | 1.673e-08 | 1.964e-14 | 1.964e-14 | 3.163e-15 | 3.163e-15 |
+| pfet_01v8_lvt | 1.4853 | 1.4861 | 1.195e-09 | 1.196e-09 | 1.037e-14 | 1.037e-14 | 1.792e-15 | 1.792e-15 |
+
+All lie well inside the tests' limits. The capacitance check found that BSIM4's own cgg leaves out the overlap capacitances, 13% of the NMOS gate's total here, so the tables add them. At the current that the table's ispec_sq gives for an inversion coefficient of 2, the same run finds gm n_wi UT / id = 0.4991 for the NMOS and 0.4996 for the PMOS, against 0.5, where a factor of 2 in the specific current would give 0.62 or 0.39. tests/test_plots.py checks the gm/ID figures of the next section the same way, from a fine sweep of each core device at its own size, and holds the plotted curves to the table columns they draw.
 
 ## The fall of gm/ID with current
 

@@ -1,6 +1,6 @@
 # Performance of the table build
 
-The cost that no table build can avoid is loading the model library, so we time the build against a floor of one bare model load per corner. The floor deck loads the combined library at the corner and solves one resistor, under the same run-folder settings as the build, and the three corners run side by side as the build runs them. `altogm tables --floor` times the floor once before the build and once after it and divides each step of the build by the mean. The goal is at most 1.3 times the floor.
+The cost that no table build can avoid is loading the model library, so we time the build against a floor of one bare model load per corner. The floor deck loads the combined library ($PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice) at the corner and solves one resistor, under the same run-folder settings as the build, and the three corners run side by side as the build runs them. `altogm tables --floor` times the floor once before the build and once after it and divides each step of the build by the mean. The goal is at most 1.3 times the floor.
 
 The build has two steps, because the mismatch samples need the kit's mismatch sections (tt_mm, ss_mm and ff_mm), whose switch is a global parameter read when the library is loaded:
 
@@ -9,7 +9,7 @@ The build has two steps, because the mismatch samples need the kit's mismatch se
 
 ## Measured
 
-Each line is one run of `altogm tables --out /tmp/perf... --floor` at 2685f64 on 2026-12-23, three on all eight cores and three pinned to two cores with `taskset -c 0,1`. The wall times moved by about 20% from run to run on this machine, floor included.
+Each line is one run of `altogm tables --out DIR --floor` into a scratch folder at 2685f64 on 2026-12-23, three on all eight cores and three pinned to two cores with `taskset -c 0,1`. The wall times moved by about 20% from run to run on this machine, floor included.
 
 | cores | floor (s) | sweeps (s) | sweeps / floor | mismatch (s) | mismatch / floor | whole build / floor |
 |---|---|---|---|---|---|---|
