@@ -66,3 +66,31 @@ A test that belongs to a later part is marked as not built yet.
      - Erodes the 60-minute CI margin.
      - The plan carries a CI time table. The offset bench is one operating point with an ideal servo, and the MP9 fault rebuilds only sizing, netlist and layout.
      - Part 1 times ``make check`` pinned to two cores (``taskset -c 0,1``) and keeps the record in doc/ci_time.md. The timing is repeated whenever the run count grows.
+
+A second review raised three cases about the bias generator, which the plan took in as R1 to R3 (*Design review of the gm_cell plan*, section Second review).
+The bias generator is part 4 and is not built yet, so each case stands as a rule of the plan, as a row of signoff/gm_cell.toml where it has one, and as a row of signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 16 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - After an Ibias step from 3 to 0.1 uA at ss, -40 C, vm falls by about 90 mV and the zero-biased filter pairs pull vbn and vbp after it very slowly. Every bench starts from a solved operating point, so every row passes while the block sits mis-biased.
+     - The block is mis-biased for seconds to minutes after power-up or retuning at cold corners.
+     - The filters stay sized to filter at every corner, and a bypass closed by input settle for at least 300 us takes the fast path. The own row ``bias_settle`` holds vbn and vbp within 1 mV of vm and vpos within 1 mV of its final value by 1 ms, with gmin of 1e-18 S or less.
+     - A single-filter transient at ss, -40 C (doc/studies/filter_settle.sp: 1/4 um pfet_01v8_lvt pair, 2 pF, 90 mV step, ideal vm) took 9.0 s to come within 1 mV with gmin 1e-18 S and 2.9 s with the default 1e-12 S, so the case holds against the 1 ms limit and gmin moves the figure threefold. The filter's conductance at zero bias in the same study (7.4e-13 S) came from the junctions of vbn toward the n-well (3.65e-13 S each) and not from the channels (3.0e-15 S each), although the deck gives no diffusion areas. That junction term is larger at ss, -40 C than at ff, 125 C (2.1e-13 S), its source in the model is not found yet, and with the channels alone the settling would take about 1500 s, as in the review. The bias_settle bench comes with part 4 and is not built yet.
+   * - R2
+     - The supply, gm_sweep and offset benches are DC and the integrator bench is AC, so a vpos loop that rings or oscillates passes every row.
+     - The cell can oscillate on vpos with every binding row met.
+     - The tool computes the vpos loop before layout and prints a loop-break figure of the schematic beside it. The own row ``vpos_step`` holds the overshoot of vpos after 10% Ibias steps toward the middle of the range to 25% at every corner, on the extracted cell.
+     - No run was made, because there is no vpos loop to simulate before part 4. The vpos_step bench and the loop-break figure come with part 4 and are not built yet.
+   * - R3
+     - A follower on 0.35 uA can't hold |Z_vpos| at 0.035/gs at the unity-gain frequency, because the core's own pole on vpos limits the crossover.
+     - Blocks ``phase_at_ugf``.
+     - vpos carries a decoupling capacitor that makes it the loop's dominant pole, sized from the phase budget at the final P share of gm, with MP7 at L of 1 um or more and a driver that swings close to vss.
+     - No run was made, because the follower is not built. The tool's vpos loop budget (gm, capacitance, second pole, crossover and |Z_vpos(f_u)|) comes with part 3, and the |Z_vpos| injection and the integrator against an ideal vpos with part 4. None is built yet.
