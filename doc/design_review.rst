@@ -83,7 +83,7 @@ The bias generator is part 4 and is not built yet, so each case stands as a rule
      - After an Ibias step from 3 to 0.1 uA at ss, -40 C, vm falls by about 90 mV and the zero-biased filter pairs pull vbn and vbp after it very slowly. Every bench starts from a solved operating point, so every row passes while the block sits mis-biased.
      - The block is mis-biased for seconds to minutes after power-up or retuning at cold corners.
      - The filters stay sized to filter at every corner, and a bypass closed by input settle for at least 300 us takes the fast path. The own row ``bias_settle`` holds vbn and vbp within 1 mV of vm and vpos within 1 mV of its final value by 1 ms, with gmin of 1e-18 S or less.
-     - A single-filter transient at ss, -40 C (doc/studies/filter_settle.sp: 1/4 um pfet_01v8_lvt pair, 2 pF, 90 mV step, ideal vm) took 9.0 s to come within 1 mV with gmin 1e-18 S and 2.9 s with the default 1e-12 S, so the case holds against the 1 ms limit and gmin moves the figure threefold. The filter's conductance at zero bias in the same study (7.4e-13 S) came from the junctions of vbn toward the n-well (3.65e-13 S each) and not from the channels (3.0e-15 S each), although the deck gives no diffusion areas. That junction term is larger at ss, -40 C than at ff, 125 C (2.1e-13 S), its source in the model is not found yet, and with the channels alone the settling would take about 1500 s, as in the review. The bias_settle bench comes with part 4 and is not built yet.
+     - A single-filter transient at ss, -40 C (doc/studies/filter_settle.sp: 1/4 um pfet_01v8_lvt pair, 2 pF, 90 mV step, ideal vm) took 9.0 s to come within 1 mV with gmin 1e-18 S and 2.9 s with the default 1e-12 S, so the case holds against the 1 ms limit and gmin moves the figure threefold. The filter's conductance at zero bias in the same study (7.4e-13 S) came from the junctions of vbn toward the n-well (3.65e-13 S each) and not from the channels (3.0e-15 S each), although the deck gives no diffusion areas. That junction term is larger at ss, -40 C than at ff, 125 C (2.1e-13 S), its source in the model is not found yet, and an estimate from the channels' conductance alone gives about 1500 s, as in the review. The bias_settle bench comes with part 4 and is not built yet.
    * - R2
      - The supply, gm_sweep and offset benches are DC and the integrator bench is AC, so a vpos loop that rings or oscillates passes every row.
      - The cell can oscillate on vpos with every binding row met.
