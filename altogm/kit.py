@@ -24,9 +24,9 @@ def pdk_root():
     return Path(root)
 
 
-def model_library(root=None):
+def model_library():
     """The kit's combined ngspice library, which loads several times faster than libs.tech/ngspice's."""
-    library = Path(root or pdk_root()) / KIT / "libs.tech" / "combined" / "sky130.lib.spice"
+    library = pdk_root() / KIT / "libs.tech" / "combined" / "sky130.lib.spice"
     if not library.is_file():
         raise KitError(f"no combined {KIT} model library at {library}")
     return library

@@ -7,6 +7,7 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
 from altogm import devices
+
 VDS = 0.2                                              # V, magnitude
 VSB = 0.0
 SIZE = (6.4, 4.8)                                      # in

@@ -3,6 +3,7 @@ import pytest
 
 from altogm.layout import export, rules
 from altogm.layout import transconductor as generator
+from conftest import RECORD
 
 METALS = {"met1": (68, 20, 68, 5), "met2": (69, 20, 69, 5), "met3": (70, 20, 70, 5)}
 
@@ -184,9 +185,8 @@ def test_picture_without_the_kit_layer_properties_fails(record, tmp_path, monkey
     assert not (tmp_path / "transconductor.png").exists()
 
 
-def test_layout_command_stops_before_writing_without_layer_properties(record, tmp_path, monkeypatch, capsys):
+def test_layout_command_stops_before_writing_without_layer_properties(tmp_path, monkeypatch, capsys):
     from altogm import cli
-    from conftest import RECORD
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     out = tmp_path / "gds"
     png = tmp_path / "transconductor.png"
