@@ -77,6 +77,70 @@ def tables(arguments):
         print(f"altogm: {len(written)} plots in {arguments.plots}")
 
 
+def _ibias(text):
+    try:
+        low, high = (float(part) * 1e-6 for part in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not two currents in uA, such as 0.1,3") from None
+    return low, high
+
+
+def _sized(arguments):
+    from altogm import prediction, sizing
+    if arguments.kit not in records.KITS:
+        raise records.RecordError(f"kit '{arguments.kit}' is not a kit this tool knows (known: {', '.join(records.KITS)})")
+    low, high = arguments.ibias
+    sizing.check_request(low, high)
+    tables = prediction.load_tables(arguments.tables)
+    print(f"altogm: sizing for Ibias {low * 1e6:g} to {high * 1e6:g} uA from the tables in {arguments.tables}")
+    result = sizing.search(tables, low, high, report=lambda line: print(f"altogm: {line}"))
+    return tables, result, low, high
+
+
+def size(arguments):
+    from altogm import devices, sizing
+    tables, result, low, high = _sized(arguments)
+    avt = {model: sizing.mismatch_sigma(arguments.tables, model) for model in devices.DEVICES}
+    figures, rows = sizing.evaluate(tables, result, low, high, avt)
+    filters = sizing.filter_corners(tables)
+    for line in sizing.report_lines(result, figures, rows, filters):
+        print(f"altogm: {line}")
+    text = sizing.record_text(result, figures, rows, filters, low, high, arguments.kit, arguments.tables)
+    _write_text(arguments.out, text)
+    records.load(arguments.out)
+    print(f"altogm: wrote {arguments.out}")
+
+
+def window(arguments):
+    from altogm import devices, sizing
+    tables, result, low, high = _sized(arguments)
+    avt = {model: sizing.mismatch_sigma(arguments.tables, model) for model in devices.DEVICES}
+    figures, rows = sizing.evaluate(tables, result, low, high, avt)
+    for line in list(sizing.report_lines(result, figures, rows, sizing.filter_corners(tables)))[:3]:
+        print(f"altogm: {line}")
+
+
+def predict(arguments):
+    from altogm import prediction
+    design = records.load(arguments.record)
+    tables = prediction.load_tables(arguments.tables)
+    out = Path(arguments.out)
+    print(f"altogm: prediction bench of {arguments.record} in {out}, one ngspice run for each corner")
+    simulated = prediction.simulate(design, out)
+    predicted = prediction.predict(design, tables)
+    errors, misses = prediction.compare(predicted, simulated, design["MN1"].units)
+    _write_text(out / "prediction.tsv", prediction.table_text(predicted, simulated))
+    listed = prediction.listed_figures(arguments.pending)
+    for line in prediction.summary(errors, misses, listed):
+        print(f"altogm: {line}")
+    unlisted = sorted({miss.figure for miss in misses} - listed)
+    for figure in unlisted:
+        count = sum(miss.figure == figure for miss in misses)
+        print(f"prediction: {figure} misses its limit at {count} points and is not on {arguments.pending}",
+              file=sys.stderr)
+    return 1 if unlisted else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="altogm", description="gm_cell sizing tool")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -104,16 +168,32 @@ def main(argv=None):
     command.add_argument("--record", default=DEFAULT_RECORD, help="design record whose core devices the gm/ID fall shows")
     command.set_defaults(run=tables)
 
+    for name, run, text in (("size", size, "size the cells and write the design record"),
+                            ("window", window, "print the two-ended headroom and gain check alone")):
+        command = commands.add_parser(name, help=text)
+        command.add_argument("--tables", default="build/tables")
+        command.add_argument("--ibias", type=_ibias, default=(0.1e-6, 3e-6), help="least,greatest in uA")
+        command.add_argument("--kit", default="sky130A")
+        command.add_argument("--out", default=DEFAULT_RECORD)
+        command.set_defaults(run=run)
+
+    command = commands.add_parser("predict", help="compare the laws' gm with ngspice at every corner")
+    command.add_argument("--record", default=DEFAULT_RECORD)
+    command.add_argument("--tables", default="build/tables")
+    command.add_argument("--out", default="build/prediction")
+    command.add_argument("--pending", default="signoff/pending", help="the list whose design:prediction rows may miss")
+    command.set_defaults(run=predict)
+
     arguments = parser.parse_args(argv)
     try:
-        arguments.run(arguments)
+        status = arguments.run(arguments)
     except records.RecordError as error:
         print(f"altogm: {error}", file=sys.stderr)
         return 2
     except (RuntimeError, ValueError) as error:
         print(f"altogm {arguments.command}: {error}", file=sys.stderr)
         return 2
-    return 0
+    return status or 0
 
 
 if __name__ == "__main__":

@@ -300,13 +300,18 @@ class Table:
     header: dict
     data: dict = field(repr=False)
 
+    curves: dict = field(default_factory=dict, repr=False)
+
     def curve(self, l, vds, vsb):
-        mask = (np.isclose(self.data["l_um"], l) & np.isclose(self.data["vds"], vds)
-                & np.isclose(self.data["vsb"], vsb))
-        if not mask.any():
-            raise TableError(f"{self.path}: no curve at l {l} um, vds {vds} V, vsb {vsb} V")
-        order = np.argsort(self.data["vgs"][mask])
-        return {name: column[mask][order] for name, column in self.data.items()}
+        key = (float(l), float(vds), float(vsb))
+        if key not in self.curves:
+            mask = (np.isclose(self.data["l_um"], l) & np.isclose(self.data["vds"], vds)
+                    & np.isclose(self.data["vsb"], vsb))
+            if not mask.any():
+                raise TableError(f"{self.path}: no curve at l {l} um, vds {vds} V, vsb {vsb} V")
+            order = np.argsort(self.data["vgs"][mask])
+            self.curves[key] = {name: column[mask][order] for name, column in self.data.items()}
+        return self.curves[key]
 
     def currents(self, w, l, vds, vsb=0.0):
         """Drain current of a w/l device along the swept curve."""

@@ -1,0 +1,338 @@
+import math
+from dataclasses import dataclass, replace
+
+import numpy as np
+
+from altogm import devices
+
+FIT_VDS = 0.4          # V, the saturated curve that n and Is are fitted on
+TRIODE_VDS = 0.05      # V, the triode curve that sets VT0 and, with FIT_VDS, the DIBL
+FIT_SPAN = 2.0         # the fit takes the swept points from I/2 to 2 I of the currents asked for
+FIT_POINTS = 5
+BISECTIONS = 48
+BODY_VSB = 0.1        # V, the VSB step that gives gmbs
+MIN_CHARGE = 1e-3
+DIODE_CEILING = 2.5   # V
+
+
+class LawError(ValueError):
+    """Parameters or a bias point that the laws can't use."""
+
+
+@dataclass(frozen=True)
+class Law:
+    """One device for the charge-based law, voltages as magnitudes from its bulk."""
+    model: str
+    corner: str
+    temperature: float
+    w: float          # um, all units together
+    l: float          # um
+    ispec: float      # A, specific current of this W and L
+    vt0: float        # V, at VDS = TRIODE_VDS
+    dibl: float       # V of VT lost per V of VDS
+    n: float          # gate slope factor
+    n_body: float     # 1 + gmbs/gm, the body's coupling
+
+    @property
+    def ut(self):
+        return devices.thermal_voltage(self.temperature)
+
+    def units(self, count):
+        return replace(self, w=self.w * count, ispec=self.ispec * count)
+
+    def threshold(self, vds):
+        return self.vt0 - self.dibl * (np.asarray(vds, dtype=float) - TRIODE_VDS)
+
+
+# CHARGE AND CURRENT
+
+def charge(v):
+    """Normalised inversion charge q of 2 q + ln q = v, the pinch-off voltage less the channel end's, over UT."""
+    v = np.asarray(v, dtype=float)
+    z = np.where(v <= 0, v, np.minimum(v, np.log1p(np.maximum(v, 0) / 2)))
+    # Newton on the convex f(z) = 2 e^z + z - v from the right of its root falls monotonically onto it
+    for _ in range(60):
+        step = (2 * np.exp(z) + z - v) / (2 * np.exp(z) + 1)
+        z = z - step
+        if np.all(np.abs(step) < 1e-13):
+            break
+    return np.exp(z)
+
+
+def normalised_current(v):
+    q = charge(v)
+    return q * q + q
+
+
+def charge_of_current(i):
+    i = np.asarray(i, dtype=float)
+    return 2 * i / (1 + np.sqrt(1 + 4 * i))
+
+
+def potential(q):
+    return 2 * q + np.log(q)
+
+
+def _ends(law, vg, vs, vd):
+    """Forward and reverse channel-end potentials over UT."""
+    vg, vs, vd = (np.asarray(x, dtype=float) for x in (vg, vs, vd))
+    gate = vg - law.threshold(vd - vs)
+    scale = law.n * law.ut
+    return (gate - law.n_body * vs) / scale, (gate - law.n_body * vd) / scale
+
+
+def current(law, vg, vs, vd):
+    """Drain current in every region, Is (i_f - i_r), joining the letter's equations 1 and 2."""
+    forward, reverse = _ends(law, vg, vs, vd)
+    return law.ispec * (normalised_current(forward) - normalised_current(reverse))
+
+
+def weak_current(law, vg, vs, vd):
+    """The letter's equation 1, I0 exp(VG/(n UT)) (exp(-VS/UT) - exp(-VD/UT)), with the kit's body coupling on VS and VD."""
+    forward, reverse = _ends(law, vg, vs, vd)
+    return law.ispec * (np.exp(forward) - np.exp(reverse))
+
+
+def strong_current(law, vg, vs, vd):
+    """The letter's equation 2, (W/L)(beta/2)((VG - VS - VT)^2 - (VG - VD - VT)^2), with (W/L)(beta/2) = Is/(4 n^2 UT^2)."""
+    forward, reverse = _ends(law, vg, vs, vd)
+    return law.ispec / 4 * (np.maximum(forward, 0.0) ** 2 - np.maximum(reverse, 0.0) ** 2)
+
+
+# TWO-TRANSISTOR PAIR
+
+def tanh_pair(vin, ibias, n, ut):
+    """The letter's equation 3: one stack's current in weak inversion, equal devices, vin from the bias gate."""
+    return ibias / 2 * (1 + np.tanh(np.asarray(vin, dtype=float) / (2 * n * ut)))
+
+
+def strong_pair(vin, ibias, k):
+    """The letter's equation 4 written out: Ib/2 + (k/2) vin sqrt(2 Ib/k - vin^2), k = (W/L)(beta/2), equal devices."""
+    vin = np.asarray(vin, dtype=float)
+    root = np.sqrt(np.maximum(2 * ibias / k - vin ** 2, 0.0))
+    return np.clip(ibias / 2 + k / 2 * vin * root, 0.0, ibias)
+
+
+def stack_current(lower, upper, vg_lower, vg_upper, v_top, law=current):
+    """Current of a triode device under a saturated one, and their middle node, by bisection on the middle node."""
+    vg_lower, vg_upper, v_top = np.broadcast_arrays(*(np.asarray(x, dtype=float) for x in (vg_lower, vg_upper, v_top)))
+    low = np.zeros_like(v_top)
+    high = v_top.copy()
+    for _ in range(BISECTIONS):
+        middle = (low + high) / 2
+        excess = law(lower, vg_lower, 0.0, middle) - law(upper, vg_upper, middle, v_top)
+        high = np.where(excess > 0, middle, high)
+        low = np.where(excess > 0, low, middle)
+    middle = (low + high) / 2
+    return law(upper, vg_upper, middle, v_top), middle
+
+
+# COMPOSITE DIODE
+
+@dataclass
+class StackPoint:
+    """One stack of the replica, or of the core at the replica's bias, per law instance."""
+    current: np.ndarray
+    voltage: np.ndarray       # V, across the stack; the gates and the output sit at its top
+    middle: np.ndarray        # V, the node between the devices
+    gm_saturated: np.ndarray  # S, input on the saturated device
+    gm_triode: np.ndarray     # S, input on the triode device
+    gm_upper: np.ndarray      # S, the saturated device's own gate transconductance
+    gs: np.ndarray            # S, the saturated device's source transconductance
+    gd: np.ndarray            # S, the triode device's drain conductance
+    gd_upper: np.ndarray      # S, the saturated device's drain conductance in the law (reverse charge and DIBL)
+
+
+def _middle_for(upper, voltage, target):
+    """Middle node that carries `target` through the saturated device with its gate and drain at `voltage`.
+
+    With VT falling linearly in VDS the forward potential is linear in the middle node, so
+    the node follows from the forward charge; two passes settle the small reverse term.
+    """
+    scale = upper.n * upper.ut
+    middle = np.zeros_like(voltage)
+    for _ in range(3):
+        _, reverse = _ends(upper, voltage, middle, voltage)
+        forward = potential(charge_of_current(target / upper.ispec + normalised_current(reverse)))
+        gate = voltage - upper.vt0 + upper.dibl * (voltage - TRIODE_VDS)
+        middle = (gate - scale * forward) / (upper.n_body + upper.dibl)
+    return middle
+
+
+def diode(lower, upper, target):
+    """Composite diode (both gates at the saturated device's drain) carrying `target`, by bisection on its voltage.
+
+    Law fields may be arrays, one entry for each candidate size, which broadcast against `target`.
+    """
+    shape = np.broadcast(np.asarray(target), np.asarray(lower.ispec), np.asarray(upper.ispec)).shape
+    target = np.broadcast_to(np.asarray(target, dtype=float), shape).copy()
+    low = np.zeros_like(target)
+    high = np.full_like(target, DIODE_CEILING)
+    for _ in range(BISECTIONS):
+        voltage = (low + high) / 2
+        middle = _middle_for(upper, voltage, target)
+        short = (middle <= 0) | (current(lower, voltage, 0.0, np.clip(middle, 0.0, None)) < target)
+        low = np.where(short, voltage, low)
+        high = np.where(short, high, voltage)
+    voltage = (low + high) / 2
+    if np.any(high >= DIODE_CEILING):
+        raise LawError(f"a composite diode needs more than {DIODE_CEILING} V at {lower.corner}, "
+                       f"{lower.temperature:g} C")
+    return small_signal(lower, upper, voltage, voltage, voltage, _middle_for(upper, voltage, target))
+
+
+def terminal_slope(law, vg, vs, vd, which, step=1e-6):
+    """dI/dV at the gate (0), source (1) or drain (2), by a central difference of the law."""
+    vg, vs, vd = np.broadcast_arrays(*(np.asarray(x, dtype=float) for x in (vg, vs, vd)))
+    shift = [np.zeros_like(vg) for _ in range(3)]
+    shift[which] = np.full_like(vg, step)
+    plus = current(law, vg + shift[0], vs + shift[1], vd + shift[2])
+    minus = current(law, vg - shift[0], vs - shift[1], vd - shift[2])
+    return (plus - minus) / (2 * step)
+
+
+def small_signal(lower, upper, vg_lower, vg_upper, v_top, middle):
+    """Small-signal figures of the stack, each device's terms taken by central differences of the law."""
+    vg_lower, vg_upper, v_top, middle = (np.asarray(x, dtype=float) for x in (vg_lower, vg_upper, v_top, middle))
+
+    def slope(law, vg, vs, vd, which):
+        return terminal_slope(law, vg, vs, vd, which)
+
+    gm_lower = slope(lower, vg_lower, 0.0 * middle, middle, 0)
+    gd = slope(lower, vg_lower, 0.0 * middle, middle, 2)
+    gm_upper = slope(upper, vg_upper, middle, v_top, 0)
+    gs = -slope(upper, vg_upper, middle, v_top, 1)
+    gd_upper = slope(upper, vg_upper, middle, v_top, 2)
+    return StackPoint(
+        current=current(upper, vg_upper, middle, v_top), voltage=v_top, middle=middle,
+        gm_saturated=gm_upper * gd / (gd + gs), gm_triode=gm_lower * gs / (gd + gs),
+        gm_upper=gm_upper, gs=gs, gd=gd, gd_upper=gd_upper)
+
+
+def output_conductance(point, gds_saturated):
+    """Conductance into the saturated device's drain, degenerated by the triode device: gds gd / (gd + gs)."""
+    return gds_saturated * point.gd / (point.gd + point.gs)
+
+
+# PARAMETERS FROM THE TABLES
+
+def fit(table, w, l, currents):
+    """The law's parameters for a w/l device over the swept points that carry `currents` (A, least and greatest).
+
+    n and Is are fitted to gm/ID on the saturated curve, and n_body is 1 + gmbs/gm from the
+    table's VSB step. VT0 then follows from the triode curve's currents and the DIBL from
+    the saturated curve's, so each device gets its own values at its own L over its own
+    bias range.
+    """
+    low, high = min(currents), max(currents)
+    if not 0 < low <= high:
+        raise LawError(f"currents {currents} A can't bound a fit")
+    temperature = float(table.header["temperature_c"])
+    ut = devices.thermal_voltage(temperature)
+    scale = w / devices.WIDTH
+    saturated = table.curve(l, FIT_VDS, 0.0)
+    raised = table.curve(l, FIT_VDS, BODY_VSB)
+    triode = table.curve(l, TRIODE_VDS, 0.0)
+
+    def span(curve):
+        per_device = curve["id"] * scale
+        chosen = (per_device >= low / FIT_SPAN) & (per_device <= high * FIT_SPAN) & (curve["vgs"] <= devices.VGS_KNEE)
+        if chosen.sum() < FIT_POINTS:
+            raise LawError(f"{table.path}: only {int(chosen.sum())} swept points of a {w}/{l} um device "
+                           f"at VDS {curve['vds'][0]:g} V carry {low:.3g} to {high:.3g} A")
+        return per_device[chosen], curve["vgs"][chosen], chosen
+
+    ids, vgs, chosen = span(saturated)
+    gm_id = saturated["gm_id"][chosen]
+    if not np.array_equal(raised["vgs"], saturated["vgs"]):
+        raise LawError(f"{table.path}: the VSB curves of L {l} um are swept at different gate voltages")
+    gmbs_id = -np.log(raised["id"][chosen] / saturated["id"][chosen]) / BODY_VSB
+    n_body = 1 + float(np.median(gmbs_id / gm_id))
+
+    def slope_factor(ispec):
+        # gm n UT / ID = 1 / (1 + q) at each point, so each Is gives n at each point
+        slopes = 1 / (gm_id * ut * (1 + charge_of_current(ids / ispec)))
+        n = math.exp(float(np.mean(np.log(slopes))))
+        return float(np.mean(np.log(slopes / n) ** 2)), n
+
+    start = float(saturated["ispec_sq"][0]) * w / l
+    candidates = start * np.logspace(-1.5, 1.5, 121)
+    ispec = float(candidates[int(np.argmin([slope_factor(value)[0] for value in candidates]))])
+    n = slope_factor(ispec)[1]
+
+    def matched(vt0, dibl, vds, currents, gates):
+        trial = Law(table.header["device"], table.header["corner"], temperature, w, l, ispec, vt0, dibl, n, n_body)
+        return float(np.mean(np.log(current(trial, gates, 0.0, vds) / currents)))
+
+    def solve_vt0(dibl, vds, currents, gates):
+        bottom, top = -1.0, 1.5
+        for _ in range(BISECTIONS):
+            middle = (bottom + top) / 2
+            if matched(middle, dibl, vds, currents, gates) > 0:
+                bottom = middle
+            else:
+                top = middle
+        return (bottom + top) / 2
+
+    triode_ids, triode_vgs, _ = span(triode)
+    vt0 = solve_vt0(0.0, TRIODE_VDS, triode_ids, triode_vgs)
+    vt_saturated = solve_vt0(0.0, FIT_VDS, ids, vgs)
+    dibl = (vt0 - vt_saturated) / (FIT_VDS - TRIODE_VDS)
+    return Law(table.header["device"], table.header["corner"], temperature, w, l, ispec, vt0, dibl, n, n_body)
+
+
+def fit_error(table, law, currents):
+    """Greatest relative error of the law's current against the table's triode and saturated curves over the span."""
+    worst = 0.0
+    for vds in (TRIODE_VDS, FIT_VDS):
+        curve = table.curve(law.l, vds, 0.0)
+        per_device = curve["id"] * law.w / devices.WIDTH
+        chosen = (per_device >= min(currents) / FIT_SPAN) & (per_device <= max(currents) * FIT_SPAN)
+        predicted = current(law, curve["vgs"][chosen], 0.0, vds)
+        worst = max(worst, float(np.max(np.abs(predicted / per_device[chosen] - 1))))
+    return worst
+
+
+# TABLE FIGURES BEYOND THE LAW
+
+def _curve_at(table, w, l, vds, current, column):
+    """log of a column at the device's current, interpolated in log(ID) along each swept VDS and then in VDS;
+    a VDS outside the sweep takes the nearest swept value."""
+    steps = np.array(devices.VDS)
+    logs = []
+    for step in steps:
+        curve = table.curve(l, step, 0.0)
+        logs.append(np.interp(np.log(current), np.log(curve["id"] * w / devices.WIDTH), np.log(curve[column])))
+    return float(np.interp(float(np.clip(vds, steps[0], steps[-1])), steps, logs))
+
+
+def drain_conductance(table, w, l, vds, current):
+    """The table's gds of a w/l device at `current` and `vds`."""
+    return math.exp(_curve_at(table, w, l, vds, current, "gds"))
+
+
+def gate_capacitance(table, w, l, vds, current):
+    return math.exp(_curve_at(table, w, l, vds, current, "cgg"))
+
+
+def drain_capacitance(table, w, l, vds, current):
+    return math.exp(_curve_at(table, w, l, vds, current, "cdd"))
+
+
+def triode_drop(table, w, l, vgs, current):
+    """VDS that a w/l device needs to pass `current` at `vgs`, from the swept VDS values (0 carries nothing)."""
+    steps = [0.0]
+    currents = [0.0]
+    for vds in devices.VDS:
+        curve = table.curve(l, vds, 0.0)
+        steps.append(vds)
+        currents.append(float(np.interp(vgs, curve["vgs"], curve["id"])) * w / devices.WIDTH)
+    if current > currents[-1]:
+        raise LawError(f"a {w}/{l} um device at VGS {vgs:.3g} V can't pass {current:.3g} A within {steps[-1]} V")
+    return float(np.interp(current, currents, steps))
+
+
+def leakage(table, w, l, vds=devices.VDS[-1]):
+    """Drain current of a w/l device with its gate at its source."""
+    curve = table.curve(l, vds, 0.0)
+    return float(np.interp(0.0, curve["vgs"], curve["id"])) * w / devices.WIDTH

@@ -1,0 +1,309 @@
+import math
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from altogm import devices, kit, laws, netlists, sizing
+
+IBIAS = tuple(float(f"{value:.4g}") for value in sizing.ibias_points(*sizing.IBIAS_LIMITS))   # A
+GM_LIMIT = 0.20            # relative, the tool's gm against ngspice
+GAIN_LIMIT = 0.20          # relative, the tool's gm / g_out against ngspice
+STACK_LIMIT = 0.05         # relative, the stack with unequal L
+RATIO_LIMIT = 0.01         # relative, core to replica current against the unit count, and N against P
+VREP_LIMIT = 0.020         # V
+RATIO_POINTS = (0.1e-6, 3e-6)
+STACK = {"lower": (4.0, 0.5), "upper": (4.0, 1.0)}   # w, l in um: the saturated device at twice the triode's L
+SUPPLY = 3.0               # V behind the ideal replica current
+
+
+class PredictionError(RuntimeError):
+    """A comparison that can't be made: a missing, garbled or short ngspice result."""
+
+
+# BENCH
+
+def _device(name, model, drain, gate, source, bulk, w, l):
+    return (f"X{name} {drain} {gate} {source} {bulk} sky130_fd_pr__{model} w={w} l={l} nf=1 "
+            f"{kit.diffusion_text(w)}")
+
+
+def bench_deck(record, corner, library, ibias=IBIAS, temperatures=devices.TEMPERATURES):
+    """One ngspice deck for one corner: the replica at its share of Ibias with ideal buffers, two copies of the core
+    (one driven at its input, one at its output), and the stack with unequal L."""
+    units = record["MN1"].units
+    share = sizing.REPLICA_SHARE
+    mn1, mn2, mp1, mp2 = (record[name] for name in ("MN1", "MN2", "MP1", "MP2"))
+    (wl, ll), (wu, lu) = STACK["lower"], STACK["upper"]
+    lines = [
+        f"* altogm prediction bench, corner {corner}, from {record.path}",
+        f".lib {library} {corner}",
+        ".include transconductor.spice",
+        devices.ITERATION_LIMITS,
+        f"vsup sup 0 {SUPPLY}",
+        # replica: one unit of each core device, each n-well at its own top
+        f"ir sup vrep dc {ibias[0] * share:.6g}",
+        _device("MN3", mn1.model, "xn", "vm", "rb", "0", mn1.w, mn1.l),
+        _device("MN4", mn2.model, "vm", "vm", "xn", "0", mn2.w, mn2.l),
+        _device("MP4", mp2.model, "vm", "vm", "xp", "vrep", mp2.w, mp2.l),
+        _device("MP3", mp1.model, "xp", "vm", "vrep", "vrep", mp1.w, mp1.l),
+        "vrb rb 0 0",
+        # ideal follower and bias filters
+        "evbn vbn 0 vm 0 1", "evbp vbp 0 vm 0 1",
+        "evpos1 vpos1 0 vrep 0 1", "evpos2 vpos2 0 vrep 0 1",
+        # core driven at its input, output held at vm
+        "ein1 in1d 0 vm 0 1", "vin in1 in1d dc 0 ac 1",
+        "eout1 out1d 0 vm 0 1", "vout out1 out1d dc 0 ac 0",
+        "x1 in1 out1 vbn vbp vpos1 s1 transconductor", "vs1 s1 0 0",
+        # core driven at its output
+        "ein2 in2 0 vm 0 1",
+        "eout2 out2d 0 vm 0 1", "vout2 out2 out2d dc 0 ac 1",
+        "x2 in2 out2 vbn vbp vpos2 0 transconductor",
+        # the stack with unequal L: its own composite diode, and one stack at its bias
+        f"is sup ds dc {ibias[0] * share:.6g}", "vsd ds dst 0",
+        _device("MS1", "nfet_01v8_lvt", "xs", "dst", "0", "0", wl, ll),
+        _device("MS2", "nfet_01v8_lvt", "dst", "dst", "xs", "0", wu, lu),
+        "esin sind 0 dst 0 1", "vsin sin sind dc 0 ac 1",
+        "esout soutd 0 dst 0 1", "vsout sout soutd dc 0 ac 0",
+        _device("MT1", "nfet_01v8_lvt", "xt", "dst", "0", "0", wl, ll),
+        _device("MT2", "nfet_01v8_lvt", "sout", "sin", "xt", "0", wu, lu),
+        ".control", "set num_threads=1", "set noaskquit",
+    ]
+    for temperature in temperatures:
+        lines.append(f"option temp={temperature}")
+        for current in ibias:
+            point = f"{corner} {temperature} {current:.4g}"
+            lines += [
+                f"alter ir = {current * share:.6g}",
+                f"alter is = {current * share:.6g}",
+                "op",
+                f"echo altogm op {point} $&v(vrep) $&v(vm) $&i(evpos1) $&i(vs1) $&i(vrb) $&v(dst) $&i(vsd)",
+                "ac lin 1 1 1",
+                "let gm_all = -real(i(vout))",
+                "let gm_n = real(i(vs1))",
+                "let g_out = -real(i(vout2))",
+                "let gm_stack = -real(i(vsout))",
+                f"echo altogm ac {point} $&gm_all $&gm_n $&g_out $&gm_stack",
+                "destroy all",
+            ]
+    lines += ["echo altogm prediction finished", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+OP_FIELDS = ("vrep", "vm", "i_vpos", "i_n", "i_replica", "v_stack", "i_stack")
+AC_FIELDS = ("gm", "gm_n", "g_out", "gm_stack")
+
+
+def parse_log(text, corner, ibias=IBIAS, temperatures=devices.TEMPERATURES):
+    """Figures of every bench point from an ngspice log; a missing, doubled or garbled point raises."""
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.startswith("altogm op ") and not line.startswith("altogm ac "):
+            continue
+        fields = line.split()
+        kind = fields[1]
+        names = OP_FIELDS if kind == "op" else AC_FIELDS
+        if len(fields) != 5 + len(names):
+            raise PredictionError(f"line {number}: {len(fields) - 5} figures where {len(names)} were printed: {line!r}")
+        try:
+            key = (fields[2], int(fields[3]), float(fields[4]))
+            values = [float(value) for value in fields[5:]]
+        except ValueError:
+            raise PredictionError(f"line {number}: unparsed figure in {line!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise PredictionError(f"line {number}: a figure is not finite: {line!r}")
+        point = found.setdefault(key, {})
+        if kind in point:
+            raise PredictionError(f"line {number}: point {key} printed twice")
+        point[kind] = dict(zip(names, values))
+    points = {}
+    for temperature in temperatures:
+        for current in ibias:
+            key = (corner, temperature, float(f"{current:.4g}"))
+            point = found.get(key, {})
+            if set(point) != {"op", "ac"}:
+                raise PredictionError(f"no {' and '.join(sorted({'op', 'ac'} - set(point)))} figures for "
+                                      f"{corner}, {temperature} C, {current:.4g} A")
+            figures = dict(point["op"], **point["ac"])
+            figures["i_p"] = -figures.pop("i_vpos")
+            figures["i_stack"] = -figures["i_stack"]
+            points[key] = figures
+    if len(found) != len(points):
+        raise PredictionError(f"{len(found) - len(points)} points printed that the bench did not ask for")
+    return points
+
+
+def simulate(record, folder, library=None, corners=devices.CORNERS, ibias=IBIAS, jobs=None):
+    """Run the bench, one ngspice process for each corner side by side."""
+    library = library or kit.model_library()
+    folder = Path(folder)
+    netlist = netlists.render_transconductor(record)
+
+    def one(corner):
+        run = folder / corner
+        deck = bench_deck(record, corner, library, ibias)
+        devices.run_ngspice(deck, run, [], "altogm prediction finished", files={"transconductor.spice": netlist})
+        return parse_log((run / "run.log").read_text(), corner, ibias)
+
+    points = {}
+    with ThreadPoolExecutor(max_workers=jobs or len(corners)) as pool:
+        for result in pool.map(one, corners):
+            points.update(result)
+    return points
+
+
+# THE TOOL'S FIGURES
+
+def _laws_for(tables, corner, temperature, record, currents):
+    return {name: laws.fit(tables[record[name].model, corner, temperature], record[name].w, record[name].l, currents)
+            for name in ("MN1", "MN2", "MP1", "MP2")}
+
+
+def load_tables(folder, corners=devices.CORNERS):
+    folder = Path(folder)
+    tables = {}
+    for model in devices.DEVICES:
+        for corner in corners:
+            for temperature in devices.TEMPERATURES:
+                path = folder / devices.table_name(model, corner, temperature)
+                if not path.is_file():
+                    raise devices.TableError(f"no device table {path}; run `altogm tables` (make tables) first")
+                tables[model, corner, temperature] = devices.load_table(path, corner, model, kit.KIT)
+    return tables
+
+
+def predict(record, tables, corners=devices.CORNERS, ibias=IBIAS):
+    """The laws' figures at every bench point."""
+    units = record["MN1"].units
+    per_unit = np.array(ibias) * sizing.REPLICA_SHARE
+    span = (per_unit.min(), per_unit.max())
+    (wl, ll), (wu, lu) = STACK["lower"], STACK["upper"]
+    size = lambda name: (record[name].w, record[name].l)
+    points = {}
+    for corner in corners:
+        for temperature in devices.TEMPERATURES:
+            fits = {}
+            n_stack = sizing.stack_figures(tables["nfet_01v8_lvt", corner, temperature], [(size("MN1"), size("MN2"))],
+                                           ibias, units, fits, every_current=True)
+            p_stack = sizing.stack_figures(tables["pfet_01v8_lvt", corner, temperature], [(size("MP1"), size("MP2"))],
+                                           ibias, units, fits, every_current=True)
+            table = tables["nfet_01v8_lvt", corner, temperature]
+            stack = laws.diode(laws.fit(table, wl, ll, span), laws.fit(table, wu, lu, span), per_unit)
+            for index, current in enumerate(ibias):
+                gm_n, gm_p = n_stack.gm[0, index], p_stack.gm[0, index]
+                points[corner, temperature, float(f"{current:.4g}")] = {
+                    "vm": float(n_stack.voltage[0, index]),
+                    "vrep": float(n_stack.voltage[0, index] + p_stack.voltage[0, index]),
+                    "gm": float(units * (gm_n + gm_p)),
+                    "gm_n": float(units * gm_n),
+                    "g_out": float(units * (n_stack.g_out[0, index] + p_stack.g_out[0, index])),
+                    "gm_stack": float(stack.gm_saturated[index]),
+                }
+    return points
+
+
+# COMPARISON
+
+@dataclass
+class Miss:
+    figure: str
+    key: tuple
+    predicted: float
+    simulated: float
+    error: float
+    limit: float
+
+    def __str__(self):
+        corner, temperature, current = self.key
+        return (f"{self.figure} at {corner}, {temperature} C, {current * 1e6:.3g} uA: predicted {self.predicted:.4g}, "
+                f"ngspice {self.simulated:.4g}, error {self.error:+.4g} against {self.limit:g}")
+
+
+def relative(predicted, simulated):
+    if simulated == 0:
+        raise PredictionError("a simulated figure of zero can't take a relative error")
+    return predicted / simulated - 1
+
+
+def worst(errors):
+    """The entry of greatest magnitude among (key, error) pairs; the first such entry wins a tie."""
+    if not errors:
+        raise PredictionError("no figures to compare")
+    best = None
+    for key, error in errors:
+        if best is None or abs(error) > abs(best[1]):
+            best = (key, error)
+    return best
+
+
+def compare(predicted, simulated, units):
+    """Every comparison of the tool against ngspice; returns the errors of each figure and the misses."""
+    missing = sorted(set(predicted) ^ set(simulated))
+    if missing:
+        raise PredictionError(f"{len(missing)} points are not in both the prediction and the simulation, "
+                              f"first {missing[0]}")
+    errors = {"gm": [], "gain": [], "gm_stack": [], "vrep": [], "ratio": [], "balance": []}
+    misses = []
+
+    def check(figure, key, value, reference, error, limit):
+        errors[figure].append((key, error))
+        if abs(error) > limit:
+            misses.append(Miss(figure, key, value, reference, error, limit))
+
+    for key in sorted(simulated):
+        guess, run = predicted[key], simulated[key]
+        check("gm", key, guess["gm"], run["gm"], relative(guess["gm"], run["gm"]), GM_LIMIT)
+        check("gain", key, guess["gm"] / guess["g_out"], run["gm"] / run["g_out"],
+              relative(guess["gm"] / guess["g_out"], run["gm"] / run["g_out"]), GAIN_LIMIT)
+        check("gm_stack", key, guess["gm_stack"], run["gm_stack"], relative(guess["gm_stack"], run["gm_stack"]),
+              STACK_LIMIT)
+        check("vrep", key, guess["vrep"], run["vrep"], guess["vrep"] - run["vrep"], VREP_LIMIT)
+        if any(math.isclose(key[2], point, rel_tol=1e-3) for point in RATIO_POINTS):
+            ratio = run["i_p"] / run["i_replica"]
+            check("ratio", key, ratio, units, ratio / units - 1, RATIO_LIMIT)
+            check("balance", key, run["i_n"], run["i_p"], relative(run["i_n"], run["i_p"]), RATIO_LIMIT)
+    return errors, misses
+
+
+# REPORT
+
+def listed_figures(pending):
+    """Figures whose misses signoff/pending names as design:prediction:FIGURE rows."""
+    path = Path(pending)
+    if not path.is_file():
+        raise PredictionError(f"no pending list {path}")
+    listed = set()
+    for line in path.read_text().splitlines():
+        key = line.split()[0] if line.strip() and not line.startswith("#") else ""
+        if key.startswith("design:prediction:"):
+            figure = key.split(":", 2)[2]
+            if "*" in figure:
+                raise PredictionError(f"{path}: {key} would cover every figure; name each one that misses")
+            listed.add(figure)
+    return listed
+
+
+def summary(errors, misses, listed):
+    for figure, entries in errors.items():
+        if not entries:
+            continue
+        (corner, temperature, current), error = worst(entries)
+        unit = "V" if figure == "vrep" else ""
+        value = f"{error * 1e3:+.1f} mV" if unit else f"{100 * error:+.1f} %"
+        count = sum(miss.figure == figure for miss in misses)
+        state = "within its limit" if not count else (
+            f"{count} misses, listed on pending" if figure in listed else f"{count} misses, NOT on pending")
+        yield f"{figure}: worst {value} at {corner}, {temperature} C, {current * 1e6:.3g} uA; {state}"
+
+
+def table_text(predicted, simulated):
+    lines = ["# written by `altogm predict`: the laws' figures against ngspice at each bench point",
+             "corner\ttemp_c\tibias_a\tgm_tool\tgm_ngspice\tgain_tool\tgain_ngspice\tvrep_tool\tvrep_ngspice"
+             "\tgm_stack_tool\tgm_stack_ngspice\ti_p_over_replica\ti_n_over_i_p"]
+    for key in sorted(simulated):
+        guess, run = predicted[key], simulated[key]
+        lines.append("\t".join([key[0], str(key[1]), f"{key[2]:.4g}"] + [f"{value:.5g}" for value in (
+            guess["gm"], run["gm"], guess["gm"] / guess["g_out"], run["gm"] / run["g_out"], guess["vrep"], run["vrep"],
+            guess["gm_stack"], run["gm_stack"], run["i_p"] / run["i_replica"], run["i_n"] / run["i_p"])]))
+    return "\n".join(lines) + "\n"
