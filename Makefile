@@ -5,9 +5,9 @@ ALTOGM := $(BIN)/altogm
 RECORD := design/gm_cell.toml
 SOURCES := $(wildcard altogm/*.py altogm/layout/*.py altogm/templates/*.j2)
 
-.PHONY: all venv tables plots netlist layout test signoff check clean
+.PHONY: all venv tables plots netlist schematic layout test signoff check clean
 
-all: build/tables/.built build/netlist/transconductor.spice build/gds/transconductor.gds
+all: build/tables/.built build/netlist/transconductor.spice build/xschem/transconductor.sch build/gds/transconductor.gds
 
 $(BIN)/.installed: requirements.txt pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -36,6 +36,16 @@ build/netlist/transconductor.spice: $(RECORD) $(SOURCES) | venv
 netlist: build/netlist/transconductor.spice
 	cp build/netlist/transconductor.spice netlist/transconductor.spice
 
+# SCHEMATICS
+# One run writes the schematic and its symbol; `make schematic` renews the
+# committed copies in xschem/.
+build/xschem/transconductor.sch build/xschem/transconductor.sym &: $(RECORD) $(SOURCES) | venv
+	$(ALTOGM) schematic --record $(RECORD) --out build/xschem
+
+schematic: build/xschem/transconductor.sch build/xschem/transconductor.sym
+	mkdir -p xschem
+	cp build/xschem/transconductor.sch build/xschem/transconductor.sym xschem/
+
 # LAYOUT
 build/gds/transconductor.gds: $(RECORD) $(SOURCES) | venv
 	$(ALTOGM) layout --record $(RECORD) --out build/gds --png build/plots/transconductor.png
@@ -45,6 +55,7 @@ layout: build/gds/transconductor.gds
 # CHECKS
 test: all
 	$(BIN)/pytest -q
+	$(ALTOGM) schematic --check --out build/xschem --netlist build/netlist/transconductor.spice
 
 signoff: all
 	signoff run signoff/gm_cell.toml

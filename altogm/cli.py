@@ -27,6 +27,26 @@ def netlist(arguments):
     print(f"altogm: wrote {target}")
 
 
+def schematic(arguments):
+    from altogm import netlists, schematics
+    out = Path(arguments.out)
+    if arguments.check:
+        folder = Path(arguments.work) if arguments.work else out / "check"
+        netlist = arguments.netlist
+        if netlist is None:
+            design = records.load(arguments.record)
+            netlist = folder / "record" / "transconductor.spice"
+            _write_text(netlist, netlists.render_transconductor(design, arguments.record))
+        schematics.compare(out / "transconductor.sch", netlist, folder, say=lambda line: print(f"altogm: {line}"))
+        return
+    design = records.load(arguments.record)
+    views = {"transconductor.sch": schematics.render_schematic(design, arguments.record),
+             "transconductor.sym": schematics.render_symbol(design, arguments.record)}
+    for name, text in views.items():
+        _write_text(out / name, text)
+        print(f"altogm: wrote {out / name}")
+
+
 def layout(arguments):
     from altogm import kit
     from altogm.layout import transconductor
@@ -85,6 +105,15 @@ def main(argv=None):
     command.add_argument("--record", default=DEFAULT_RECORD)
     command.add_argument("--out", default="netlist")
     command.set_defaults(run=netlist)
+
+    command = commands.add_parser("schematic", help="write the xschem schematic and symbol from the design record")
+    command.add_argument("--record", default=DEFAULT_RECORD)
+    command.add_argument("--out", default="build/xschem")
+    command.add_argument("--check", action="store_true",
+                         help="netlist the schematic in --out with xschem and match it to the netlist in netgen")
+    command.add_argument("--netlist", help="netlist to match (default: rendered from --record)")
+    command.add_argument("--work", help="folder for the check's runs (default: --out/check)")
+    command.set_defaults(run=schematic)
 
     command = commands.add_parser("layout", help="draw the layouts from the design record")
     command.add_argument("--record", default=DEFAULT_RECORD)

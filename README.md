@@ -6,10 +6,16 @@ The specification is locked in signoff/gm_cell.limits.toml. Everything not met y
 
 ## On a fresh machine
 
-    make            # virtual environment in .venv, then the device tables, the netlist and the layout under build/
-    make check      # pytest, then `signoff run signoff/gm_cell.toml`, then signoff/pending
+    make            # virtual environment in .venv, then the device tables, the netlist, the schematic and the layout under build/
+    make check      # pytest and the schematic check, then `signoff run signoff/gm_cell.toml`, then signoff/pending
 
-`make tables` builds the device tables in build/tables (doc/devices.md), `make plots` draws them in build/plots for the core devices of the design record, `make netlist` renews the committed netlist/transconductor.spice from the record, and `make layout` writes build/gds/transconductor.gds with a picture of it in build/plots/transconductor.png. `bash .ci/run` is what CI runs: it installs the system packages that a fresh machine lacks and runs both commands with an empty HOME. PDK_ROOT must name the folder that holds sky130A, and .ci/run stops with a message when it is not set.
+`make tables` builds the device tables in build/tables (doc/devices.md), `make plots` draws them in build/plots for the core devices of the design record, `make netlist` renews the committed netlist/transconductor.spice from the record, `make schematic` renews the committed xschem/transconductor.sch and .sym, and `make layout` writes build/gds/transconductor.gds with a picture of it in build/plots/transconductor.png. `bash .ci/run` is what CI runs: it installs the system packages that a fresh machine lacks and runs both commands with an empty HOME. PDK_ROOT must name the folder that holds sky130A, and .ci/run stops with a message when it is not set.
+
+## Schematics
+
+`altogm schematic` writes the xschem schematic and symbol of the transconductor from the same design record as its netlist. Each unit of MN1, MN2, MP1 and MP2 is its own instance of the kit's nfet_01v8_lvt or pfet_01v8_lvt symbol with its device's W and L, nf=1 and the netlist's junction areas (ad, as, pd, ps). Each unit's stack is drawn as a column between the vpos and vss rails, with its bulk wired to the rail and the other nets joined by labels. The symbol's pins are in the order of the netlist's .subckt line (in, out, vbn, vbp, vpos, vss).
+
+`altogm schematic --check`, run by `make test`, netlists the schematic with xschem under the kit's xschemrc and matches it to the Jinja2 netlist in netgen with the kit's set-up. Only netgen's unique match passes. netgen drops ad, as, pd and ps and pairs ports by name, so the check then compares the port order and every instance's parameters itself. A missing tool, netlist or report fails the check. xschem is run with top_is_subckt set, because its top level is otherwise written as a commented .subckt that netgen can't see.
 
 ## Sign-off
 
@@ -23,9 +29,9 @@ These come with the machine and are not installed by the project:
 |---|---|
 | ngspice | simulation (signoff's benches, altogm's device sweeps) |
 | Magic | extraction and DRC, through signoff |
-| netgen | LVS, through signoff |
+| netgen | LVS, through signoff, and the schematic check |
 | KLayout | DRC through signoff; its Python module klayout.db is also installed from PyPI |
-| xschem | schematics and symbols |
+| xschem | schematics and symbols, and their netlists for the schematic check |
 | OpenVAF | the Verilog-A model |
 | signoff | the project's sign-off |
 | sky130A under $PDK_ROOT | models, rules and extraction decks |
@@ -45,6 +51,7 @@ klayout.db is used after laygo2's GDS export, in altogm/layout/export.py, for tw
 | altogm/ | the tool, with templates/ for Jinja2 and layout/ for the laygo2 technology and generators |
 | design/ | design records |
 | netlist/ | generated netlists, committed and held to a rebuild by signoff |
+| xschem/ | generated schematics and symbols, committed and held to a rebuild by signoff |
 | signoff/ | gm_cell.toml, the locked limits and pending |
 | tests/ | pytest suites, with cases/ for our own inputs |
 | doc/ | design notes: devices.md, performance.md, design_review.rst and ci_time.md |
