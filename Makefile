@@ -3,11 +3,14 @@ VENV ?= .venv
 BIN := $(VENV)/bin
 ALTOGM := $(BIN)/altogm
 RECORD := design/gm_cell.toml
+BUILT_RECORD := build/design/gm_cell.toml
+RUN := PYTHONPATH=$(CURDIR) $(BIN)/python -m altogm.cli
 SOURCES := $(wildcard altogm/*.py altogm/layout/*.py altogm/templates/*.j2)
 
-.PHONY: all venv tables plots netlist schematic layout test signoff check clean
+.PHONY: all venv tables plots record netlist schematic layout predict test signoff check clean
 
-all: build/tables/.built build/netlist/transconductor.spice build/xschem/transconductor.sch build/gds/transconductor.gds
+all: build/tables/.built $(BUILT_RECORD) build/netlist/transconductor.spice build/xschem/transconductor.sch \
+	build/gds/transconductor.gds
 
 $(BIN)/.installed: requirements.txt pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -26,6 +29,16 @@ tables: build/tables/.built
 
 plots: build/tables/.built
 	$(ALTOGM) tables --out build/tables --plot --record $(RECORD)
+
+# DESIGN RECORD
+# Sizing writes build/design/gm_cell.toml from the tables; `make record` renews
+# the committed design/gm_cell.toml, which the netlists, schematics and layout
+# are built from and which signoff's rebuilt check holds to the built one.
+$(BUILT_RECORD): build/tables/.built $(SOURCES) | venv
+	$(ALTOGM) size --tables build/tables --out $@
+
+record: $(BUILT_RECORD)
+	cp $(BUILT_RECORD) $(RECORD)
 
 # NETLISTS
 # The build writes under build/; `make netlist` renews the committed copy,
@@ -53,6 +66,11 @@ build/gds/transconductor.gds: $(RECORD) $(SOURCES) | venv
 layout: build/gds/transconductor.gds
 
 # CHECKS
+# The prediction runs from this tree (PYTHONPATH), so that a fault patched into
+# a copy of the project is what runs there.
+predict: | build/tables/.built venv
+	$(RUN) predict --record $(RECORD) --tables build/tables --out build/prediction
+
 test: all
 	$(BIN)/pytest -q
 	$(ALTOGM) schematic --check --out build/xschem --netlist build/netlist/transconductor.spice
@@ -60,7 +78,7 @@ test: all
 signoff: all
 	signoff run signoff/gm_cell.toml
 
-check: test signoff
+check: test predict signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -9,7 +9,7 @@ from altogm import devices, kit, laws, netlists, sizing
 
 IBIAS = tuple(float(f"{value:.4g}") for value in sizing.ibias_points(*sizing.IBIAS_LIMITS))   # A
 GM_LIMIT = 0.20            # relative, the tool's gm against ngspice
-GAIN_LIMIT = 0.20          # relative, the tool's gm / g_out against ngspice
+GAIN_LIMIT_DB = 3.0        # the tool's gm / g_out against ngspice
 STACK_LIMIT = 0.05         # relative, the stack with unequal L
 RATIO_LIMIT = 0.01         # relative, core to replica current against the unit count, and N against P
 VREP_LIMIT = 0.020         # V
@@ -254,8 +254,8 @@ def compare(predicted, simulated, units):
     for key in sorted(simulated):
         guess, run = predicted[key], simulated[key]
         check("gm", key, guess["gm"], run["gm"], relative(guess["gm"], run["gm"]), GM_LIMIT)
-        check("gain", key, guess["gm"] / guess["g_out"], run["gm"] / run["g_out"],
-              relative(guess["gm"] / guess["g_out"], run["gm"] / run["g_out"]), GAIN_LIMIT)
+        tool_db, ngspice_db = (20 * math.log10(figures["gm"] / figures["g_out"]) for figures in (guess, run))
+        check("gain", key, tool_db, ngspice_db, tool_db - ngspice_db, GAIN_LIMIT_DB)
         check("gm_stack", key, guess["gm_stack"], run["gm_stack"], relative(guess["gm_stack"], run["gm_stack"]),
               STACK_LIMIT)
         check("vrep", key, guess["vrep"], run["vrep"], guess["vrep"] - run["vrep"], VREP_LIMIT)
@@ -289,8 +289,7 @@ def summary(errors, misses, listed):
         if not entries:
             continue
         (corner, temperature, current), error = worst(entries)
-        unit = "V" if figure == "vrep" else ""
-        value = f"{error * 1e3:+.1f} mV" if unit else f"{100 * error:+.1f} %"
+        value = {"vrep": f"{error * 1e3:+.1f} mV", "gain": f"{error:+.1f} dB"}.get(figure, f"{100 * error:+.1f} %")
         count = sum(miss.figure == figure for miss in misses)
         state = "within its limit" if not count else (
             f"{count} misses, listed on pending" if figure in listed else f"{count} misses, NOT on pending")

@@ -5,6 +5,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 RECORD = ROOT / "design" / "gm_cell.toml"
+FIRST_CUT = ROOT / "tests" / "cases" / "first_cut.toml"
 FIGURES = ROOT / "build" / "tests"
 
 
@@ -23,3 +24,10 @@ def hand_diffusion(w):
 def record():
     from altogm import record as records
     return records.load(RECORD)
+
+
+@pytest.fixture(scope="session")
+def tables_27():
+    from altogm import devices
+    folder = ROOT / "build" / "tables"
+    return {model: devices.load_table(folder / devices.table_name(model, "tt", 27)) for model in devices.DEVICES}

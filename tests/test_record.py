@@ -2,7 +2,7 @@ import pytest
 
 from altogm import cli
 from altogm import record as records
-from conftest import CASES, RECORD
+from conftest import CASES, FIRST_CUT, RECORD
 
 
 def test_design_record_loads(record):
@@ -37,7 +37,7 @@ def test_missing_record_fails(tmp_path):
 
 @pytest.mark.parametrize("w, passes", [(0.42, True), (0.415, False)])
 def test_width_limit(tmp_path, w, passes):
-    text = RECORD.read_text().replace("w = 4.0              # um, one unit", f"w = {w}")
+    text = FIRST_CUT.read_text().replace("w = 4.0              # um, one unit", f"w = {w}")
     path = tmp_path / "record.toml"
     path.write_text(text)
     if passes:
@@ -49,7 +49,7 @@ def test_width_limit(tmp_path, w, passes):
 
 def test_wrong_model_fails(tmp_path):
     path = tmp_path / "record.toml"
-    path.write_text(RECORD.read_text().replace('[transconductor.MP2]\nmodel = "pfet_01v8_lvt"',
+    path.write_text(FIRST_CUT.read_text().replace('[transconductor.MP2]\nmodel = "pfet_01v8_lvt"',
                                                '[transconductor.MP2]\nmodel = "nfet_01v8_lvt"'))
     with pytest.raises(records.RecordError, match=r"transconductor\.MP2\.model"):
         records.load(path)

@@ -7,7 +7,7 @@ import pytest
 
 from altogm import cli, kit, netlists, schematics
 from altogm import record as records
-from conftest import CASES, RECORD
+from conftest import CASES, FIRST_CUT, RECORD
 
 UNEQUAL = CASES / "unequal.toml"
 
@@ -22,7 +22,7 @@ def write_views(record_path, folder):
 
 @pytest.fixture(scope="module")
 def written(tmp_path_factory):
-    return write_views(RECORD, tmp_path_factory.mktemp("xschem"))
+    return write_views(FIRST_CUT, tmp_path_factory.mktemp("xschem"))
 
 
 @pytest.fixture(scope="module")
@@ -87,7 +87,7 @@ def test_views_say_they_are_generated(written):
     for path in (schematic, schematic.with_suffix(".sym")):
         notes = [line for line in path.read_text().splitlines() if "written by" in line]
         assert len(notes) == 1, path
-        assert notes[0].startswith(f"T {{transconductor: written by `altogm schematic` from {RECORD}, do not edit}}")
+        assert notes[0].startswith(f"T {{transconductor: written by `altogm schematic` from {FIRST_CUT}, do not edit}}")
 
 
 def test_xschem_saves_the_views_unchanged(written, tmp_path):

@@ -92,46 +92,46 @@ C {ipin.sym} -140 30 0 0 {name=p3 lab=vbn}
 C {ipin.sym} -140 -330 0 0 {name=p4 lab=vbp}
 C {iopin.sym} -40 -390 0 1 {name=p5 lab=vpos}
 C {iopin.sym} -40 90 0 1 {name=p6 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -330 0 0 {name=MP1_0 W=8.0 L=0.5 nf=1 ad=1.36 as=1.36 pd=8.34 ps=8.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -330 0 0 {name=MP1_0 W=64.0 L=0.35 nf=1 ad=10.88 as=10.88 pd=64.34 ps=64.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 -330 0 0 {name=l1 sig_type=std_logic lab=vbp}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -210 0 0 {name=MP2_0 W=8.0 L=0.5 nf=1 ad=1.36 as=1.36 pd=8.34 ps=8.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 -210 0 0 {name=l2 sig_type=std_logic lab=in}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -90 0 0 {name=MN2_0 W=4.0 L=0.5 nf=1 ad=0.68 as=0.68 pd=4.34 ps=4.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -90 0 0 {name=MN2_0 W=64.0 L=4.0 nf=1 ad=10.88 as=10.88 pd=64.34 ps=64.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 -90 0 0 {name=l3 sig_type=std_logic lab=in}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 30 0 0 {name=MN1_0 W=4.0 L=0.5 nf=1 ad=0.68 as=0.68 pd=4.34 ps=4.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 30 0 0 {name=MN1_0 W=64.0 L=1.0 nf=1 ad=10.88 as=10.88 pd=64.34 ps=64.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 30 0 0 {name=l4 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 -270 2 0 {name=l5 sig_type=std_logic lab=np}
 C {lab_pin.sym} 20 -150 2 0 {name=l6 sig_type=std_logic lab=out}
 C {lab_pin.sym} 20 -30 2 0 {name=l7 sig_type=std_logic lab=nn}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 -330 0 0 {name=MP1_1 W=8.0 L=0.5 nf=1 ad=1.36 as=1.36 pd=8.34 ps=8.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 -330 0 0 {name=MP1_1 W=64.0 L=0.35 nf=1 ad=10.88 as=10.88 pd=64.34 ps=64.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 240 -330 0 0 {name=l8 sig_type=std_logic lab=vbp}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 -210 0 0 {name=MP2_1 W=8.0 L=0.5 nf=1 ad=1.36 as=1.36 pd=8.34 ps=8.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 240 -210 0 0 {name=l9 sig_type=std_logic lab=in}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 -90 0 0 {name=MN2_1 W=4.0 L=0.5 nf=1 ad=0.68 as=0.68 pd=4.34 ps=4.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 -90 0 0 {name=MN2_1 W=64.0 L=4.0 nf=1 ad=10.88 as=10.88 pd=64.34 ps=64.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 240 -90 0 0 {name=l10 sig_type=std_logic lab=in}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 30 0 0 {name=MN1_1 W=4.0 L=0.5 nf=1 ad=0.68 as=0.68 pd=4.34 ps=4.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 30 0 0 {name=MN1_1 W=64.0 L=1.0 nf=1 ad=10.88 as=10.88 pd=64.34 ps=64.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 240 30 0 0 {name=l11 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 280 -270 2 0 {name=l12 sig_type=std_logic lab=np}
 C {lab_pin.sym} 280 -150 2 0 {name=l13 sig_type=std_logic lab=out}
 C {lab_pin.sym} 280 -30 2 0 {name=l14 sig_type=std_logic lab=nn}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 -330 0 0 {name=MP1_2 W=8.0 L=0.5 nf=1 ad=1.36 as=1.36 pd=8.34 ps=8.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 -330 0 0 {name=MP1_2 W=64.0 L=0.35 nf=1 ad=10.88 as=10.88 pd=64.34 ps=64.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 500 -330 0 0 {name=l15 sig_type=std_logic lab=vbp}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 -210 0 0 {name=MP2_2 W=8.0 L=0.5 nf=1 ad=1.36 as=1.36 pd=8.34 ps=8.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 500 -210 0 0 {name=l16 sig_type=std_logic lab=in}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 -90 0 0 {name=MN2_2 W=4.0 L=0.5 nf=1 ad=0.68 as=0.68 pd=4.34 ps=4.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 -90 0 0 {name=MN2_2 W=64.0 L=4.0 nf=1 ad=10.88 as=10.88 pd=64.34 ps=64.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 500 -90 0 0 {name=l17 sig_type=std_logic lab=in}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 30 0 0 {name=MN1_2 W=4.0 L=0.5 nf=1 ad=0.68 as=0.68 pd=4.34 ps=4.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 30 0 0 {name=MN1_2 W=64.0 L=1.0 nf=1 ad=10.88 as=10.88 pd=64.34 ps=64.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 500 30 0 0 {name=l18 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 540 -270 2 0 {name=l19 sig_type=std_logic lab=np}
 C {lab_pin.sym} 540 -150 2 0 {name=l20 sig_type=std_logic lab=out}
 C {lab_pin.sym} 540 -30 2 0 {name=l21 sig_type=std_logic lab=nn}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 -330 0 0 {name=MP1_3 W=8.0 L=0.5 nf=1 ad=1.36 as=1.36 pd=8.34 ps=8.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 -330 0 0 {name=MP1_3 W=64.0 L=0.35 nf=1 ad=10.88 as=10.88 pd=64.34 ps=64.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 760 -330 0 0 {name=l22 sig_type=std_logic lab=vbp}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 -210 0 0 {name=MP2_3 W=8.0 L=0.5 nf=1 ad=1.36 as=1.36 pd=8.34 ps=8.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 760 -210 0 0 {name=l23 sig_type=std_logic lab=in}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 -90 0 0 {name=MN2_3 W=4.0 L=0.5 nf=1 ad=0.68 as=0.68 pd=4.34 ps=4.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 -90 0 0 {name=MN2_3 W=64.0 L=4.0 nf=1 ad=10.88 as=10.88 pd=64.34 ps=64.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 760 -90 0 0 {name=l24 sig_type=std_logic lab=in}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 30 0 0 {name=MN1_3 W=4.0 L=0.5 nf=1 ad=0.68 as=0.68 pd=4.34 ps=4.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 30 0 0 {name=MN1_3 W=64.0 L=1.0 nf=1 ad=10.88 as=10.88 pd=64.34 ps=64.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 760 30 0 0 {name=l25 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 800 -270 2 0 {name=l26 sig_type=std_logic lab=np}
 C {lab_pin.sym} 800 -150 2 0 {name=l27 sig_type=std_logic lab=out}

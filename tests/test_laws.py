@@ -1,0 +1,92 @@
+import math
+
+import numpy as np
+import pytest
+
+from altogm import devices, laws
+
+UT = devices.thermal_voltage(27)
+
+
+def law(ispec=1e-6, vt0=0.45, n=1.35, n_body=1.2, dibl=0.0, w=4.0, l=0.5):
+    return laws.Law("nfet_01v8_lvt", "tt", 27.0, w, l, ispec, vt0, dibl, n, n_body)
+
+
+def test_charge_inverts_its_potential():
+    v = np.array([-20.0, -3.0, 0.0, 0.5, 4.0, 30.0])
+    assert np.allclose(laws.potential(laws.charge(v)), v, atol=1e-10)
+
+
+def test_charge_of_current_inverts_the_current():
+    q = np.array([1e-6, 0.01, 0.4, 3.0])
+    assert np.allclose(laws.charge_of_current(q * q + q), q)
+
+
+def test_weak_and_strong_currents_are_the_limits_of_the_law():
+    device = law()
+    deep = device.vt0 - 0.25
+    assert math.isclose(laws.current(device, deep, 0.0, 0.4), laws.weak_current(device, deep, 0.0, 0.4), rel_tol=0.02)
+    # the ln q of the charge law still lowers the current by 10% at 1.2 V of overdrive
+    strong = device.vt0 + 1.2
+    assert math.isclose(laws.current(device, strong, 0.0, 1.8), laws.strong_current(device, strong, 0.0, 1.8),
+                        rel_tol=0.12)
+    assert not math.isclose(laws.current(device, deep, 0.0, 0.4), laws.strong_current(device, deep, 0.0, 0.4),
+                            rel_tol=0.5)
+
+
+def test_stack_in_weak_inversion_is_the_tanh_law():
+    device = law()
+    bias = device.vt0 - 0.2
+    vin = np.linspace(-0.1, 0.1, 9)
+    stack, _ = laws.stack_current(device, device, bias, bias + vin, 0.6, law=laws.weak_current)
+    zero, _ = laws.stack_current(device, device, bias, bias, 0.6, law=laws.weak_current)
+    assert np.allclose(stack, laws.tanh_pair(vin, 2 * zero, device.n, UT), rtol=1e-6)
+
+
+def test_tanh_gm_by_hand():
+    # equal devices: gm = Iq / (2 n UT) at vin = 0
+    iq, n = 1e-6, 1.35
+    step = 1e-5
+    gm = (laws.tanh_pair(step, 2 * iq, n, UT) - laws.tanh_pair(-step, 2 * iq, n, UT)) / (2 * step)
+    assert gm == pytest.approx(iq / (2 * n * UT), rel=1e-4)
+    assert gm == pytest.approx(14.33e-6, rel=0.01)     # 1 uA / (2 x 1.35 x 25.85 mV)
+
+
+def test_stack_gm_of_equal_devices_by_hand():
+    device = law()
+    point = laws.diode(device, device, np.array([1e-9]))
+    assert float(point.gm_saturated[0]) == pytest.approx(1e-9 / (2 * device.n * UT), rel=0.01)
+
+
+def test_unequal_devices_weight_gm_by_specific_current():
+    # D7: the input on the saturated device gives (Iq/(n UT)) It/(It + Is), whatever the body coupling
+    triode, saturated = law(ispec=1e-6, n_body=1.15), law(ispec=3e-6, n_body=1.15)
+    point = laws.diode(triode, saturated, np.array([1e-10]))
+    assert float(point.gm_saturated[0]) == pytest.approx(1e-10 / (triode.n * UT) * 1 / (1 + 3), rel=0.01)
+    swapped = laws.diode(saturated, triode, np.array([1e-10]))
+    assert float(swapped.gm_saturated[0]) == pytest.approx(1e-10 / (triode.n * UT) * 3 / (1 + 3), rel=0.01)
+
+
+def test_stack_in_strong_inversion_is_equation_four():
+    device = law(n=1.0, n_body=1.0, ispec=4e-6)
+    k = device.ispec / (4 * UT ** 2)
+    bias = device.vt0 + 0.4
+    vin = np.linspace(-0.15, 0.15, 7)
+    stack, _ = laws.stack_current(device, device, bias, bias + vin, 1.8, law=laws.strong_current)
+    ibias = 2 * float(laws.stack_current(device, device, bias, bias, 1.8, law=laws.strong_current)[0])
+    assert ibias == pytest.approx(k * 0.4 ** 2, rel=1e-6)
+    assert np.allclose(stack, laws.strong_pair(vin, ibias, k), rtol=1e-5)
+
+
+def test_fit_returns_the_table_slope_factor_and_current(tables_27):
+    table = tables_27["nfet_01v8_lvt"]
+    fitted = laws.fit(table, 4.0, 0.5, (25e-9, 750e-9))
+    assert 1.2 < fitted.n < 1.7 and 1.1 < fitted.n_body < 1.4
+    assert laws.fit_error(table, fitted, (25e-9, 750e-9)) < 0.6
+
+
+def test_fit_refuses_a_span_with_no_swept_points(tables_27):
+    with pytest.raises(laws.LawError, match="swept points"):
+        laws.fit(tables_27["nfet_01v8_lvt"], 4.0, 0.5, (1.0, 2.0))
+    with pytest.raises(laws.LawError, match="can't bound"):
+        laws.fit(tables_27["nfet_01v8_lvt"], 4.0, 0.5, (0.0, 1e-6))
