@@ -26,7 +26,7 @@ FOLLOWER_L = 1.0                     # um, MP7 (R3)
 FOLLOWER_WIDTHS = (5.0, 10.0, 20.0, 40.0, 80.0)
 DRIVER_FLOOR = 0.15                  # V above vss that the follower's driver pulls MP7's gate to
 FOLLOWER_DROP = 0.08                 # V across MP7 at ss, -40 C, Ibias 3 uA
-LEAKAGE_SHARE = 0.1                  # of the core current at the least Ibias, MP7 off at ff, 125 C
+LEAKAGE_SHARE = 0.5                  # of the core current at the least Ibias, MP7 off at ff, 125 C
 MIRROR_SATURATION = 0.05             # MP9's current may fall this far below its value at 0.4 V
 FILTER = ("pfet_01v8_lvt", 1.0, 4.0)        # one filter device (D3, R1)
 FILTER_C = 2e-12
@@ -125,7 +125,7 @@ def candidates():
 
 # BIAS GENERATOR
 
-def follower_and_mirror(tables, corners, high, units):
+def follower_and_mirror(tables, corners, low, high, units):
     """MP7's width and drop, its leakage, and MP9's room, from the tables."""
     model, w_unit, l = MIRROR_P
     mp9_w = w_unit * MIRROR_UNITS["MP9"]
@@ -155,7 +155,9 @@ def follower_and_mirror(tables, corners, high, units):
         raise SizingError(f"no MP7 of L {FOLLOWER_L} um up to {FOLLOWER_WIDTHS[-1]} um passes {core * 1e6:.3g} uA "
                           f"within {FOLLOWER_DROP} V at ss, -40 C")
     w, drop = chosen
-    return {"mp7_w": w, "mp7_drop": drop, "mp7_leak": laws.leakage(hot, w, FOLLOWER_L), "mp9_room": room_mp9}
+    leak = laws.leakage(hot, w, FOLLOWER_L)
+    return {"mp7_w": w, "mp7_drop": drop, "mp7_leak": leak, "mp7_leak_limit": LEAKAGE_SHARE * low * REPLICA_SHARE * units,
+            "mp9_room": room_mp9}
 
 
 # SEARCH
@@ -184,7 +186,7 @@ def search(tables, low, high, corners=devices.CORNERS, units=UNITS, report=print
     top = int(np.argmax(currents))
     at = int(np.argmin(np.abs(currents - GAIN_IBIAS)))
     options = candidates()
-    bias = follower_and_mirror(tables, corners, high, units)
+    bias = follower_and_mirror(tables, corners, low, high, units)
     room = max(bias["mp7_drop"], bias["mp9_room"])
     fits = {}
     stacks = {}
@@ -291,11 +293,11 @@ def evaluate(tables, result, low, high, avt, corners=devices.CORNERS):
                                                                per_unit[at], omega),
             "middle_node_p": share_p * _middle_node_lead(tp, tp, result.lower_p, result.upper_p, p, at,
                                                          per_unit[at], omega),
-            "vpos": PHASE_VPOS_DEG * share_p / 0.5,
+            "vpos": PHASE_VPOS_DEG if share_p > 0 else 0.0,
         }
-        # the vpos capacitor that holds its lead to PHASE_VPOS_DEG * share / 0.5
+        # the vpos capacitor that holds the P share times atan(gs |Z_vpos|) to its budget
         gs_p = result.units * p.gs[0, at]
-        capacitor = share_p * gs_p / (omega * math.radians(leads["vpos"])) if share_p > 0 else 0.0
+        capacitor = gs_p / (omega * math.tan(math.radians(PHASE_VPOS_DEG) / share_p)) if share_p > 0 else 0.0
 
         # offset: each core device's units average, a replica unit counts whole
         sigma = {}
@@ -463,7 +465,8 @@ def record_text(result, figures, rows, filters, low, high, kit, tables_name):
                                                        "role": roles[name]}))
     parts.append(_table("bias_generator.MP7", {
         "model": "pfet_01v8_lvt", "w": window["mp7_w"], "l": FOLLOWER_L, "units": 1,
-        "role": "follower output", "drop_v": window["mp7_drop"], "leakage_ff_125c_a": window["mp7_leak"]}))
+        "role": "follower output", "drop_v": window["mp7_drop"], "leakage_ff_125c_a": window["mp7_leak"],
+        "leakage_limit_a": window["mp7_leak_limit"], "leakage_meets": window["mp7_leak"] <= window["mp7_leak_limit"]}))
     model, w, l = FILTER
     cold = filters["ss", -40]
     hot = filters["ff", 125]
@@ -471,8 +474,8 @@ def record_text(result, figures, rows, filters, low, high, kit, tables_name):
         "model": model, "w": w, "l": l, "devices": 4, "capacitor_f": FILTER_C,
         "corner_ss_m40c_hz": cold, "corner_ff_125c_hz": hot}))
     capacitor = max(figure["vpos_capacitor"] for figure in figures)
-    parts.append(_table("bias_generator.vpos", {"capacitor_f": capacitor,
-                                                "lead_deg": PHASE_VPOS_DEG,
+    parts.append(_table("bias_generator.vpos", {"capacitor_f": capacitor, "lead_deg": PHASE_VPOS_DEG,
+                                                "note": "the greatest over the corners at Ibias 1 uA",
                                                 "loop": "not computed until the follower's driver is chosen"}))
     for name, row in rows.items():
         parts.append(_table(f"predicted.{name}", row))
