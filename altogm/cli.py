@@ -35,8 +35,12 @@ def layout(arguments):
         kit.layer_properties()          # before anything is written
     target = Path(arguments.out) / "transconductor.gds"
     plans = transconductor.write(design, target)
-    for kind, plan in plans.items():
-        print(f"altogm: {kind} row of {len(plan.gates)} gates, w {plan.w} nm, l {plan.l} nm")
+    for kind, rows in plans.items():
+        for plan in rows:
+            devices = sorted({gate for gate in plan.gates if gate})
+            lengths = "/".join(str(l) for l in dict.fromkeys(l for l, gate in zip(plan.lengths, plan.gates) if gate))
+            print(f"altogm: {kind} row of {' and '.join(devices)}, {len(plan.gates)} gates, "
+                  f"w {plan.w} nm, l {lengths} nm")
     print(f"altogm: wrote {target}")
     if arguments.png:
         from altogm.layout import view

@@ -1,20 +1,43 @@
+import collections
+
 import klayout.db as kdb
 import pytest
 
+from altogm import record as records
 from altogm.layout import export, rules
 from altogm.layout import transconductor as generator
-from conftest import RECORD
+from conftest import CASES, RECORD
 
 METALS = {"met1": (68, 20, 68, 5), "met2": (69, 20, 69, 5), "met3": (70, 20, 70, 5)}
+STRAPS = {"n": {"vbn": "MN1", "in": "MN2"}, "p": {"vbp": "MP1", "in": "MP2"}}
+
+# record -> rows of the N and P stacks
+ROWS = {
+    "gm_cell": (1, 1),
+    "layout_unequal_l": (1, 1),
+    "layout_unequal_w": (2, 2),
+    "layout_unequal_wide": (2, 2),
+    "layout_odd_units": (1, 2),
+    "layout_one_unit": (1, 2),
+    "layout_narrow": (2, 2),
+    "layout_row_limit": (1, 2),
+    "layout_w_step": (2, 1),
+    "layout_long": (2, 2),
+}
 
 
-@pytest.fixture(scope="module")
-def layout(record, tmp_path_factory):
+def record_path(name):
+    return RECORD if name == RECORD.stem else CASES / f"{name}.toml"
+
+
+@pytest.fixture(scope="module", params=sorted(ROWS))
+def drawn(request, tmp_path_factory):
+    record = records.load(record_path(request.param))
     path = tmp_path_factory.mktemp("gds") / "transconductor.gds"
     plans = generator.write(record, path)
     layout = kdb.Layout()
     layout.read(str(path))
-    return layout, layout.cell("transconductor"), plans
+    return request.param, record, layout, layout.cell("transconductor"), plans
 
 
 def region(layout, cell, layer, datatype):
@@ -23,14 +46,47 @@ def region(layout, cell, layer, datatype):
     return kdb.Region(cell.begin_shapes_rec(index))
 
 
-def test_single_flat_cell(layout):
-    layout, top, _ = layout
+def gates(layout, top):
+    """Each drawn gate as (kind, box, strap), where strap is the labelled met1 net its poly contact reaches, None for none."""
+    poly = region(layout, top, 66, 20).merged()
+    contacts = region(layout, top, 66, 44) & poly
+    met1 = region(layout, top, 68, 20).merged()
+    nwell = region(layout, top, 64, 20)
+    straps = {}
+    for shape in top.shapes(layout.find_layer(68, 5)).each():
+        point = kdb.Region(kdb.Box(shape.text.trans.disp, shape.text.trans.disp).enlarged(1, 1))
+        straps[shape.text.string] = met1.interacting(point)
+    found = []
+    for polygon in (poly & region(layout, top, 65, 20)).merged().each():
+        box = polygon.bbox()
+        kind = "n" if nwell.interacting(kdb.Region(box)).is_empty() else "p"
+        contact = contacts.interacting(poly.interacting(kdb.Region(box)))
+        assert contact.count() == 1, f"gate at {box} has {contact.count()} poly contacts"
+        reached = [net for net, strap in straps.items() if not strap.interacting(contact).is_empty()]
+        assert len(reached) <= 1
+        if not reached:
+            assert met1.interacting(contact).is_empty(), f"dummy at {box} reaches met1"
+        found.append((kind, box, reached[0] if reached else None))
+    return found
+
+
+def rows_of(found, kind):
+    """The gates of one stack grouped in rows, each left to right."""
+    rows = collections.defaultdict(list)
+    for gate_kind, box, strap in found:
+        if gate_kind == kind:
+            rows[(box.bottom, box.top)].append((box, strap))
+    return [sorted(row, key=lambda gate: gate[0].left) for _, row in sorted(rows.items())]
+
+
+def test_single_flat_cell(drawn):
+    _, _, layout, top, _ = drawn
     assert layout.cells() == 1 and top is not None
     assert layout.dbu == pytest.approx(0.001)
 
 
-def test_every_shape_on_the_manufacturing_grid(layout):
-    layout, top, _ = layout
+def test_every_shape_on_the_manufacturing_grid(drawn):
+    _, _, layout, top, _ = drawn
     step = rules.GRID   # dbu is 1 nm
     count = 0
     for index in layout.layer_indexes():
@@ -45,34 +101,72 @@ def test_every_shape_on_the_manufacturing_grid(layout):
     assert count > 1000
 
 
-def test_gates_match_the_record(layout, record):
-    layout, top, plans = layout
-    gates = region(layout, top, 66, 20) & region(layout, top, 65, 20)
-    nwell = region(layout, top, 64, 20)
-    found = {"n": [], "p": []}
-    for polygon in gates.merged().each():
-        box = polygon.bbox()
-        kind = "p" if not nwell.interacting(kdb.Region(box)).is_empty() else "n"
-        found[kind].append((box.width() / 1000, box.height() / 1000))
-    for kind, names in (("n", ("MN1", "MN2")), ("p", ("MP1", "MP2"))):
-        units = sum(record[name].units for name in names)
-        assert len(found[kind]) == units + 2                  # each unit, and a dummy at each end
-        for name in names:
-            assert set(found[kind]) == {(record[name].l, record[name].w)}
+def test_gates_match_the_record(drawn):
+    _, record, layout, top, plans = drawn
+    found = gates(layout, top)
+    for kind, devices in STRAPS.items():
+        sizes = collections.defaultdict(list)
+        for gate_kind, box, strap in found:
+            if gate_kind == kind:
+                sizes[devices.get(strap)].append((box.width(), box.height()))     # nm
+        for name in devices.values():
+            device = record[name]
+            assert sizes[name] == [(round(device.l * 1000), round(device.w * 1000))] * device.units, name
+        assert len(sizes[None]) == 2 * len(plans[kind])          # a dummy at each row end
+    assert len(found) == sum(device.units for device in record.devices.values()) + 2 * sum(map(len, plans.values()))
 
 
-def test_one_label_on_metal_for_each_port(layout):
-    layout, top, _ = layout
+def test_rows_of_each_stack(drawn):
+    name, record, layout, top, plans = drawn
+    found = gates(layout, top)
+    for kind, count in zip("np", ROWS[name]):
+        assert len(plans[kind]) == len(rows_of(found, kind)) == count
+        if count == 1:
+            names = dict(zip("AB", STRAPS[kind].values())) | {None: None}
+            order = generator.finger_order(record["MN1"].units)
+            assert plans[kind][0].gates == [names[gate] for gate in order]
+
+
+def test_dummy_at_each_row_end(drawn):
+    _, _, layout, top, plans = drawn
+    for plan in plans["n"] + plans["p"]:
+        assert plan.gates[0] is None and plan.gates[-1] is None
+        assert None not in plan.gates[1:-1]
+        assert plan.diffusions[0] == plan.diffusions[1]
+        assert plan.diffusions[-1] == plan.diffusions[-2]
+    found = gates(layout, top)
+    for kind in "np":
+        for row in rows_of(found, kind):
+            assert row[0][1] is None and row[-1][1] is None
+            assert None not in [strap for _, strap in row[1:-1]]
+            for dummy, neighbour in ((row[0][0], row[1][0]), (row[-1][0], row[-2][0])):
+                assert dummy.height() == neighbour.height()
+                assert dummy.width() == min(neighbour.width(), 1000)     # nm, dummies stop at 1 um
+
+
+def test_units_share_a_centroid(drawn):
+    _, record, layout, top, plans = drawn
+    found = gates(layout, top)
+    for kind, devices in STRAPS.items():
+        if record["MN1"].units % 2 and len(plans[kind]) == 1:
+            continue        # an odd count in one row can't be mirrored
+        centres = [[box.center().x for gate_kind, box, strap in found if gate_kind == kind and strap == net]
+                   for net in devices]
+        assert abs(sum(centres[0]) / len(centres[0]) - sum(centres[1]) / len(centres[1])) <= 10
+
+
+def test_one_label_on_metal_for_each_port(drawn):
+    _, _, layout, top, _ = drawn
     labels = {}
     for metal, (layer, datatype, label_layer, label_type) in METALS.items():
         index = layout.find_layer(label_layer, label_type)
         if index is None:
             continue
-        drawn = region(layout, top, layer, datatype)
+        drawn_metal = region(layout, top, layer, datatype)
         for shape in top.shapes(index).each():
             text = shape.text
             point = kdb.Box(text.trans.disp, text.trans.disp).enlarged(1, 1)
-            assert not drawn.interacting(kdb.Region(point)).is_empty(), f"label {text.string} off its {metal}"
+            assert not drawn_metal.interacting(kdb.Region(point)).is_empty(), f"label {text.string} off its {metal}"
             labels.setdefault(text.string, []).append(metal)
     assert sorted(labels) == sorted(generator.PORTS)
     assert all(len(metals) == 1 for metals in labels.values()), labels
@@ -81,44 +175,35 @@ def test_one_label_on_metal_for_each_port(layout):
         assert index is None or top.shapes(index).is_empty()
 
 
-def test_dummy_at_each_row_end(layout):
-    layout, top, plans = layout
-    for plan in plans.values():
-        assert plan.gates[0] is None and plan.gates[-1] is None
-        assert None not in plan.gates[1:-1]
-        assert plan.diffusions[0] == plan.diffusions[1] == plan.dummy_net
-        assert plan.diffusions[-1] == plan.diffusions[-2] == plan.dummy_net
-    # in the drawing the end gates reach no gate strap of the row
-    poly = region(layout, top, 66, 20)
-    straps = region(layout, top, 68, 20)
-    gates = (poly & region(layout, top, 65, 20)).merged()
-    xs = sorted({polygon.bbox().center().x for polygon in gates.each()})
-    contacts = region(layout, top, 66, 44) & poly
-    for polygon in gates.each():
-        box = polygon.bbox()
-        column = contacts & kdb.Region(kdb.Box(box.left, box.bottom - 2000, box.right, box.top + 2000))
-        end = box.center().x in (xs[0], xs[-1])
-        assert column.count() == 1
-        assert (straps & column).is_empty() == end
-
-
 def test_order_is_abba():
     assert generator.finger_order(4) == [None, "A", "B", "B", "A", "A", "B", "B", "A", None]
 
 
-def test_unit_too_narrow_for_tracks(record):
-    from dataclasses import replace
-    narrow = replace(record, devices={name: replace(device, w=0.6) for name, device in record.devices.items()})
-    with pytest.raises(generator.LayoutError, match="met2 tracks"):
-        generator.build(narrow)
+def test_odd_unit_count_ends_on_out():
+    terminals = {"MN1": ("vss", "nn"), "MN2": ("nn", "out")}
+    order = [None, "MN1", "MN2", "MN2", "MN1", "MN1", "MN2", None]
+    assert generator.diffusion_nets(order, terminals, "vss") == [
+        "vss", "vss", "nn", "out", "nn", "vss", "nn", "out", "out"]
 
 
-def test_rows_need_one_unit_size(record):
-    from dataclasses import replace
-    devices = dict(record.devices)
-    devices["MN2"] = replace(devices["MN2"], l=1.0)
-    with pytest.raises(generator.LayoutError, match="MN1 and MN2 share one row"):
-        generator.build(replace(record, devices=devices))
+def test_in_wire_jogs_between_offset_straps():
+    # the gate test finds MN2 and MP2 on the labelled in wire, this one that the case needs the jog
+    _, plans = generator.build(records.load(CASES / "layout_one_unit.toml"))
+    spans = []
+    for plan in (plans["n"][-1], plans["p"][0]):
+        x0, _, x1, _ = plan.straps["in"]
+        spans.append((x0 + generator.row_x(plan), x1 + generator.row_x(plan)))
+    assert spans[0][1] < spans[1][0] or spans[1][1] < spans[0][0]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("layout_off_grid_w", "MN2 w = 4.001 um is off the 5 nm manufacturing grid"),
+    ("layout_off_grid_l", "MP1 l = 0.502 um is off the 5 nm manufacturing grid"),
+])
+def test_size_off_the_grid_fails(case, message):
+    record = records.load(CASES / f"{case}.toml")
+    with pytest.raises(generator.LayoutError, match=message):
+        generator.build(record)
 
 
 # LABEL MENDING

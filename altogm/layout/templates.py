@@ -57,12 +57,11 @@ class RowPlan:
     """Where a MOS row puts its columns, tracks and straps, in the row's own nm."""
     kind: str
     w: int
-    l: int
+    lengths: list                   # gate length of each gate, left to right
     gates: list                     # device of each gate, left to right; None is a dummy
     diffusions: list                # net of each source or drain column
     gate_nets: dict                 # device -> net
     gate_sides: dict                # net -> "top" or "bottom"
-    dummy_net: str
     dummy_side: str
     columns: list = field(default_factory=list)     # x centre of each column
     column_met1: tuple = (0, 0)                      # y extent of the columns' met1
@@ -70,27 +69,44 @@ class RowPlan:
     gate_x: list = field(default_factory=list)       # x span of each gate
 
     @property
-    def pitch(self):
-        return self.l + R.SD_WIDTH_NM
-
-    @property
     def length(self):
-        return len(self.gates) * self.pitch + R.SD_WIDTH_NM
+        return sum(self.lengths) + (len(self.gates) + 1) * R.SD_WIDTH_NM
 
 
-def plan_row(kind, w, l, gates, diffusions, gate_nets, gate_sides, dummy_net, dummy_side):
+def plan_row(kind, w, lengths, gates, diffusions, gate_nets, gate_sides, dummy_side):
     if kind not in ("n", "p"):
         raise ValueError(f"row kind must be 'n' or 'p', not {kind!r}")
+    if len(lengths) != len(gates):
+        raise ValueError("a row needs one gate length for each gate")
     if len(diffusions) != len(gates) + 1:
         raise ValueError("a row needs one more diffusion column than gates")
     if gates[0] is not None or gates[-1] is not None:
         raise ValueError("a row must end in a dummy at each side")
-    plan = RowPlan(kind, R.snap(w), R.snap(l), list(gates), list(diffusions),
-                   dict(gate_nets), dict(gate_sides), dummy_net, dummy_side)
-    plan.columns = [R.snap(index * plan.pitch + R.SD_WIDTH_NM / 2) for index in range(len(gates) + 1)]
-    plan.gate_x = [(R.SD_WIDTH_NM + index * plan.pitch, R.SD_WIDTH_NM + index * plan.pitch + plan.l)
-                   for index in range(len(gates))]
+    plan = RowPlan(kind, R.snap(w), [R.snap(l) for l in lengths], list(gates), list(diffusions),
+                   dict(gate_nets), dict(gate_sides), dummy_side)
+    x = 0
+    plan.columns.append(R.SD_WIDTH_NM // 2)
+    for l in plan.lengths:
+        x += R.SD_WIDTH_NM
+        plan.gate_x.append((x, x + l))
+        x += l
+        plan.columns.append(x + R.SD_WIDTH_NM // 2)
+    plan.column_met1 = column_met1(plan.w)
     return plan
+
+
+def _column_cuts(w):
+    """Contacts, li1 and met1 of a source or drain column over a diffusion w nm wide."""
+    licons = _array(w, R.LICON, R.LICON_SPACE, R.DIFF_ENCLOSE_LICON)
+    li = (licons[0] - R.LI_ENCLOSE_LICON, licons[-1] + R.LICON + R.LI_ENCLOSE_LICON)
+    mcons = [li[0] + offset for offset in _array(li[1] - li[0], R.MCON, R.MCON_SPACE, 0)]
+    met1 = (mcons[0] - R.MET1_END_MCON, mcons[-1] + R.MCON + R.MET1_END_MCON)
+    return licons, li, mcons, met1
+
+
+def column_met1(w):
+    """y extent of a column's met1 over a diffusion w nm wide."""
+    return _column_cuts(R.snap(w))[3]
 
 
 def _contact_y(side, w):
@@ -113,13 +129,7 @@ def draw_row(plan):
                length + R.LVTN_ENCLOSE_GATE, w + R.LVTN_ENCLOSE_GATE)
 
     # SOURCE AND DRAIN COLUMNS
-    licons = _array(w, R.LICON, R.LICON_SPACE, R.DIFF_ENCLOSE_LICON)
-    li_y0 = licons[0] - R.LI_ENCLOSE_LICON
-    li_y1 = licons[-1] + R.LICON + R.LI_ENCLOSE_LICON
-    mcons = [li_y0 + offset for offset in _array(li_y1 - li_y0, R.MCON, R.MCON_SPACE, 0)]
-    met1_y0 = mcons[0] - R.MET1_END_MCON
-    met1_y1 = mcons[-1] + R.MCON + R.MET1_END_MCON
-    plan.column_met1 = (met1_y0, met1_y1)
+    licons, (li_y0, li_y1), mcons, (met1_y0, met1_y1) = _column_cuts(w)
     half_cut, half_li, half_met1 = R.LICON // 2, R.LI_WIDTH // 2, R.MET1_WIDTH // 2
     for index, x in enumerate(plan.columns):
         for y in licons:
@@ -139,7 +149,10 @@ def draw_row(plan):
     contacts = {}
     for index, device in enumerate(plan.gates):
         x0, x1 = plan.gate_x[index]
-        net = plan.dummy_net if device is None else plan.gate_nets[device]
+        if device is None:
+            net = plan.diffusions[0] if index == 0 else plan.diffusions[-1]
+        else:
+            net = plan.gate_nets[device]
         side = plan.dummy_side if device is None else plan.gate_sides[net]
         cy = _contact_y(side, w)
         if side == "bottom":
@@ -175,6 +188,11 @@ def draw_row(plan):
             shapes.add("mcon", gx - half_cut, cy, gx + half_cut, cy + R.MCON)
         box = (min(xs) - half_cut - R.MET1_END_MCON, cy - R.MET1_ENCLOSE_MCON,
                max(xs) + half_cut + R.MET1_END_MCON, cy + R.MCON + R.MET1_ENCLOSE_MCON)
+        # a strap over a single contact is widened to met1's minimum area
+        short = -(-R.MET1_MIN_AREA // (box[3] - box[1])) - (box[2] - box[0])
+        if short > 0:
+            grow = -(-short // (2 * R.GRID)) * R.GRID
+            box = (box[0] - grow, box[1], box[2] + grow, box[3])
         shapes.add("met1", *box)
         plan.straps[net] = box
         pins[net] = laygo2.object.Pin(xy=[[box[0], box[1]], [box[2], box[3]]], layer=["met1", "pin"], netname=net)

@@ -1,3 +1,4 @@
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -9,10 +10,36 @@ from altogm.layout import tech, templates
 from altogm.layout.export import write_gds
 
 PORTS = ("in", "out", "vbn", "vbp", "vpos", "vss")
+STACKS = {
+    "n": {"triode": "MN1", "saturated": "MN2", "rail": "vss", "middle": "nn", "bias": "vbn", "outward": "bottom"},
+    "p": {"triode": "MP1", "saturated": "MP2", "rail": "vpos", "middle": "np", "bias": "vbp", "outward": "top"},
+}
+VIA_ROOM = R.MET_END_VIA1 + R.VIA1 // 2     # met1 that a via1 needs above and below its centre
+ROW_SPACE = 2 * R.POLY_ENDCAP + R.POLY_SPACE
+DUMMY_MAX_L = 1000
 
 
 class LayoutError(ValueError):
     """A record that the layout generator can't draw."""
+
+
+@dataclass
+class Row:
+    plan: templates.RowPlan
+    y: int = 0                      # bottom of the diffusion in the stack
+
+
+@dataclass
+class Stack:
+    """The rows of one stack, bottom to top, and how their columns are joined, in the stack's own nm."""
+    kind: str
+    rows: list
+    tracks: dict                    # net -> y of its met2 track, with a via1 on every column of the net
+    bar: tuple = None               # (net, y) of a met1 bar through every column of the net
+
+    @property
+    def plans(self):
+        return [row.plan for row in self.rows]
 
 
 def finger_order(units):
@@ -23,132 +50,250 @@ def finger_order(units):
     return [None] + order + [None]
 
 
-def diffusion_nets(order, rail, middle, output, dummy_net):
-    terminals = {"A": (rail, middle), "B": (middle, output), None: (dummy_net, dummy_net)}
-    nets = [dummy_net]
-    for gate in order:
+def diffusion_nets(gates, terminals, start):
+    """Net of each source or drain column of a row, from the column at its first unit's outer side."""
+    nets = [start]
+    for gate in gates[1:-1]:
         a, b = terminals[gate]
         if nets[-1] == a:
             nets.append(b)
         elif nets[-1] == b:
             nets.append(a)
         else:
-            raise LayoutError(f"unit order {order} puts {gate} beside net {nets[-1]}")
-    return nets
+            raise LayoutError(f"unit order {gates} puts {gate} beside net {nets[-1]}")
+    # Each dummy takes the net of the column it shares, on its gate and outer column too, so it draws
+    # no current. An odd unit count must end on out, and that end's dummy then adds its load to out.
+    return [nets[0]] + nets + [nets[-1]]
 
 
-def stack_plan(kind, record, units):
-    if kind == "n":
-        triode, saturated = record["MN1"], record["MN2"]
-        names, nets = ("MN1", "MN2"), ("vss", "nn", "out", "vbn", "in")
-        sides, dummy_side = {"vbn": "bottom", "in": "top"}, "bottom"
-    else:
-        triode, saturated = record["MP1"], record["MP2"]
-        names, nets = ("MP1", "MP2"), ("vpos", "np", "out", "vbp", "in")
-        sides, dummy_side = {"in": "bottom", "vbp": "top"}, "top"
-    if triode.w != saturated.w or triode.l != saturated.l:
-        raise LayoutError(f"{names[0]} and {names[1]} share one row, so they need one unit size; "
-                          f"the record gives {triode.w}/{triode.l} and {saturated.w}/{saturated.l} um")
-    rail, middle, output, bias, signal = nets
-    order = finger_order(units)
-    gates = [None if gate is None else names[0] if gate == "A" else names[1] for gate in order]
-    diffusions = diffusion_nets(order, rail, middle, output, rail)
-    return templates.plan_row(
-        kind, triode.w * 1000, triode.l * 1000, gates, diffusions,
-        {names[0]: bias, names[1]: signal}, sides, rail, dummy_side)
+def unit_nm(device, key):
+    value = getattr(device, key)
+    nm = value * 1000
+    if abs(nm - round(nm)) > 1e-6 or round(nm) % R.GRID:
+        raise LayoutError(f"{device.name} {key} = {value} um is off the {R.GRID} nm manufacturing grid, "
+                          f"so the layout can't draw it as the netlist gives it")
+    return int(round(nm))
+
+
+def over_row(w, nets):
+    """met2 track heights over a row, centred on its columns' met1; None where they don't fit."""
+    y0, y1 = templates.column_met1(w)
+    middle = (y0 + y1) / 2
+    ys = [R.snap(middle + (index - (len(nets) - 1) / 2) * R.MET2_PITCH) for index in range(len(nets))]
+    if ys[0] - VIA_ROOM < y0 or ys[-1] + VIA_ROOM > y1:
+        return None
+    return dict(zip(nets, ys))
+
+
+def _row(kind, w, order, names, lengths, terminals, start, gate_nets, gate_sides, dummy_side):
+    gates = [None if gate is None else names[gate] for gate in order]
+    gate_lengths = [lengths[gate] for gate in order[1:-1]]
+    # A dummy is as long as its neighbour up to 1 um. Past that the end unit's poly and diffusion
+    # surroundings hardly change, and a longer dummy only adds area.
+    ends = [min(gate_lengths[0], DUMMY_MAX_L), min(gate_lengths[-1], DUMMY_MAX_L)]
+    gate_lengths = [ends[0]] + gate_lengths + [ends[1]]
+    diffusions = diffusion_nets(gates, terminals, start)
+    return templates.plan_row(kind, w, gate_lengths, gates, diffusions, gate_nets, gate_sides, dummy_side)
+
+
+def plan_stack(kind, record):
+    roles = STACKS[kind]
+    triode, saturated = record[roles["triode"]], record[roles["saturated"]]
+    units = triode.units
+    rail, middle, bias = roles["rail"], roles["middle"], roles["bias"]
+    outward = roles["outward"]
+    inward = "top" if outward == "bottom" else "bottom"
+    names = {"A": triode.name, "B": saturated.name}
+    lengths = {"A": unit_nm(triode, "l"), "B": unit_nm(saturated, "l")}
+    widths = {"A": unit_nm(triode, "w"), "B": unit_nm(saturated, "w")}
+    terminals = {triode.name: (rail, middle), saturated.name: (middle, "out")}
+
+    # ONE ROW, ABBA
+    # Unequal L shares the row: every gate is drawn at its own length, and the mirrored order
+    # keeps the two devices on one centroid.
+    tracks = over_row(widths["A"], (rail, middle, "out"))
+    if widths["A"] == widths["B"] and tracks:
+        plan = _row(kind, widths["A"], finger_order(units), names, lengths, terminals, rail,
+                    {triode.name: bias, saturated.name: "in"}, {bias: outward, "in": inward}, outward)
+        return Stack(kind, [Row(plan)], tracks)
+
+    # TWO ROWS
+    # A step in the diffusion beside a gate moves its W, so units of unequal W get a row each, both
+    # centred on x = 0 to share a centroid. A unit too narrow for three tracks over the row goes the
+    # same way. The rail and out tracks then run between the rows, where the columns reach them in
+    # met1, and the middle net's columns meet on a met1 bar between the two tracks.
+    triode_row = _row(kind, widths["A"], [None] + ["A"] * units + [None], names, lengths, terminals, rail,
+                      {triode.name: bias}, {bias: outward}, outward)
+    saturated_row = _row(kind, widths["B"], [None] + ["B"] * units + [None], names, lengths, terminals, middle,
+                         {saturated.name: "in"}, {"in": inward}, inward)
+    # the saturated row faces the other stack, where in and out cross over
+    bottom, top = (triode_row, saturated_row) if kind == "n" else (saturated_row, triode_row)
+    low, high = (rail, "out") if kind == "n" else ("out", rail)
+    b0, b1 = bottom.column_met1
+    t0, t1 = top.column_met1
+
+    # the bar's columns come down to a space above the low track's, and each track stays in reach
+    # of its columns from the gap's side, since the far side holds the straps
+    y_low = max(b1 + R.MET1_SPACE + VIA_ROOM - R.MET2_PITCH, b0 + VIA_ROOM)
+    y_bar = y_low + R.MET2_PITCH
+    y_high = y_bar + R.MET2_PITCH
+    y_top = max(bottom.w + ROW_SPACE,
+                y_bar + VIA_ROOM + R.MET1_SPACE - t0,
+                y_high + VIA_ROOM - t1)
+    y_top = -(-y_top // tech.PLACEMENT_PITCH) * tech.PLACEMENT_PITCH
+    return Stack(kind, [Row(bottom, 0), Row(top, y_top)], {low: y_low, high: y_high}, (middle, y_bar))
+
+
+def _local_box(stack):
+    boxes = [templates.draw_row(row.plan)[0].bbox() + [row_x(row.plan), row.y] for row in stack.rows]
+    return np.array([np.min([box[0] for box in boxes], axis=0), np.max([box[1] for box in boxes], axis=0)])
+
+
+def snap_place(value):
+    return int(round(value / tech.PLACEMENT_PITCH)) * tech.PLACEMENT_PITCH
+
+
+def row_x(plan):
+    return snap_place(-plan.length / 2)
 
 
 def _grow(box, by):
     return (box[0][0] - by, box[0][1] - by, box[1][0] + by, box[1][1] + by)
 
 
-def _tracks(plan, nets, offset_y):
-    """met2 track heights over a row, centred on the columns' met1."""
-    y0, y1 = plan.column_met1
-    room = R.MET_END_VIA1 + R.VIA1 // 2
-    middle = (y0 + y1) / 2
-    ys = [R.snap(middle + (index - (len(nets) - 1) / 2) * R.MET2_PITCH) for index in range(len(nets))]
-    if ys[0] - room < y0 or ys[-1] + room > y1:
-        need = (len(nets) - 1) * R.MET2_PITCH + 2 * room + (plan.w - (y1 - y0))
-        raise LayoutError(f"w = {plan.w / 1000} um leaves no room for {len(nets)} met2 tracks over the "
-                          f"row; the layout needs w of {need / 1000:.2f} um or more")
-    return {net: y + offset_y for net, y in zip(nets, ys)}
+def _rect(design, layer, box):
+    design.append(laygo2.object.Rect(xy=[[box[0], box[1]], [box[2], box[3]]], layer=[layer, "drawing"]))
+
+
+def _place(design, stack, y, ring_kind):
+    """Place a stack's rows with their bottom row at y, and ring them; returns the ring's inner box."""
+    row_template = templates.mos_row_template()
+    for index, row in enumerate(stack.rows):
+        instance = row_template.generate(name=f"{stack.kind}row{index}", params={"plan": row.plan})
+        instance.xy = np.array([row_x(row.plan), y + row.y])
+        design.append(instance)
+
+    # one threshold and implant box over rows that share a ring, so that no narrow gap is left between them
+    if len(stack.rows) > 1:
+        implant = "nsdm" if stack.kind == "n" else "psdm"
+        for layer, by in (("lvtn", R.LVTN_ENCLOSE_GATE), (implant, R.IMPLANT_ENCLOSE_DIFF)):
+            x0 = min(row_x(row.plan) for row in stack.rows) - by
+            x1 = max(row_x(row.plan) + row.plan.length for row in stack.rows) + by
+            _rect(design, layer, (x0, y - by, x1, y + stack.rows[-1].y + stack.rows[-1].plan.w + by))
+
+    inner = _grow(_local_box(stack) + [0, y], R.RING_CLEARANCE)
+    design.append(templates.guard_ring_template().generate(
+        name=f"{stack.kind}ring", params={"kind": ring_kind, "inner": inner}))
+    return inner
+
+
+def _route(design, stack, y, ring):
+    """Tracks, vias, column reaches and the bar of one placed stack; returns each track's absolute y."""
+    rail = STACKS[stack.kind]["rail"]
+    pad = templates.via_template("tap_pad")
+    ring_x = [ring[0] - R.RING_TAP // 2, ring[2] + R.RING_TAP // 2]
+    columns = [(row_x(row.plan) + x, net, row) for row in stack.rows
+               for x, net in zip(row.plan.columns, row.plan.diffusions)]
+    tracks = {net: y + ty for net, ty in stack.tracks.items()}
+    xs = sorted({x for x, _, _ in columns} | set(ring_x) | {0})
+    grid = tech.m1m2_grid(f"{stack.kind}_m1m2", xs, sorted(tracks.values()))
+    rows = sorted(tracks.values())
+    half = R.MET1_WIDTH // 2
+
+    # columns that end short of their track or bar reach it in met1
+    joins = dict(tracks)
+    if stack.bar:
+        joins[stack.bar[0]] = y + stack.bar[1]
+    for x, net, row in columns:
+        if net not in joins:
+            continue
+        c0, c1 = (y + row.y + edge for edge in row.plan.column_met1)
+        reach0, reach1 = min(c0, joins[net] - VIA_ROOM), max(c1, joins[net] + VIA_ROOM)
+        if (reach0, reach1) != (c0, c1):
+            _rect(design, "met1", (x - half, reach0, x + half, reach1))
+
+    for net, ty in tracks.items():
+        n = rows.index(ty)
+        used = [xs.index(x) for x, column_net, _ in columns if column_net == net]
+        if net == rail:
+            # the rail runs on to a tap pad on each side of the ring
+            design.route(grid=grid, mn=[[0, n], [len(xs) - 1, n]])
+            for side, rx in enumerate(ring_x):
+                tap = pad.generate(name=f"{stack.kind}_tap{side}")
+                tap.xy = np.array([rx, ty])
+                design.append(tap)
+        else:
+            span = used + [xs.index(0)] * (net == "out")      # out drops to met3 at x = 0
+            design.route(grid=grid, mn=[[min(span), n], [max(span), n]])
+        for m in used:
+            design.via(grid=grid, mn=[m, n])
+
+    if stack.bar:
+        net, by = stack.bar
+        used = [x for x, column_net, _ in columns if column_net == net]
+        _rect(design, "met1", (min(used) - half, y + by - VIA_ROOM, max(used) + half, y + by + VIA_ROOM))
+    return tracks
+
+
+def _in_wire(design, nstrap, pstrap, gap):
+    """met1 from the N stack's in strap up to the P stack's, with a jog in the gap where they don't overlap; returns the pin box."""
+    half = R.MET1_WIDTH // 2
+
+    def nearest(x0, x1, at=0):
+        return R.snap(min(max(at, x0 + half), x1 - half))
+
+    x_n = nearest(nstrap[0], nstrap[2])
+    x_p = nearest(pstrap[0], pstrap[2], x_n)
+    if x_n == x_p:
+        box = (x_n - half, nstrap[1], x_n + half, pstrap[3])
+        _rect(design, "met1", box)
+        return box
+    jog = R.snap(gap)
+    low = (x_n - half, nstrap[1], x_n + half, jog + half)
+    _rect(design, "met1", low)
+    _rect(design, "met1", (min(x_n, x_p) - half, jog - half, max(x_n, x_p) + half, jog + half))
+    _rect(design, "met1", (x_p - half, jog - half, x_p + half, pstrap[3]))
+    return low
 
 
 def build(record):
-    """Place, route and label the transconductor; returns the laygo2 library and the two row plans."""
-    units = record["MN1"].units
-    row = templates.mos_row_template()
-    ring = templates.guard_ring_template()
-    pad = templates.via_template("tap_pad")
-    place = tech.placement_grid()
+    """Place, route and label the transconductor; returns the laygo2 library and the row plans of each stack."""
     design = Design(name="transconductor", libname="altogm")
 
-    def snap_place(value):
-        return int(round(value / tech.PLACEMENT_PITCH)) * tech.PLACEMENT_PITCH
-
     # N STACK AND ITS P+ RING
-    nplan = stack_plan("n", record, units)
-    nrow = row.generate(name="nstack", params={"plan": nplan})
-    nx = snap_place(-nplan.length / 2)
-    design.place(inst=nrow, grid=place, mn=place.mn([nx, 0]))
-    nbox = _grow(templates.draw_row(nplan)[0].bbox() + [nx, 0], R.RING_CLEARANCE)
-    design.append(ring.generate(name="nring", params={"kind": "p", "inner": nbox}))
+    nstack = plan_stack("n", record)
+    nring = _place(design, nstack, 0, "p")
 
     # P STACK, ITS N+ RING AND WELL, ABOVE
-    pplan = stack_plan("p", record, units)
-    plocal = templates.draw_row(pplan)[0].bbox()
-    n_top = nbox[3] + R.RING_TAP + R.IMPLANT_ENCLOSE_DIFF
+    pstack = plan_stack("p", record)
+    n_top = nring[3] + R.RING_TAP + R.IMPLANT_ENCLOSE_DIFF
     well_bottom = n_top + R.WELL_GAP
+    plocal = _local_box(pstack)
     py = snap_place(well_bottom + R.NWELL_ENCLOSE_TAP + R.RING_TAP + R.RING_CLEARANCE - plocal[0][1])
-    px = snap_place(-pplan.length / 2)
-    prow = row.generate(name="pstack", params={"plan": pplan})
-    design.place(inst=prow, grid=place, mn=place.mn([px, py]))
-    pbox = _grow(plocal + [px, py], R.RING_CLEARANCE)
-    design.append(ring.generate(name="pring", params={"kind": "n", "inner": pbox}))
+    pring = _place(design, pstack, py, "n")
 
     # SOURCE AND DRAIN TRACKS
-    tracks = {}
-    for plan, x, y, nets, box, name in (
-        (nplan, nx, 0, ("vss", "nn", "out"), nbox, "n"),
-        (pplan, px, py, ("vpos", "np", "out"), pbox, "p"),
-    ):
-        heights = _tracks(plan, nets, y)
-        tracks[name] = heights
-        columns = [x + c for c in plan.columns]
-        ring_x = [box[0] - R.RING_TAP // 2, box[2] + R.RING_TAP // 2]
-        xs = sorted(columns + ring_x)
-        grid = tech.m1m2_grid(f"{name}_m1m2", xs, list(heights.values()))
-        rows = sorted(heights.values())
-        for net, ty in heights.items():
-            n = rows.index(ty)
-            used = [xs.index(columns[index]) for index, column_net in enumerate(plan.diffusions) if column_net == net]
-            if net == nets[0]:
-                # the rail runs on to a tap pad on each side of the ring
-                design.route(grid=grid, mn=[[0, n], [len(xs) - 1, n]])
-                for side, rx in enumerate(ring_x):
-                    tap = pad.generate(name=f"{name}_tap{side}")
-                    tap.xy = np.array([rx, ty])
-                    design.append(tap)
-            else:
-                design.route(grid=grid, mn=[[used[0], n], [used[-1], n]])
-            for m in used:
-                design.via(grid=grid, mn=[m, n])
+    ntracks = _route(design, nstack, 0, nring)
+    ptracks = _route(design, pstack, py, pring)
 
-    # OUT: met3 from the N row's out track to the P row's
-    centre = 0
-    out_grid = tech.m3m2_grid("out_m3m2", [centre], [tracks["n"]["out"], tracks["p"]["out"]])
+    # OUT: met3 from the N stack's out track to the P stack's
+    out_grid = tech.m3m2_grid("out_m3m2", [0], sorted([ntracks["out"], ptracks["out"]]))
     out_wire = design.route(grid=out_grid, mn=[[0, 0], [0, 1]], via_tag=[True, True])
 
-    # IN: met1 from the N row's top strap to the P row's bottom strap
-    nstrap = np.array(nplan.straps["in"]) + [nx, 0, nx, 0]
-    pstrap = np.array(pplan.straps["in"]) + [px, py, px, py]
-    half = R.MET1_WIDTH // 2
-    in_box = (centre - half, nstrap[1], centre + half, pstrap[3])
-    design.append(laygo2.object.Rect(xy=[[in_box[0], in_box[1]], [in_box[2], in_box[3]]], layer=["met1", "drawing"]))
+    # IN: met1 from the N stack's top in strap to the P stack's bottom one
+    def strap(placed, index, net, y):
+        row = placed.rows[index]
+        return np.array(row.plan.straps[net]) + [row_x(row.plan), y + row.y] * 2
+
+    nstrap, pstrap = strap(nstack, -1, "in", 0), strap(pstack, 0, "in", py)
+    in_box = _in_wire(design, nstrap, pstrap, (n_top + well_bottom) / 2)
 
     # PORTS
     def port(net, layer, box):
+        # the label goes at the pin's centre, so a pin with an odd span gives up 5 nm to keep it on the grid
+        box = [int(value) for value in box]
+        box[2] -= (box[2] - box[0]) % (2 * R.GRID)
+        box[3] -= (box[3] - box[1]) % (2 * R.GRID)
         design.append(laygo2.object.Pin(xy=[[box[0], box[1]], [box[2], box[3]]], layer=[layer, "pin"],
                                         netname=net, name=f"pin_{net}"))
 
@@ -156,15 +301,17 @@ def build(record):
     wx = np.sort(wire.xy, axis=0)
     port("out", "met3", (wx[0][0] - wire.hextension, wx[0][1], wx[1][0] + wire.hextension, wx[1][1]))
     port("in", "met1", in_box)
-    port("vbn", "met1", np.array(nplan.straps["vbn"]) + [nx, 0, nx, 0])
-    port("vbp", "met1", np.array(pplan.straps["vbp"]) + [px, py, px, py])
-    for net, name, x0, x1 in (("vss", "n", nx, nx + nplan.length), ("vpos", "p", px, px + pplan.length)):
-        ty = tracks[name][net]
-        port(net, "met2", (x0, ty - R.MET2_WIDTH // 2, x1, ty + R.MET2_WIDTH // 2))
+    for placed, y, tracks in ((nstack, 0, ntracks), (pstack, py, ptracks)):
+        roles = STACKS[placed.kind]
+        index = next(i for i, row in enumerate(placed.rows) if roles["triode"] in row.plan.gates)
+        port(roles["bias"], "met1", strap(placed, index, roles["bias"], y))
+        plan = placed.rows[index].plan
+        x0, ty = row_x(plan), tracks[roles["rail"]]
+        port(roles["rail"], "met2", (x0, ty - R.MET2_WIDTH // 2, x0 + plan.length, ty + R.MET2_WIDTH // 2))
 
     library = Library(name="altogm")
     library.append(design)
-    return library, {"n": nplan, "p": pplan}
+    return library, {"n": nstack.plans, "p": pstack.plans}
 
 
 def write(record, path):

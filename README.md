@@ -34,7 +34,9 @@ Python packages are pinned in requirements.txt and come from PyPI as named. layg
 
 ## Layout
 
-The contact and diffusion sizes that both the layout and the netlists' junction areas use are in altogm/kit.py, with the paths into the kit. The layouts are drawn with laygo2 on our own sky130 technology in altogm/layout: the layer map, a 10 nm placement grid, met1/met2 and met2/met3 routing grids, and templates for MOS rows (units in a line with a dummy at each end, gate straps on li1 and met1), tap guard rings (p+ around NMOS, n+ in the n-well around PMOS) and vias. The transconductor's N and P stacks each sit in one row with their units in ABBA order.
+The contact and diffusion sizes that both the layout and the netlists' junction areas use are in altogm/kit.py, with the paths into the kit. The layouts are drawn with laygo2 on our own sky130 technology in altogm/layout: the layer map, a 10 nm placement grid, met1/met2 and met2/met3 routing grids, and templates for MOS rows (units in a line with a dummy at each end, gate straps on li1 and met1), tap guard rings (p+ around NMOS, n+ in the n-well around PMOS) and vias.
+
+Every unit of the transconductor is one finger, as in the netlist, and every row ends in a dummy at each side. A stack whose triode and saturated devices share one W, wide enough for three met2 tracks over the row (1.65 um or more), sits in one row with its units in ABBA order and each gate at its own device's L. Otherwise each device gets a row of its own, both rows centred on one axis, with the rail and out tracks between them and the middle node on a met1 bar. A dummy is as long as its neighbour up to 1 um, and its gate and both sides are on the net of the column it shares. With an odd unit count one end of a row is on out, so that dummy adds its load to out. A size off the 5 nm grid stops the generator with a LayoutError that names the device.
 
 klayout.db is used after laygo2's GDS export, in altogm/layout/export.py, for two mends. laygo2 0.6.9's gdspy writer puts pin texts on layer 0/0, where Magic and KLayout attach them to nothing, so each text is moved onto the label layer of its pin's metal. The same writer takes our nm integers for um, so the layout is scaled by 1/1000. The tests also read the GDS with klayout.db, and altogm/layout/view.py draws the layout's picture with klayout.lay.
 
