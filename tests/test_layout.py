@@ -13,7 +13,7 @@ STRAPS = {"n": {"vbn": "MN1", "in": "MN2"}, "p": {"vbp": "MP1", "in": "MP2"}}
 
 # record -> rows of the N and P stacks
 ROWS = {
-    "gm_cell": (1, 1),
+    "gm_cell": (1, 2),
     "layout_unequal_l": (1, 1),
     "layout_unequal_w": (2, 2),
     "layout_unequal_wide": (2, 2),
@@ -256,7 +256,11 @@ def test_picture_of_the_layout(record, tmp_path):
     generator.write(record, gds)
     png = view.write_png(gds, tmp_path / "transconductor.png", pixels=300)
     assert png.read_bytes().startswith(b"\x89PNG\r\n\x1a\n")
-    assert png.stat().st_size > 5000
+    # drawn layers, not a blank frame: the byte count of a tall, thin cell fell under a fixed bound
+    import matplotlib.image
+    pixels = matplotlib.image.imread(png)
+    colours = {tuple(pixel) for pixel in pixels.reshape(-1, pixels.shape[-1])}
+    assert pixels.shape[:2] == (300, 300) and len(colours) > 10
 
 
 def test_picture_without_the_kit_layer_properties_fails(record, tmp_path, monkeypatch):
