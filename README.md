@@ -1,15 +1,15 @@
 # alto-gm
 
-gm_cell is the current-efficient transconductor of Serdijn et al., "Current-efficient CMOS transconductor for continuous-time gm-C filters" (Electronics Letters, 1997), with its one-current bias and tuning generator, built on sky130 from nfet_01v8_lvt and pfet_01v8_lvt. It runs from 1.2 to 1.8 V over -40 to 125 C and is tuned by one current, Ibias, from 0.1 to 3 uA. altogm is the Python tool that sizes the cells and writes their netlists and layouts from one design record, design/gm_cell.toml.
+gm_cell is the current-efficient transconductor of Serdijn et al., "Current-efficient CMOS transconductor for continuous-time gm-C filters" (Electronics Letters, 1997), with its one-current bias and tuning generator, built on sky130 from nfet_01v8_lvt and pfet_01v8_lvt. It runs from 1.2 to 1.8 V over -40 to 125 C and is tuned by one current, Ibias, from 0.1 to 3 uA. altogm is the Python tool that sizes the cells from its own device tables with the letter's laws and writes one design record, design/gm_cell.toml, from which their netlists, schematics and layouts are built.
 
 The specification is locked in signoff/gm_cell.limits.toml. Everything not met yet is listed, with its reason, in signoff/pending.
 
 ## On a fresh machine
 
-    make            # virtual environment in .venv, then the device tables, the netlist, the schematic and the layout under build/
-    make check      # pytest and the schematic check, then `signoff run signoff/gm_cell.toml`, then signoff/pending
+    make            # virtual environment in .venv, then the device tables, the design record, the netlist, the schematic and the layout under build/
+    make check      # pytest, the schematic check and the prediction check, then `signoff run signoff/gm_cell.toml`, then signoff/pending
 
-`make tables` builds the device tables in build/tables (doc/devices.md), `make plots` draws them in build/plots for the core devices of the design record, `make netlist` renews the committed netlist/transconductor.spice from the record, `make schematic` renews the committed xschem/transconductor.sch and .sym, and `make layout` writes build/gds/transconductor.gds with a picture of it in build/plots/transconductor.png. `bash .ci/run` is what CI runs: it installs the system packages that a fresh machine lacks and runs both commands with an empty HOME. PDK_ROOT must name the folder that holds sky130A, and .ci/run stops with a message when it is not set.
+`make tables` builds the device tables in build/tables (doc/devices.md), `make record` sizes the cells and renews the committed design/gm_cell.toml (doc/sizing.md), `make predict` compares the tool's gm, gain and vrep with ngspice at every corner and temperature, `make plots` draws them in build/plots for the core devices of the design record, `make netlist` renews the committed netlist/transconductor.spice from the record, `make schematic` renews the committed xschem/transconductor.sch and .sym, and `make layout` writes build/gds/transconductor.gds with a picture of it in build/plots/transconductor.png. `bash .ci/run` is what CI runs: it installs the system packages that a fresh machine lacks and runs both commands with an empty HOME. PDK_ROOT must name the folder that holds sky130A, and .ci/run stops with a message when it is not set.
 
 ## Schematics
 
@@ -51,10 +51,10 @@ klayout.db is used after laygo2's GDS export, in altogm/layout/export.py, for tw
 | path | holds |
 |---|---|
 | altogm/ | the tool, with templates/ for Jinja2 and layout/ for the laygo2 technology and generators |
-| design/ | design records |
+| design/ | the design record, written by `altogm size` and held to a rebuild by signoff |
 | netlist/ | generated netlists, committed and held to a rebuild by signoff |
 | xschem/ | generated schematics and symbols, committed and held to a rebuild by signoff |
 | signoff/ | gm_cell.toml, the locked limits and pending |
-| tests/ | pytest suites, with cases/ for our own inputs |
-| doc/ | design notes: devices.md, performance.md, design_review.rst and ci_time.md |
+| tests/ | pytest suites, with cases/ for our own inputs and faults/ for deliberate test bugs that signoff plants in a copy |
+| doc/ | design notes: devices.md, sizing.md, performance.md, design_review.rst and ci_time.md |
 | build/ | everything built, never committed |
