@@ -9,7 +9,7 @@ D2 and D3 were rerun independently before the plan was fixed, and no requirement
 
 The findings are given in full in *Design review of the gm_cell plan*.
 Parts are numbered and titled as in *gm_cell architecture*, section Order of work.
-The work so far is part 1, the transconductor cell through layout and signoff in CI, and part 2, the device tables.
+The work so far is part 1, the transconductor cell through layout and signoff in CI, part 2, the device tables, and the first half of part 3, laws and sizing (doc/sizing.md).
 A test that belongs to a later part is marked as not built yet.
 
 .. list-table::
@@ -40,7 +40,7 @@ A test that belongs to a later part is marked as not built yet.
      - 40 dB needs vrep of 1.076 V or more at ss, -40 C, 3 uA, and at ff, 125 C, 0.1 uA vrep falls to 0.14 to 0.27 V, too low for an NMOS-pair follower.
      - Blocks ``dc_gain`` at ff/125 C or ``gm_flatness`` at ss/-40 C/1.2 V.
      - Sizing starts with the two-ended window check from the tables, which stops with a clear message when the window is empty. The follower form is chosen by simulation. A row that can't be met is recorded as out of reach after analysis and three recorded attempts.
-     - The window check comes with part 3, laws and sizing. The vpos operating point at ss, -40 C, 1.2 V, 3 uA comes with part 4, the bias generator and gm_cell. The integrator bench at ff, 125 C, 1.2 V, 1 uA and the gm_sweep bench at ss, -40 C, 1.2 V, on the schematic and then extracted, come with part 5, benches and every spec row after extraction. None is built yet.
+     - ``altogm window`` and ``altogm size`` report both ends of the check (doc/sizing.md). The window is empty, so the sizing does not stop but sizes by the plan's priority. ``make predict`` runs the schematic at both ends: vrep 1.053 V against the tool's 1.048 V at ss, -40 C, 3 uA, and 9.2 dB against 8.0 dB at ff, 125 C, 1 uA. The three recorded attempts come next in part 3. The vpos operating point at ss, -40 C, 1.2 V, 3 uA comes with part 4, the bias generator and gm_cell. The integrator bench at ff, 125 C, 1.2 V, 1 uA and the gm_sweep bench at ss, -40 C, 1.2 V, on the schematic and then extracted, come with part 5, benches and every spec row after extraction. Neither is built yet.
    * - D5
      - With the input on the saturated devices, halving the load moved the phase from -89.6 to -90.2 degrees at tt/27 C and from -85.6 to -86.6 at ff/125 C, so the row never fails.
      - Blocks an acceptance item, not a binding row.
@@ -50,17 +50,17 @@ A test that belongs to a later part is marked as not built yet.
      - A replica four times denser kept the core-to-replica ratio at 16.31 to 16.23 over 0.1 to 3 uA, and the core alone spread 22% at tt against the 15% limit.
      - Blocks ``gm_flatness`` at nominal conditions.
      - The density lever is removed. Core and replica are identical units at one L, and flatness comes from weak inversion and from weighting gm toward the N stack. In part 1 every core device is built from four identical units in the netlist and in the layout.
-     - The tool's ratio check (within 1% of the unit count, with equal N and P currents at out = vm) comes with part 3, laws and sizing. The gm_sweep bench at tt/27 C and ss/-40 C/1.2 V comes with part 5, benches and every spec row after extraction. Neither is built yet.
+     - ``make predict`` holds the core-to-replica ratio within 1% of the unit count and the N and P stack currents equal at out = vm, at 0.1 and 3 uA at every corner. The ratio misses by up to 1.4% at 125 C and 0.1 uA, listed as ``design:prediction:ratio``. The gm_sweep bench at tt/27 C and ss/-40 C/1.2 V comes with part 5, benches and every spec row after extraction, and is not built yet.
    * - D7
      - Lengthening only the saturated devices moved gm from the equal-device law's 22.7 uS to 28.3, 20.7 and 16.7 uS.
      - Blocks the prediction requirement. The ``slope_factor_one`` fault would be judged against the wrong law.
      - The laws take each device's specific current and VT from the tables at its own L, giving ``gm = (Iq/(n UT)) It/(It + Is)`` with the input on the saturated device. In the part 1 netlist the saturated devices MN2 and MP2 take the input.
-     - The law against ngspice for an N stack with the saturated device at twice the triode device's L, within 5%, comes with part 3, laws and sizing, and is not built yet.
+     - ``make predict`` compares the law with ngspice for an N stack of 4/0.5 um under 4/1 um, within 5%. It misses by up to 8.8% at -40 C, listed as ``design:prediction:gm_stack``.
    * - D8
      - At tt, 27 C, Ibias 1 uA vrep was 0.823 V at 1.2 V and 0.919 V at 1.8 V with the P wells at vdd, against 0.732 V at both with the wells at vrep.
      - Degrades headroom, gain and drift margins, and puts a few percent of error into n and gm.
      - Every P stack's n-well is tied to its top node, and the tables carry a VSB axis. In part 1 the body terminals of MP1 and MP2 are on vpos in ``netlist/transconductor.spice``, and the layout ties their n-well to vpos.
-     - The lvs check of signoff compares the extracted transconductor layout with that netlist, which covers the well tie in part 1. The device tables of part 2 carry VSB of 0, 0.1 and 0.2 V (doc/devices.md), and tests/test_devices.py compares them at VSB 0.2 V with a second simulation at tt, ss and ff. The predicted vrep against ngspice at 1.2 and 1.8 V within 20 mV comes with part 3, laws and sizing, and is not built yet.
+     - The lvs check of signoff compares the extracted transconductor layout with that netlist, which covers the well tie in part 1. The device tables of part 2 carry VSB of 0, 0.1 and 0.2 V (doc/devices.md), and tests/test_devices.py compares them at VSB 0.2 V with a second simulation at tt, ss and ff. ``make predict`` holds the predicted vrep within 20 mV of ngspice at every corner (worst 6.6 mV). Its replica is fed by an ideal source, so the supply does not enter it until MP9 is built in part 4.
    * - D9
      - The locked table implies about 738 runs, and 4.5 s of model loading each makes 55 CPU-minutes (28 minutes on 2 cores) before tables, DRC, LVS, extraction and the tests.
      - Erodes the 60-minute CI margin.

@@ -2,7 +2,7 @@
 
 altogm sizes the transconductor from its own device tables (doc/devices.md) with the laws of the Delft letter ("Current-efficient CMOS transconductor for continuous-time gm-C filters", section Principle of operation, equations 1 to 4). `make record` runs `altogm size` and writes design/gm_cell.toml, and the netlist, the xschem schematic and the layout are built from that record. `altogm window` prints the window check alone, and `altogm predict` (`make predict`) compares the tool with ngspice.
 
-The figures in this note are from `make record` and `make predict` at 341aa08 on 2026-12-23, on the tables of that commit.
+The figures in this note are from `make record` and `make predict` at b3512d6 on 2026-12-23, on the tables of that commit.
 
 ## Laws
 
