@@ -32,7 +32,6 @@ def _device(name, model, drain, gate, source, bulk, w, l):
 def bench_deck(record, corner, library, ibias=IBIAS, temperatures=devices.TEMPERATURES):
     """One ngspice deck for one corner: the replica at its share of Ibias with ideal buffers, two copies of the core
     (one driven at its input, one at its output), and the stack with unequal L."""
-    units = record["MN1"].units
     share = sizing.REPLICA_SHARE
     mn1, mn2, mp1, mp2 = (record[name] for name in ("MN1", "MN2", "MP1", "MP2"))
     (wl, ll), (wu, lu) = STACK["lower"], STACK["upper"]

@@ -1,5 +1,6 @@
 import math
 from dataclasses import dataclass, field, replace
+from pathlib import Path
 
 import numpy as np
 
@@ -32,14 +33,11 @@ FILTER = ("pfet_01v8_lvt", 1.0, 4.0)        # one filter device (D3, R1)
 FILTER_C = 2e-12
 
 # BUDGETS OF THE PLAN
-PHASE_VPOS_DEG = 1.0                 # lead of vpos with its capacitor, for an even split of gm
-PHASE_BUDGET_DEG = 2.0
-OFFSET_BUDGET_MV = 8.0               # 3 sigma
+PHASE_VPOS_DEG = 1.0                 # lead of vpos with its capacitor
 FOLLOWER_SIGMA_MV = 1.5
 FILTER_ERROR_MV = 0.3
 DRIFT_MN9_PCT = 0.5
 DRIFT_FOLLOWER_PCT = 1.0
-VPOS_GS_BOUND = 0.035                # |Z_vpos(f_u)| at most this over gs, for an even split
 
 
 class SizingError(ValueError):
@@ -169,9 +167,7 @@ class Result:
     lower_p: tuple
     upper_p: tuple
     units: int
-    figures: dict = field(default_factory=dict)
     window: dict = field(default_factory=dict)
-    unmet: list = field(default_factory=list)
 
 
 def _corner_points(corners):
@@ -256,7 +252,6 @@ def _middle_node_lead(table_lower, table_upper, lower, upper, point, at, per_uni
 
 
 def mismatch_sigma(folder, model, corner="tt"):
-    from pathlib import Path
     path = Path(folder) / f"mismatch_{model}_{corner}.tsv"
     if not path.is_file():
         raise devices.TableError(f"no mismatch table {path}; run `altogm tables` without --no-mismatch first")
@@ -371,7 +366,10 @@ def _pair_laws(tables, model, corner, temperature, result, name, per_unit, fits)
     pair = (result.lower_n, result.upper_n) if name.startswith("MN") else (result.lower_p, result.upper_p)
     table = tables[model, corner, temperature]
     span = (float(per_unit.min()), float(per_unit.max()))
-    return [fits.setdefault((table.path, w, l, span), laws.fit(table, w, l, span)) for w, l in pair]
+    for w, l in pair:
+        if (table.path, w, l, span) not in fits:
+            fits[table.path, w, l, span] = laws.fit(table, w, l, span)
+    return [fits[table.path, w, l, span] for w, l in pair]
 
 
 def _current_at_vds(table, w, l, vgs, vds):
