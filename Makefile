@@ -71,14 +71,14 @@ layout: build/gds/transconductor.gds
 predict: | build/tables/.built venv
 	$(RUN) predict --record $(RECORD) --tables build/tables --out build/prediction
 
-test: all
+test: all predict
 	$(BIN)/pytest -q
 	$(ALTOGM) schematic --check --out build/xschem --netlist build/netlist/transconductor.spice
 
 signoff: all
 	signoff run signoff/gm_cell.toml
 
-check: test predict signoff
+check: test signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

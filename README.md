@@ -7,7 +7,7 @@ The specification is locked in signoff/gm_cell.limits.toml. Everything not met y
 ## On a fresh machine
 
     make            # virtual environment in .venv, then the device tables, the design record, the netlist, the schematic and the layout under build/
-    make check      # pytest, the schematic check and the prediction check, then `signoff run signoff/gm_cell.toml`, then signoff/pending
+    make check      # the prediction check, pytest and the schematic check, then `signoff run signoff/gm_cell.toml`, then signoff/pending
 
 `make tables` builds the device tables in build/tables (doc/devices.md), `make record` sizes the cells and renews the committed design/gm_cell.toml (doc/sizing.md), `make predict` compares the tool's gm, gain and vrep with ngspice at every corner and temperature, `make plots` draws them in build/plots for the core devices of the design record, `make netlist` renews the committed netlist/transconductor.spice from the record, `make schematic` renews the committed xschem/transconductor.sch and .sym, and `make layout` writes build/gds/transconductor.gds with a picture of it in build/plots/transconductor.png. `bash .ci/run` is what CI runs: it installs the system packages that a fresh machine lacks and runs both commands with an empty HOME. PDK_ROOT must name the folder that holds sky130A, and .ci/run stops with a message when it is not set.
 
@@ -15,7 +15,7 @@ The specification is locked in signoff/gm_cell.limits.toml. Everything not met y
 
 `altogm schematic` writes the xschem schematic and symbol of the transconductor from the same design record as its netlist. Each unit of MN1, MN2, MP1 and MP2 is its own instance of the kit's nfet_01v8_lvt or pfet_01v8_lvt symbol with its device's W and L, nf=1 and the netlist's junction areas (ad, as, pd, ps). Each unit's stack is drawn as a column between the vpos and vss rails, with its bulk wired to the rail and the other nets joined by labels. The symbol's pins are in the order of the netlist's .subckt line (in, out, vbn, vbp, vpos, vss).
 
-`altogm schematic --check`, run by `make test`, netlists the schematic with xschem under the kit's xschemrc and matches it to the Jinja2 netlist in netgen with the kit's set-up. Only netgen's unique match passes. netgen drops ad, as, pd and ps and pairs ports by name, so the check then compares the port order and every instance's parameters itself. A missing tool, netlist or report fails the check. xschem is run with top_is_subckt set, because its top level is otherwise written as a commented .subckt that netgen can't see.
+`altogm schematic --check`, run by `make test` after pytest, netlists the schematic with xschem under the kit's xschemrc and matches it to the Jinja2 netlist in netgen with the kit's set-up. Only netgen's unique match passes. netgen drops ad, as, pd and ps and pairs ports by name, so the check then compares the port order and every instance's parameters itself. A missing tool, netlist or report fails the check. xschem is run with top_is_subckt set, because its top level is otherwise written as a commented .subckt that netgen can't see.
 
 ## Sign-off
 
