@@ -110,12 +110,12 @@ def _ibias(text):
 
 
 def _sized(arguments):
-    from altogm import prediction, sizing
+    from altogm import devices, sizing
     if arguments.kit not in records.KITS:
         raise records.RecordError(f"kit '{arguments.kit}' is not a kit this tool knows (known: {', '.join(records.KITS)})")
     low, high = arguments.ibias
     sizing.check_request(low, high)
-    tables = prediction.load_tables(arguments.tables)
+    tables = devices.load_tables(arguments.tables)
     print(f"altogm: sizing for Ibias {low * 1e6:g} to {high * 1e6:g} uA from the tables in {arguments.tables}")
     result = sizing.search(tables, low, high, report=lambda line: print(f"altogm: {line}"))
     return tables, result, low, high
@@ -130,8 +130,12 @@ def size(arguments):
     for line in sizing.report_lines(result, figures, rows, filters):
         print(f"altogm: {line}")
     text = sizing.record_text(result, figures, rows, filters, low, high, arguments.kit, arguments.tables)
+    with tempfile.TemporaryDirectory() as folder:
+        # the record must load before it replaces the earlier one
+        trial = Path(folder) / "gm_cell.toml"
+        trial.write_text(text)
+        records.load(trial)
     _write_text(arguments.out, text)
-    records.load(arguments.out)
     print(f"altogm: wrote {arguments.out}")
 
 
@@ -145,9 +149,9 @@ def window(arguments):
 
 
 def predict(arguments):
-    from altogm import prediction
+    from altogm import devices, prediction
     design = records.load(arguments.record)
-    tables = prediction.load_tables(arguments.tables)
+    tables = devices.load_tables(arguments.tables)
     out = Path(arguments.out)
     print(f"altogm: prediction bench of {arguments.record} in {out}, one ngspice run for each corner")
     simulated = prediction.simulate(design, out)

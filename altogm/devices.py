@@ -397,6 +397,25 @@ def load_table(path, corner=None, device=None, kit=None):
     return Table(path, header, data)
 
 
+def load_tables(folder, corners=CORNERS):
+    """Every device table of the corners at every temperature, of this kit; a missing or foreign one raises."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise TableError(f"no tables directory {folder}; run `altogm tables` (make tables) first")
+    tables = {}
+    for device in DEVICES:
+        for corner in corners:
+            for temperature in TEMPERATURES:
+                path = folder / table_name(device, corner, temperature)
+                if not path.is_file():
+                    raise TableError(f"no device table {path.name} in {folder}; run `altogm tables` (make tables) first")
+                table = load_table(path, corner, device, kit.KIT)
+                if float(table.header["temperature_c"]) != temperature:
+                    raise TableError(f"{path}: a table of {table.header['temperature_c']} C, not {temperature} C")
+                tables[device, corner, temperature] = table
+    return tables
+
+
 def write_mismatch(path, header, rows):
     lines = [f"# {key}: {value}" for key, value in header.items()]
     lines.append("\t".join(MISMATCH_COLUMNS))

@@ -39,28 +39,6 @@ class Fall:
         return 100 * (1 - self.gm_id_high / self.gm_id_low)
 
 
-# TABLES
-
-def load_tables(tables_dir):
-    """Every device table of every corner and temperature; a missing one raises."""
-    tables_dir = Path(tables_dir)
-    if not tables_dir.is_dir():
-        raise devices.TableError(f"no tables directory {tables_dir}")
-    tables = {}
-    for device in devices.DEVICES:
-        for corner in devices.CORNERS:
-            for temperature in devices.TEMPERATURES:
-                path = tables_dir / devices.table_name(device, corner, temperature)
-                if not path.is_file():
-                    raise devices.TableError(f"no table {path.name} in {tables_dir}")
-                table = devices.load_table(path, corner=corner, device=device)
-                if float(table.header["temperature_c"]) != temperature:
-                    raise devices.TableError(f"{path}: a table of {table.header['temperature_c']} C, "
-                                             f"not {temperature} C")
-                tables[device, corner, temperature] = table
-    return tables
-
-
 def core_sizes(record):
     """Total W and L of each distinct core device size, with the devices of that size."""
     sizes = {}
@@ -94,7 +72,7 @@ def _falls(tables, record):
 
 def gm_id_fall(tables_dir, record):
     """gm/ID at both ends of the bias band for each core device size, corner and temperature."""
-    return _falls(load_tables(tables_dir), record)
+    return _falls(devices.load_tables(tables_dir), record)
 
 
 # FIGURES
@@ -171,7 +149,7 @@ def _save(figure, path):
 
 def write_plots(tables_dir, plots_dir, record, report=print):
     """PNG figures of every device table and of the core devices' gm/ID fall; returns their paths."""
-    tables = load_tables(tables_dir)
+    tables = devices.load_tables(tables_dir)
     falls = _falls(tables, record)
     plots_dir = Path(plots_dir)
     plots_dir.mkdir(parents=True, exist_ok=True)

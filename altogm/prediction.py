@@ -60,7 +60,7 @@ def bench_deck(record, corner, library, ibias=IBIAS, temperatures=devices.TEMPER
         "eout2 out2d 0 vm 0 1", "vout2 out2 out2d dc 0 ac 1",
         "x2 in2 out2 vbn vbp vpos2 0 transconductor",
         # the stack with unequal L: its own composite diode, and one stack at its bias
-        f"is sup ds dc {ibias[0] * share:.6g}", "vsd ds dst 0",
+        f"is sup dst dc {ibias[0] * share:.6g}",
         _device("MS1", "nfet_01v8_lvt", "xs", "dst", "0", "0", wl, ll),
         _device("MS2", "nfet_01v8_lvt", "dst", "dst", "xs", "0", wu, lu),
         "esin sind 0 dst 0 1", "vsin sin sind dc 0 ac 1",
@@ -77,7 +77,7 @@ def bench_deck(record, corner, library, ibias=IBIAS, temperatures=devices.TEMPER
                 f"alter ir = {current * share:.6g}",
                 f"alter is = {current * share:.6g}",
                 "op",
-                f"echo altogm op {point} $&v(vrep) $&v(vm) $&i(evpos1) $&i(vs1) $&i(vrb) $&v(dst) $&i(vsd)",
+                f"echo altogm op {point} $&v(vrep) $&v(vm) $&i(evpos1) $&i(vs1) $&i(vrb)",
                 "ac lin 1 1 1",
                 "let gm_all = -real(i(vout))",
                 "let gm_n = real(i(vs1))",
@@ -90,7 +90,7 @@ def bench_deck(record, corner, library, ibias=IBIAS, temperatures=devices.TEMPER
     return "\n".join(lines) + "\n"
 
 
-OP_FIELDS = ("vrep", "vm", "i_vpos", "i_n", "i_replica", "v_stack", "i_stack")
+OP_FIELDS = ("vrep", "vm", "i_vpos", "i_n", "i_replica")
 AC_FIELDS = ("gm", "gm_n", "g_out", "gm_stack")
 
 
@@ -126,7 +126,6 @@ def parse_log(text, corner, ibias=IBIAS, temperatures=devices.TEMPERATURES):
                                       f"{corner}, {temperature} C, {current:.4g} A")
             figures = dict(point["op"], **point["ac"])
             figures["i_p"] = -figures.pop("i_vpos")
-            figures["i_stack"] = -figures["i_stack"]
             points[key] = figures
     if len(found) != len(points):
         raise PredictionError(f"{len(found) - len(points)} points printed that the bench did not ask for")
@@ -153,24 +152,6 @@ def simulate(record, folder, library=None, corners=devices.CORNERS, ibias=IBIAS,
 
 
 # THE TOOL'S FIGURES
-
-def _laws_for(tables, corner, temperature, record, currents):
-    return {name: laws.fit(tables[record[name].model, corner, temperature], record[name].w, record[name].l, currents)
-            for name in ("MN1", "MN2", "MP1", "MP2")}
-
-
-def load_tables(folder, corners=devices.CORNERS):
-    folder = Path(folder)
-    tables = {}
-    for model in devices.DEVICES:
-        for corner in corners:
-            for temperature in devices.TEMPERATURES:
-                path = folder / devices.table_name(model, corner, temperature)
-                if not path.is_file():
-                    raise devices.TableError(f"no device table {path}; run `altogm tables` (make tables) first")
-                tables[model, corner, temperature] = devices.load_table(path, corner, model, kit.KIT)
-    return tables
-
 
 def predict(record, tables, corners=devices.CORNERS, ibias=IBIAS):
     """The laws' figures at every bench point."""

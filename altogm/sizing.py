@@ -28,7 +28,7 @@ FOLLOWER_WIDTHS = (5.0, 10.0, 20.0, 40.0, 80.0)
 DRIVER_FLOOR = 0.15                  # V above vss that the follower's driver pulls MP7's gate to
 FOLLOWER_DROP = 0.08                 # V across MP7 at ss, -40 C, Ibias 3 uA
 LEAKAGE_SHARE = 0.5                  # of the core current at the least Ibias, MP7 off at ff, 125 C
-MIRROR_SATURATION = 0.05             # MP9's current may fall this far below its value at 0.4 V
+MIRROR_SATURATION = 0.05             # MP9's current may fall this far below its value on the saturated curve
 FILTER = ("pfet_01v8_lvt", 1.0, 4.0)        # one filter device (D3, R1)
 FILTER_C = 2e-12
 
@@ -68,6 +68,7 @@ class Stack:
     voltage: np.ndarray       # V, [candidate, Ibias]
     middle: np.ndarray
     gm: np.ndarray            # S per unit, input on the saturated device
+    gm_triode: np.ndarray     # S per unit, input on the triode device
     gs: np.ndarray
     gd: np.ndarray
     g_out: np.ndarray         # S per unit, at GAIN_IBIAS only unless asked for at every current
@@ -113,7 +114,7 @@ def stack_figures(table, candidates, currents, units, fits, every_current=False)
             excess = max(laws.drain_conductance(table, w, l, swept, per_unit[at]) - law_there, 0.0)
             gds = point.gd_upper[row, at] + excess
             g_out[row, at] = gds * point.gd[row, at] / (point.gd[row, at] + point.gs[row, at])
-    return Stack(point.voltage, point.middle, point.gm_saturated, point.gs, point.gd, g_out)
+    return Stack(point.voltage, point.middle, point.gm_saturated, point.gm_triode, point.gs, point.gd, g_out)
 
 
 def candidates():
@@ -132,10 +133,10 @@ def follower_and_mirror(tables, corners, low, high, units):
     for corner in corners:
         for temperature in devices.TEMPERATURES:
             table = tables[model, corner, temperature]
-            curve = table.curve(l, 0.4, 0.0)
-            vgs = float(np.interp(np.log(replica), np.log(curve["id"] * mp9_w / devices.WIDTH), curve["vgs"]))
-            full = float(np.interp(vgs, curve["vgs"], curve["id"])) * mp9_w / devices.WIDTH
-            room = laws.triode_drop(table, mp9_w, l, vgs, full * (1 - MIRROR_SATURATION))
+            vgs = _gate_for(table, mp9_w, l, replica)
+            # the saturated current as triode_drop interpolates it, so both ends of the 5% share one reading
+            full = float(np.interp(vgs, table.curve(l, laws.FIT_VDS, 0.0)["vgs"], table.curve(l, laws.FIT_VDS, 0.0)["id"]))
+            room = laws.triode_drop(table, mp9_w, l, vgs, full * mp9_w / devices.WIDTH * (1 - MIRROR_SATURATION))
             room_mp9 = max(room_mp9, room)
     cold = tables["pfet_01v8_lvt", "ss", -40]
     hot = tables["pfet_01v8_lvt", "ff", 125]
@@ -296,24 +297,21 @@ def evaluate(tables, result, low, high, avt, corners=devices.CORNERS):
 
         # offset: each core device's units average, a replica unit counts whole
         sigma = {}
-        for name, model, size, g_stack, stack in (
-                ("MN1", "nfet_01v8_lvt", result.lower_n, n, "triode"), ("MN2", "nfet_01v8_lvt", result.upper_n, n, "sat"),
-                ("MP1", "pfet_01v8_lvt", result.lower_p, p, "triode"), ("MP2", "pfet_01v8_lvt", result.upper_p, p, "sat")):
+        for name, model, size, weight in (
+                ("MN1", "nfet_01v8_lvt", result.lower_n, n.gm_triode[0, at]),
+                ("MN2", "nfet_01v8_lvt", result.upper_n, n.gm[0, at]),
+                ("MP1", "pfet_01v8_lvt", result.lower_p, p.gm_triode[0, at]),
+                ("MP2", "pfet_01v8_lvt", result.upper_p, p.gm[0, at])):
             w, l = size
             unit_sigma = avt[model] / math.sqrt(w * l)
-            point = laws.diode(*_pair_laws(tables, model, corner, temperature, result, name, per_unit, fits),
-                               per_unit[at])
-            weight = (point.gm_saturated if stack == "sat" else point.gm_triode) / gm_unit[at]
-            sigma["core_" + name] = float(unit_sigma / math.sqrt(result.units) * weight)
-            sigma["replica_" + name] = float(unit_sigma * weight)
+            sigma["core_" + name] = float(unit_sigma / math.sqrt(result.units) * weight / gm_unit[at])
+            sigma["replica_" + name] = float(unit_sigma * weight / gm_unit[at])
         sigma["follower"] = FOLLOWER_SIGMA_MV
         offset = 3 * math.sqrt(sum(value ** 2 for value in sigma.values())) + FILTER_ERROR_MV
 
         # supply drift: MP9 at its real drain voltage at both supply ends
         vrep = n.voltage[0, at] + p.voltage[0, at]
-        curve = tables[mp9_model, corner, temperature].curve(mp9_l, 0.4, 0.0)
-        replica = currents[at] * REPLICA_SHARE
-        vgs = float(np.interp(np.log(replica), np.log(curve["id"] * mp9_w / devices.WIDTH), curve["vgs"]))
+        vgs = _gate_for(tables[mp9_model, corner, temperature], mp9_w, mp9_l, currents[at] * REPLICA_SHARE)
         mp9 = [_current_at_vds(tables[mp9_model, corner, temperature], mp9_w, mp9_l, vgs, vdd - vrep)
                for vdd in (VDD_MIN, 1.8)]
         drift_mp9 = 100 * (mp9[1] / mp9[0] - 1)
@@ -362,14 +360,10 @@ def evaluate(tables, result, low, high, avt, corners=devices.CORNERS):
     return figures, rows
 
 
-def _pair_laws(tables, model, corner, temperature, result, name, per_unit, fits):
-    pair = (result.lower_n, result.upper_n) if name.startswith("MN") else (result.lower_p, result.upper_p)
-    table = tables[model, corner, temperature]
-    span = (float(per_unit.min()), float(per_unit.max()))
-    for w, l in pair:
-        if (table.path, w, l, span) not in fits:
-            fits[table.path, w, l, span] = laws.fit(table, w, l, span)
-    return [fits[table.path, w, l, span] for w, l in pair]
+def _gate_for(table, w, l, current):
+    """VGS at which a w/l device carries `current` on the saturated curve."""
+    curve = table.curve(l, laws.FIT_VDS, 0.0)
+    return float(np.interp(np.log(current), np.log(curve["id"] * w / devices.WIDTH), curve["vgs"]))
 
 
 def _current_at_vds(table, w, l, vgs, vds):

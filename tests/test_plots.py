@@ -21,7 +21,7 @@ def tables():
              for corner in devices.CORNERS for temperature in devices.TEMPERATURES]
     missing = [name for name in names if not (TABLES / name).is_file()]
     assert not missing, f"{TABLES} lacks {len(missing)} device tables ({missing[0]} first): run `make tables`"
-    return plots.load_tables(TABLES)
+    return devices.load_tables(TABLES)
 
 
 @pytest.fixture(scope="module")

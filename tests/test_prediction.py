@@ -83,7 +83,7 @@ def log_lines(ibias=(1e-7, 3e-6), temperatures=(27,)):
     lines = []
     for temperature in temperatures:
         for current in ibias:
-            lines.append(f"altogm op tt {temperature} {current:.4g} 0.8 0.4 -1e-6 1e-6 2.5e-7 0.42 -2.5e-7")
+            lines.append(f"altogm op tt {temperature} {current:.4g} 0.8 0.4 -1e-6 1e-6 2.5e-7")
             lines.append(f"altogm ac tt {temperature} {current:.4g} 2e-5 1.2e-5 2e-7 2e-6")
     return lines
 
@@ -105,7 +105,7 @@ def test_log_parses():
     (lambda lines: [lines[0].replace("0.8", "0.8x")] + lines[1:], "unparsed"),
     (lambda lines: [lines[0].replace(" 0.8 ", " nan ")] + lines[1:], "not finite"),
     (lambda lines: [lines[0].rsplit(" ", 1)[0]] + lines[1:], "figures where"),
-    (lambda lines: lines + ["altogm op tt 27 1e-06 0.8 0.4 -1e-6 1e-6 2.5e-7 0.42 -2.5e-7"], "did not ask"),
+    (lambda lines: lines + ["altogm op tt 27 1e-06 0.8 0.4 -1e-6 1e-6 2.5e-7"], "did not ask"),
     (lambda lines: [], "no ac and op figures"),
 ])
 def test_garbled_or_short_log_fails(edit, message):

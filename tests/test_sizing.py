@@ -44,7 +44,7 @@ def earlier(tmp_path):
     (["--ibias", "0.1,3.5"], "outside the 0.1 to 3 uA"),
     (["--ibias", "3,0.1"], "reversed"),
     (["--kit", "nokit"], "kit 'nokit'"),
-    (["--tables", "MISSING"], "no device table"),
+    (["--tables", "MISSING"], "no tables directory"),
 ])
 @pytest.mark.parametrize("command", ["size", "window"])
 def test_bad_input_leaves_the_record(command, arguments, message, earlier, tmp_path, capsys):
