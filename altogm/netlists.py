@@ -17,6 +17,7 @@ def render_transconductor(record, record_name=None):
     return template.render(
         record=record_name or record.path,
         units=record["MN1"].units,
+        ports=record.ports, p_well=record.p_well,
         mn1=record["MN1"], mn2=record["MN2"], mp1=record["MP1"], mp2=record["MP2"],
         diffusion=kit.diffusion_text,
     )

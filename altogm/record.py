@@ -12,6 +12,7 @@ CORE_DEVICES = {
     "MP1": "pfet_01v8_lvt",
     "MP2": "pfet_01v8_lvt",
 }
+P_WELLS = ("vpos", "vnw")   # net of the bulks of MP1 and MP2
 
 
 class RecordError(ValueError):
@@ -36,9 +37,15 @@ class Record:
     path: Path
     kit: str
     devices: dict
+    p_well: str = "vpos"
 
     def __getitem__(self, name):
         return self.devices[name]
+
+    @property
+    def ports(self):
+        """The transconductor's ports in the order of its .subckt line."""
+        return ("in", "out", "vbn", "vbp", "vpos") + (("vnw",) if self.p_well == "vnw" else ()) + ("vss",)
 
 
 def _field(table, key, where, source):
@@ -78,6 +85,10 @@ def load(path):
     units = _field(cell, "units", "transconductor.", source)
     if isinstance(units, bool) or not isinstance(units, int) or units < 1:
         raise RecordError(f"{source}: transconductor.units must be a whole number of 1 or more, not {units!r}")
+    p_well = cell.get("p_well", "vpos")
+    if not isinstance(p_well, str) or p_well not in P_WELLS:
+        raise RecordError(f"{source}: transconductor.p_well must be one of {', '.join(map(repr, P_WELLS))}, "
+                          f"not {p_well!r}")
 
     devices = {}
     for name, model in CORE_DEVICES.items():
@@ -90,4 +101,4 @@ def load(path):
         l = _size(_field(entry, "l", where, source), where + "l", source, MIN_L_UM)
         devices[name] = Device(name, model, w, l, units)
 
-    return Record(path, kit, devices)
+    return Record(path, kit, devices, p_well)

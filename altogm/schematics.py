@@ -8,18 +8,18 @@ from pathlib import Path
 from altogm import kit
 
 CELL = "transconductor"
-PORTS = {"in": "in", "out": "out", "vbn": "in", "vbp": "in", "vpos": "inout", "vss": "inout"}
+DIRECTIONS = {"in": "in", "out": "out", "vbn": "in", "vbp": "in", "vpos": "inout", "vnw": "inout", "vss": "inout"}
 PIN_SYMBOLS = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}
 FET_SYMBOLS = {"nfet_01v8_lvt": "sky130_fd_pr/nfet_01v8_lvt.sym", "pfet_01v8_lvt": "sky130_fd_pr/pfet_01v8_lvt.sym"}
 HEADER = ["v {xschem version=3.4.7 file_version=1.2}", "G {}"]
 BLOCKS = ["V {}", "S {}", "E {}"]
 
-# drain, gate, source and bulk, as in templates/transconductor.spice.j2
+# drain, gate and source, as in templates/transconductor.spice.j2
 CONNECTIONS = {
-    "MP1": ("np", "vbp", "vpos", "vpos"),
-    "MP2": ("out", "in", "np", "vpos"),
-    "MN2": ("out", "in", "nn", "vss"),
-    "MN1": ("nn", "vbn", "vss", "vss"),
+    "MP1": ("np", "vbp", "vpos"),
+    "MP2": ("out", "in", "np"),
+    "MN2": ("out", "in", "nn"),
+    "MN1": ("nn", "vbn", "vss"),
 }
 
 # The kit's FET symbols default nrd and nrs to 0.29 / W, where the netlist
@@ -37,6 +37,7 @@ ROWS = {"MP1": -330, "MP2": -210, "MN2": -90, "MN1": 30}
 NODES = {"np": -270, "out": -150, "nn": -30}
 RAILS = {"vpos": -390, "vss": 90}
 INPUT_ROWS = {"vbp": -330, "in": -150, "vbn": 30}
+WELL_PIN = (-40, -450)
 
 # SYMBOL PLACEMENT
 # each pin: its end, where its line meets the box, and its name inside the box
@@ -46,6 +47,7 @@ SYMBOL_PINS = {
     "vbn": ((-80, 40), (-60, 40), (-55, 34, 0)),
     "vbp": ((-80, -40), (-60, -40), (-55, -46, 0)),
     "vpos": ((0, -80), (0, -60), (-10, -55, 0)),
+    "vnw": ((40, -80), (40, -60), (30, -55, 0)),
     "vss": ((0, 80), (0, 60), (-8, 43, 0)),
 }
 BOX = 60
@@ -53,6 +55,15 @@ BOX = 60
 
 class SchematicError(RuntimeError):
     """A schematic that can't be netlisted or doesn't match its netlist, with the reason."""
+
+
+def ports(record):
+    """Each port of the record's transconductor and its direction, in the order of the .subckt line."""
+    return {port: DIRECTIONS[port] for port in record.ports}
+
+
+def bulk(name, record):
+    return "vss" if name.startswith("MN") else record.p_well
 
 
 def _note(record_name):
@@ -97,16 +108,18 @@ def render_schematic(record, record_name=None):
         instances.append(_instance("lab_pin.sym", x, y, attributes, 2 if right else 0))
 
     # PORTS
-    for number, (port, direction) in enumerate(PORTS.items(), 1):
+    for number, (port, direction) in enumerate(ports(record).items(), 1):
         attributes = f"name=p{number} lab={port}"
         if direction == "in":
             instances.append(_instance(PIN_SYMBOLS[direction], -140, INPUT_ROWS[port], attributes))
         elif direction == "out":
             right = (units - 1) * PITCH + BULK_BUS + 80
             instances.append(_instance(PIN_SYMBOLS[direction], right, NODES[port], attributes))
-        else:
+        elif port in RAILS:
             instances.append(_instance(PIN_SYMBOLS[direction], -40, RAILS[port], attributes, 0, 1))
             wire(-40, RAILS[port], 20, RAILS[port], port)
+        else:
+            instances.append(_instance(PIN_SYMBOLS[direction], *WELL_PIN, attributes, 0, 1))
 
     # UNIT COLUMNS
     for unit in range(units):
@@ -114,10 +127,10 @@ def render_schematic(record, record_name=None):
         line = x + 20
         bus = line + BULK_BUS
         for name, y in ROWS.items():
-            _, gate, _, bulk = CONNECTIONS[name]
+            _, gate, _ = CONNECTIONS[name]
             instances.append(_instance(FET_SYMBOLS[record[name].model], x, y, _fet(name, unit, record[name])))
             label(x - 20, y, gate)
-            wire(line, y, bus, y, bulk)
+            wire(line, y, bus, y, bulk(name, record))
 
         # stack, split at each named node
         wire(line, RAILS["vpos"], line, ROWS["MP1"] - 30, "vpos")
@@ -128,14 +141,21 @@ def render_schematic(record, record_name=None):
         wire(line, ROWS["MN1"] + 30, line, RAILS["vss"], "vss")
 
         # bulk buses and rails
-        wire(bus, RAILS["vpos"], bus, ROWS["MP1"], "vpos")
-        wire(bus, ROWS["MP1"], bus, ROWS["MP2"], "vpos")
+        # A P bulk on vnw stops short of the vpos rail and is named by a label of its own.
+        well = record.p_well
+        if well == "vpos":
+            wire(bus, RAILS["vpos"], bus, ROWS["MP1"], "vpos")
+        else:
+            label(bus, ROWS["MP1"], well, right=True)
+        wire(bus, ROWS["MP1"], bus, ROWS["MP2"], well)
         wire(bus, RAILS["vss"], bus, ROWS["MN1"], "vss")
         wire(bus, ROWS["MN1"], bus, ROWS["MN2"], "vss")
         for net, y in RAILS.items():
-            wire(line, y, bus, y, net)
+            tied = net == "vss" or well == "vpos"
+            if tied:
+                wire(line, y, bus, y, net)
             if unit + 1 < units:
-                wire(bus, y, line + PITCH, y, net)
+                wire(bus if tied else line, y, line + PITCH, y, net)
 
     return "\n".join(HEADER + ["K {}"] + BLOCKS + texts + wires + instances) + "\n"
 
@@ -145,7 +165,7 @@ def render_symbol(record, record_name=None):
     corners = [(-BOX, -BOX), (BOX, -BOX), (BOX, BOX), (-BOX, BOX)]
     lines = [_segment("L 4", *start, *end, "") for start, end in zip(corners, corners[1:] + corners[:1])]
     boxes, texts = [], []
-    for port, direction in PORTS.items():
+    for port, direction in ports(record).items():
         (x, y), edge, (text_x, text_y, flip) = SYMBOL_PINS[port]
         lines.append(_segment("L 4", x, y, *edge, ""))
         boxes.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={port} dir={direction}}}")

@@ -1,4 +1,5 @@
 import collections
+from dataclasses import replace
 
 import klayout.db as kdb
 import pytest
@@ -23,6 +24,7 @@ ROWS = {
     "layout_row_limit": (1, 2),
     "layout_w_step": (2, 1),
     "layout_long": (2, 2),
+    "p_well_vnw": (1, 1),
 }
 
 
@@ -156,7 +158,7 @@ def test_units_share_a_centroid(drawn):
 
 
 def test_one_label_on_metal_for_each_port(drawn):
-    _, _, layout, top, _ = drawn
+    _, record, layout, top, _ = drawn
     labels = {}
     for metal, (layer, datatype, label_layer, label_type) in METALS.items():
         index = layout.find_layer(label_layer, label_type)
@@ -168,11 +170,73 @@ def test_one_label_on_metal_for_each_port(drawn):
             point = kdb.Box(text.trans.disp, text.trans.disp).enlarged(1, 1)
             assert not drawn_metal.interacting(kdb.Region(point)).is_empty(), f"label {text.string} off its {metal}"
             labels.setdefault(text.string, []).append(metal)
-    assert sorted(labels) == sorted(generator.PORTS)
+    assert sorted(labels) == sorted(record.ports)
     assert all(len(metals) == 1 for metals in labels.values()), labels
     for layer, datatype in ((0, 0), (67, 5), (67, 16)):
         index = layout.find_layer(layer, datatype)
         assert index is None or top.shapes(index).is_empty()
+
+
+def nets(layout, top):
+    """Net of each port label and of the n-well, from klayout.db's connectivity of the drawn layers.
+
+    Source and drain diffusion is cut at the gates, and only the n+ tap joins the n-well, so a
+    p+ source in the well stays off the well's net.
+    """
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
+    layers = {name: l2n.make_layer(layout.layer(*numbers), name) for name, numbers in {
+        "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+        "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
+        "via2": (69, 44), "met3": (70, 20)}.items()}
+    layers["sd"] = layers["diff"] - layers["poly"]
+    l2n.register(layers["sd"], "sd")
+    chain = [("nwell", "tap"), ("tap", "licon"), ("sd", "licon"), ("poly", "licon"), ("licon", "li1"),
+             ("li1", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2"), ("met2", "via2"),
+             ("via2", "met3")]
+    for name in ("nwell", "tap", "sd", "poly", "licon", "li1", "mcon", "met1", "via", "met2", "via2", "met3"):
+        l2n.connect(layers[name])
+    for lower, upper in chain:
+        l2n.connect(layers[lower], layers[upper])
+    l2n.extract_netlist()
+
+    found = {}
+    for metal, (_, _, label_layer, label_type) in METALS.items():
+        index = layout.find_layer(label_layer, label_type)
+        if index is None:
+            continue
+        for shape in top.shapes(index).each():
+            net = l2n.probe_net(layers[metal], shape.text.trans.disp)
+            assert net is not None, f"label {shape.text.string} is on no {metal} net"
+            found[shape.text.string] = net.cluster_id
+    wells = {l2n.probe_net(layers["nwell"], polygon.bbox().center()).cluster_id
+             for polygon in region(layout, top, 64, 20).merged().each()}
+    assert len(wells) == 1
+    return found, wells.pop()
+
+
+@pytest.mark.parametrize("case", ["p_well_vnw", "gm_cell"])
+def test_p_well_vnw_is_apart_from_vpos(case, tmp_path):
+    # the committed record's P stack takes two rows, the case's one
+    record = replace(records.load(record_path(case)), p_well="vnw")
+    path = tmp_path / "transconductor.gds"
+    generator.write(record, path)
+    layout = kdb.Layout()
+    layout.read(str(path))
+    found, well = nets(layout, layout.cell("transconductor"))
+    assert sorted(found) == sorted(record.ports)
+    assert well == found["vnw"]
+    assert len(set(found.values())) == len(found), found
+
+
+def test_p_well_vpos_ties_the_well_to_vpos(record, tmp_path):
+    # the same probe on today's layout finds the well on vpos, so a short would not go unseen
+    path = tmp_path / "transconductor.gds"
+    generator.write(record, path)
+    layout = kdb.Layout()
+    layout.read(str(path))
+    found, well = nets(layout, layout.cell("transconductor"))
+    assert well == found["vpos"]
+    assert len(set(found.values())) == len(found), found
 
 
 def test_order_is_abba():

@@ -4,6 +4,8 @@ from dataclasses import replace
 import pytest
 
 from altogm import devices, netlists
+from altogm import record as records
+from conftest import CASES
 
 DIFFUSION = re.compile(r"\b(ad|as|pd|ps)=(\S+)")
 
@@ -23,6 +25,17 @@ def test_units_and_connections(record):
         assert (float(w), float(l)) == (record[name].w, record[name].l)
     assert ".subckt transconductor in out vbn vbp vpos vss" in text
     assert not re.search(r"\bm *=", text)
+
+
+def test_p_well_vnw_takes_the_p_bulks():
+    text = netlists.render_transconductor(records.load(CASES / "p_well_vnw.toml"))
+    assert re.search(r"^\.subckt transconductor in out vbn vbp vpos vnw vss$", text, re.M)
+    found = re.findall(r"^X(M[NP][12])_\d+ (\S+) (\S+) (\S+) (\S+) ", text, re.M)
+    assert len(found) == 16
+    wanted = {"MN1": ("nn", "vbn", "vss", "vss"), "MN2": ("out", "in", "nn", "vss"),
+              "MP1": ("np", "vbp", "vpos", "vnw"), "MP2": ("out", "in", "np", "vnw")}
+    for name, *pins in found:
+        assert tuple(pins) == wanted[name]
 
 
 def test_table_deck_has_the_netlist_diffusions(record):

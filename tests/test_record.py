@@ -47,6 +47,22 @@ def test_width_limit(tmp_path, w, passes):
             records.load(path)
 
 
+def test_p_well_and_ports():
+    assert records.load(FIRST_CUT).p_well == "vpos"
+    assert records.load(FIRST_CUT).ports == ("in", "out", "vbn", "vbp", "vpos", "vss")
+    loaded = records.load(CASES / "p_well_vnw.toml")
+    assert loaded.p_well == "vnw"
+    assert loaded.ports == ("in", "out", "vbn", "vbp", "vpos", "vnw", "vss")
+
+
+@pytest.mark.parametrize("value", ['"vdd"', "3", '"VNW"', "true", '["vnw"]'])
+def test_bad_p_well_fails(tmp_path, value):
+    path = tmp_path / "record.toml"
+    path.write_text((CASES / "p_well_vnw.toml").read_text().replace('p_well = "vnw"', f"p_well = {value}"))
+    with pytest.raises(records.RecordError, match=r"transconductor\.p_well"):
+        records.load(path)
+
+
 def test_wrong_model_fails(tmp_path):
     path = tmp_path / "record.toml"
     path.write_text(FIRST_CUT.read_text().replace('[transconductor.MP2]\nmodel = "pfet_01v8_lvt"',

@@ -10,6 +10,7 @@ from altogm import record as records
 from conftest import CASES, FIRST_CUT, RECORD
 
 UNEQUAL = CASES / "unequal.toml"
+P_WELL_VNW = CASES / "p_well_vnw.toml"
 
 
 def write_views(record_path, folder):
@@ -51,7 +52,7 @@ def check_fails(schematic, netlist, folder):
 
 # MATCHES
 
-@pytest.mark.parametrize("record_path", [RECORD, UNEQUAL], ids=["committed", "unequal"])
+@pytest.mark.parametrize("record_path", [RECORD, UNEQUAL, P_WELL_VNW], ids=["committed", "unequal", "p_well_vnw"])
 def test_schematic_matches_the_netlist(record_path, tmp_path):
     schematic, netlist = write_views(record_path, tmp_path)
     said = []
@@ -72,6 +73,17 @@ def test_unequal_record_keeps_each_device_size(tmp_path):
         assert diffusion == kit.diffusion_text(record[name].w)
 
 
+def test_p_well_vnw_pin_and_bulks(tmp_path):
+    schematic, _ = write_views(P_WELL_VNW, tmp_path)
+    text = schematics.netlist_schematic(schematic, tmp_path / "run").read_text().replace("\n+", " ")
+    assert re.search(r"^\.subckt transconductor in out vbn vbp vpos vnw vss$", text, re.M)
+    bulks = dict(re.findall(r"^X(M[NP][12])_\d+ \S+ \S+ (\S+ \S+) ", text, re.M))
+    assert bulks == {"MP1": "vpos vnw", "MP2": "np vnw", "MN2": "nn vss", "MN1": "vss vss"}
+    pins = re.findall(r"\{name=(\w+) dir=(\w+)\}", schematic.with_suffix(".sym").read_text())
+    assert pins == [("in", "in"), ("out", "out"), ("vbn", "in"), ("vbp", "in"),
+                    ("vpos", "inout"), ("vnw", "inout"), ("vss", "inout")]
+
+
 def test_command_prints_what_it_compared(written, tmp_path, capsys):
     schematic, netlist = written
     arguments = ["schematic", "--check", "--out", str(schematic.parent), "--netlist", str(netlist),
@@ -90,10 +102,12 @@ def test_views_say_they_are_generated(written):
         assert notes[0].startswith(f"T {{transconductor: written by `altogm schematic` from {FIRST_CUT}, do not edit}}")
 
 
-def test_xschem_saves_the_views_unchanged(written, tmp_path):
+@pytest.mark.parametrize("well", ["vpos", "vnw"])
+def test_xschem_saves_the_views_unchanged(written, tmp_path, well):
     # an open and a save in xschem leave the file as altogm wrote it, text notes included
     rcfile = kit.pdk_root() / kit.KIT / "libs.tech" / "xschem" / "xschemrc"
-    for source in (written[0], written[0].with_suffix(".sym")):
+    schematic = written[0] if well == "vpos" else write_views(P_WELL_VNW, tmp_path / "views")[0]
+    for source in (schematic, schematic.with_suffix(".sym")):
         saved = tmp_path / f"saved{source.suffix}"
         subprocess.run(["xschem", "-q", "-x", "--pipe", "--rcfile", str(rcfile),
                         "--tcl", "set bespice_listen_port {}", "--command", f"xschem saveas {saved}", str(source)],
@@ -102,9 +116,10 @@ def test_xschem_saves_the_views_unchanged(written, tmp_path):
         assert saved.read_text() == source.read_text()
 
 
-def test_symbol_places_the_schematic(written, tmp_path):
+@pytest.mark.parametrize("record_path", [FIRST_CUT, P_WELL_VNW], ids=["vpos", "vnw"])
+def test_symbol_places_the_schematic(record_path, tmp_path):
     # the symbol's pins, each labelled with its own name, must give the subcircuit's port order
-    schematic, _ = written
+    schematic, _ = write_views(record_path, tmp_path / "views")
     symbol = schematic.with_suffix(".sym")
     pins = re.findall(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+) dir=(\w+)\}", symbol.read_text(), re.M)
     lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
@@ -115,8 +130,9 @@ def test_symbol_places_the_schematic(written, tmp_path):
     wrapper = tmp_path / "wrapper.sch"
     wrapper.write_text("\n".join(lines) + "\n")
     text = schematics.netlist_schematic(wrapper, tmp_path / "run").read_text()
-    assert re.search(r"^x1 in out vbn vbp vpos vss transconductor$", text, re.M)
-    assert re.search(r"^\.subckt transconductor in out vbn vbp vpos vss$", text, re.M)
+    ports = " ".join(records.load(record_path).ports)
+    assert re.search(rf"^x1 {ports} transconductor$", text, re.M)
+    assert re.search(rf"^\.subckt transconductor {ports}$", text, re.M)
 
 
 # PLANTED DIFFERENCES

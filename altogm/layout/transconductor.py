@@ -9,7 +9,6 @@ from altogm.layout import rules as R
 from altogm.layout import tech, templates
 from altogm.layout.export import write_gds
 
-PORTS = ("in", "out", "vbn", "vbp", "vpos", "vss")
 STACKS = {
     "n": {"triode": "MN1", "saturated": "MN2", "rail": "vss", "middle": "nn", "bias": "vbn", "outward": "bottom"},
     "p": {"triode": "MP1", "saturated": "MP2", "rail": "vpos", "middle": "np", "bias": "vbp", "outward": "top"},
@@ -35,6 +34,7 @@ class Stack:
     kind: str
     rows: list
     tracks: dict                    # net -> y of its met2 track, with a via1 on every column of the net
+    well: str                       # net of the ring's taps, the rail unless the record gives the well its own
     bar: tuple = None               # (net, y) of a met1 bar through every column of the net
 
     @property
@@ -101,6 +101,7 @@ def plan_stack(kind, record):
     triode, saturated = record[roles["triode"]], record[roles["saturated"]]
     units = triode.units
     rail, middle, bias = roles["rail"], roles["middle"], roles["bias"]
+    well = record.p_well if kind == "p" else rail
     outward = roles["outward"]
     inward = "top" if outward == "bottom" else "bottom"
     names = {"A": triode.name, "B": saturated.name}
@@ -115,7 +116,7 @@ def plan_stack(kind, record):
     if widths["A"] == widths["B"] and tracks:
         plan = _row(kind, widths["A"], finger_order(units), names, lengths, terminals, rail,
                     {triode.name: bias, saturated.name: "in"}, {bias: outward, "in": inward}, outward)
-        return Stack(kind, [Row(plan)], tracks)
+        return Stack(kind, [Row(plan)], tracks, well)
 
     # TWO ROWS
     # A step in the diffusion beside a gate moves its W, so units of unequal W get a row each, both
@@ -141,7 +142,7 @@ def plan_stack(kind, record):
                 y_bar + VIA_ROOM + R.MET1_SPACE - t0,
                 y_high + VIA_ROOM - t1)
     y_top = -(-y_top // tech.PLACEMENT_PITCH) * tech.PLACEMENT_PITCH
-    return Stack(kind, [Row(bottom, 0), Row(top, y_top)], {low: y_low, high: y_high}, (middle, y_bar))
+    return Stack(kind, [Row(bottom, 0), Row(top, y_top)], {low: y_low, high: y_high}, well, (middle, y_bar))
 
 
 def _local_box(stack):
@@ -187,15 +188,20 @@ def _place(design, stack, y, ring_kind):
     return inner
 
 
+def ring_x(ring):
+    """x of the ring's left and right sides, where its tap pads sit."""
+    return [ring[0] - R.RING_TAP // 2, ring[2] + R.RING_TAP // 2]
+
+
 def _route(design, stack, y, ring):
     """Tracks, vias, column reaches and the bar of one placed stack; returns each track's absolute y."""
     rail = STACKS[stack.kind]["rail"]
     pad = templates.via_template("tap_pad")
-    ring_x = [ring[0] - R.RING_TAP // 2, ring[2] + R.RING_TAP // 2]
+    pads_x = ring_x(ring)
     columns = [(row_x(row.plan) + x, net, row) for row in stack.rows
                for x, net in zip(row.plan.columns, row.plan.diffusions)]
     tracks = {net: y + ty for net, ty in stack.tracks.items()}
-    xs = sorted({x for x, _, _ in columns} | set(ring_x) | {0})
+    xs = sorted({x for x, _, _ in columns} | set(pads_x) | {0})
     grid = tech.m1m2_grid(f"{stack.kind}_m1m2", xs, sorted(tracks.values()))
     rows = sorted(tracks.values())
     half = R.MET1_WIDTH // 2
@@ -216,9 +222,13 @@ def _route(design, stack, y, ring):
         n = rows.index(ty)
         used = [xs.index(x) for x, column_net, _ in columns if column_net == net]
         if net == rail:
-            # the rail runs on to a tap pad on each side of the ring
-            design.route(grid=grid, mn=[[0, n], [len(xs) - 1, n]])
-            for side, rx in enumerate(ring_x):
+            # The rail runs on to a tap pad on each side of the ring. A ring on a well net of its
+            # own keeps its pads at the rail's height, and the rail then stops at the outer columns.
+            span = [0, len(xs) - 1]
+            if stack.well != rail:
+                span = [xs.index(x) for x, _, _ in columns]
+            design.route(grid=grid, mn=[[min(span), n], [max(span), n]])
+            for side, rx in enumerate(pads_x):
                 tap = pad.generate(name=f"{stack.kind}_tap{side}")
                 tap.xy = np.array([rx, ty])
                 design.append(tap)
@@ -301,13 +311,22 @@ def build(record):
     wx = np.sort(wire.xy, axis=0)
     port("out", "met3", (wx[0][0] - wire.hextension, wx[0][1], wx[1][0] + wire.hextension, wx[1][1]))
     port("in", "met1", in_box)
-    for placed, y, tracks in ((nstack, 0, ntracks), (pstack, py, ptracks)):
+    for placed, y, tracks, ring in ((nstack, 0, ntracks, nring), (pstack, py, ptracks, pring)):
         roles = STACKS[placed.kind]
         index = next(i for i, row in enumerate(placed.rows) if roles["triode"] in row.plan.gates)
         port(roles["bias"], "met1", strap(placed, index, roles["bias"], y))
         plan = placed.rows[index].plan
         x0, ty = row_x(plan), tracks[roles["rail"]]
-        port(roles["rail"], "met2", (x0, ty - R.MET2_WIDTH // 2, x0 + plan.length, ty + R.MET2_WIDTH // 2))
+        half = R.MET2_WIDTH // 2
+        if placed.well == roles["rail"]:
+            port(roles["rail"], "met2", (x0, ty - half, x0 + plan.length, ty + half))
+            continue
+
+        # a rail cut short of the ring gets its pin between its outer columns, and the well its own on a tap pad
+        port(roles["rail"], "met2", (x0 + plan.columns[0], ty - half, x0 + plan.columns[-1], ty + half))
+        pad_x = ring_x(ring)[0]
+        pad = (R.VIA1 // 2 + R.MET_END_VIA1, R.VIA1 // 2 + R.MET_ENCLOSE_VIA1)
+        port(placed.well, "met2", (pad_x - pad[0], ty - pad[1], pad_x + pad[0], ty + pad[1]))
 
     library = Library(name="altogm")
     library.append(design)

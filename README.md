@@ -46,6 +46,12 @@ Every unit of the transconductor is one finger, as in the netlist, and every row
 
 klayout.db is used after laygo2's GDS export, in altogm/layout/export.py, for two mends. laygo2 0.6.9's gdspy writer puts pin texts on layer 0/0, where Magic and KLayout attach them to nothing, so each text is moved onto the label layer of its pin's metal. The same writer takes our nm integers for um, so the layout is scaled by 1/1000. The tests also read the GDS with klayout.db, and altogm/layout/view.py draws the layout's picture with klayout.lay.
 
+## P well
+
+The record's [transconductor] table may set p_well, the net of the bulks of MP1 and MP2. It is "vpos" when the key is absent, which is the design as drawn today, or "vnw" for a separate n-well bias of the P stack (forward body bias at cold, reverse at hot). Any other value stops altogm with a RecordError that names transconductor.p_well.
+
+With "vnw" the netlist's .subckt line and the symbol's pins are in, out, vbn, vbp, vpos, vnw and vss, and in the schematic each unit's P bulk bus leaves the vpos rail for a vnw label. In the layout the P stack's n+ ring and its n-well are on vnw, with its label on the met2 of the ring's left tap pad. The vpos track then stops at the outer columns, clear of both pads, and its pin spans the MP1 row's columns. The P sources stay on vpos. The ports of [[cell]] transconductor in signoff/gm_cell.toml must list vnw once the committed record uses it. With "vpos" every view is as it was before the option existed.
+
 ## Repository
 
 | path | holds |
