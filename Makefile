@@ -5,9 +5,11 @@ ALTOGM := $(BIN)/altogm
 RECORD := design/gm_cell.toml
 BUILT_RECORD := build/design/gm_cell.toml
 RUN := PYTHONPATH=$(CURDIR) $(BIN)/python -m altogm.cli
+STRUCTURE := body          # the chosen design point (doc/window.md)
+ATTEMPTS := letter regulated body
 SOURCES := $(wildcard altogm/*.py altogm/layout/*.py altogm/templates/*.j2)
 
-.PHONY: all venv tables plots record netlist schematic layout predict test signoff check clean
+.PHONY: all venv tables plots record netlist schematic layout predict attempt attempts test signoff check clean
 
 all: build/tables/.built $(BUILT_RECORD) build/netlist/transconductor.spice build/xschem/transconductor.sch \
 	build/gds/transconductor.gds
@@ -35,7 +37,7 @@ plots: build/tables/.built
 # the committed design/gm_cell.toml, which the netlists, schematics and layout
 # are built from and which signoff's rebuilt check holds to the built one.
 $(BUILT_RECORD): build/tables/.built $(SOURCES) | venv
-	$(ALTOGM) size --tables build/tables --out $@
+	$(ALTOGM) size --structure $(strip $(STRUCTURE)) --tables build/tables --out $@
 
 record: $(BUILT_RECORD)
 	cp $(BUILT_RECORD) $(RECORD)
@@ -71,7 +73,20 @@ layout: build/gds/transconductor.gds
 predict: | build/tables/.built venv
 	$(RUN) predict --record $(RECORD) --tables build/tables --out build/prediction
 
-test: all predict
+# The chosen record on the schematic at every corner, temperature and supply.
+attempt: | build/tables/.built venv
+	$(RUN) attempt --record $(RECORD) --out build/attempt --png build/plots/attempt.png
+
+# The three attempts at the window (doc/window.md), each sized and then checked.
+attempts: build/tables/.built | venv
+	for structure in $(ATTEMPTS); do \
+		$(ALTOGM) size --structure $$structure --tables build/tables --out build/window/$$structure/gm_cell.toml \
+			|| exit 1; \
+		$(ALTOGM) attempt --record build/window/$$structure/gm_cell.toml --out build/window/$$structure \
+			--png build/window/$$structure.png || exit 1; \
+	done
+
+test: all predict attempt
 	$(BIN)/pytest -q
 	$(ALTOGM) schematic --check --out build/xschem --netlist build/netlist/transconductor.spice
 

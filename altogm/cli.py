@@ -7,6 +7,7 @@ from pathlib import Path
 from altogm import record as records
 
 DEFAULT_RECORD = "design/gm_cell.toml"
+STRUCTURES = ("letter", "regulated", "body")     # as altogm.sizing.STRUCTURES, which loads numpy
 
 
 def _write_text(path, text):
@@ -117,14 +118,15 @@ def _sized(arguments):
     sizing.check_request(low, high)
     tables = devices.load_tables(arguments.tables)
     print(f"altogm: sizing for Ibias {low * 1e6:g} to {high * 1e6:g} uA from the tables in {arguments.tables}")
-    result = sizing.search(tables, low, high, report=lambda line: print(f"altogm: {line}"))
-    return tables, result, low, high
+    avt = {model: sizing.mismatch_sigma(arguments.tables, model) for model in devices.DEVICES}
+    result = sizing.search(tables, low, high, avt, report=lambda line: print(f"altogm: {line}"),
+                           structure=arguments.structure)
+    return tables, result, low, high, avt
 
 
 def size(arguments):
     from altogm import devices, sizing
-    tables, result, low, high = _sized(arguments)
-    avt = {model: sizing.mismatch_sigma(arguments.tables, model) for model in devices.DEVICES}
+    tables, result, low, high, avt = _sized(arguments)
     figures, rows = sizing.evaluate(tables, result, low, high, avt)
     filters = sizing.filter_corners(tables)
     for line in sizing.report_lines(result, figures, rows, filters):
@@ -141,21 +143,21 @@ def size(arguments):
 
 def window(arguments):
     from altogm import devices, sizing
-    tables, result, low, high = _sized(arguments)
-    avt = {model: sizing.mismatch_sigma(arguments.tables, model) for model in devices.DEVICES}
+    tables, result, low, high, avt = _sized(arguments)
     figures, rows = sizing.evaluate(tables, result, low, high, avt)
-    for line in list(sizing.report_lines(result, figures, rows, sizing.filter_corners(tables)))[:3]:
+    for line in list(sizing.report_lines(result, figures, rows, sizing.filter_corners(tables)))[:5]:
         print(f"altogm: {line}")
 
 
 def predict(arguments):
-    from altogm import devices, prediction
+    from altogm import attempt as bench, devices, prediction
     design = records.load(arguments.record)
+    structure = bench.bias_of(design).structure
     tables = devices.load_tables(arguments.tables)
     out = Path(arguments.out)
     print(f"altogm: prediction bench of {arguments.record} in {out}, one ngspice run for each corner")
-    simulated = prediction.simulate(design, out)
-    predicted = prediction.predict(design, tables)
+    simulated = prediction.simulate(design, out, structure=structure)
+    predicted = prediction.predict(design, tables, structure=structure)
     errors, misses = prediction.compare(predicted, simulated, design["MN1"].units)
     _write_text(out / "prediction.tsv", prediction.table_text(predicted, simulated))
     listed = prediction.listed_figures(arguments.pending)
@@ -167,6 +169,25 @@ def predict(arguments):
         print(f"prediction: {figure} misses its limit at {count} points and is not on {arguments.pending}",
               file=sys.stderr)
     return 1 if unlisted else 0
+
+
+def attempt(arguments):
+    from altogm import attempt as bench
+    design = records.load(arguments.record)
+    bias = bench.bias_of(design)
+    out = Path(arguments.out)
+    corners = tuple(arguments.corners.split(","))
+    print(f"altogm: attempt bench of {arguments.record} ({bias.structure.name}) in {out}, one ngspice run for each "
+          f"corner and supply")
+    points = bench.simulate(design, bias, out, corners=corners, say=lambda line: print(f"altogm: {line}"))
+    found = bench.figures(points, bias)
+    lines = list(bench.summary(found, bias))
+    _write_text(out / "attempt.tsv", bench.table_text(found, bias.structure))
+    _write_text(out / "summary.txt", "".join(line + "\n" for line in lines))
+    for line in lines:
+        print(f"altogm: {line}")
+    if arguments.png:
+        print(f"altogm: wrote {bench.plot(points, bias, arguments.png)}")
 
 
 def main(argv=None):
@@ -211,6 +232,8 @@ def main(argv=None):
         command.add_argument("--tables", default="build/tables")
         command.add_argument("--ibias", type=_ibias, default=(0.1e-6, 3e-6), help="least,greatest in uA")
         command.add_argument("--kit", default="sky130A")
+        command.add_argument("--structure", default="letter", choices=sorted(STRUCTURES),
+                             help="bias structure around the core (doc/window.md)")
         command.add_argument("--out", default=DEFAULT_RECORD)
         command.set_defaults(run=run)
 
@@ -220,6 +243,14 @@ def main(argv=None):
     command.add_argument("--out", default="build/prediction")
     command.add_argument("--pending", default="signoff/pending", help="the list whose design:prediction rows may miss")
     command.set_defaults(run=predict)
+
+    command = commands.add_parser("attempt", help="check a design record's structure on the schematic at every "
+                                                  "corner, temperature and supply")
+    command.add_argument("--record", default=DEFAULT_RECORD)
+    command.add_argument("--out", default="build/attempt")
+    command.add_argument("--corners", default="tt,ss,ff")
+    command.add_argument("--png", help="also plot gm/Ibias against Ibias here")
+    command.set_defaults(run=attempt)
 
     arguments = parser.parse_args(argv)
     try:

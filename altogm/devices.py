@@ -24,22 +24,24 @@ VGS_KNEE = 1.0
 VGS_COARSE_STEP = 0.05     # strong inversion, above the knee
 VGS_MAX = 1.8
 VDS = (0.05, 0.1, 0.2, 0.4, 0.9)
-VSB = (0.0, 0.1, 0.2)
-PARAMETERS = ("id", "gm", "gds", "vth", "cgg", "cdd", "cgso", "cgdo", "cgbo", "capbd")
+VSB = (-0.5, -0.4, -0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6)   # V, forward where negative
+PARAMETERS = ("id", "gm", "gds", "vth", "cgg", "cdd", "cdg", "csg", "cgso", "cgdo", "cgbo", "capbd")
 
 MISMATCH_SIZES = ((0.5, 0.5), (1.0, 1.0), (2.0, 2.0), (4.0, 4.0))   # w, l in um
 MISMATCH_SAMPLES = 100
 MISMATCH_SEED = 20261223
 MISMATCH_BIAS = (0.6, 0.1)                             # |VGS|, |VDS| in V
 
-COLUMNS = ("l_um", "vds", "vsb", "vgs", "id", "gm", "gds", "gm_id", "n", "vt", "cgg", "cdd", "n_wi", "ispec_sq")
+COLUMNS = ("l_um", "vds", "vsb", "vgs", "id", "gm", "gds", "gm_id", "n", "vt", "cgg", "cdd", "cdg", "csg", "n_wi",
+           "ispec_sq")
 MISMATCH_COLUMNS = ("w_um", "l_um", "area_um2", "samples", "vt_mean", "sigma_vt_mv")
 BOLTZMANN_Q = 8.617333262e-5                           # k/q in V/K
 
 ABOUT_N = ("n = id / (gm UT) at each point, which is the slope factor where the device is in weak inversion; "
            "n_wi is the least n of the curve at VGS up to VT, its deep weak-inversion value")
 ABOUT_CAPACITANCE = ("cgg = cggb + cgso + cgdo + cgbo and cdd = cddb + cgdo + capbd, BSIM4's charge terms with the "
-                     "overlap and junction capacitances, for diffusions of half a shared source or drain "
+                     "overlap and junction capacitances; cdg = cdgb + cgdo and csg = csgb + cgso, the drain's and the "
+                     "source's transcapacitance to the gate, magnitudes; for diffusions of half a shared source or drain "
                      f"(ad = as = W * {kit.SD_WIDTH / 2:g} um, pd = ps = W + {kit.SD_WIDTH:g} um)")
 ABOUT_ISPEC = ("ispec_sq = Is / (W/L), with Is = id / 2 where gm n_wi UT / id = 0.5 "
                "(inversion coefficient 2 of the ACM law gm n UT / id = 2 / (1 + sqrt(1 + 4 id/Is)))")
@@ -94,8 +96,8 @@ def _points(low, high, step):
 def sweep_deck(library, corner):
     """One instance for each device, L and VDS; VGS and VSB are swept together, once per temperature."""
     vsb_step = VSB[1] - VSB[0]
-    if not np.allclose(np.diff(VSB), vsb_step) or VSB[0] != 0:
-        raise TableError(f"VSB values {VSB} must start at 0 in even steps, for ngspice's nested sweep")
+    if not np.allclose(np.diff(VSB), vsb_step) or 0.0 not in VSB:
+        raise TableError(f"VSB values {VSB} must hold 0 in even steps, for ngspice's nested sweep")
     lines = [f"* altogm device sweep, corner {corner}", f".lib {library} {corner}", ITERATION_LIMITS,
              "vgn gn 0 0", "egp gp 0 gn 0 -1", "vbp bp 0 0", "ebn bn 0 bp 0 -1"]
     for index, vds in enumerate(VDS):
@@ -113,7 +115,7 @@ def sweep_deck(library, corner):
     for temperature in TEMPERATURES:
         lines.append(f"option temp={temperature}")
         for part, (low, high, step) in enumerate(_vgs_parts()):
-            lines.append(f"dc vgn {low} {high} {step} vbp 0 {VSB[-1]} {vsb_step}")
+            lines.append(f"dc vgn {low} {high} {step} vbp {VSB[0]} {VSB[-1]} {vsb_step:.6g}")
             # a binary raw file: wrdata's text cost almost as many instructions as the sweep
             lines.append(f"write {sweep_file(temperature, part)}")
             files.append(sweep_file(temperature, part))
@@ -288,6 +290,8 @@ def curve_figures(vgs, raw, temperature, l):
         "vt": np.abs(raw["vth"]),
         "cgg": np.abs(raw["cgg"]) + np.abs(raw["cgso"]) + np.abs(raw["cgdo"]) + np.abs(raw["cgbo"]),
         "cdd": np.abs(raw["cdd"]) + np.abs(raw["cgdo"]) + np.abs(raw["capbd"]),
+        "cdg": np.abs(raw["cdg"]) + np.abs(raw["cgdo"]),
+        "csg": np.abs(raw["csg"]) + np.abs(raw["cgso"]),
         "n_wi": np.full_like(id_, n_wi), "ispec_sq": np.full_like(id_, ispec_sq),
     }
 

@@ -210,8 +210,9 @@ def small_signal(lower, upper, vg_lower, vg_upper, v_top, middle):
 
 # PARAMETERS FROM THE TABLES
 
-def fit(table, w, l, currents):
-    """The law's parameters for a w/l device over the swept points that carry `currents` (A, least and greatest).
+def fit(table, w, l, currents, vsb=0.0):
+    """The law's parameters for a w/l device over the swept points that carry `currents` (A, least and greatest),
+    with its source `vsb` from its bulk (negative: forward).
 
     n and Is are fitted to gm/ID on the saturated curve, and n_body is 1 + gmbs/gm from the
     table's VSB step. VT0 then follows from the triode curve's currents and the DIBL from
@@ -224,9 +225,15 @@ def fit(table, w, l, currents):
     temperature = float(table.header["temperature_c"])
     ut = devices.thermal_voltage(temperature)
     scale = w / devices.WIDTH
-    saturated = table.curve(l, FIT_VDS, 0.0)
-    raised = table.curve(l, FIT_VDS, BODY_VSB)
-    triode = table.curve(l, TRIODE_VDS, 0.0)
+    swept = [step for step in devices.VSB if math.isclose(step, vsb, abs_tol=1e-9)]
+    if not swept:
+        raise LawError(f"{table.path}: VSB {vsb:+.3g} V is not one of the swept {devices.VSB}")
+    vsb = swept[0]
+    # gmbs from the step above, or below at the top of the sweep
+    step = BODY_VSB if vsb + BODY_VSB <= devices.VSB[-1] + 1e-9 else -BODY_VSB
+    saturated = table.curve(l, FIT_VDS, vsb)
+    raised = table.curve(l, FIT_VDS, round(vsb + step, 6))
+    triode = table.curve(l, TRIODE_VDS, vsb)
 
     def span(curve):
         per_device = curve["id"] * scale
@@ -240,7 +247,7 @@ def fit(table, w, l, currents):
     gm_id = saturated["gm_id"][chosen]
     if not np.array_equal(raised["vgs"], saturated["vgs"]):
         raise LawError(f"{table.path}: the VSB curves of L {l} um are swept at different gate voltages")
-    gmbs_id = -np.log(raised["id"][chosen] / saturated["id"][chosen]) / BODY_VSB
+    gmbs_id = -np.log(raised["id"][chosen] / saturated["id"][chosen]) / step
     n_body = 1 + float(np.median(gmbs_id / gm_id))
 
     def slope_factor(ispec):
@@ -289,24 +296,42 @@ def fit_error(table, law, currents):
 
 # TABLE FIGURES BEYOND THE LAW
 
-def _curve_at(table, w, l, vds, current, column):
-    """log of a column at the device's current, interpolated in log(ID) along each swept VDS and then in VDS;
-    a VDS outside the sweep takes the nearest swept value."""
+def _curve_at(table, w, l, vds, current, column, vsb=0.0):
+    """log of a column of the swept WIDTH device at the w/l device's current density, interpolated in log(ID) along
+    each swept VDS and then in VDS; a VDS outside the sweep takes the nearest swept value."""
     steps = np.array(devices.VDS)
     logs = []
     for step in steps:
-        curve = table.curve(l, step, 0.0)
+        curve = table.curve(l, step, vsb)
         logs.append(np.interp(np.log(current), np.log(curve["id"] * w / devices.WIDTH), np.log(curve[column])))
     return float(np.interp(float(np.clip(vds, steps[0], steps[-1])), steps, logs))
 
 
-def drain_conductance(table, w, l, vds, current):
+def drain_conductance(table, w, l, vds, current, vsb=0.0):
     """The table's gds of a w/l device at `current` and `vds`."""
-    return math.exp(_curve_at(table, w, l, vds, current, "gds"))
+    return math.exp(_curve_at(table, w, l, vds, current, "gds", vsb)) * w / devices.WIDTH
+
+
+def gate_for(law, target, vds):
+    """Gate voltage at which the law carries `target` with its source at zero, by bisection; fields may be arrays."""
+    target = np.broadcast_to(np.asarray(target, dtype=float), np.broadcast(np.asarray(law.ispec), target).shape)
+    low = np.full(target.shape, -1.0)
+    high = np.full(target.shape, DIODE_CEILING)
+    for _ in range(BISECTIONS):
+        middle = (low + high) / 2
+        short = current(law, middle, 0.0, vds) < target
+        low = np.where(short, middle, low)
+        high = np.where(short, high, middle)
+    return (low + high) / 2
 
 
 def drain_capacitance(table, w, l, vds, current):
-    return math.exp(_curve_at(table, w, l, vds, current, "cdd"))
+    return math.exp(_curve_at(table, w, l, vds, current, "cdd")) * w / devices.WIDTH
+
+
+def transcapacitance(table, w, l, vds, current, terminal):
+    """The drain's ("cdg") or the source's ("csg") transcapacitance to the gate of a w/l device, a magnitude."""
+    return math.exp(_curve_at(table, w, l, vds, current, terminal)) * w / devices.WIDTH
 
 
 def triode_drop(table, w, l, vgs, current):

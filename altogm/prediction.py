@@ -29,10 +29,13 @@ def _device(name, model, drain, gate, source, bulk, w, l):
             f"{kit.diffusion_text(w)}")
 
 
-def bench_deck(record, corner, library, ibias=IBIAS, temperatures=devices.TEMPERATURES):
+def bench_deck(record, corner, library, ibias=IBIAS, temperatures=devices.TEMPERATURES, structure=None):
     """One ngspice deck for one corner: the replica at its share of Ibias with ideal buffers, two copies of the core
     (one driven at its input, one at its output), and the stack with unequal L."""
+    structure = structure or sizing.Structure()
     share = sizing.REPLICA_SHARE
+    well = "vnw" if structure.p_well == "vnw" else "vrep"
+    ports = lambda vpos: f"{vpos} vnw" if structure.p_well == "vnw" else vpos
     mn1, mn2, mp1, mp2 = (record[name] for name in ("MN1", "MN2", "MP1", "MP2"))
     (wl, ll), (wu, lu) = STACK["lower"], STACK["upper"]
     lines = [
@@ -45,20 +48,22 @@ def bench_deck(record, corner, library, ibias=IBIAS, temperatures=devices.TEMPER
         f"ir sup vrep dc {ibias[0] * share:.6g}",
         _device("MN3", mn1.model, "xn", "vm", "rb", "0", mn1.w, mn1.l),
         _device("MN4", mn2.model, "vm", "vm", "xn", "0", mn2.w, mn2.l),
-        _device("MP4", mp2.model, "vm", "vm", "xp", "vrep", mp2.w, mp2.l),
-        _device("MP3", mp1.model, "xp", "vm", "vrep", "vrep", mp1.w, mp1.l),
+        _device("MP4", mp2.model, "vm", "vm", "xp", well, mp2.w, mp2.l),
+        _device("MP3", mp1.model, "xp", "vm", "vrep", well, mp1.w, mp1.l),
         "vrb rb 0 0",
+        # the P stacks' n-well, below vrep by the structure's forward bias
+        *(["evnw vnwx 0 vrep 0 1", "vfw vnwx vnw dc 0"] if structure.p_well == "vnw" else []),
         # ideal follower and bias filters
         "evbn vbn 0 vm 0 1", "evbp vbp 0 vm 0 1",
         "evpos1 vpos1 0 vrep 0 1", "evpos2 vpos2 0 vrep 0 1",
         # core driven at its input, output held at vm
         "ein1 in1d 0 vm 0 1", "vin in1 in1d dc 0 ac 1",
         "eout1 out1d 0 vm 0 1", "vout out1 out1d dc 0 ac 0",
-        "x1 in1 out1 vbn vbp vpos1 s1 transconductor", "vs1 s1 0 0",
+        f"x1 in1 out1 vbn vbp {ports('vpos1')} s1 transconductor", "vs1 s1 0 0",
         # core driven at its output
         "ein2 in2 0 vm 0 1",
         "eout2 out2d 0 vm 0 1", "vout2 out2 out2d dc 0 ac 1",
-        "x2 in2 out2 vbn vbp vpos2 0 transconductor",
+        f"x2 in2 out2 vbn vbp {ports('vpos2')} 0 transconductor",
         # the stack with unequal L: its own composite diode, and one stack at its bias
         f"is sup dst dc {ibias[0] * share:.6g}",
         _device("MS1", "nfet_01v8_lvt", "xs", "dst", "0", "0", wl, ll),
@@ -71,6 +76,8 @@ def bench_deck(record, corner, library, ibias=IBIAS, temperatures=devices.TEMPER
     ]
     for temperature in temperatures:
         lines.append(f"option temp={temperature}")
+        if structure.p_well == "vnw":
+            lines.append(f"alter vfw dc = {structure.forward(temperature):.6g}")
         for current in ibias:
             point = f"{corner} {temperature} {current:.4g}"
             lines += [
@@ -132,7 +139,7 @@ def parse_log(text, corner, ibias=IBIAS, temperatures=devices.TEMPERATURES):
     return points
 
 
-def simulate(record, folder, library=None, corners=devices.CORNERS, ibias=IBIAS, jobs=None):
+def simulate(record, folder, library=None, corners=devices.CORNERS, ibias=IBIAS, jobs=None, structure=None):
     """Run the bench, one ngspice process for each corner side by side."""
     library = library or kit.model_library()
     folder = Path(folder)
@@ -140,7 +147,7 @@ def simulate(record, folder, library=None, corners=devices.CORNERS, ibias=IBIAS,
 
     def one(corner):
         run = folder / corner
-        deck = bench_deck(record, corner, library, ibias)
+        deck = bench_deck(record, corner, library, ibias, structure=structure)
         devices.run_ngspice(deck, run, [], "altogm prediction finished", files={"transconductor.spice": netlist})
         return parse_log((run / "run.log").read_text(), corner, ibias)
 
@@ -153,8 +160,9 @@ def simulate(record, folder, library=None, corners=devices.CORNERS, ibias=IBIAS,
 
 # THE TOOL'S FIGURES
 
-def predict(record, tables, corners=devices.CORNERS, ibias=IBIAS):
+def predict(record, tables, corners=devices.CORNERS, ibias=IBIAS, structure=None):
     """The laws' figures at every bench point."""
+    structure = structure or sizing.Structure()
     units = record["MN1"].units
     per_unit = np.array(ibias) * sizing.REPLICA_SHARE
     span = (per_unit.min(), per_unit.max())
@@ -167,7 +175,8 @@ def predict(record, tables, corners=devices.CORNERS, ibias=IBIAS):
             n_stack = sizing.stack_figures(tables["nfet_01v8_lvt", corner, temperature], [(size("MN1"), size("MN2"))],
                                            ibias, units, fits, every_current=True)
             p_stack = sizing.stack_figures(tables["pfet_01v8_lvt", corner, temperature], [(size("MP1"), size("MP2"))],
-                                           ibias, units, fits, every_current=True)
+                                           ibias, units, fits, every_current=True,
+                                           forward=structure.forward(temperature))
             table = tables["nfet_01v8_lvt", corner, temperature]
             stack = laws.diode(laws.fit(table, wl, ll, span), laws.fit(table, wu, lu, span), per_unit)
             for index, current in enumerate(ibias):

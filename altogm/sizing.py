@@ -14,13 +14,22 @@ VDD_MIN = 1.2                        # V
 GAIN_DB = 40.0
 SPREAD_PCT = 15.0
 GAIN_TIE_DB = 0.5                    # candidates this close to the best gain are ranked by flatness
+SPREAD_MARGIN_PCT = 2.0
+PHASE_BUDGET_DEG = 2.0               # net error of the integrator's phase, every part but layout
+OFFSET_BUDGET_MV = 8.0               # 3 sigma
 LENGTHS = (0.35, 0.5, 1.0, 2.0, 4.0)  # um, each core device
 WIDTHS = (1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0)  # um, one unit
 LOAD_F = 2e-12                       # the integrator's capacitor
+TRUST_COUPLING = 1.2                 # greatest n / n_body of an N triode device (MN1 4/4 um at 1.36 was 62% off)
 
 # BIAS GENERATOR
 MIRROR_N = ("nfet_01v8_lvt", 4.0, 4.0)      # model, w, l of one unit of MN7, MN8, MN9 and MN9's cascode
-MIRROR_P = ("pfet_01v8_lvt", 80.0, 8.0)     # one unit of MP8 and MP9, L of 8 um or more (D1)
+# One unit of MP8 and MP9, L of 8 um or more (D1). The letter's structure needs MP9 wide for its room under
+# vrep, but an 80/8 unit passes more than MP8's 12.5 nA at VSG = 0 at ff, 125 C, so MP8's diode falls into
+# triode and MP9 gave 2.6 times its share at Ibias 0.1 uA. Where MP9 feeds the reference diode it has room to
+# spare, and 4/8 keeps MP8's VSG at 0.13 V there and at 0.82 V at ss, -40 C, 3 uA.
+MIRROR_P = ("pfet_01v8_lvt", 80.0, 8.0)
+MIRROR_P_REGULATED = ("pfet_01v8_lvt", 4.0, 8.0)
 MIRROR_UNITS = {"MN7": 8, "MN8": 3, "MN9": 1, "MN10": 1, "MP8": 1, "MP9": 2}
 REPLICA_SHARE = MIRROR_UNITS["MN9"] / MIRROR_UNITS["MN7"] * MIRROR_UNITS["MP9"] / MIRROR_UNITS["MP8"]   # of Ibias
 FOLLOWER_L = 1.0                     # um, MP7 (R3)
@@ -28,6 +37,13 @@ FOLLOWER_WIDTHS = (5.0, 10.0, 20.0, 40.0, 80.0)
 DRIVER_FLOOR = 0.15                  # V above vss that the follower's driver pulls MP7's gate to
 FOLLOWER_DROP = 0.08                 # V across MP7 at ss, -40 C, Ibias 3 uA
 LEAKAGE_SHARE = 0.5                  # of the core current at the least Ibias, MP7 off at ff, 125 C
+FULL_DRIVE_DROP = 0.03               # V across MP7 and MP10 at ss, -40 C, Ibias 3 uA, their gates at vss
+PASS_L = 1.0                         # um, MP10, the replica's pass device
+REGULATOR_SHARE = 1 / 16             # of Ibias, budget of the replica loop's amplifier
+WELL_DRIVER_SHARE = 1 / 32           # of Ibias, budget of the n-well bias driver
+WELL_COLD = (0.3, 0.4, 0.5)          # V, forward bias of the P stacks' n-well at -40 C
+WELL_HOT = (-0.2, -0.4, -0.6)        # V at 125 C, reverse
+WELL_STEP = 0.1                      # V, the tables' VSB step, which every value of the law lies on
 MIRROR_SATURATION = 0.05             # MP9's current may fall this far below its value on the saturated curve
 FILTER = ("pfet_01v8_lvt", 1.0, 4.0)        # one filter device (D3, R1)
 FILTER_C = 2e-12
@@ -42,6 +58,73 @@ DRIFT_FOLLOWER_PCT = 1.0
 
 class SizingError(ValueError):
     """A request the sizing can't serve, with the input that is wrong."""
+
+
+# STRUCTURES
+
+STRUCTURES = {
+    "letter": "the letter's bias generator: MP9 feeds the replica, MP7's driver reaches 0.15 V above vss",
+    "regulated": "replica-regulated vpos: MP9 feeds a reference N diode, a loop drives the replica's pass device MP10, "
+                 "MP7 and MP10 at full gate drive",
+    "body": "the regulated structure with the P stacks' n-well (vnw) at vrep less a bias that falls with temperature",
+}
+
+
+@dataclass(frozen=True)
+class Structure:
+    name: str = "letter"
+    well: tuple = (0.0, 0.0, 0.0)     # V of forward bias of the P stacks' n-well at each of devices.TEMPERATURES
+
+    def __post_init__(self):
+        if self.name not in STRUCTURES:
+            raise SizingError(f"structure '{self.name}' is not one of {', '.join(STRUCTURES)}")
+        if len(self.well) != len(devices.TEMPERATURES):
+            raise SizingError(f"the well law {self.well} needs one value at each of {devices.TEMPERATURES} C")
+
+    @property
+    def regulated(self):
+        return self.name != "letter"
+
+    @property
+    def mirror(self):
+        return MIRROR_P_REGULATED if self.regulated else MIRROR_P
+
+    @property
+    def mp9_units(self):
+        return MIRROR_UNITS["MP9"]
+
+    @property
+    def mn8_units(self):
+        # the replica's own branch through MP10 is paid for from the follower's tail, since the vpos capacitor,
+        # not the follower's current, sets |Z_vpos| at the unity-gain frequency (R3)
+        return MIRROR_UNITS["MN8"] - 1 if self.regulated else MIRROR_UNITS["MN8"]
+
+    @property
+    def mp9_share(self):
+        return MIRROR_UNITS["MN9"] / MIRROR_UNITS["MN7"] * self.mp9_units / MIRROR_UNITS["MP8"]
+
+    @property
+    def p_well(self):
+        return "vnw" if self.name == "body" else "vpos"
+
+    def forward(self, temperature):
+        if temperature not in devices.TEMPERATURES:
+            raise SizingError(f"the well law is set at {devices.TEMPERATURES} C, not at {temperature} C")
+        return self.well[devices.TEMPERATURES.index(temperature)]
+
+
+def well_laws(name):
+    """The laws the search tries: each forward bias at -40 C with each reverse bias at 125 C, and at 27 C the
+    straight line between them on the tables' VSB step."""
+    if name != "body":
+        return [Structure(name)]
+    least, room, most = devices.TEMPERATURES
+    found = []
+    for cold in WELL_COLD:
+        for hot in WELL_HOT:
+            middle = cold + (hot - cold) * (room - least) / (most - least)
+            found.append(Structure(name, (cold, round(round(middle / WELL_STEP) * WELL_STEP, 6), hot)))
+    return found
 
 
 def check_request(low, high):
@@ -72,14 +155,34 @@ class Stack:
     gs: np.ndarray
     gd: np.ndarray
     g_out: np.ndarray         # S per unit, at GAIN_IBIAS only unless asked for at every current
+    gm_upper: np.ndarray      # S per unit, the saturated device's own gate transconductance
+    c_middle: np.ndarray      # F per unit, on the middle node, where g_out is
+    c_source: np.ndarray      # F per unit, the saturated device's source-to-gate transcapacitance, where g_out is
+    c_drain: np.ndarray       # F per unit, its drain-to-gate transcapacitance
+
+    def admittance(self, omega, column, axis=0):
+        """Y(j omega) of one unit with the input on the saturated device, the candidates along `axis` of omega.
+
+        The input moves the middle node through the saturated device's source charge, against the triode
+        device's drain conductance and the source conductance, and reaches the output through its drain charge.
+        """
+        shape = [1] * max(np.ndim(omega), 1)
+        shape[axis] = -1
+        take = lambda values: values[:, column].reshape(shape)
+        gm, gd, gs, cx, cs, cd = (take(values) for values in (self.gm_upper, self.gd, self.gs, self.c_middle,
+                                                               self.c_source, self.c_drain))
+        # the saturated device's channel charge, like its current, follows the gate less gs/gm times the source
+        coupling = gs / gm
+        middle = (gm + 1j * omega * cs) / (gd + gs + 1j * omega * (cx + coupling * cs))
+        return gm - gs * middle - 1j * omega * cd * (1 - coupling * middle)
 
 
-def _law_array(table, sizes, span, fits):
-    """One Law whose fields are columns, a row for each (w, l); each size is fitted once."""
+def _law_array(table, sizes, span, fits, forward=0.0):
+    """One Law whose fields are columns, a row for each (w, l); each size is fitted once at each well bias."""
     for w, l in set(sizes):
-        if (table.path, w, l, span) not in fits:
-            fits[table.path, w, l, span] = laws.fit(table, w, l, span)
-    fitted = [fits[table.path, w, l, span] for w, l in sizes]
+        if (table.path, w, l, span, forward) not in fits:
+            fits[table.path, w, l, span, forward] = laws.fit(table, w, l, span, vsb=-forward)
+    fitted = [fits[table.path, w, l, span, forward] for w, l in sizes]
     column = lambda name: np.array([[getattr(law, name)] for law in fitted])
     first = fitted[0]
     return laws.Law(first.model, first.corner, first.temperature, column("w"), column("l"), column("ispec"),
@@ -91,20 +194,24 @@ def _row(law, row):
                            for name in ("w", "l", "ispec", "vt0", "dibl", "n", "n_body")})
 
 
-def stack_figures(table, candidates, currents, units, fits, every_current=False):
-    """candidates: ((w_lower, l_lower), (w_upper, l_upper)) per row; currents: Ibias points."""
+def stack_figures(table, candidates, currents, units, fits, every_current=False, forward=0.0):
+    """candidates: ((w_lower, l_lower), (w_upper, l_upper)) per row; currents: Ibias points; forward: the well's
+    forward bias from the triode device's source."""
     per_unit = np.asarray(currents) * REPLICA_SHARE
-    span = (per_unit.min(), per_unit.max())
 
-    lower = _law_array(table, [candidate[0] for candidate in candidates], span, fits)
-    upper = _law_array(table, [candidate[1] for candidate in candidates], span, fits)
+    span = (per_unit.min(), per_unit.max())
+    lower = _law_array(table, [candidate[0] for candidate in candidates], span, fits, forward)
+    upper = _law_array(table, [candidate[1] for candidate in candidates], span, fits, forward)
     point = laws.diode(lower, upper, per_unit[None, :])
     columns = range(len(per_unit)) if every_current else [int(np.argmin(np.abs(np.asarray(currents) - GAIN_IBIAS)))]
     g_out = np.full(point.voltage.shape, np.nan)
+    c_middle = np.full(point.voltage.shape, np.nan)
+    c_source = np.full(point.voltage.shape, np.nan)
+    c_drain = np.full(point.voltage.shape, np.nan)
     # the table's gds holds what the law leaves out (channel-length modulation), but its sweep
     # starts at VDS = 0.05 V, where a collapsed stack's saturated device may already be in triode
     lowest = devices.VDS[0]
-    for row, (_, (w, l)) in enumerate(candidates):
+    for row, ((w_lower, l_lower), (w, l)) in enumerate(candidates):
         upper_row = _row(upper, row)
         for at in columns:
             voltage, middle = point.voltage[row, at], point.middle[row, at]
@@ -114,7 +221,13 @@ def stack_figures(table, candidates, currents, units, fits, every_current=False)
             excess = max(laws.drain_conductance(table, w, l, swept, per_unit[at]) - law_there, 0.0)
             gds = point.gd_upper[row, at] + excess
             g_out[row, at] = gds * point.gd[row, at] / (point.gd[row, at] + point.gs[row, at])
-    return Stack(point.voltage, point.middle, point.gm_saturated, point.gm_triode, point.gs, point.gd, g_out)
+            # the saturated device's source side counts as a second drain of its geometry
+            c_middle[row, at] = (laws.drain_capacitance(table, w_lower, l_lower, max(middle, lowest), per_unit[at])
+                                 + laws.drain_capacitance(table, w, l, swept, per_unit[at]))
+            c_source[row, at] = laws.transcapacitance(table, w, l, swept, per_unit[at], "csg")
+            c_drain[row, at] = laws.transcapacitance(table, w, l, swept, per_unit[at], "cdg")
+    return Stack(point.voltage, point.middle, point.gm_saturated, point.gm_triode, point.gs, point.gd, g_out,
+                 point.gm_upper, c_middle, c_source, c_drain)
 
 
 def candidates():
@@ -124,11 +237,11 @@ def candidates():
 
 # BIAS GENERATOR
 
-def follower_and_mirror(tables, corners, low, high, units):
-    """MP7's width and drop, its leakage, and MP9's room, from the tables."""
-    model, w_unit, l = MIRROR_P
-    mp9_w = w_unit * MIRROR_UNITS["MP9"]
-    replica = high * REPLICA_SHARE
+def _mp9_room(tables, corners, high, structure):
+    """VDS at which MP9's current falls MIRROR_SATURATION below its saturated value, the greatest over the corners."""
+    model, w_unit, l = structure.mirror
+    mp9_w = w_unit * structure.mp9_units
+    replica = high * structure.mp9_share
     room_mp9 = 0.0
     for corner in corners:
         for temperature in devices.TEMPERATURES:
@@ -138,25 +251,44 @@ def follower_and_mirror(tables, corners, low, high, units):
             full = float(np.interp(vgs, table.curve(l, laws.FIT_VDS, 0.0)["vgs"], table.curve(l, laws.FIT_VDS, 0.0)["id"]))
             room = laws.triode_drop(table, mp9_w, l, vgs, full * mp9_w / devices.WIDTH * (1 - MIRROR_SATURATION))
             room_mp9 = max(room_mp9, room)
+    return room_mp9
+
+
+def follower_and_mirror(tables, corners, low, high, units, structure=Structure()):
+    """MP7's width and drop, its leakage, MP9's room and, in a regulated structure, the replica's pass device MP10."""
     cold = tables["pfet_01v8_lvt", "ss", -40]
     hot = tables["pfet_01v8_lvt", "ff", 125]
     core = high * REPLICA_SHARE * units * 1.1     # the core, with 10% to spare
+    gate_drive, most = (VDD_MIN, FULL_DRIVE_DROP) if structure.regulated else (VDD_MIN - DRIVER_FLOOR, FOLLOWER_DROP)
     chosen = None
     for w in FOLLOWER_WIDTHS:
         try:
-            drop = laws.triode_drop(cold, w, FOLLOWER_L, VDD_MIN - DRIVER_FLOOR, core)
+            drop = laws.triode_drop(cold, w, FOLLOWER_L, gate_drive, core)
         except laws.LawError:
             continue
-        if drop <= FOLLOWER_DROP:
+        if drop <= most:
             chosen = (w, drop)
             break
     if chosen is None:
         raise SizingError(f"no MP7 of L {FOLLOWER_L} um up to {FOLLOWER_WIDTHS[-1]} um passes {core * 1e6:.3g} uA "
-                          f"within {FOLLOWER_DROP} V at ss, -40 C")
+                          f"within {most} V at ss, -40 C")
     w, drop = chosen
-    leak = laws.leakage(hot, w, FOLLOWER_L)
-    return {"mp7_w": w, "mp7_drop": drop, "mp7_leak": leak, "mp7_leak_limit": LEAKAGE_SHARE * low * REPLICA_SHARE * units,
-            "mp9_room": room_mp9}
+    least_core = low * REPLICA_SHARE * units
+    model, w_unit, l_unit = structure.mirror
+    found = {"mp8_vsg_hot": _gate_for(hot, w_unit * MIRROR_UNITS["MP8"], l_unit, low * MIRROR_UNITS["MN9"] / MIRROR_UNITS["MN7"]),
+             "mp8_vsg_cold": _gate_for(cold, w_unit * MIRROR_UNITS["MP8"], l_unit,
+                                       high * MIRROR_UNITS["MN9"] / MIRROR_UNITS["MN7"]),
+             "mp7_w": w, "mp7_drop": drop, "mp7_leak": laws.leakage(hot, w, FOLLOWER_L),
+             "mp7_leak_limit": LEAKAGE_SHARE * least_core, "mp9_room": _mp9_room(tables, corners, high, structure),
+             "mp7_gate_v": VDD_MIN - gate_drive}
+    if structure.regulated:
+        pass_w = w / units
+        found.update({"mp10_w": pass_w, "mp10_drop": laws.triode_drop(cold, pass_w, PASS_L, VDD_MIN, core / units),
+                      "mp10_leak": laws.leakage(hot, pass_w, PASS_L), "mp10_leak_limit": LEAKAGE_SHARE * least_core / units})
+        found["room"] = max(drop, found["mp10_drop"])
+    else:
+        found["room"] = max(drop, found["mp9_room"])
+    return found
 
 
 # SEARCH
@@ -168,6 +300,7 @@ class Result:
     lower_p: tuple
     upper_p: tuple
     units: int
+    structure: Structure = Structure()
     window: dict = field(default_factory=dict)
 
 
@@ -175,59 +308,126 @@ def _corner_points(corners):
     return [(corner, temperature) for corner in corners for temperature in devices.TEMPERATURES]
 
 
-def search(tables, low, high, corners=devices.CORNERS, units=UNITS, report=print):
-    """Every stack candidate at every corner, then the pair of N and P stacks by the plan's priority."""
+def search(tables, low, high, avt, corners=devices.CORNERS, units=UNITS, report=print, structure="letter"):
+    """Every stack candidate at every corner, then the pair of N and P stacks, and in the body structure the
+    n-well's law, by the plan's priority."""
     check_request(low, high)
     currents = ibias_points(low, high)
     flat = [index for index, value in enumerate(currents) if value in np.geomspace(low, high, FLATNESS_POINTS)]
     top = int(np.argmax(currents))
     at = int(np.argmin(np.abs(currents - GAIN_IBIAS)))
     options = candidates()
-    bias = follower_and_mirror(tables, corners, low, high, units)
-    room = max(bias["mp7_drop"], bias["mp9_room"])
+    count = len(options)
+    laws_of_well = well_laws(structure)
+    bias = follower_and_mirror(tables, corners, low, high, units, laws_of_well[0])
+    room = bias["room"]
     fits = {}
     stacks = {}
     for number, (corner, temperature) in enumerate(_corner_points(corners), 1):
-        for kind, model in (("n", "nfet_01v8_lvt"), ("p", "pfet_01v8_lvt")):
-            stacks[kind, corner, temperature] = stack_figures(tables[model, corner, temperature], options,
-                                                              currents, units, fits)
-        report(f"sizing: {len(options)} stack candidates of each kind at {corner}, {temperature} C "
+        stacks["n", corner, temperature] = stack_figures(tables["nfet_01v8_lvt", corner, temperature], options,
+                                                         currents, units, fits)
+        for law in laws_of_well:
+            stacks["p", law.well, corner, temperature] = stack_figures(
+                tables["pfet_01v8_lvt", corner, temperature], options, currents, units, fits,
+                forward=law.forward(temperature))
+        report(f"sizing: {count} stack candidates of each kind at {corner}, {temperature} C "
                f"({number} of {len(corners) * len(devices.TEMPERATURES)})")
 
-    count = len(options)
-    vrep_high = np.full((count, count), -np.inf)
-    gain_low = np.full((count, count), np.inf)
-    spread_high = np.full((count, count), -np.inf)
-    for corner, temperature in _corner_points(corners):
-        n, p = stacks["n", corner, temperature], stacks["p", corner, temperature]
-        vrep_high = np.maximum(vrep_high, n.voltage[:, top][:, None] + p.voltage[:, top][None, :])
-        gain = (n.gm[:, at][:, None] + p.gm[:, at][None, :]) / (n.g_out[:, at][:, None] + p.g_out[:, at][None, :])
-        gain_low = np.minimum(gain_low, 20 * np.log10(gain))
-        per_ibias = (n.gm[:, flat][:, None, :] + p.gm[:, flat][None, :, :]) / currents[flat]
-        spread = 100 * (per_ibias.max(axis=2) / per_ibias.min(axis=2) - 1)
-        spread_high = np.maximum(spread_high, spread)
+    # offset in mV: each device's sigma(VT) weighted by its share of gm, a replica unit counted whole and the
+    # core's units averaged
+    def mismatch(kind, lower, upper):
+        model = "nfet_01v8_lvt" if kind == "n" else "pfet_01v8_lvt"
+        lower_area = np.array([pair[0][0] * pair[0][1] for pair in options])
+        upper_area = np.array([pair[1][0] * pair[1][1] for pair in options])
+        return avt[model] ** 2 * (1 + 1 / units) * (lower ** 2 / lower_area + upper ** 2 / upper_area)
+
+    shape = (len(laws_of_well), count, count)
+    vrep_high = np.full(shape, -np.inf)
+    gain_low = np.full(shape, np.inf)
+    spread_high = np.full(shape, -np.inf)
+    phase_high = np.full(shape, -np.inf)
+    offset_high = np.full(shape, -np.inf)
+    vm_high = np.full(count, -np.inf)
+    for index, law in enumerate(laws_of_well):
+        for corner, temperature in _corner_points(corners):
+            n, p = stacks["n", corner, temperature], stacks["p", law.well, corner, temperature]
+            vm_high = np.maximum(vm_high, n.voltage[:, top])
+            vrep_high[index] = np.maximum(vrep_high[index], n.voltage[:, top][:, None] + p.voltage[:, top][None, :])
+            gm_unit = n.gm[:, at][:, None] + p.gm[:, at][None, :]
+            gain = gm_unit / (n.g_out[:, at][:, None] + p.g_out[:, at][None, :])
+            gain_low[index] = np.minimum(gain_low[index], 20 * np.log10(gain))
+            per_ibias = (n.gm[:, flat][:, None, :] + p.gm[:, flat][None, :, :]) / currents[flat]
+            spread = 100 * (per_ibias.max(axis=2) / per_ibias.min(axis=2) - 1)
+            spread_high[index] = np.maximum(spread_high[index], spread)
+            omega = units * gm_unit / LOAD_F
+            admittance = n.admittance(omega, at, axis=0) + p.admittance(omega, at, axis=1)
+            error = np.degrees(np.angle(admittance) + np.arctan(1 / gain)) + PHASE_VPOS_DEG
+            phase_high[index] = np.maximum(phase_high[index], np.abs(error))
+            variance = (mismatch("n", n.gm_triode[:, at], n.gm[:, at])[:, None]
+                        + mismatch("p", p.gm_triode[:, at], p.gm[:, at])[None, :]) / gm_unit ** 2
+            offset = 3 * np.sqrt(variance + FOLLOWER_SIGMA_MV ** 2) + FILTER_ERROR_MV
+            offset_high[index] = np.maximum(offset_high[index], offset)
 
     headroom = VDD_MIN - room - vrep_high
     works = headroom >= 0
+    # the law's triode conductance follows n_body / n, which it takes from one fit over the whole span; where the
+    # two couplings part by more than TRUST_COUPLING the N triode device's conductance was seen 60% off ngspice
+    per_unit = currents * REPLICA_SHARE
+    span = (per_unit.min(), per_unit.max())
+    trusted = np.ones(count, dtype=bool)
+    for corner, temperature in _corner_points(corners):
+        table = tables["nfet_01v8_lvt", corner, temperature]
+        for row, ((w, l), _) in enumerate(options):
+            law = fits[table.path, w, l, span, 0.0]
+            trusted[row] &= law.n / law.n_body <= TRUST_COUPLING
+    works &= trusted[None, :, None]
+    if laws_of_well[0].regulated:
+        # MP9 feeds the reference N diode, whose top is vm
+        works &= (vm_high + bias["mp9_room"] <= VDD_MIN)[None, :, None]
+    # the plan's priority: works everywhere, then dc_gain, then gm_flatness. The phase joins the gain, since both
+    # set the filter's Q, and the offset comes before flatness, since the tuning loop absorbs a gm/Ibias that is
+    # not flat but nothing absorbs an offset
+    # each row in turn at its target with the tool's margin, else at its limit, else the best within a tie band
+    chain = (("dc_gain", -gain_low, (-GAIN_DB,), GAIN_TIE_DB),
+             ("phase_at_ugf", phase_high, (PHASE_BUDGET_DEG, 3.0), 0.2),
+             ("offset_3sigma", offset_high, (OFFSET_BUDGET_MV, 10.0), 0.2),
+             ("gm_flatness", spread_high, (SPREAD_PCT - SPREAD_MARGIN_PCT, SPREAD_PCT), 0.5))
+    short = []
     if works.any():
-        gain_masked = np.where(works, gain_low, -np.inf)
-        best_gain = gain_masked.max()
-        reach = min(best_gain, GAIN_DB)
-        near = works & (gain_low >= reach - (GAIN_TIE_DB if best_gain < GAIN_DB else 0.0))
-        pick = np.unravel_index(np.argmin(np.where(near, spread_high, np.inf)), near.shape)
+        chosen = works.copy()
+        for name, badness, limits, tie in chain:
+            for limit in limits:
+                if (chosen & (badness <= limit)).any():
+                    chosen &= badness <= limit
+                    break
+            else:
+                best = np.where(chosen, badness, np.inf).min()
+                chosen &= badness <= best + tie
+                short.append(name)
+        pick = np.unravel_index(np.argmin(np.where(chosen, spread_high, np.inf)), chosen.shape)
     else:
+        short = ["headroom"] + [name for name, *_ in chain]
         pick = np.unravel_index(np.argmax(headroom), headroom.shape)
-    row, column = pick
+    law, row, column = pick
     (lower_n, upper_n), (lower_p, upper_p) = options[row], options[column]
-    result = Result(lower_n, upper_n, lower_p, upper_p, units)
+    result = Result(lower_n, upper_n, lower_p, upper_p, units, structure=laws_of_well[law])
+    with_gain = works & (gain_low >= GAIN_DB)
+    in_phase = works & (phase_high <= 3.0)
+
+    def least(values, mask):
+        return float(np.where(mask, values, np.inf).min()) if mask.any() else None
     result.window = {
         "vrep_high": float(vrep_high[pick]), "room": room, "headroom": float(headroom[pick]),
         "gain_low_db": float(gain_low[pick]), "spread_pct": float(spread_high[pick]),
-        "candidates": count * count, "working": int(works.sum()),
+        "candidates": int(works.size), "working": int(works.sum()),
         "best_gain_working_db": float(np.where(works, gain_low, -np.inf).max()) if works.any() else None,
         "best_spread_working_pct": float(np.where(works, spread_high, np.inf).min()) if works.any() else None,
-        "best_spread_with_gain_pct": (float(np.where(works & (gain_low >= GAIN_DB), spread_high, np.inf).min())
-                                      if (works & (gain_low >= GAIN_DB)).any() else None),
+        "best_spread_with_gain_pct": least(spread_high, with_gain),
+        "best_phase_with_gain_deg": least(phase_high, with_gain),
+        "best_gain_in_phase_db": -least(-gain_low, in_phase) if in_phase.any() else None,
+        "best_spread_with_gain_in_phase_pct": least(spread_high, with_gain & in_phase),
+        "well_laws": len(laws_of_well), "phase_error_deg": float(phase_high[pick]),
+        "offset_3sigma_mv": float(offset_high[pick]), "short_of": short,
     }
     result.window.update(bias)
     return result
@@ -238,18 +438,21 @@ def search(tables, low, high, corners=devices.CORNERS, units=UNITS, report=print
 def _stack_at(tables, kind, corner, temperature, result, currents, fits):
     model = "nfet_01v8_lvt" if kind == "n" else "pfet_01v8_lvt"
     pair = (result.lower_n, result.upper_n) if kind == "n" else (result.lower_p, result.upper_p)
-    return stack_figures(tables[model, corner, temperature], [pair], currents, result.units, fits, every_current=True)
+    forward = result.structure.forward(temperature) if kind == "p" else 0.0
+    return stack_figures(tables[model, corner, temperature], [pair], currents, result.units, fits, every_current=True,
+                         forward=forward)
 
 
-def _middle_node_lead(table_lower, table_upper, lower, upper, point, at, per_unit, omega):
-    """Lead of one stack's middle node at the unity-gain frequency, in degrees: the zero gd/Cx before the pole
-    (gd + gs)/Cx. Cx is taken as the triode device's drain capacitance plus the saturated device's, the
-    source side counted as a second drain of the same geometry."""
-    middle, voltage = point.middle[0, at], point.voltage[0, at]
-    cx = (laws.drain_capacitance(table_lower, *lower, max(middle, devices.VDS[0]), per_unit)
-          + laws.drain_capacitance(table_upper, *upper, max(voltage - middle, devices.VDS[0]), per_unit))
-    gd, gs = point.gd[0, at], point.gs[0, at]
-    return math.degrees(math.atan(omega * cx / gd) - math.atan(omega * cx / (gd + gs)))
+def supply_branches(structure, units=UNITS):
+    """Each branch's current from vdd as a share of Ibias; MN7 takes Ibias from its own source."""
+    branches = {"MP8": MIRROR_UNITS["MN9"] / MIRROR_UNITS["MN7"], "MP9": structure.mp9_share,
+                "follower": structure.mn8_units / MIRROR_UNITS["MN7"], "core": units * REPLICA_SHARE}
+    if structure.regulated:
+        branches["MP10"] = REPLICA_SHARE
+        branches["regulator"] = REGULATOR_SHARE
+    if structure.p_well == "vnw":
+        branches["well driver"] = WELL_DRIVER_SHARE
+    return branches
 
 
 def mismatch_sigma(folder, model, corner="tt"):
@@ -271,8 +474,8 @@ def evaluate(tables, result, low, high, avt, corners=devices.CORNERS):
     rows = {}
     figures = []
     fits = {}
-    mp9_model, mp9_unit, mp9_l = MIRROR_P
-    mp9_w = mp9_unit * MIRROR_UNITS["MP9"]
+    mp9_model, mp9_unit, mp9_l = result.structure.mirror
+    mp9_w = mp9_unit * result.structure.mp9_units
     for corner, temperature in _corner_points(corners):
         n = _stack_at(tables, "n", corner, temperature, result, currents, fits)
         p = _stack_at(tables, "p", corner, temperature, result, currents, fits)
@@ -283,12 +486,11 @@ def evaluate(tables, result, low, high, avt, corners=devices.CORNERS):
         gain = gm_unit[at] / (n.g_out[0, at] + p.g_out[0, at])
         share_p = p.gm[0, at] / gm_unit[at]
         omega = omega_of(gm[at])
+        yn, yp = n.admittance(omega, at)[0], p.admittance(omega, at)[0]
         leads = {
             "finite_gain": math.degrees(math.atan(1 / gain)),
-            "middle_node_n": (1 - share_p) * _middle_node_lead(tn, tn, result.lower_n, result.upper_n, n, at,
-                                                               per_unit[at], omega),
-            "middle_node_p": share_p * _middle_node_lead(tp, tp, result.lower_p, result.upper_p, p, at,
-                                                         per_unit[at], omega),
+            "stack_n": (1 - share_p) * math.degrees(np.angle(yn)),
+            "stack_p": share_p * math.degrees(np.angle(yp)),
             "vpos": PHASE_VPOS_DEG if share_p > 0 else 0.0,
         }
         # the vpos capacitor that holds the P share times atan(gs |Z_vpos|) to its budget
@@ -309,10 +511,11 @@ def evaluate(tables, result, low, high, avt, corners=devices.CORNERS):
         sigma["follower"] = FOLLOWER_SIGMA_MV
         offset = 3 * math.sqrt(sum(value ** 2 for value in sigma.values())) + FILTER_ERROR_MV
 
-        # supply drift: MP9 at its real drain voltage at both supply ends
+        # supply drift: MP9 at its real drain voltage at both supply ends, vrep or the reference diode's vm
         vrep = n.voltage[0, at] + p.voltage[0, at]
-        vgs = _gate_for(tables[mp9_model, corner, temperature], mp9_w, mp9_l, currents[at] * REPLICA_SHARE)
-        mp9 = [_current_at_vds(tables[mp9_model, corner, temperature], mp9_w, mp9_l, vgs, vdd - vrep)
+        mp9_drain = n.voltage[0, at] if result.structure.regulated else vrep
+        vgs = _gate_for(tables[mp9_model, corner, temperature], mp9_w, mp9_l, currents[at] * result.structure.mp9_share)
+        mp9 = [_current_at_vds(tables[mp9_model, corner, temperature], mp9_w, mp9_l, vgs, vdd - mp9_drain)
                for vdd in (VDD_MIN, 1.8)]
         drift_mp9 = 100 * (mp9[1] / mp9[0] - 1)
         drift = abs(drift_mp9) + DRIFT_MN9_PCT + DRIFT_FOLLOWER_PCT
@@ -336,19 +539,19 @@ def evaluate(tables, result, low, high, avt, corners=devices.CORNERS):
         chosen = pick(figures, key=lambda figure: value(figure, key))
         return float(value(chosen, key)), f"{chosen['corner']}, {chosen['temperature']} C"
 
-    branches = {"MP8": MIRROR_UNITS["MN9"] / MIRROR_UNITS["MN7"], "MP9": REPLICA_SHARE,
-                "follower": MIRROR_UNITS["MN8"] / MIRROR_UNITS["MN7"], "core": result.units * REPLICA_SHARE}
+    branches = supply_branches(result.structure, result.units)
     supply = currents[at] * sum(branches.values())
     rows["supply_current"] = {"value": supply * 1e6, "unit": "uA", "corner": "every corner", "max": 2.2,
-                              "note": "mirror ratios at Ibias 1 uA: " + ", ".join(
+                              "note": "mirror ratios and budgets at Ibias 1 uA: " + ", ".join(
                                   f"{name} {share * GAIN_IBIAS * 1e6:.3g} uA" for name, share in branches.items())}
     value, where = worst("spread_pct")
     rows["gm_flatness"] = {"value": value, "unit": "%", "corner": where, "max": SPREAD_PCT}
     value, where = worst("gain_db", pick=min)
     rows["dc_gain"] = {"value": value, "unit": "dB", "corner": where, "min": GAIN_DB}
     value, where = worst("phase_error_deg", value=lambda figure, key: abs(figure[key]))
-    rows["phase_at_ugf"] = {"value": -90 + value, "unit": "deg", "corner": where, "min": -93, "max": -87,
-                            "note": "leads only; layout parasitics not counted"}
+    signed = next(figure["phase_error_deg"] for figure in figures if abs(figure["phase_error_deg"]) == value)
+    rows["phase_at_ugf"] = {"value": -90 + signed, "unit": "deg", "corner": where, "min": -93, "max": -87,
+                            "note": "finite gain, the stacks' middle nodes and gates, and the vpos budget; layout not counted"}
     value, where = worst("drift_pct")
     rows["ugf_supply_drift"] = {"value": value, "unit": "%", "corner": where, "max": 5,
                                 "note": f"MN9 {DRIFT_MN9_PCT} % and follower {DRIFT_FOLLOWER_PCT} % are budgets"}
@@ -417,6 +620,10 @@ def _table(name, entries):
     return "\n".join(lines) + "\n"
 
 
+def _temperature_key(temperature):
+    return f"{'m' if temperature < 0 else ''}{abs(temperature)}c"
+
+
 def record_text(result, figures, rows, filters, low, high, kit, tables_name):
     window = result.window
     worst_gain = min(figures, key=lambda figure: figure["gain_db"])
@@ -428,6 +635,7 @@ def record_text(result, figures, rows, filters, low, high, kit, tables_name):
         _table("window", {
             "vrep_high_v": window["vrep_high"], "vrep_high_at": "ss, -40 C, the greatest Ibias",
             "room_v": window["room"], "mp7_drop_v": window["mp7_drop"], "mp9_room_v": window["mp9_room"],
+            **({"mp10_drop_v": window["mp10_drop"]} if result.structure.regulated else {}),
             "headroom_v": window["headroom"], "vdd_v": VDD_MIN,
             "gain_low_db": window["gain_low_db"],
             "gain_low_at": f"{worst_gain['corner']}, {worst_gain['temperature']} C, Ibias 1 uA",
@@ -437,9 +645,18 @@ def record_text(result, figures, rows, filters, low, high, kit, tables_name):
             "best_gain_working_db": window["best_gain_working_db"] if window["best_gain_working_db"] is not None else -1.0,
             "best_spread_working_pct": (window["best_spread_working_pct"]
                                         if window["best_spread_working_pct"] is not None else -1.0),
+            **{key: (window[key] if window[key] is not None else -1.0) for key in (
+                "best_spread_with_gain_pct", "best_phase_with_gain_deg", "best_gain_in_phase_db",
+                "best_spread_with_gain_in_phase_pct")},
+            "phase_error_deg": window["phase_error_deg"], "offset_3sigma_mv": window["offset_3sigma_mv"],
+            "short_of": ", ".join(window["short_of"]) or "none",
             "empty": not (window["working"] and window["gain_low_db"] >= GAIN_DB and window["spread_pct"] <= SPREAD_PCT),
         }),
-        _table("transconductor", {"units": result.units}),
+        _table("structure", {"name": result.structure.name, "about": STRUCTURES[result.structure.name],
+                             "p_well": result.structure.p_well,
+                             **({f"forward_{_temperature_key(t)}_v": result.structure.forward(t)
+                                 for t in devices.TEMPERATURES} if result.structure.p_well == "vnw" else {})}),
+        _table("transconductor", {"units": result.units, "p_well": result.structure.p_well}),
     ]
     for name, model, (w, l), role in (
             ("MN1", "nfet_01v8_lvt", result.lower_n, "triode, gate vbn"),
@@ -449,12 +666,27 @@ def record_text(result, figures, rows, filters, low, high, kit, tables_name):
         parts.append(_table(f"transconductor.{name}", {"model": model, "w": w, "l": l, "role": role}))
     parts.append(_table("replica", {"units": 1, "share_of_ibias": REPLICA_SHARE,
                                     "devices": "MN3, MN4, MP3 and MP4, one unit of MN1, MN2, MP1 and MP2"}))
-    mirror = {"MN7": MIRROR_N, "MN8": MIRROR_N, "MN9": MIRROR_N, "MN10": MIRROR_N, "MP8": MIRROR_P, "MP9": MIRROR_P}
+    mirror = {"MN7": MIRROR_N, "MN8": MIRROR_N, "MN9": MIRROR_N, "MN10": MIRROR_N, "MP8": result.structure.mirror, "MP9": result.structure.mirror}
     roles = {"MN7": "diode, takes Ibias", "MN8": "the follower's tail", "MN9": "mirror into MP8",
              "MN10": "MN9's cascode", "MP8": "diode", "MP9": "feeds the replica"}
+    if result.structure.regulated:
+        roles["MP9"] = "feeds the reference diode MN11/MN12"
     for name, (model, w, l) in mirror.items():
-        parts.append(_table(f"bias_generator.{name}", {"model": model, "w": w, "l": l, "units": MIRROR_UNITS[name],
-                                                       "role": roles[name]}))
+        units = {"MP9": result.structure.mp9_units, "MN8": result.structure.mn8_units}.get(name, MIRROR_UNITS[name])
+        entries = {"model": model, "w": w, "l": l, "units": units, "role": roles[name]}
+        if name == "MP8":
+            entries.update({"vsg_ff_125c_least_v": window["mp8_vsg_hot"], "vsg_ss_m40c_greatest_v": window["mp8_vsg_cold"]})
+        parts.append(_table(f"bias_generator.{name}", entries))
+    if result.structure.regulated:
+        parts.append(_table("bias_generator.reference", {
+            "devices": "MN11 and MN12, one unit of MN1 and MN2 as a composite diode",
+            "share_of_ibias": result.structure.mp9_share}))
+        parts.append(_table("bias_generator.MP10", {
+            "model": "pfet_01v8_lvt", "w": window["mp10_w"], "l": PASS_L, "units": 1,
+            "role": "the replica's pass device, its gate driven so that the replica's vm equals the reference's",
+            "drop_v": window["mp10_drop"], "leakage_ff_125c_a": window["mp10_leak"],
+            "leakage_limit_a": window["mp10_leak_limit"],
+            "leakage_meets": window["mp10_leak"] <= window["mp10_leak_limit"]}))
     parts.append(_table("bias_generator.MP7", {
         "model": "pfet_01v8_lvt", "w": window["mp7_w"], "l": FOLLOWER_L, "units": 1,
         "role": "follower output", "drop_v": window["mp7_drop"], "leakage_ff_125c_a": window["mp7_leak"],
@@ -472,7 +704,7 @@ def record_text(result, figures, rows, filters, low, high, kit, tables_name):
     for name, row in rows.items():
         parts.append(_table(f"predicted.{name}", row))
     for figure in figures:
-        key = f"{figure['corner']}_{'m' if figure['temperature'] < 0 else ''}{abs(figure['temperature'])}c"
+        key = f"{figure['corner']}_{_temperature_key(figure['temperature'])}"
         entries = {name: value for name, value in figure.items()
                    if name not in ("corner", "temperature", "phase_leads", "offset_sigma_mv")}
         entries.update({f"lead_{name}_deg": value for name, value in figure["phase_leads"].items()})
@@ -483,15 +715,32 @@ def record_text(result, figures, rows, filters, low, high, kit, tables_name):
 
 def report_lines(result, figures, rows, filters):
     window = result.window
+    structure = result.structure
+    if structure.regulated:
+        rooms = f"MP7 and MP10 at full gate drive (MP7 {window['mp7_drop']:.3f}, MP10 {window['mp10_drop']:.3f})"
+    else:
+        rooms = f"MP9 and MP7 (MP9 {window['mp9_room']:.3f}, MP7 {window['mp7_drop']:.3f})"
+    yield f"structure {structure.name}: {STRUCTURES[structure.name]}"
+    if structure.p_well == "vnw":
+        yield ("n-well forward bias: " + ", ".join(f"{structure.forward(t):+.3f} V at {t} C" for t in devices.TEMPERATURES)
+               + f" (best of {window['well_laws']} laws)")
     yield (f"window, high end: vrep {window['vrep_high']:.3f} V at ss, -40 C, Ibias 3 uA, plus {window['room']:.3f} V "
-           f"for MP9 and MP7 (MP9 {window['mp9_room']:.3f}, MP7 {window['mp7_drop']:.3f}) against {VDD_MIN} V: "
-           f"{window['headroom'] * 1e3:+.0f} mV to spare")
+           f"for {rooms} against {VDD_MIN} V: {window['headroom'] * 1e3:+.0f} mV to spare")
     worst_gain = min(figures, key=lambda figure: figure["gain_db"])
     yield (f"window, low end: stacks of {worst_gain['stack_n']:.3f} V (N) and {worst_gain['stack_p']:.3f} V (P) at "
            f"{worst_gain['corner']}, {worst_gain['temperature']} C, Ibias 1 uA give {worst_gain['gain_db']:.1f} dB "
            f"against {GAIN_DB:g} dB")
+    def figure(value, unit):
+        return "none" if value is None else f"{value:.1f} {unit}"
     yield (f"window: {window['working']} of {window['candidates']} sizings hold the headroom; among them the best "
-           f"gain is {window['best_gain_working_db']} dB and the least spread {window['best_spread_working_pct']} %")
+           f"gain is {figure(window['best_gain_working_db'], 'dB')} and the least spread "
+           f"{figure(window['best_spread_working_pct'], '%')}, and with {GAIN_DB:g} dB the least spread is "
+           f"{figure(window['best_spread_with_gain_pct'], '%')}")
+    yield (f"window: with {GAIN_DB:g} dB the least phase error is {figure(window['best_phase_with_gain_deg'], 'deg')}; "
+           f"within 3 deg the best gain is {figure(window['best_gain_in_phase_db'], 'dB')}; with both the least "
+           f"spread is {figure(window['best_spread_with_gain_in_phase_pct'], '%')}")
+    yield ("by the priority (headroom, dc_gain, phase_at_ugf, offset_3sigma, gm_flatness) the search falls short of: "
+           + (", ".join(window["short_of"]) or "nothing"))
     yield (f"sized: MN1 {result.lower_n[0]:g}/{result.lower_n[1]:g} um, MN2 {result.upper_n[0]:g}/{result.upper_n[1]:g} um, "
            f"MP1 {result.lower_p[0]:g}/{result.lower_p[1]:g} um, MP2 {result.upper_p[0]:g}/{result.upper_p[1]:g} um, "
            f"{result.units} units each")
@@ -501,13 +750,13 @@ def report_lines(result, figures, rows, filters):
         state = "meets" if row["meets"] else "CAN'T MEET"
         yield f"{name:20}{row['value']:9.3g} {row['unit']:4}{limit:>12}   {row['corner']:20}{state}"
     yield "bias_settle, vpos_step: not predicted until the bias generator is designed"
-    yield (f"budget at each corner, Ibias 1 uA: vrep, gain, P share of gm, phase leads (finite gain, N and P middle "
-           f"nodes, vpos), 3 sigma offset, supply drift")
+    yield (f"budget at each corner, Ibias 1 uA: vrep, gain, P share of gm, phase error's parts (finite gain, N and P "
+           f"stacks, vpos; a lead is positive), 3 sigma offset, supply drift")
     for figure in figures:
         leads = figure["phase_leads"]
         yield (f"  {figure['corner']} {figure['temperature']:4} C  vrep {figure['vrep']:.3f} V  gain "
                f"{figure['gain_db']:5.1f} dB  spread {figure['spread_pct']:5.1f} %  P share {figure['share_p']:.2f}  "
-               f"leads {leads['finite_gain']:+.2f} {leads['middle_node_n']:+.2f} {leads['middle_node_p']:+.2f} "
+               f"phase {leads['finite_gain']:+.2f} {leads['stack_n']:+.2f} {leads['stack_p']:+.2f} "
                f"{leads['vpos']:+.2f} deg  offset {figure['offset_3sigma_mv']:.2f} mV  drift {figure['drift_pct']:.2f} % "
                f"(MP9 {figure['drift_mp9_pct']:+.2f} %)")
     yield (f"bias filters ({FILTER[1]:g}/{FILTER[2]:g} um pairs, {FILTER_C * 1e12:g} pF): corner "

@@ -439,7 +439,7 @@ def acm_curve(n=1.4, ispec=2e-7, temperature=27, dip=None):
         gm[dip] *= 1.05          # a local n 5% under the plateau
     flat = np.full_like(vgs, 1.0)
     return vgs, {"id": id_, "gm": gm, "gds": 1e-9 * flat, "vth": 0.45 * flat, "cgg": 1e-15 * flat, "cdd": 1e-16 * flat,
-                 "cgso": 1e-16 * flat, "cgdo": 1e-16 * flat, "cgbo": 0 * flat, "capbd": 1e-16 * flat}
+                 "cdg": 1e-16 * flat, "csg": 1e-16 * flat, "cgso": 1e-16 * flat, "cgdo": 1e-16 * flat, "cgbo": 0 * flat, "capbd": 1e-16 * flat}
 
 
 def test_curve_figures_hand_values():
@@ -462,7 +462,7 @@ def test_curve_figures_refuses_zero_gm():
     vgs = np.linspace(0, 1.8, 181)
     raw = {"id": 1e-12 * np.exp(vgs / 0.035), "gm": np.full_like(vgs, 1e-6), "gds": np.full_like(vgs, 1e-9),
            "vth": np.full_like(vgs, 0.45), "cgg": np.full_like(vgs, 1e-15), "cdd": np.full_like(vgs, 1e-16)}
-    raw.update({name: np.full_like(vgs, 1e-16) for name in ("cgso", "cgdo", "cgbo", "capbd")})
+    raw.update({name: np.full_like(vgs, 1e-16) for name in ("cdg", "csg", "cgso", "cgdo", "cgbo", "capbd")})
     raw["gm"][90] = 0.0
     with pytest.raises(devices.TableError, match="zero current or gm"):
         devices.curve_figures(vgs, raw, 27, 1.0)

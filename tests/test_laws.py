@@ -90,3 +90,39 @@ def test_fit_refuses_a_span_with_no_swept_points(tables_27):
         laws.fit(tables_27["nfet_01v8_lvt"], 4.0, 0.5, (1.0, 2.0))
     with pytest.raises(laws.LawError, match="can't bound"):
         laws.fit(tables_27["nfet_01v8_lvt"], 4.0, 0.5, (0.0, 1e-6))
+
+
+# BODY BIAS
+
+@pytest.mark.parametrize("model", ["nfet_01v8_lvt", "pfet_01v8_lvt"])
+def test_fit_at_a_well_bias(tables_27, model):
+    table = tables_27[model]
+    span = (50e-9, 800e-9)
+    plain, forward, reverse = (laws.fit(table, 8.0, 1.0, span, vsb) for vsb in (0.0, -0.4, 0.6))
+    # forward bias lowers VT, reverse raises it, and the body effect flattens with reverse bias
+    assert forward.vt0 < plain.vt0 < reverse.vt0
+    assert reverse.n_body < plain.n_body < forward.n_body
+    # the top of the sweep takes its body step from below
+    assert reverse.n_body > 1
+
+
+def test_fit_refuses_a_well_bias_off_the_sweep(tables_27):
+    with pytest.raises(laws.LawError, match="not one of the swept"):
+        laws.fit(tables_27["pfet_01v8_lvt"], 8.0, 1.0, (50e-9, 800e-9), -0.05)
+
+
+# TABLE LOOKUPS SCALE WITH W
+
+@pytest.mark.parametrize("column", ["gds", "cdd", "cdg", "csg"])
+def test_table_figures_scale_with_width(tables_27, column):
+    table = tables_27["nfet_01v8_lvt"]
+    lookup = {"gds": laws.drain_conductance, "cdd": laws.drain_capacitance,
+              "cdg": lambda *a: laws.transcapacitance(*a, "cdg"), "csg": lambda *a: laws.transcapacitance(*a, "csg")}
+    # twice the width at twice the current is the same density, so every figure doubles
+    single = lookup[column](table, 5.0, 1.0, 0.2, 100e-9)
+    double = lookup[column](table, 10.0, 1.0, 0.2, 200e-9)
+    assert double == pytest.approx(2 * single, rel=1e-9)
+    # and the swept 5 um device's own value is the table's
+    curve = table.curve(1.0, 0.2, 0.0)
+    at = int(np.argmin(np.abs(np.log(curve["id"]) - np.log(100e-9))))
+    assert lookup[column](table, 5.0, 1.0, 0.2, float(curve["id"][at])) == pytest.approx(float(curve[column][at]), rel=1e-6)

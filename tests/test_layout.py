@@ -14,7 +14,7 @@ STRAPS = {"n": {"vbn": "MN1", "in": "MN2"}, "p": {"vbp": "MP1", "in": "MP2"}}
 
 # record -> rows of the N and P stacks
 ROWS = {
-    "gm_cell": (1, 2),
+    "gm_cell": (2, 2),
     "layout_unequal_l": (1, 1),
     "layout_unequal_w": (2, 2),
     "layout_unequal_wide": (2, 2),
@@ -228,8 +228,12 @@ def test_p_well_vnw_is_apart_from_vpos(case, tmp_path):
     assert len(set(found.values())) == len(found), found
 
 
-def test_p_well_vpos_ties_the_well_to_vpos(record, tmp_path):
-    # the same probe on today's layout finds the well on vpos, so a short would not go unseen
+def test_p_well_vpos_ties_the_well_to_vpos(tmp_path):
+    # the same probe on a layout with the well on vpos finds it there, so a short would not go unseen
+    copy = tmp_path / "gm_cell.toml"
+    copy.write_text(RECORD.read_text().replace('p_well = "vnw"', 'p_well = "vpos"'))
+    record = records.load(copy)
+    assert record.p_well == "vpos"
     path = tmp_path / "transconductor.gds"
     generator.write(record, path)
     layout = kdb.Layout()

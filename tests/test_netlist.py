@@ -16,14 +16,14 @@ def test_units_and_connections(record):
     wanted = {
         "MN1": ("nn", "vbn", "vss", "vss", "sky130_fd_pr__nfet_01v8_lvt"),
         "MN2": ("out", "in", "nn", "vss", "sky130_fd_pr__nfet_01v8_lvt"),
-        "MP1": ("np", "vbp", "vpos", "vpos", "sky130_fd_pr__pfet_01v8_lvt"),
-        "MP2": ("out", "in", "np", "vpos", "sky130_fd_pr__pfet_01v8_lvt"),
+        "MP1": ("np", "vbp", "vpos", record.p_well, "sky130_fd_pr__pfet_01v8_lvt"),
+        "MP2": ("out", "in", "np", record.p_well, "sky130_fd_pr__pfet_01v8_lvt"),
     }
     assert len(found) == 16
     for name, *pins, w, l in found:
         assert tuple(pins) == wanted[name]
         assert (float(w), float(l)) == (record[name].w, record[name].l)
-    assert ".subckt transconductor in out vbn vbp vpos vss" in text
+    assert f".subckt transconductor {' '.join(record.ports)}" in text
     assert not re.search(r"\bm *=", text)
 
 

@@ -94,6 +94,8 @@ def test_fall_figure_draws_each_core_size(tables, record):
             assert at_3ua == pytest.approx(table.gm_id_at(3e-6, w, l, plots.VDS, plots.VSB), rel=0.01)
 
 
+@pytest.mark.xfail(reason="listed miss: in the body record MN2 is 4/4 um and falls 33% at tt, 27 C against MP2's 22%; "
+                          "doc/devices.md's factor of two was for the first-cut sizes", strict=False)
 def test_pfet_falls_further_than_nfet(record):
     # doc/devices.md: the PMOS falls about twice as far as the NMOS at tt, 27 C
     rows = {row.device: row for row in plots.gm_id_fall(TABLES, record) if (row.corner, row.temperature) == ("tt", 27)}

@@ -1,0 +1,405 @@
+import math
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from altogm import devices, kit, netlists, sizing
+from altogm.prediction import IBIAS, _device
+
+SUPPLIES = (1.2, 1.5, 1.8)      # V
+HOLD_GAIN = 1000                # of the ideal drivers standing in for the follower and the replica loop
+REPLICA_TOLERANCE = 0.02        # the replica's current may fall this far below its share before the block fails
+FOLLOWER_TOLERANCE = 0.005      # V, vpos against vrep
+INDUCTOR_H = 1e9                # the integrator's DC path to vm
+SWEEP = (1e3, 1e9, 20)          # Hz, from, to, points a decade
+GAIN_POINT = min(IBIAS, key=lambda value: abs(value - sizing.GAIN_IBIAS))
+FLAT_POINTS = [value for value in IBIAS if any(math.isclose(value, point, rel_tol=1e-3)
+                                               for point in np.geomspace(*sizing.IBIAS_LIMITS, sizing.FLATNESS_POINTS))]
+
+
+class AttemptError(RuntimeError):
+    """A bench result that can't be read, or a record that lacks what the bench needs."""
+
+
+# RECORD
+
+@dataclass(frozen=True)
+class Bias:
+    """What the bench takes from the record beyond the core: the structure and the supply devices."""
+    structure: sizing.Structure
+    mp7_w: float
+    mp10_w: float
+    driver_floor: float
+
+
+def bias_of(record):
+    path = Path(record.path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise AttemptError(f"{path}: can't read the design record ({error})") from None
+
+    def field(*keys):
+        value = data
+        for key in keys:
+            if not isinstance(value, dict) or key not in value:
+                raise AttemptError(f"{path}: missing key '{'.'.join(keys)}'")
+            value = value[key]
+        return value
+
+    name = field("structure", "name")
+    if name not in sizing.STRUCTURES:
+        raise AttemptError(f"{path}: structure.name '{name}' is not one of {', '.join(sizing.STRUCTURES)}")
+    well = (0.0,) * len(devices.TEMPERATURES)
+    if name == "body":
+        keys = [f"forward_{'m' if t < 0 else ''}{abs(t)}c_v" for t in devices.TEMPERATURES]
+        well = tuple(float(field("structure", key)) for key in keys)
+    structure = sizing.Structure(name, well)
+    mp10 = float(field("bias_generator", "MP10", "w")) if structure.regulated else 0.0
+    floor = 0.0 if structure.regulated else sizing.DRIVER_FLOOR
+    return Bias(structure, float(field("bias_generator", "MP7", "w")), mp10, floor)
+
+
+# BENCH
+
+def _units(name, model, drain, gate, source, bulk, w, l, count):
+    return [_device(f"{name}_{unit}", model, drain, gate, source, bulk, w, l) for unit in range(count)]
+
+
+def bench_deck(record, bias, corner, vdd, library, ibias=IBIAS, temperatures=devices.TEMPERATURES):
+    """One deck for one corner and supply: the bias chain of the structure with ideal drivers, the core, a copy
+    driven at its output, and the integrator at Ibias 1 uA."""
+    structure = bias.structure
+    share = sizing.REPLICA_SHARE
+    mn1, mn2, mp1, mp2 = (record[name] for name in ("MN1", "MN2", "MP1", "MP2"))
+    mirror_model, mirror_w, mirror_l = structure.mirror
+    well = "vnw" if structure.p_well == "vnw" else "vrep"
+    core_well = "vnw" if structure.p_well == "vnw" else None
+    feed = "vmref" if structure.regulated else "vrep"
+    mp8_share = sizing.MIRROR_UNITS["MN9"] / sizing.MIRROR_UNITS["MN7"]
+    lines = [
+        f"* altogm attempt bench, structure {structure.name}, corner {corner}, vdd {vdd} V, from {record.path}",
+        f".lib {library} {corner}",
+        ".include transconductor.spice",
+        devices.ITERATION_LIMITS,
+        f"vdd vdd 0 {vdd}",
+        # mirror: MP8 takes its share of Ibias from an ideal sink, MP9 feeds the replica or the reference
+        f"i8 g8 0 dc {ibias[0] * mp8_share:.6g}",
+        *_units("MP8", mirror_model, "g8", "g8", "vdd", "vdd", mirror_w, mirror_l, sizing.MIRROR_UNITS["MP8"]),
+        *_units("MP9", mirror_model, "f9", "g8", "vdd", "vdd", mirror_w, mirror_l, structure.mp9_units),
+        f"v9 f9 {feed} 0",
+        # replica, its current read at its foot
+        _device("MN3", mn1.model, "xn", "vm", "rb", "0", mn1.w, mn1.l),
+        _device("MN4", mn2.model, "vm", "vm", "xn", "0", mn2.w, mn2.l),
+        _device("MP4", mp2.model, "vm", "vm", "xp", well, mp2.w, mp2.l),
+        _device("MP3", mp1.model, "xp", "vm", "vrep", well, mp1.w, mp1.l),
+        "vrb rb 0 0",
+    ]
+    if structure.regulated:
+        lines += [
+            _device("MN11", mn1.model, "xr", "vmref", "0", "0", mn1.w, mn1.l),
+            _device("MN12", mn2.model, "vmref", "vmref", "xr", "0", mn2.w, mn2.l),
+            _device("MP10", "pfet_01v8_lvt", "vrep", "g10", "vdd", "vdd", bias.mp10_w, sizing.PASS_L),
+            f"bg10 g10 0 v = max(0, min(v(vdd), 0.6 + {HOLD_GAIN} * (v(vm) - v(vmref))))",
+        ]
+    if structure.p_well == "vnw":
+        lines += ["evnw vnwx 0 vrep 0 1", "vfw vnwx vnw dc 0"]
+    lines += [
+        # follower: MP7 with an ideal driver that reaches the structure's floor
+        _device("MP7", "pfet_01v8_lvt", "d7", "g7", "vdd", "vdd", bias.mp7_w, sizing.FOLLOWER_L),
+        "v7 d7 vpos 0",
+        f"bg7 g7 0 v = max({bias.driver_floor}, min(v(vdd), 0.6 + {HOLD_GAIN} * (v(vpos) - v(vrep))))",
+        # MP7 and MP10 off, for their leakage
+        "eleak lk 0 vrep 0 1",
+        _device("ML7", "pfet_01v8_lvt", "lk7", "vdd", "vdd", "vdd", bias.mp7_w, sizing.FOLLOWER_L),
+        "vl7 lk7 lk 0",
+        # ideal bias filters, and ideal copies of vpos for the cores that are not the follower's load
+        "evbn vbn 0 vm 0 1", "evbp vbp 0 vm 0 1", "evpos2 vpos2 0 vpos 0 1", "evpos3 vpos3 0 vpos 0 1",
+    ]
+    if structure.regulated:
+        lines += [_device("ML10", "pfet_01v8_lvt", "lk10", "vdd", "vdd", "vdd", bias.mp10_w, sizing.PASS_L),
+                  "vl10 lk10 lk 0"]
+    port = lambda vpos: f"{vpos} {core_well}" if core_well else vpos
+    lines += [
+        # core on the follower, driven at its input with its output held at vm
+        "ein1 in1d 0 vm 0 1", "vin in1 in1d dc 0 ac 1",
+        "eout1 out1d 0 vm 0 1", "vout out1 out1d dc 0 ac 0",
+        f"x1 in1 out1 vbn vbp {port('vpos')} s1 transconductor", "vs1 s1 0 0",
+        # core driven at its output
+        "ein2 in2 0 vm 0 1",
+        "eout2 out2d 0 vm 0 1", "vout2 out2 out2d dc 0 ac 1",
+        f"x2 in2 out2 vbn vbp {port('vpos2')} 0 transconductor",
+        # integrator: 2 pF, its DC level held at vm through a large inductor
+        "ein3 in3d 0 vm 0 1", "vin3 in3 in3d dc 0 ac 1",
+        f"x3 in3 out3 vbn vbp {port('vpos3')} 0 transconductor",
+        f"cload out3 0 {sizing.LOAD_F}",
+        "em3 m3 0 vm 0 1", f"lhold out3 m3 {INDUCTOR_H}",
+        ".control", "set num_threads=1", "set noaskquit",
+    ]
+    for temperature in temperatures:
+        lines.append(f"option temp={temperature}")
+        if structure.p_well == "vnw":
+            lines.append(f"alter vfw dc = {structure.forward(temperature):.6g}")
+        for current in ibias:
+            point = f"{corner} {vdd} {temperature} {current:.4g}"
+            lines += [
+                f"alter i8 = {current * mp8_share:.6g}",
+                "op",
+                f"echo altogm op {point} $&v(vrep) $&v(vm) $&v(vpos) $&v(g7) "
+                f"{'$&v(g10)' if structure.regulated else '0'} $&i(vdd) $&i(vrb) $&i(v7) $&i(vs1) $&i(vl7) "
+                f"{'$&i(vl10)' if structure.regulated else '0'} {'$&i(vfw)' if structure.p_well == 'vnw' else '0'}",
+                "ac lin 1 1 1",
+                "let gm_all = -real(i(vout))",
+                "let gm_n = real(i(vs1))",
+                "let g_out = -real(i(vout2))",
+                f"echo altogm ac {point} $&gm_all $&gm_n $&g_out",
+                "destroy all",
+            ]
+            if current == GAIN_POINT:
+                lines += [
+                    f"ac dec {SWEEP[2]} {SWEEP[0]:g} {SWEEP[1]:g}",
+                    "meas ac ugf when vdb(out3)=0 fall=1",
+                    "let phase = 180 / pi * cph(-v(out3))",
+                    "meas ac phase_deg find phase at=ugf",
+                    # the held core at the same frequency, a second reading of the stacks' phase
+                    "set ugf_value = $&ugf",
+                    "set phase_value = $&phase_deg",
+                    "ac lin 1 $ugf_value $ugf_value",
+                    "let core_deg = 180 / pi * ph(-i(vout))",
+                    f"echo altogm integrator {point} $ugf_value $phase_value $&core_deg",
+                    "destroy all",
+                ]
+    lines += ["echo altogm attempt finished", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+OP_FIELDS = ("vrep", "vm", "vpos", "g7", "g10", "i_vdd", "i_replica", "i_mp7", "i_n", "leak_mp7", "leak_mp10",
+             "i_well")
+AC_FIELDS = ("gm", "gm_n", "g_out")
+INTEGRATOR_FIELDS = ("ugf", "phase_deg", "core_deg")
+KINDS = {"op": OP_FIELDS, "ac": AC_FIELDS, "integrator": INTEGRATOR_FIELDS}
+
+
+def parse_log(text, corner, vdd, ibias=IBIAS, temperatures=devices.TEMPERATURES):
+    """Figures of every bench point from an ngspice log; a missing, doubled or garbled point raises."""
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if len(fields) < 2 or fields[0] != "altogm" or fields[1] not in KINDS:
+            continue
+        kind = fields[1]
+        names = KINDS[kind]
+        if len(fields) != 6 + len(names):
+            raise AttemptError(f"line {number}: {len(fields) - 6} figures where {len(names)} were printed: {line!r}")
+        try:
+            key = (fields[2], float(fields[3]), int(fields[4]), float(fields[5]))
+            values = [float(value) for value in fields[6:]]
+        except ValueError:
+            raise AttemptError(f"line {number}: unparsed figure in {line!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise AttemptError(f"line {number}: a figure is not finite: {line!r}")
+        point = found.setdefault(key, {})
+        if kind in point:
+            raise AttemptError(f"line {number}: point {key} printed twice")
+        point[kind] = dict(zip(names, values))
+    points = {}
+    for temperature in temperatures:
+        for current in ibias:
+            key = (corner, float(vdd), temperature, float(f"{current:.4g}"))
+            point = found.get(key, {})
+            wanted = {"op", "ac"} | ({"integrator"} if current == GAIN_POINT else set())
+            if set(point) != wanted:
+                raise AttemptError(f"no {' and '.join(sorted(wanted - set(point)))} figures for {corner}, {vdd} V, "
+                                   f"{temperature} C, {current:.4g} A")
+            figures = {}
+            for part in point.values():
+                figures.update(part)
+            # ngspice reports a source's current into its positive node
+            for name in ("i_vdd", "i_well"):
+                figures[name] = -figures[name]
+            points[key] = figures
+    if len(found) != len(points):
+        raise AttemptError(f"{len(found) - len(points)} points printed that the bench did not ask for")
+    return points
+
+
+def simulate(record, bias, folder, library=None, corners=devices.CORNERS, supplies=SUPPLIES, ibias=IBIAS, jobs=None,
+             say=print):
+    """Run the bench, one ngspice process for each corner and supply side by side."""
+    library = library or kit.model_library()
+    folder = Path(folder)
+    netlist = netlists.render_transconductor(record)
+    runs = [(corner, vdd) for corner in corners for vdd in supplies]
+
+    def one(run):
+        corner, vdd = run
+        where = folder / f"{corner}_{vdd:g}v"
+        deck = bench_deck(record, bias, corner, vdd, library, ibias)
+        devices.run_ngspice(deck, where, [], "altogm attempt finished", files={"transconductor.spice": netlist})
+        say(f"attempt bench: {corner}, {vdd:g} V done")
+        return parse_log((where / "run.log").read_text(), corner, vdd, ibias)
+
+    points = {}
+    with ThreadPoolExecutor(max_workers=jobs or min(len(runs), devices.default_jobs())) as pool:
+        for result in pool.map(one, runs):
+            points.update(result)
+    return points
+
+
+# FIGURES
+
+def figures(points, bias, ibias=IBIAS):
+    """The attempt's figures at each corner, supply and temperature."""
+    structure = bias.structure
+    top, bottom = max(ibias), min(ibias)
+    share = sizing.REPLICA_SHARE
+    branches = sizing.supply_branches(structure)
+    budgets = sum(value for name, value in branches.items() if name in ("follower", "regulator", "well driver"))
+    conditions = sorted({key[:3] for key in points})
+    found = []
+    for corner, vdd, temperature in conditions:
+        at = lambda current: points[corner, vdd, temperature, float(f"{current:.4g}")]
+        high, low, middle = at(top), at(bottom), at(GAIN_POINT)
+        per_ibias = [at(current)["gm"] / current for current in FLAT_POINTS]
+        gain = middle["gm"] / middle["g_out"]
+        finite_gain = math.degrees(math.atan(1 / gain))
+        error = middle["phase_deg"] + 90
+        found.append({
+            "corner": corner, "vdd": vdd, "temperature": temperature,
+            "vrep_top": high["vrep"], "room_top": vdd - high["vrep"],
+            "replica_error_top": high["i_replica"] / (top * share) - 1,
+            "follower_error_top": high["vpos"] - high["vrep"],
+            "gate_mp7_top": high["g7"], "gate_mp10_top": high["g10"],
+            "vrep_bottom": low["vrep"], "gate_mp7_bottom": low["g7"], "gate_mp10_bottom": low["g10"],
+            "leak_mp7": low["leak_mp7"], "leak_mp10": low["leak_mp10"], "core_bottom": low["i_mp7"],
+            "spread_pct": 100 * (max(per_ibias) / min(per_ibias) - 1),
+            "gain_db": 20 * math.log10(gain), "share_p": 1 - middle["gm_n"] / middle["gm"],
+            "supply_ua": (middle["i_vdd"] + budgets * GAIN_POINT) * 1e6,
+            "supply_measured_ua": middle["i_vdd"] * 1e6,
+            "ugf_hz": middle["ugf"], "phase_deg": middle["phase_deg"],
+            "lead_finite_gain": finite_gain, "lead_core": error - finite_gain, "core_deg": middle["core_deg"],
+            "well_current": max(at(current)["i_well"] for current in ibias),
+        })
+    return found
+
+
+def works(figure):
+    return (figure["replica_error_top"] >= -REPLICA_TOLERANCE
+            and abs(figure["follower_error_top"]) <= FOLLOWER_TOLERANCE)
+
+
+def worst(found, key, least=False, value=None):
+    """The condition at which `key` is greatest (or least), and its figure; the first condition wins a tie."""
+    if not found:
+        raise AttemptError("no figures to rank")
+    value = value or (lambda figure: figure[key])
+    chosen = found[0]
+    for figure in found[1:]:
+        if (value(figure) < value(chosen)) if least else (value(figure) > value(chosen)):
+            chosen = figure
+    return chosen
+
+
+def where(figure):
+    return f"{figure['corner']}, {figure['vdd']:g} V, {figure['temperature']} C"
+
+
+def ugf_drift(found):
+    """100 (max / min - 1) of the unity-gain frequency over the supplies, at each corner and temperature."""
+    drifts = {}
+    for figure in found:
+        drifts.setdefault((figure["corner"], figure["temperature"]), []).append(figure["ugf_hz"])
+    for key, values in drifts.items():
+        if len(values) < 2:
+            raise AttemptError(f"the unity-gain frequency at {key[0]}, {key[1]} C was run at one supply only")
+    return {key: 100 * (max(values) / min(values) - 1) for key, values in drifts.items()}
+
+
+def summary(found, bias):
+    """The attempt's lines at each figure's worst condition."""
+    structure = bias.structure
+    for figure in found:
+        figure["phase_total_deg"] = figure["phase_deg"] + sizing.PHASE_VPOS_DEG
+    high = worst(found, "vrep_top")
+    tight = worst(found, "room_top", least=True)
+    gain = worst(found, "gain_db", least=True)
+    spread = worst(found, "spread_pct")
+    share = worst(found, "share_p")
+    supply = worst(found, "supply_ua")
+    phase = worst(found, "phase_total_deg", value=lambda figure: abs(figure["phase_total_deg"] + 90))
+    drift = ugf_drift(found)
+    drift_at = max(drift, key=drift.get)
+    failing = [figure for figure in found if not works(figure)]
+    hot = [figure for figure in found if figure["corner"] == "ff" and figure["temperature"] == max(devices.TEMPERATURES)]
+    yield f"structure {structure.name}: {sizing.STRUCTURES[structure.name]}"
+    yield (f"headroom: vrep {high['vrep_top']:.3f} V at {where(high)}, Ibias 3 uA; least room under vdd "
+           f"{tight['room_top'] * 1e3:.0f} mV at {where(tight)} (replica current {100 * tight['replica_error_top']:+.1f} %,"
+           f" vpos less vrep {tight['follower_error_top'] * 1e3:+.1f} mV, MP7 gate {tight['gate_mp7_top']:.3f} V"
+           + (f", MP10 gate {tight['gate_mp10_top']:.3f} V" if structure.regulated else "") + ")")
+    yield (f"works at {len(found) - len(failing)} of {len(found)} conditions"
+           + (": fails at " + "; ".join(where(figure) for figure in failing) if failing else ""))
+    yield f"dc_gain: {gain['gain_db']:.1f} dB at {where(gain)}, Ibias 1 uA"
+    yield f"gm_flatness: {spread['spread_pct']:.1f} % at {where(spread)}"
+    yield f"P share of gm: {share['share_p']:.2f} at {where(share)}, Ibias 1 uA"
+    yield (f"supply_current: {supply['supply_ua']:.2f} uA at {where(supply)}, of which {supply['supply_measured_ua']:.2f}"
+           f" uA simulated and the rest the plan's budgets")
+    yield (f"phase_at_ugf: {phase['phase_total_deg']:.2f} deg at {where(phase)} ({phase['ugf_hz'] / 1e6:.3g} MHz), of "
+           f"which finite gain {phase['lead_finite_gain']:+.2f}, the stacks {phase['lead_core']:+.2f}, vpos "
+           f"{sizing.PHASE_VPOS_DEG:+.2f} (the capacitor's budget, vpos ideal here); layout not counted until extraction")
+    yield (f"ugf_supply_drift: {drift[drift_at]:.2f} % at {drift_at[0]}, {drift_at[1]} C, over 1.2, 1.5 and 1.8 V "
+           f"(MP9 and the core; MN9, the follower and the replica loop ideal)")
+    for figure in sorted(hot, key=lambda figure: figure["vdd"]):
+        yield (f"ff, {figure['vdd']:g} V, 125 C, Ibias 0.1 uA: vrep {figure['vrep_bottom']:.3f} V, MP7 gate "
+               f"{figure['gate_mp7_bottom']:.3f} V, MP7 off leaks {figure['leak_mp7'] * 1e9:.1f} nA against the core's "
+               f"{figure['core_bottom'] * 1e9:.1f} nA"
+               + (f", MP10 gate {figure['gate_mp10_bottom']:.3f} V, MP10 off leaks {figure['leak_mp10'] * 1e9:.1f} nA"
+                  if structure.regulated else ""))
+    if structure.p_well == "vnw":
+        for temperature in devices.TEMPERATURES:
+            rows = [figure for figure in found if figure["temperature"] == temperature]
+            most = worst(rows, "well_current", value=lambda figure: abs(figure["well_current"]))
+            yield (f"n-well at {temperature} C: forward {structure.forward(temperature):+.3f} V, well current at most "
+                   f"{most['well_current'] * 1e12:+.3g} pA at {where(most)} (positive out of the wells)")
+
+
+def plot(points, bias, path):
+    """gm/Ibias against Ibias at every corner, temperature and supply."""
+    from matplotlib.backends.backend_agg import FigureCanvasAgg
+    from matplotlib.figure import Figure
+
+    figure = Figure(figsize=(13, 4))
+    FigureCanvasAgg(figure)
+    axes = figure.subplots(1, 3, sharey=True)
+    colours = {-40: "tab:blue", 27: "tab:green", 125: "tab:red"}
+    styles = {1.2: ":", 1.5: "--", 1.8: "-"}
+    for axis, corner in zip(axes, devices.CORNERS):
+        for (run_corner, vdd, temperature) in sorted({key[:3] for key in points}):
+            if run_corner != corner:
+                continue
+            currents = sorted(key[3] for key in points if key[:3] == (run_corner, vdd, temperature))
+            values = [points[run_corner, vdd, temperature, current]["gm"] / current for current in currents]
+            axis.semilogx(np.array(currents) * 1e6, values, styles[vdd], color=colours[temperature],
+                          label=f"{temperature} C, {vdd:g} V")
+        axis.set_title(f"{corner}, {bias.structure.name}")
+        axis.set_xlabel("Ibias (uA)")
+        axis.grid(True, which="both", alpha=0.3)
+    axes[0].set_ylabel("gm / Ibias (1/V)")
+    axes[-1].legend(fontsize=7, ncol=3)
+    figure.tight_layout()
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=90)
+    return path
+
+
+def table_text(found, structure):
+    names = [name for name in found[0] if name not in ("corner", "vdd", "temperature")]
+    lines = [f"# written by `altogm attempt`: the {structure.name} structure on the schematic at each condition",
+             "\t".join(["corner", "vdd_v", "temp_c"] + names)]
+    for figure in found:
+        lines.append("\t".join([figure["corner"], f"{figure['vdd']:g}", str(figure["temperature"])]
+                               + [f"{figure[name]:.5g}" for name in names]))
+    return "\n".join(lines) + "\n"
