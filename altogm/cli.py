@@ -172,11 +172,14 @@ def predict(arguments):
 
 
 def attempt(arguments):
-    from altogm import attempt as bench
+    from altogm import attempt as bench, devices
+    corners = tuple(arguments.corners.split(","))
+    unknown = [corner for corner in corners if corner not in devices.CORNERS]
+    if unknown:
+        raise bench.AttemptError(f"unknown corner {', '.join(unknown)} (known: {', '.join(devices.CORNERS)})")
     design = records.load(arguments.record)
     bias = bench.bias_of(design)
     out = Path(arguments.out)
-    corners = tuple(arguments.corners.split(","))
     print(f"altogm: attempt bench of {arguments.record} ({bias.structure.name}) in {out}, one ngspice run for each "
           f"corner and supply")
     points = bench.simulate(design, bias, out, corners=corners, say=lambda line: print(f"altogm: {line}"))

@@ -296,33 +296,20 @@ def fit_error(table, law, currents):
 
 # TABLE FIGURES BEYOND THE LAW
 
-def _curve_at(table, w, l, vds, current, column, vsb=0.0):
+def _curve_at(table, w, l, vds, current, column):
     """log of a column of the swept WIDTH device at the w/l device's current density, interpolated in log(ID) along
     each swept VDS and then in VDS; a VDS outside the sweep takes the nearest swept value."""
     steps = np.array(devices.VDS)
     logs = []
     for step in steps:
-        curve = table.curve(l, step, vsb)
+        curve = table.curve(l, step, 0.0)
         logs.append(np.interp(np.log(current), np.log(curve["id"] * w / devices.WIDTH), np.log(curve[column])))
     return float(np.interp(float(np.clip(vds, steps[0], steps[-1])), steps, logs))
 
 
-def drain_conductance(table, w, l, vds, current, vsb=0.0):
+def drain_conductance(table, w, l, vds, current):
     """The table's gds of a w/l device at `current` and `vds`."""
-    return math.exp(_curve_at(table, w, l, vds, current, "gds", vsb)) * w / devices.WIDTH
-
-
-def gate_for(law, target, vds):
-    """Gate voltage at which the law carries `target` with its source at zero, by bisection; fields may be arrays."""
-    target = np.broadcast_to(np.asarray(target, dtype=float), np.broadcast(np.asarray(law.ispec), target).shape)
-    low = np.full(target.shape, -1.0)
-    high = np.full(target.shape, DIODE_CEILING)
-    for _ in range(BISECTIONS):
-        middle = (low + high) / 2
-        short = current(law, middle, 0.0, vds) < target
-        low = np.where(short, middle, low)
-        high = np.where(short, high, middle)
-    return (low + high) / 2
+    return math.exp(_curve_at(table, w, l, vds, current, "gds")) * w / devices.WIDTH
 
 
 def drain_capacitance(table, w, l, vds, current):

@@ -40,7 +40,7 @@ A test that belongs to a later part is marked as not built yet.
      - 40 dB needs vrep of 1.076 V or more at ss, -40 C, 3 uA, and at ff, 125 C, 0.1 uA vrep falls to 0.14 to 0.27 V, too low for an NMOS-pair follower.
      - Blocks ``dc_gain`` at ff/125 C or ``gm_flatness`` at ss/-40 C/1.2 V.
      - Sizing starts with the two-ended window check from the tables, which stops with a clear message when the window is empty. The follower form is chosen by simulation. A row that can't be met is recorded as out of reach after analysis and three recorded attempts.
-     - ``altogm window`` and ``altogm size`` report both ends of the check (doc/sizing.md). The window is empty, so the sizing does not stop but sizes by the plan's priority. ``make predict`` runs the schematic at both ends: vrep 1.053 V against the tool's 1.048 V at ss, -40 C, 3 uA, and 9.2 dB against 8.0 dB at ff, 125 C, 1 uA. The three recorded attempts come next in part 3. The vpos operating point at ss, -40 C, 1.2 V, 3 uA comes with part 4, the bias generator and gm_cell. The integrator bench at ff, 125 C, 1.2 V, 1 uA and the gm_sweep bench at ss, -40 C, 1.2 V, on the schematic and then extracted, come with part 5, benches and every spec row after extraction. Neither is built yet.
+     - ``altogm window`` and ``altogm size`` report both ends of the check (doc/sizing.md). The three recorded attempts are in doc/window.md, each run on the schematic at 27 conditions by ``make attempts``. The letter's structure reaches 9.6 dB, a replica-regulated vpos 35.5 dB, and the regulated structure with the P stacks' n-well biased forward at cold and reverse at hot 41.6 dB with -91.0 degrees, which is the chosen point. gm_flatness stays out of reach (best 40.6%, the chosen point 46.5%). The NMOS-pair follower is not used: with the regulated vpos the follower must take vrep from 0.40 to 1.19 V, so its input must reach both rails. The vpos operating point at ss, -40 C, 1.2 V, 3 uA with the designed follower, and the integrator and gm_sweep benches on the schematic and then extracted, come with parts 4 and 5.
    * - D5
      - With the input on the saturated devices, halving the load moved the phase from -89.6 to -90.2 degrees at tt/27 C and from -85.6 to -86.6 at ff/125 C, so the row never fails.
      - Blocks an acceptance item, not a binding row.

@@ -177,3 +177,17 @@ def test_stacks_phase_read_twice():
     # the integrator's phase less its finite-gain lead, against the held core's own phase at the same frequency
     for row in chosen_point():
         assert row["lead_core"] == pytest.approx(row["core_deg"], abs=0.1), row
+
+
+# COMMAND LINE
+
+@pytest.mark.parametrize("extra, message", [
+    (["--record", str(CASES / "first_cut.toml")], "missing key 'structure.name'"),
+    (["--corners", "tt,sf"], "unknown corner sf"),
+    (["--record", str(CASES / "garbled.toml")], "garbled design record"),
+])
+def test_cli_refuses_bad_input(tmp_path, capsys, extra, message):
+    from altogm import cli
+    assert cli.main(["attempt", "--out", str(tmp_path / "run")] + extra) == 2
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "run").exists()

@@ -7,9 +7,9 @@ The specification is locked in signoff/gm_cell.limits.toml. Everything not met y
 ## On a fresh machine
 
     make            # virtual environment in .venv, then the device tables, the design record, the netlist, the schematic and the layout under build/
-    make check      # the prediction check, pytest and the schematic check, then `signoff run signoff/gm_cell.toml`, then signoff/pending
+    make check      # the prediction check, the attempt bench, pytest and the schematic check, then `signoff run signoff/gm_cell.toml`, then signoff/pending
 
-`make tables` builds the device tables in build/tables (doc/devices.md), `make record` sizes the cells and renews the committed design/gm_cell.toml (doc/sizing.md), `make predict` compares the tool's gm, gain and vrep with ngspice at every corner and temperature, `make plots` draws them in build/plots for the core devices of the design record, `make netlist` renews the committed netlist/transconductor.spice from the record, `make schematic` renews the committed xschem/transconductor.sch and .sym, and `make layout` writes build/gds/transconductor.gds with a picture of it in build/plots/transconductor.png. `bash .ci/run` is what CI runs: it installs the system packages that a fresh machine lacks and runs both commands with an empty HOME. PDK_ROOT must name the folder that holds sky130A, and .ci/run stops with a message when it is not set.
+`make tables` builds the device tables in build/tables (doc/devices.md), `make record` sizes the cells and renews the committed design/gm_cell.toml (doc/sizing.md), `make predict` compares the tool's gm, gain and vrep with ngspice at every corner and temperature, `make attempt` runs the record's structure on the schematic at every corner, temperature and supply (build/attempt), `make attempts` sizes and runs the three structures of doc/window.md into build/window, `make plots` draws the tables' gm/ID curves in build/plots for the core devices of the design record, `make netlist` renews the committed netlist/transconductor.spice from the record, `make schematic` renews the committed xschem/transconductor.sch and .sym, and `make layout` writes build/gds/transconductor.gds with a picture of it in build/plots/transconductor.png. `bash .ci/run` is what CI runs: it installs the system packages that a fresh machine lacks and runs both commands with an empty HOME. PDK_ROOT must name the folder that holds sky130A, and .ci/run stops with a message when it is not set.
 
 ## Schematics
 
@@ -50,7 +50,7 @@ klayout.db is used after laygo2's GDS export, in altogm/layout/export.py, for tw
 
 The record's [transconductor] table may set p_well, the net of the bulks of MP1 and MP2. It is "vpos" when the key is absent, which is the design as drawn today, or "vnw" for a separate n-well bias of the P stack (forward body bias at cold, reverse at hot). Any other value stops altogm with a RecordError that names transconductor.p_well.
 
-With "vnw" the netlist's .subckt line and the symbol's pins are in, out, vbn, vbp, vpos, vnw and vss, and in the schematic each unit's P bulk bus leaves the vpos rail for a vnw label. In the layout the P stack's n+ ring and its n-well are on vnw, with its label on the met2 of the ring's left tap pad. The vpos track then stops at the outer columns, clear of both pads, and its pin spans the MP1 row's columns. The P sources stay on vpos. The ports of [[cell]] transconductor in signoff/gm_cell.toml must list vnw once the committed record uses it. With "vpos" every view is as it was before the option existed.
+With "vnw" the netlist's .subckt line and the symbol's pins are in, out, vbn, vbp, vpos, vnw and vss, and in the schematic each unit's P bulk bus leaves the vpos rail for a vnw label. In the layout the P stack's n+ ring and its n-well are on vnw, with its label on the met2 of the ring's left tap pad. The vpos track then stops at the outer columns, clear of both pads, and its pin spans the MP1 row's columns. The P sources stay on vpos. The committed record uses "vnw" (the body structure of doc/window.md), and the ports of [[cell]] transconductor in signoff/gm_cell.toml list it. With "vpos" every view is as it was before the option existed.
 
 ## Repository
 
@@ -62,5 +62,5 @@ With "vnw" the netlist's .subckt line and the symbol's pins are in, out, vbn, vb
 | xschem/ | generated schematics and symbols, committed and held to a rebuild by signoff |
 | signoff/ | gm_cell.toml, the locked limits and pending |
 | tests/ | pytest suites, with cases/ for our own inputs and faults/ for deliberate test bugs that signoff plants in a copy |
-| doc/ | design notes: devices.md, sizing.md, performance.md, design_review.rst and ci_time.md |
+| doc/ | design notes: devices.md, sizing.md, window.md, performance.md, design_review.rst and ci_time.md |
 | build/ | everything built, never committed |

@@ -11,11 +11,11 @@ There is one ngspice process for each corner (tt, ss and ff), and the three run 
 | device | nfet_01v8_lvt, pfet_01v8_lvt, W = 5 um |
 | L | 0.35, 0.5, 0.7, 1, 2, 4 and 8 um |
 | VDS | 0.05 (the triode device), 0.1, 0.2, 0.4 and 0.9 V |
-| VSB | 0, 0.1 and 0.2 V |
+| VSB | -0.5 to 0.6 V in 0.1 V steps, forward where negative |
 | VGS | -0.4 to 1.0 V in 10 mV steps, then to 1.8 V in 50 mV steps |
 | temperature | -40, 27 and 125 C |
 
-Each device, L and VDS is one instance, so a deck holds 70 instances. Each has the drain and source areas of one layout unit that shares each diffusion with its neighbour (ad = as = W x 0.17 um, pd = ps = W + 0.34 um). altogm/kit.py holds that geometry once, for the tables, the netlists and the layout, and tests/test_netlist.py holds the sweep deck's values to the netlist's at the same W. VGS and VSB are swept together in one nested DC sweep for each temperature and VGS range, and the device's own operating-point values (id, gm, gds, vth, cgg, cdd, cgso, cgdo, cgbo, capbd) are saved and written as binary raw files. The PMOS is biased at minus the NMOS voltages, and its table gives VGS from source to gate, so a positive VGS turns it on. The sweep starts at -0.4 V because the lvt PMOS at 125 C still carries more than 0.1 uA at VGS = 0 in the transconductor's sizes.
+Each device, L and VDS is one instance, so a deck holds 70 instances. Each has the drain and source areas of one layout unit that shares each diffusion with its neighbour (ad = as = W x 0.17 um, pd = ps = W + 0.34 um). altogm/kit.py holds that geometry once, for the tables, the netlists and the layout, and tests/test_netlist.py holds the sweep deck's values to the netlist's at the same W. VGS and VSB are swept together in one nested DC sweep for each temperature and VGS range, and the device's own operating-point values (id, gm, gds, vth, cgg, cdd, cdg, csg, cgso, cgdo, cgbo, capbd) are saved and written as binary raw files. The PMOS is biased at minus the NMOS voltages, and its table gives VGS from source to gate, so a positive VGS turns it on. The sweep starts at -0.4 V because the lvt PMOS at 125 C still carries more than 0.1 uA at VGS = 0 in the transconductor's sizes.
 
 ## Tables
 
@@ -29,6 +29,7 @@ There is one file for each device, corner and temperature, named like nfet_01v8_
 | n | id / (gm UT), the slope factor where the device is in weak inversion |
 | vt | the model's threshold voltage at that point (V) |
 | cgg, cdd | the small-signal gate and drain capacitance (F), BSIM4's charge terms with the overlap and junction capacitances |
+| cdg, csg | the drain's and the source's transcapacitance to the gate (F), magnitudes of BSIM4's charge terms with the gate-drain and gate-source overlaps |
 | n_wi | the least n of the curve at VGS up to VT, its deep weak-inversion value |
 | ispec_sq | the specific current per square, Is / (W/L) |
 
@@ -79,7 +80,7 @@ gm/ID agrees within 0.1% at every point (the file has each pair). At the tt poin
 | nfet_01v8_lvt | 1.3488 | 1.3487 | 1.673e-08 | 1.673e-08 | 1.964e-14 | 1.964e-14 | 3.163e-15 | 3.163e-15 |
 | pfet_01v8_lvt | 1.4853 | 1.4861 | 1.195e-09 | 1.196e-09 | 1.037e-14 | 1.037e-14 | 1.792e-15 | 1.792e-15 |
 
-All lie well inside the tests' limits. The capacitance check found that BSIM4's own cgg leaves out the overlap capacitances, 13% of the NMOS gate's total here, so the tables add them. At the current that the table's ispec_sq gives for an inversion coefficient of 2, the same run finds gm n_wi UT / id = 0.4991 for the NMOS and 0.4996 for the PMOS, against 0.5, where a factor of 2 in the specific current would give 0.62 or 0.39. tests/test_plots.py checks the gm/ID figures of the next section the same way, from a fine sweep of each core device at its own size, and holds the plotted curves to the table columns they draw.
+All lie well inside the tests' limits. cdg and csg are not compared with a second run here. The stack phase that the sizing builds from them is compared with the attempt bench instead (doc/window.md), within 1 degree for three sizings. The VSB axis reaches forward bias for the n-well law of the body structure, and the sweeps of the second run cover 0 and 0.2 V only. The capacitance check found that BSIM4's own cgg leaves out the overlap capacitances, 13% of the NMOS gate's total here, so the tables add them. At the current that the table's ispec_sq gives for an inversion coefficient of 2, the same run finds gm n_wi UT / id = 0.4991 for the NMOS and 0.4996 for the PMOS, against 0.5, where a factor of 2 in the specific current would give 0.62 or 0.39. tests/test_plots.py checks the gm/ID figures of the next section the same way, from a fine sweep of each core device at its own size, and holds the plotted curves to the table columns they draw.
 
 ## The fall of gm/ID with current
 

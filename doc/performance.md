@@ -39,3 +39,8 @@ These changes brought the build to this point:
 - VDS as instances and VGS and VSB as nested sweeps, six DC analyses in all (two VGS ranges at each temperature), where stepping VDS and VSB with `alter` had needed 45;
 - the kit's own ngspice settings (ngbehavior=hsa, ng_nomodcheck), under which the mismatch deck fell from 38.03 G to 23.6 G instructions;
 - the corners' post-processing in processes rather than threads, and one format call for a whole table in place of numpy's savetxt (about 0.17 s down to 0.14 s a table, in one profile).
+
+## The wider VSB axis
+
+At 3cb2bbf the VSB axis grew from three values to twelve (-0.5 to 0.6 V), for the n-well law of the body structure (doc/window.md). One `make tables` on all eight cores then took 9.73 s for the sweeps and 4.63 s for the mismatch step, against a floor of 3.21 s, 3.03 and 1.44 times the floor. The sweeps' share of the goal is lost with it, and design:tables says so on signoff/pending.
+

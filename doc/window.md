@@ -1,0 +1,134 @@
+# The design window
+
+The review's schematic map found no sizing of the letter's core that holds the headroom at ss, -40 C, 1.2 V, 3 uA, 40 dB of DC gain at ff, 125 C and a gm/Ibias spread of 15% at once (design_review.rst, D4 revisited). We made three attempts at closing that window, each a change of structure and not a resizing alone. Each was sized by `altogm size --structure NAME` and then checked on the schematic by `altogm attempt` at tt, ss and ff, -40, 27 and 125 C, 1.2, 1.5 and 1.8 V, with nine values of Ibias from 0.1 to 3 uA. `make attempts` runs all three into build/window/, with a plot of gm/Ibias at every condition in build/window/NAME.png.
+
+Every figure in this note is from `make attempts` at 3cb2bbf on 2026-12-23, and the chosen point's from `make attempt` and `make predict` at the same commit. The design record, the netlist, the schematic and the transconductor layout are built from the chosen point, the body-biased structure of attempt 3.
+
+## The attempt bench
+
+The bench holds the transconductor's netlist as the record builds it and, around it, the parts of the bias generator that set its room under vdd:
+
+| part | in the bench |
+|---|---|
+| MP8 and MP9 | the kit's devices at the record's size, MP8 fed Ibias/8 by an ideal sink (MN9 and its cascode are not designed) |
+| replica | MN3, MN4, MP3 and MP4, one unit of each core device, its n-well as the structure puts it |
+| reference diode (attempts 2 and 3) | MN11 and MN12, one unit of MN1 and MN2, fed by MP9 |
+| MP10 (attempts 2 and 3) | the kit's device, its gate driven by an ideal amplifier (gain 1000, output held between vss and vdd) that sets the replica's vm to the reference's |
+| MP7 | the kit's device, its gate driven by an ideal amplifier that sets vpos to vrep, held between the structure's floor (0.15 V for the letter, vss otherwise) and vdd |
+| bias filters, n-well driver | ideal buffers: vbn = vbp = vm, vnw = vrep less the record's forward bias |
+| loads | one core on MP7 driven at its input with its output held at vm, one driven at its output, and the integrator (2 pF to ground, held at vm through 1 GH) on an ideal copy of vpos |
+
+vpos is ideal for AC, so the vpos part of the phase is the record's budget of +1 degree, which the vpos capacitor is sized to give. The bench counts a condition as working when, at Ibias 3 uA, the replica carries at least 98% of its share and vpos lies within 5 mV of vrep. The supply current is the simulated current from vdd plus the budgets of the parts that are not designed (the follower's tail, the replica loop's amplifier and the n-well driver). The supply drift is the unity-gain frequency's spread over the three supplies at Ibias 1 uA. It covers MP9 and the core only, since MN9, the follower and the loops are ideal, and the plan's 0.5% for MN9 and 1% for the follower come on top of it. The stacks' part of the phase is read twice, as the integrator's error less atan(1/A0) and as the phase of the held core's current at the same frequency, and the two agree within 0.1 degree at all 27 conditions (tests/test_attempt.py).
+
+## The sizing's priority
+
+The search evaluates 735 candidates of each stack at all nine corners and temperatures (and, in attempt 3, under nine n-well laws) and picks by the plan's priority. First the block must work at every corner up to Ibias 3 uA, then dc_gain, then gm_flatness. We place phase_at_ugf beside dc_gain, because both set the filter's Q and frequency tuning corrects neither, and offset_3sigma ahead of gm_flatness, because the tuning loop absorbs a gm/Ibias that is not flat but nothing absorbs an offset. Each row is taken at its target with the tool's margin where some sizing reaches it (phase within 2 degrees, offset 8 mV, spread 13%), else at its limit, else at the best figure within a tie band. The search also leaves out N triode devices whose fitted gate and body couplings differ by more than 20% (n/n_body over 1.2) at any corner. At 1.36 (MN1 of 4/4 um at ss, -40 C) the law put the triode device's conductance 62% above ngspice and the transconductor's gm 28% above it.
+
+## Attempt 1: the letter's structure
+
+MP9 (two units of 80/8 um) feeds the replica from vdd, and MP7 (5/1 um) follows vrep with its gate driven down to 0.15 V. The room under vrep is MP9's, 0.148 V, at which its current falls 5% short.
+
+| figure | tool | schematic | worst at (schematic) |
+|---|---|---|---|
+| vrep at 3 uA, and the room under vdd | 1.052 V + 0.148 V of room, 0 mV to spare | 1.055 V; 149 mV of room, where MP9 gives the replica 3.9% too little | ss, 1.2 V, -40 C: fails |
+| works | | 26 of 27 conditions | fails at ss, 1.2 V, -40 C |
+| dc_gain | 7.0 dB | 9.6 dB | ff, 1.2 V, 125 C |
+| gm_flatness | 33.0% | 192% | ff, 1.8 V, 125 C |
+| P share of gm | 0.54 | 0.54 | ss, 1.8 V, 125 C |
+| supply_current | 1.75 uA | 1.94 uA (1.57 simulated) | ff, 1.8 V, 125 C |
+| phase_at_ugf | -109 deg | -109.0 deg: finite gain +2.16, stacks -22.16, vpos +1.00 | ff, 1.8 V, -40 C |
+| ugf_supply_drift | 6.03% | 4.98% from MP9 and the core | ss, -40 C |
+| offset_3sigma | 10.9 mV | not simulated | |
+
+Sized MN1 64/2, MN2 64/4, MP1 32/0.35 and MP2 8/0.5 um, four units each. With 0.148 V taken by MP9, only 4534 of 540225 sizings hold the headroom, and the best of them reaches 7.5 dB. At ff, 125 C the lvt pfet's threshold is near zero, so the P composite diode collapses to 54 mV and its saturated device is in triode. The N-weighted sizings are in the search, but they collapse the P stack further, so the priority settles at a P share of 0.54. The schematic shows two faults of the plan's bias generator as well. At ss, -40 C, 1.2 V, 3 uA MP9 runs out of room. At ff, 125 C, Ibias 0.1 uA an 80/8 um pfet passes more than MP8's 12.5 nA at VSG = 0, so MP8's diode falls into triode and MP9 gives the replica 2.6 times its share, which is the 192% spread. The long input devices (MN2 of 4 um) lag by 22 degrees at f_u.
+
+## Attempt 2: a replica-regulated vpos
+
+No mirror device sits between vdd and vrep. MP9 (now two units of 4/8 um) feeds a reference composite diode, MN11 and MN12, and a loop drives the replica's pass device MP10 (1.25/1 um) until the replica's vm equals the reference's. MP7 (5/1 um) and MP10 are driven to their full gate drive, so each needs only 15 mV at ss, -40 C, 3 uA. MP9 has 0.6 V or more of room under the reference's vm, which lets its unit shrink to 4/8 um and keeps MP8's VSG at 0.13 V at ff, 125 C, 0.1 uA. The replica's own branch through MP10 adds Ibias/4 to the supply, which the follower's tail pays for by going from 3/8 to 2/8 of Ibias, since the vpos capacitor and not the follower's current sets |Z_vpos| at f_u (R3).
+
+| figure | tool | schematic | worst at (schematic) |
+|---|---|---|---|
+| vrep at 3 uA, and the room under vdd | 1.183 V + 0.015 V of room, 2 mV to spare | 1.179 V; 25 mV of room, the replica 1.3% short, MP7's gate at 0.211 V and MP10's at 0.195 V | ss, 1.2 V, -40 C |
+| works | | 27 of 27 conditions | |
+| dc_gain | 32.1 dB | 35.5 dB | ff, 1.2 V, 125 C |
+| gm_flatness | 33.2% | 40.6% | ff, 1.8 V, 125 C |
+| P share of gm | | 0.54 | ss, 1.8 V, -40 C |
+| supply_current | 1.94 uA | 2.08 uA (1.77 simulated) | ff, 1.8 V, 125 C |
+| phase_at_ugf | -114 deg | -113.2 deg: finite gain +0.95, stacks -25.17, vpos +1.00 | ff, 1.8 V, 125 C |
+| ugf_supply_drift | 3.35% | 4.08% from MP9 and the core | ss, -40 C |
+| offset_3sigma | 5.48 mV | not simulated | |
+
+Sized MN1 64/2, MN2 64/4, MP1 64/0.35 and MP2 16/4 um. The room under vrep falls from 148 to 15 mV, and the sizings that hold the headroom grow from 4534 to 41874. The P stack at ff, 125 C now has 0.18 V, and the gain there rises from 7 to 32 dB (35.5 dB on the schematic), still short of 40 dB. The priority again takes the greatest gain, with long input devices whose drain charge makes the stacks lag by 25 degrees. Within 3 degrees of phase the best gain is 28 dB. The cost is at the other end of the range. The follower must now take vrep from 0.20 V (ff, 125 C, 0.1 uA) to 1.18 V (ss, -40 C, 3 uA), within 20 mV of vdd, so its input stage must reach both rails. Its output must pull MP7's gate to 0.21 V at ss, -40 C and hold it within 70 mV of vdd at ff, 125 C, 0.1 uA. There MP7 off leaks 30.6 nA at 1.2 V and 36.7 nA at 1.8 V, and MP10 17.6 to 20.6 nA, against the core's 110 to 116 nA. That is 28 to 32% of the least core current, inside the 50% that MP7 may take.
+
+## Attempt 3: forward body bias of the P stacks at cold
+
+The structure of attempt 2, with the n-wells of the core's P stack and of the replica's MP3 and MP4 on a new net, vnw, held below vrep by a bias that falls with temperature. Forward bias at -40 C lowers the pfet's threshold where the headroom is tight, and reverse bias at 125 C raises it where the P diode collapses. The search tries forward bias of 0.3, 0.4 and 0.5 V at -40 C against reverse bias of 0.2, 0.4 and 0.6 V at 125 C, with the straight line between them at 27 C on the tables' 0.1 V step, and fits each device's law at its own well bias. It chose 0.5 V forward at -40 C, 0.2 V forward at 27 C and 0.2 V reverse at 125 C.
+
+| figure | tool | schematic | worst at (schematic) |
+|---|---|---|---|
+| vrep at 3 uA, and the room under vdd | 1.179 V + 0.015 V of room, 6 mV to spare | 1.188 V; 16 mV of room, the replica 1.5% short, MP7's gate at 0.105 V and MP10's at 0.066 V | ss, 1.2 V, -40 C |
+| works | | 27 of 27 conditions | |
+| dc_gain | 40.5 dB | 41.6 dB | ff, 1.2 V, 125 C |
+| gm_flatness | 44.9% | 46.5% | ff, 1.8 V, 27 C |
+| P share of gm | | 0.10 | ff, 1.8 V, 125 C |
+| supply_current | 1.97 uA | 2.11 uA (1.76 simulated) | ff, 1.8 V, 125 C |
+| phase_at_ugf | -91.3 deg | -91.0 deg: finite gain +0.47, stacks -2.47, vpos +1.00 | ff, 1.8 V, 125 C |
+| ugf_supply_drift | 3.35% | 3.33% from MP9 and the core | ss, -40 C |
+| offset_3sigma | 7.72 mV | not simulated | |
+
+| temperature | forward bias | greatest well current |
+|---|---|---|
+| -40 C | +0.5 V | 22.7 pA out of the wells (ff, 1.8 V) |
+| 27 C | +0.2 V | 5.6 pA out of the wells (ff, 1.2 V) |
+| 125 C | -0.2 V | 102 pA into the wells (ss, 1.8 V), the reverse leakage |
+
+Sized MN1 32/0.35, MN2 4/4, MP1 8/4 and MP2 64/4 um. The well bias takes the P stack's spread over the corners in from both ends. At 125 C the reverse bias gives the P stack 0.29 V at ff, 1 uA. At -40 C the forward bias keeps vrep at 1.179 V at ss, 3 uA with stacks that a plain well would put above vdd. The sizings that hold the headroom grow to 944619 of 4862025, and 40 dB is reached with the phase inside 2 degrees. That frees the priority to weight gm toward the N stack (P share 0.10) with short, narrow input devices whose charge lags only 2.5 degrees. gm_flatness is what is left. With 40 dB and the phase inside 3 degrees the tool's least spread is 30.8%, and the chosen sizing's is 46.5% on the schematic, because the narrow input device MN2 sits in moderate inversion at 3 uA. With the headroom alone the tool finds sizings down to 9.1%, but none of them with the gain.
+
+The other lever of this attempt, a negative conductance at out tuned from a replica as the VHF letter tunes its transconductor's output resistance ("CMOS VHF transconductance-C lowpass filter", section Q tuning), was not tried. It acts on the gain, which the body bias already meets, and does nothing for the fall of gm/ID with current, which is what holds the spread. It would also add a tuning loop and a gain that depends on the mismatch between the cancelling conductance and the output conductance.
+
+## The chosen point
+
+The design record is attempt 3, written by `make record` (`altogm size --structure body`). On the schematic every binding row that the bench can show holds but one:
+
+| row | chosen point | limit | |
+|---|---|---|---|
+| supply_current | 2.11 uA, of which 0.34 uA are budgets | 2.2 uA | met on the schematic with budgets |
+| dc_gain | 41.6 dB | 40 dB | met on the schematic |
+| phase_at_ugf | -91.0 deg, with the vpos capacitor's +1.00 | -93 to -87 deg | met on the schematic, layout not counted |
+| ugf_supply_drift | 3.33% from MP9 and the core, 4.83% with the budgets of MN9 and the follower | 5% | met with 0.17% to spare |
+| offset_3sigma | 7.72 mV predicted | 10 mV | not simulated |
+| gm_flatness | 46.5% | 15% | out of reach |
+
+bias_settle and vpos_step wait for the bias generator. The chosen point changes the transconductor by one port, vnw, which carries the bulks of MP1 and MP2 and the P stack's n-well and guard ring (README, P well). It changes the bias generator in these parts, which its design step takes up:
+
+- MP9 feeds the reference composite diode MN11/MN12 (one unit of MN1 and MN2) at Ibias/4 in place of the replica, and MP8 and MP9 are units of 4/8 um in place of 80/8 um.
+- The replica is fed by the pass device MP10 (1.25/1 um), whose gate an amplifier drives to set the replica's vm to the reference's. The amplifier has a budget of Ibias/16.
+- MP7's driver must pull its gate to vss (0.105 V at ss, -40 C, 1.2 V, 3 uA) and hold it within 80 mV of vdd at ff, 125 C, 0.1 uA, and the follower's input must cover vrep from 0.40 to 1.19 V.
+- The follower's tail MN8 goes from three units to two (Ibias/4).
+- An n-well driver holds vnw at vrep less 0.5, 0.2 and -0.2 V at -40, 27 and 125 C, for the core and the replica alike, with a budget of Ibias/32. It passes 23 pA at most.
+
+MP9 still moves the unity-gain frequency by 3.3% over the supply range at ss, -40 C. Its budget in the plan is 3%, and the regulated structure leaves it 0.6 V of room for a cascode, which the bias generator step can use.
+
+## Out of reach: gm_flatness
+
+No attempt meets gm_flatness together with the rows of higher priority. On the schematic the best figure is attempt 2's 40.6% at ff, 1.8 V, 125 C, and the chosen point has 46.5% at ff, 1.8 V, 27 C. The three records in the form of signoff's out_of_reach key, which `signoff validate` reads on a copy of the locked table:
+
+    out_of_reach = [
+      "attempt 1, letter (make attempts at 3cb2bbf): 192% at ff, 1.8 V, 125 C; MP8's 80/8 um diode in triode at 0.1 uA; 9.6 dB, -109.0 deg",
+      "attempt 2, replica-regulated vpos (make attempts at 3cb2bbf): 40.6% at ff, 1.8 V, 125 C, with 35.5 dB and -113.2 deg",
+      "attempt 3, P-well body bias (make attempts at 3cb2bbf): 46.5% at ff, 1.8 V, 27 C, with 41.6 dB and -91.0 deg",
+    ]
+
+dc_gain and phase_at_ugf, which attempts 1 and 2 miss, are met by attempt 3. gm_flatness stays on signoff/pending with its best figure.
+
+## The tool against the schematic
+
+| figure | attempt 1 | attempt 2 | attempt 3 |
+|---|---|---|---|
+| vrep at ss, -40 C, 3 uA | 1.052 against 1.055 V | 1.183 against 1.179 V | 1.179 against 1.188 V |
+| DC gain | 7.0 against 9.6 dB | 32.1 against 35.5 dB | 40.5 against 41.6 dB |
+| phase error | -19 against -19.0 deg | -24 against -23.2 deg | -1.3 against -1.0 deg |
+| spread | 33.0 against 192% | 33.2 against 40.6% | 44.9 against 46.5% |
+| MP9's share of the drift | 4.5 against 4.98% | 1.85 against 4.08% | 1.85 against 3.33% |
+
+The tool's gain lies below the schematic's, so it carries no margin. Its spread misses attempt 1's mirror fault, which it does not model, and falls up to 7 points short elsewhere. Its MP9 drift, read from the tables with the Early effect taken straight beyond VDS 0.9 V, falls short by about half. The stacks' phase counts each saturated device's drain and source charge, from the tables' cdg and csg columns, and the table above shows it within 1 degree of the bench for all three attempts. The earlier count of the middle node's drain capacitance alone had given attempt 1's stacks a small lead where the bench shows 22 degrees of lag.
