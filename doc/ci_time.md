@@ -10,9 +10,13 @@ CI must end within 60 minutes on two cores. We time `make check` pinned to two c
 | clean clone of bc65ed1, 2026-12-23 | 40.5 s | 113.3 s | 4 | 12 |
 | clean clone of e068215, 2026-12-23 | 54.1 s | 117.6 s | 4 (6 model loads) | 12 |
 | clean clone of 10d9314, 2026-12-23 | 96.6 s | 172.9 s | 10 (12 model loads) | 12 |
+| clean clone of 00fa98e, 2026-12-23 | 205.6 s | 356.0 s | 19 (21 model loads) | 12 |
 
 At bc65ed1 pytest took 36 s, most of it in the four ngspice runs of tests/test_devices.py and tests/test_plots.py (the second simulation of the tables, the second simulation of the gm/ID fall, and two builds under a fake ngspice that runs the real one), and `signoff run` about 6 s (DRC 4 s, LVS and extraction 1 s each). `make` builds the device tables in six ngspice runs and times six bare model loads for the floor of doc/performance.md. No bench exists yet, so signoff started no ngspice run. The whole of .ci/run includes the virtual environment and the pip installs with an empty HOME, so nothing came from a cache, and it was pinned to the same two cores.
 
 At e068215 pytest took 50 s. The second simulation of the tables now loads the tt, ss and ff libraries in one ngspice process, so make check's four processes load the models six times. `make check` was timed on its own after the whole .ci/run, in the same clone.
 
 At 10d9314 `make` also sizes the cells (about 18 s) and `make check` runs the prediction bench, one ngspice process for each corner, before pytest. signoff's fault slope_factor_one runs the same bench again in a patched copy, which took 20 s. pytest took 64 s.
+
+At 00fa98e `make` sizes the body structure, nine n-well laws over 735 candidates of each stack, and the tables sweep twelve values of VSB. `make check` adds the attempt bench, one ngspice process for each corner and supply (nine), before pytest. pytest took 109 s within the whole .ci/run. `make check` was timed on its own after the whole .ci/run, in the same clone.
+
