@@ -34,13 +34,13 @@ MP9 (two units of 80/8 um) feeds the replica from vdd, and MP7 (5/1 um) follows 
 | works | | 26 of 27 conditions | fails at ss, 1.2 V, -40 C |
 | dc_gain | 7.0 dB | 9.6 dB | ff, 1.2 V, 125 C |
 | gm_flatness | 33.0% | 192% | ff, 1.8 V, 125 C |
-| P share of gm | 0.54 | 0.54 | ss, 1.8 V, 125 C |
+| P share of gm | 0.53 | 0.54 | ss, 1.8 V, 125 C |
 | supply_current | 1.75 uA | 1.94 uA (1.57 simulated) | ff, 1.8 V, 125 C |
 | phase_at_ugf | -109 deg | -109.0 deg: finite gain +2.16, stacks -22.16, vpos +1.00 | ff, 1.8 V, -40 C |
 | ugf_supply_drift | 6.03% | 4.98% from MP9 and the core | ss, -40 C |
 | offset_3sigma | 10.9 mV | not simulated | |
 
-Sized MN1 64/2, MN2 64/4, MP1 32/0.35 and MP2 8/0.5 um, four units each. With 0.148 V taken by MP9, only 4534 of 540225 sizings hold the headroom, and the best of them reaches 7.5 dB. At ff, 125 C the lvt pfet's threshold is near zero, so the P composite diode collapses to 54 mV and its saturated device is in triode. The N-weighted sizings are in the search, but they collapse the P stack further, so the priority settles at a P share of 0.54. The schematic shows two faults of the plan's bias generator as well. At ss, -40 C, 1.2 V, 3 uA MP9 runs out of room. At ff, 125 C, Ibias 0.1 uA an 80/8 um pfet passes more than MP8's 12.5 nA at VSG = 0, so MP8's diode falls into triode and MP9 gives the replica 2.6 times its share, which is the 192% spread. The long input devices (MN2 of 4 um) lag by 22 degrees at f_u.
+Sized MN1 64/2, MN2 64/4, MP1 32/0.35 and MP2 8/0.5 um, four units each. With 0.148 V taken by MP9, only 4534 of 540225 sizings hold the headroom, and the best of them reaches 7.5 dB. At ff, 125 C the lvt pfet's threshold is near zero, so the P composite diode collapses to 54 mV and its saturated device is in triode. The N-weighted sizings are in the search, but they collapse the P stack further, so the priority settles at a P share of 0.53 (0.54 on the schematic). The schematic shows two faults of the plan's bias generator as well. At ss, -40 C, 1.2 V, 3 uA MP9 runs out of room. At ff, 125 C, Ibias 0.1 uA an 80/8 um pfet passes more than MP8's 12.5 nA at VSG = 0, so MP8's diode falls into triode and MP9 gives the replica 2.6 times its share, which is the 192% spread. The long input devices (MN2 of 4 um) lag by 22 degrees at f_u.
 
 ## Attempt 2: a replica-regulated vpos
 
@@ -52,7 +52,7 @@ No mirror device sits between vdd and vrep. MP9 (now two units of 4/8 um) feeds 
 | works | | 27 of 27 conditions | |
 | dc_gain | 32.1 dB | 35.5 dB | ff, 1.2 V, 125 C |
 | gm_flatness | 33.2% | 40.6% | ff, 1.8 V, 125 C |
-| P share of gm | | 0.54 | ss, 1.8 V, -40 C |
+| P share of gm | 0.53 | 0.54 | ss, 1.8 V, -40 C |
 | supply_current | 1.94 uA | 2.08 uA (1.77 simulated) | ff, 1.8 V, 125 C |
 | phase_at_ugf | -114 deg | -113.2 deg: finite gain +0.95, stacks -25.17, vpos +1.00 | ff, 1.8 V, 125 C |
 | ugf_supply_drift | 3.35% | 4.08% from MP9 and the core | ss, -40 C |
@@ -70,7 +70,7 @@ The structure of attempt 2, with the n-wells of the core's P stack and of the re
 | works | | 27 of 27 conditions | |
 | dc_gain | 40.5 dB | 41.6 dB | ff, 1.2 V, 125 C |
 | gm_flatness | 44.9% | 46.5% | ff, 1.8 V, 27 C |
-| P share of gm | | 0.10 | ff, 1.8 V, 125 C |
+| P share of gm | 0.10 | 0.10 | ff, 1.8 V, 125 C |
 | supply_current | 1.97 uA | 2.11 uA (1.76 simulated) | ff, 1.8 V, 125 C |
 | phase_at_ugf | -91.3 deg | -91.0 deg: finite gain +0.47, stacks -2.47, vpos +1.00 | ff, 1.8 V, 125 C |
 | ugf_supply_drift | 3.35% | 3.33% from MP9 and the core | ss, -40 C |
