@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from altogm import devices, kit, netlists, sizing
-from altogm.prediction import IBIAS, _device
+from altogm.prediction import IBIAS, _device, driven_cores, read_echoes, replica_lines
 
 SUPPLIES = (1.2, 1.5, 1.8)      # V
 HOLD_GAIN = 1000                # of the ideal drivers standing in for the follower and the replica loop
@@ -55,7 +55,7 @@ def bias_of(record):
         raise AttemptError(f"{path}: structure.name '{name}' is not one of {', '.join(sizing.STRUCTURES)}")
     well = (0.0,) * len(devices.TEMPERATURES)
     if name == "body":
-        keys = [f"forward_{'m' if t < 0 else ''}{abs(t)}c_v" for t in devices.TEMPERATURES]
+        keys = [f"forward_{sizing.temperature_key(t)}_v" for t in devices.TEMPERATURES]
         well = tuple(float(field("structure", key)) for key in keys)
     structure = sizing.Structure(name, well)
     mp10 = float(field("bias_generator", "MP10", "w")) if structure.regulated else 0.0
@@ -73,11 +73,8 @@ def bench_deck(record, bias, corner, vdd, library, ibias=IBIAS, temperatures=dev
     """One deck for one corner and supply: the bias chain of the structure with ideal drivers, the core, a copy
     driven at its output, and the integrator at Ibias 1 uA."""
     structure = bias.structure
-    share = sizing.REPLICA_SHARE
-    mn1, mn2, mp1, mp2 = (record[name] for name in ("MN1", "MN2", "MP1", "MP2"))
+    mn1, mn2 = record["MN1"], record["MN2"]
     mirror_model, mirror_w, mirror_l = structure.mirror
-    well = "vnw" if structure.p_well == "vnw" else "vrep"
-    core_well = "vnw" if structure.p_well == "vnw" else None
     feed = "vmref" if structure.regulated else "vrep"
     mp8_share = sizing.MIRROR_UNITS["MN9"] / sizing.MIRROR_UNITS["MN7"]
     lines = [
@@ -89,14 +86,9 @@ def bench_deck(record, bias, corner, vdd, library, ibias=IBIAS, temperatures=dev
         # mirror: MP8 takes its share of Ibias from an ideal sink, MP9 feeds the replica or the reference
         f"i8 g8 0 dc {ibias[0] * mp8_share:.6g}",
         *_units("MP8", mirror_model, "g8", "g8", "vdd", "vdd", mirror_w, mirror_l, sizing.MIRROR_UNITS["MP8"]),
-        *_units("MP9", mirror_model, "f9", "g8", "vdd", "vdd", mirror_w, mirror_l, structure.mp9_units),
+        *_units("MP9", mirror_model, "f9", "g8", "vdd", "vdd", mirror_w, mirror_l, sizing.MIRROR_UNITS["MP9"]),
         f"v9 f9 {feed} 0",
-        # replica, its current read at its foot
-        _device("MN3", mn1.model, "xn", "vm", "rb", "0", mn1.w, mn1.l),
-        _device("MN4", mn2.model, "vm", "vm", "xn", "0", mn2.w, mn2.l),
-        _device("MP4", mp2.model, "vm", "vm", "xp", well, mp2.w, mp2.l),
-        _device("MP3", mp1.model, "xp", "vm", "vrep", well, mp1.w, mp1.l),
-        "vrb rb 0 0",
+        *replica_lines(record, structure.p_well),
     ]
     if structure.regulated:
         lines += [
@@ -105,8 +97,6 @@ def bench_deck(record, bias, corner, vdd, library, ibias=IBIAS, temperatures=dev
             _device("MP10", "pfet_01v8_lvt", "vrep", "g10", "vdd", "vdd", bias.mp10_w, sizing.PASS_L),
             f"bg10 g10 0 v = max(0, min(v(vdd), 0.6 + {HOLD_GAIN} * (v(vm) - v(vmref))))",
         ]
-    if structure.p_well == "vnw":
-        lines += ["evnw vnwx 0 vrep 0 1", "vfw vnwx vnw dc 0"]
     lines += [
         # follower: MP7 with an ideal driver that reaches the structure's floor
         _device("MP7", "pfet_01v8_lvt", "d7", "g7", "vdd", "vdd", bias.mp7_w, sizing.FOLLOWER_L),
@@ -116,25 +106,18 @@ def bench_deck(record, bias, corner, vdd, library, ibias=IBIAS, temperatures=dev
         "eleak lk 0 vrep 0 1",
         _device("ML7", "pfet_01v8_lvt", "lk7", "vdd", "vdd", "vdd", bias.mp7_w, sizing.FOLLOWER_L),
         "vl7 lk7 lk 0",
-        # ideal bias filters, and ideal copies of vpos for the cores that are not the follower's load
-        "evbn vbn 0 vm 0 1", "evbp vbp 0 vm 0 1", "evpos2 vpos2 0 vpos 0 1", "evpos3 vpos3 0 vpos 0 1",
+        # ideal copies of vpos for the cores that are not the follower's load
+        "evpos2 vpos2 0 vpos 0 1", "evpos3 vpos3 0 vpos 0 1",
     ]
     if structure.regulated:
         lines += [_device("ML10", "pfet_01v8_lvt", "lk10", "vdd", "vdd", "vdd", bias.mp10_w, sizing.PASS_L),
                   "vl10 lk10 lk 0"]
-    port = lambda vpos: f"{vpos} {core_well}" if core_well else vpos
     lines += [
-        # core on the follower, driven at its input with its output held at vm
-        "ein1 in1d 0 vm 0 1", "vin in1 in1d dc 0 ac 1",
-        "eout1 out1d 0 vm 0 1", "vout out1 out1d dc 0 ac 0",
-        f"x1 in1 out1 vbn vbp {port('vpos')} s1 transconductor", "vs1 s1 0 0",
-        # core driven at its output
-        "ein2 in2 0 vm 0 1",
-        "eout2 out2d 0 vm 0 1", "vout2 out2 out2d dc 0 ac 1",
-        f"x2 in2 out2 vbn vbp {port('vpos2')} 0 transconductor",
+        # the core on the follower is the one driven at its input
+        *driven_cores(structure.p_well, "vpos", "vpos2"),
         # integrator: 2 pF, its DC level held at vm through a large inductor
         "ein3 in3d 0 vm 0 1", "vin3 in3 in3d dc 0 ac 1",
-        f"x3 in3 out3 vbn vbp {port('vpos3')} 0 transconductor",
+        f"x3 in3 out3 vbn vbp {'vpos3 vnw' if structure.p_well == 'vnw' else 'vpos3'} 0 transconductor",
         f"cload out3 0 {sizing.LOAD_F}",
         "em3 m3 0 vm 0 1", f"lhold out3 m3 {INDUCTOR_H}",
         ".control", "set num_threads=1", "set noaskquit",
@@ -185,26 +168,7 @@ KINDS = {"op": OP_FIELDS, "ac": AC_FIELDS, "integrator": INTEGRATOR_FIELDS}
 
 def parse_log(text, corner, vdd, ibias=IBIAS, temperatures=devices.TEMPERATURES):
     """Figures of every bench point from an ngspice log; a missing, doubled or garbled point raises."""
-    found = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if len(fields) < 2 or fields[0] != "altogm" or fields[1] not in KINDS:
-            continue
-        kind = fields[1]
-        names = KINDS[kind]
-        if len(fields) != 6 + len(names):
-            raise AttemptError(f"line {number}: {len(fields) - 6} figures where {len(names)} were printed: {line!r}")
-        try:
-            key = (fields[2], float(fields[3]), int(fields[4]), float(fields[5]))
-            values = [float(value) for value in fields[6:]]
-        except ValueError:
-            raise AttemptError(f"line {number}: unparsed figure in {line!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise AttemptError(f"line {number}: a figure is not finite: {line!r}")
-        point = found.setdefault(key, {})
-        if kind in point:
-            raise AttemptError(f"line {number}: point {key} printed twice")
-        point[kind] = dict(zip(names, values))
+    found = read_echoes(text, KINDS, (str, float, int, float), AttemptError)
     points = {}
     for temperature in temperatures:
         for current in ibias:

@@ -29,14 +29,41 @@ def _device(name, model, drain, gate, source, bulk, w, l):
             f"{kit.diffusion_text(w)}")
 
 
+def replica_lines(record, well):
+    """The replica: one unit of each core device from vrep to vss, its current read at its foot by vrb, and, where
+    the structure has one, the n-well vnw below vrep by the forward bias that vfw is altered to."""
+    mn1, mn2, mp1, mp2 = (record[name] for name in ("MN1", "MN2", "MP1", "MP2"))
+    bulk = "vnw" if well == "vnw" else "vrep"
+    return [
+        _device("MN3", mn1.model, "xn", "vm", "rb", "0", mn1.w, mn1.l),
+        _device("MN4", mn2.model, "vm", "vm", "xn", "0", mn2.w, mn2.l),
+        _device("MP4", mp2.model, "vm", "vm", "xp", bulk, mp2.w, mp2.l),
+        _device("MP3", mp1.model, "xp", "vm", "vrep", bulk, mp1.w, mp1.l),
+        "vrb rb 0 0",
+        *(["evnw vnwx 0 vrep 0 1", "vfw vnwx vnw dc 0"] if well == "vnw" else []),
+    ]
+
+
+def driven_cores(well, vpos_input, vpos_output):
+    """Ideal bias filters, one core driven at its input with its output held at vm (vout, the N stack read at vs1),
+    and one driven at its output (vout2)."""
+    ports = lambda vpos: f"{vpos} vnw" if well == "vnw" else vpos
+    return [
+        "evbn vbn 0 vm 0 1", "evbp vbp 0 vm 0 1",
+        "ein1 in1d 0 vm 0 1", "vin in1 in1d dc 0 ac 1",
+        "eout1 out1d 0 vm 0 1", "vout out1 out1d dc 0 ac 0",
+        f"x1 in1 out1 vbn vbp {ports(vpos_input)} s1 transconductor", "vs1 s1 0 0",
+        "ein2 in2 0 vm 0 1",
+        "eout2 out2d 0 vm 0 1", "vout2 out2 out2d dc 0 ac 1",
+        f"x2 in2 out2 vbn vbp {ports(vpos_output)} 0 transconductor",
+    ]
+
+
 def bench_deck(record, corner, library, ibias=IBIAS, temperatures=devices.TEMPERATURES, structure=None):
     """One ngspice deck for one corner: the replica at its share of Ibias with ideal buffers, two copies of the core
     (one driven at its input, one at its output), and the stack with unequal L."""
     structure = structure or sizing.Structure()
     share = sizing.REPLICA_SHARE
-    well = "vnw" if structure.p_well == "vnw" else "vrep"
-    ports = lambda vpos: f"{vpos} vnw" if structure.p_well == "vnw" else vpos
-    mn1, mn2, mp1, mp2 = (record[name] for name in ("MN1", "MN2", "MP1", "MP2"))
     (wl, ll), (wu, lu) = STACK["lower"], STACK["upper"]
     lines = [
         f"* altogm prediction bench, corner {corner}, from {record.path}",
@@ -44,26 +71,11 @@ def bench_deck(record, corner, library, ibias=IBIAS, temperatures=devices.TEMPER
         ".include transconductor.spice",
         devices.ITERATION_LIMITS,
         f"vsup sup 0 {SUPPLY}",
-        # replica: one unit of each core device, each n-well at its own top
         f"ir sup vrep dc {ibias[0] * share:.6g}",
-        _device("MN3", mn1.model, "xn", "vm", "rb", "0", mn1.w, mn1.l),
-        _device("MN4", mn2.model, "vm", "vm", "xn", "0", mn2.w, mn2.l),
-        _device("MP4", mp2.model, "vm", "vm", "xp", well, mp2.w, mp2.l),
-        _device("MP3", mp1.model, "xp", "vm", "vrep", well, mp1.w, mp1.l),
-        "vrb rb 0 0",
-        # the P stacks' n-well, below vrep by the structure's forward bias
-        *(["evnw vnwx 0 vrep 0 1", "vfw vnwx vnw dc 0"] if structure.p_well == "vnw" else []),
-        # ideal follower and bias filters
-        "evbn vbn 0 vm 0 1", "evbp vbp 0 vm 0 1",
+        *replica_lines(record, structure.p_well),
+        # ideal follower
         "evpos1 vpos1 0 vrep 0 1", "evpos2 vpos2 0 vrep 0 1",
-        # core driven at its input, output held at vm
-        "ein1 in1d 0 vm 0 1", "vin in1 in1d dc 0 ac 1",
-        "eout1 out1d 0 vm 0 1", "vout out1 out1d dc 0 ac 0",
-        f"x1 in1 out1 vbn vbp {ports('vpos1')} s1 transconductor", "vs1 s1 0 0",
-        # core driven at its output
-        "ein2 in2 0 vm 0 1",
-        "eout2 out2d 0 vm 0 1", "vout2 out2 out2d dc 0 ac 1",
-        f"x2 in2 out2 vbn vbp {ports('vpos2')} 0 transconductor",
+        *driven_cores(structure.p_well, "vpos1", "vpos2"),
         # the stack with unequal L: its own composite diode, and one stack at its bias
         f"is sup dst dc {ibias[0] * share:.6g}",
         _device("MS1", "nfet_01v8_lvt", "xs", "dst", "0", "0", wl, ll),
@@ -101,28 +113,37 @@ OP_FIELDS = ("vrep", "vm", "i_vpos", "i_n", "i_replica")
 AC_FIELDS = ("gm", "gm_n", "g_out", "gm_stack")
 
 
-def parse_log(text, corner, ibias=IBIAS, temperatures=devices.TEMPERATURES):
-    """Figures of every bench point from an ngspice log; a missing, doubled or garbled point raises."""
+def read_echoes(text, kinds, key_types, error=None):
+    """Lines "altogm KIND KEY... FIGURE..." of an ngspice log, as {key: {kind: {name: figure}}}; kinds maps each
+    kind to its figures' names and key_types converts each key field. A short, garbled or doubled line raises."""
+    error = error or PredictionError
+    width = 2 + len(key_types)
     found = {}
     for number, line in enumerate(text.splitlines(), 1):
-        if not line.startswith("altogm op ") and not line.startswith("altogm ac "):
-            continue
         fields = line.split()
+        if len(fields) < 2 or fields[0] != "altogm" or fields[1] not in kinds:
+            continue
         kind = fields[1]
-        names = OP_FIELDS if kind == "op" else AC_FIELDS
-        if len(fields) != 5 + len(names):
-            raise PredictionError(f"line {number}: {len(fields) - 5} figures where {len(names)} were printed: {line!r}")
+        names = kinds[kind]
+        if len(fields) != width + len(names):
+            raise error(f"line {number}: {len(fields) - width} figures where {len(names)} were printed: {line!r}")
         try:
-            key = (fields[2], int(fields[3]), float(fields[4]))
-            values = [float(value) for value in fields[5:]]
+            key = tuple(convert(field) for convert, field in zip(key_types, fields[2:width]))
+            values = [float(value) for value in fields[width:]]
         except ValueError:
-            raise PredictionError(f"line {number}: unparsed figure in {line!r}") from None
+            raise error(f"line {number}: unparsed figure in {line!r}") from None
         if not all(math.isfinite(value) for value in values):
-            raise PredictionError(f"line {number}: a figure is not finite: {line!r}")
+            raise error(f"line {number}: a figure is not finite: {line!r}")
         point = found.setdefault(key, {})
         if kind in point:
-            raise PredictionError(f"line {number}: point {key} printed twice")
+            raise error(f"line {number}: point {key} printed twice")
         point[kind] = dict(zip(names, values))
+    return found
+
+
+def parse_log(text, corner, ibias=IBIAS, temperatures=devices.TEMPERATURES):
+    """Figures of every bench point from an ngspice log; a missing, doubled or garbled point raises."""
+    found = read_echoes(text, {"op": OP_FIELDS, "ac": AC_FIELDS}, (str, int, float))
     points = {}
     for temperature in temperatures:
         for current in ibias:

@@ -90,18 +90,10 @@ class Structure:
         return MIRROR_P_REGULATED if self.regulated else MIRROR_P
 
     @property
-    def mp9_units(self):
-        return MIRROR_UNITS["MP9"]
-
-    @property
     def mn8_units(self):
         # the replica's own branch through MP10 is paid for from the follower's tail, since the vpos capacitor,
         # not the follower's current, sets |Z_vpos| at the unity-gain frequency (R3)
         return MIRROR_UNITS["MN8"] - 1 if self.regulated else MIRROR_UNITS["MN8"]
-
-    @property
-    def mp9_share(self):
-        return MIRROR_UNITS["MN9"] / MIRROR_UNITS["MN7"] * self.mp9_units / MIRROR_UNITS["MP8"]
 
     @property
     def p_well(self):
@@ -240,8 +232,8 @@ def candidates():
 def _mp9_room(tables, corners, high, structure):
     """VDS at which MP9's current falls MIRROR_SATURATION below its saturated value, the greatest over the corners."""
     model, w_unit, l = structure.mirror
-    mp9_w = w_unit * structure.mp9_units
-    replica = high * structure.mp9_share
+    mp9_w = w_unit * MIRROR_UNITS["MP9"]
+    replica = high * REPLICA_SHARE
     room_mp9 = 0.0
     for corner in corners:
         for temperature in devices.TEMPERATURES:
@@ -445,7 +437,7 @@ def _stack_at(tables, kind, corner, temperature, result, currents, fits):
 
 def supply_branches(structure, units=UNITS):
     """Each branch's current from vdd as a share of Ibias; MN7 takes Ibias from its own source."""
-    branches = {"MP8": MIRROR_UNITS["MN9"] / MIRROR_UNITS["MN7"], "MP9": structure.mp9_share,
+    branches = {"MP8": MIRROR_UNITS["MN9"] / MIRROR_UNITS["MN7"], "MP9": REPLICA_SHARE,
                 "follower": structure.mn8_units / MIRROR_UNITS["MN7"], "core": units * REPLICA_SHARE}
     if structure.regulated:
         branches["MP10"] = REPLICA_SHARE
@@ -466,7 +458,6 @@ def mismatch_sigma(folder, model, corner="tt"):
 def evaluate(tables, result, low, high, avt, corners=devices.CORNERS):
     """Every predicted figure of the chosen sizing, with its corner, and the budget lines."""
     currents = ibias_points(low, high)
-    per_unit = currents * REPLICA_SHARE
     flat = [index for index, value in enumerate(currents) if value in np.geomspace(low, high, FLATNESS_POINTS)]
     top, bottom = int(np.argmax(currents)), int(np.argmin(currents))
     at = int(np.argmin(np.abs(currents - GAIN_IBIAS)))
@@ -475,11 +466,10 @@ def evaluate(tables, result, low, high, avt, corners=devices.CORNERS):
     figures = []
     fits = {}
     mp9_model, mp9_unit, mp9_l = result.structure.mirror
-    mp9_w = mp9_unit * result.structure.mp9_units
+    mp9_w = mp9_unit * MIRROR_UNITS["MP9"]
     for corner, temperature in _corner_points(corners):
         n = _stack_at(tables, "n", corner, temperature, result, currents, fits)
         p = _stack_at(tables, "p", corner, temperature, result, currents, fits)
-        tn, tp = tables["nfet_01v8_lvt", corner, temperature], tables["pfet_01v8_lvt", corner, temperature]
         gm_unit = n.gm[0] + p.gm[0]
         gm = result.units * gm_unit
         spread = 100 * (max(gm[flat] / currents[flat]) / min(gm[flat] / currents[flat]) - 1)
@@ -514,7 +504,7 @@ def evaluate(tables, result, low, high, avt, corners=devices.CORNERS):
         # supply drift: MP9 at its real drain voltage at both supply ends, vrep or the reference diode's vm
         vrep = n.voltage[0, at] + p.voltage[0, at]
         mp9_drain = n.voltage[0, at] if result.structure.regulated else vrep
-        vgs = _gate_for(tables[mp9_model, corner, temperature], mp9_w, mp9_l, currents[at] * result.structure.mp9_share)
+        vgs = _gate_for(tables[mp9_model, corner, temperature], mp9_w, mp9_l, currents[at] * REPLICA_SHARE)
         mp9 = [_current_at_vds(tables[mp9_model, corner, temperature], mp9_w, mp9_l, vgs, vdd - mp9_drain)
                for vdd in (VDD_MIN, 1.8)]
         drift_mp9 = 100 * (mp9[1] / mp9[0] - 1)
@@ -620,7 +610,7 @@ def _table(name, entries):
     return "\n".join(lines) + "\n"
 
 
-def _temperature_key(temperature):
+def temperature_key(temperature):
     return f"{'m' if temperature < 0 else ''}{abs(temperature)}c"
 
 
@@ -654,7 +644,7 @@ def record_text(result, figures, rows, filters, low, high, kit, tables_name):
         }),
         _table("structure", {"name": result.structure.name, "about": STRUCTURES[result.structure.name],
                              "p_well": result.structure.p_well,
-                             **({f"forward_{_temperature_key(t)}_v": result.structure.forward(t)
+                             **({f"forward_{temperature_key(t)}_v": result.structure.forward(t)
                                  for t in devices.TEMPERATURES} if result.structure.p_well == "vnw" else {})}),
         _table("transconductor", {"units": result.units, "p_well": result.structure.p_well}),
     ]
@@ -672,7 +662,7 @@ def record_text(result, figures, rows, filters, low, high, kit, tables_name):
     if result.structure.regulated:
         roles["MP9"] = "feeds the reference diode MN11/MN12"
     for name, (model, w, l) in mirror.items():
-        units = {"MP9": result.structure.mp9_units, "MN8": result.structure.mn8_units}.get(name, MIRROR_UNITS[name])
+        units = result.structure.mn8_units if name == "MN8" else MIRROR_UNITS[name]
         entries = {"model": model, "w": w, "l": l, "units": units, "role": roles[name]}
         if name == "MP8":
             entries.update({"vsg_ff_125c_least_v": window["mp8_vsg_hot"], "vsg_ss_m40c_greatest_v": window["mp8_vsg_cold"]})
@@ -680,7 +670,7 @@ def record_text(result, figures, rows, filters, low, high, kit, tables_name):
     if result.structure.regulated:
         parts.append(_table("bias_generator.reference", {
             "devices": "MN11 and MN12, one unit of MN1 and MN2 as a composite diode",
-            "share_of_ibias": result.structure.mp9_share}))
+            "share_of_ibias": REPLICA_SHARE}))
         parts.append(_table("bias_generator.MP10", {
             "model": "pfet_01v8_lvt", "w": window["mp10_w"], "l": PASS_L, "units": 1,
             "role": "the replica's pass device, its gate driven so that the replica's vm equals the reference's",
@@ -704,7 +694,7 @@ def record_text(result, figures, rows, filters, low, high, kit, tables_name):
     for name, row in rows.items():
         parts.append(_table(f"predicted.{name}", row))
     for figure in figures:
-        key = f"{figure['corner']}_{_temperature_key(figure['temperature'])}"
+        key = f"{figure['corner']}_{temperature_key(figure['temperature'])}"
         entries = {name: value for name, value in figure.items()
                    if name not in ("corner", "temperature", "phase_leads", "offset_sigma_mv")}
         entries.update({f"lead_{name}_deg": value for name, value in figure["phase_leads"].items()})
