@@ -71,7 +71,7 @@ layout: build/gds/transconductor.gds
 # The prediction runs from this tree (PYTHONPATH), so that a fault patched into
 # a copy of the project is what runs there.
 predict: | build/tables/.built venv
-	$(RUN) predict --record $(RECORD) --tables build/tables --out build/prediction
+	$(RUN) predict --record $(RECORD) --tables build/tables --out build/prediction --png build/plots/laws.png
 
 # The chosen record on the schematic at every corner, temperature and supply.
 attempt: | build/tables/.built venv

@@ -16,8 +16,7 @@ FOLLOWER_TOLERANCE = 0.005      # V, vpos against vrep
 INDUCTOR_H = 1e9                # the integrator's DC path to vm
 SWEEP = (1e3, 1e9, 20)          # Hz, from, to, points a decade
 GAIN_POINT = min(IBIAS, key=lambda value: abs(value - sizing.GAIN_IBIAS))
-FLAT_POINTS = [value for value in IBIAS if any(math.isclose(value, point, rel_tol=1e-3)
-                                               for point in np.geomspace(*sizing.IBIAS_LIMITS, sizing.FLATNESS_POINTS))]
+FLAT_POINTS = [IBIAS[column] for column in sizing.flat_columns(IBIAS, *sizing.IBIAS_LIMITS)]
 
 
 class AttemptError(RuntimeError):
@@ -102,15 +101,16 @@ def bench_deck(record, bias, corner, vdd, library, ibias=IBIAS, temperatures=dev
         _device("MP7", "pfet_01v8_lvt", "d7", "g7", "vdd", "vdd", bias.mp7_w, sizing.FOLLOWER_L),
         "v7 d7 vpos 0",
         f"bg7 g7 0 v = max({bias.driver_floor}, min(v(vdd), 0.6 + {HOLD_GAIN} * (v(vpos) - v(vrep))))",
-        # MP7 and MP10 off, for their leakage
+        # MP7 and MP10 off, for their leakage, on a supply of their own so that vdd's current is the circuit's
+        f"vddl vddl 0 {vdd}",
         "eleak lk 0 vrep 0 1",
-        _device("ML7", "pfet_01v8_lvt", "lk7", "vdd", "vdd", "vdd", bias.mp7_w, sizing.FOLLOWER_L),
+        _device("ML7", "pfet_01v8_lvt", "lk7", "vddl", "vddl", "vddl", bias.mp7_w, sizing.FOLLOWER_L),
         "vl7 lk7 lk 0",
         # ideal copies of vpos for the cores that are not the follower's load
         "evpos2 vpos2 0 vpos 0 1", "evpos3 vpos3 0 vpos 0 1",
     ]
     if structure.regulated:
-        lines += [_device("ML10", "pfet_01v8_lvt", "lk10", "vdd", "vdd", "vdd", bias.mp10_w, sizing.PASS_L),
+        lines += [_device("ML10", "pfet_01v8_lvt", "lk10", "vddl", "vddl", "vddl", bias.mp10_w, sizing.PASS_L),
                   "vl10 lk10 lk 0"]
     lines += [
         # the core on the follower is the one driven at its input
@@ -133,7 +133,8 @@ def bench_deck(record, bias, corner, vdd, library, ibias=IBIAS, temperatures=dev
                 "op",
                 f"echo altogm op {point} $&v(vrep) $&v(vm) $&v(vpos) $&v(g7) "
                 f"{'$&v(g10)' if structure.regulated else '0'} $&i(vdd) $&i(vrb) $&i(v7) $&i(vs1) $&i(vl7) "
-                f"{'$&i(vl10)' if structure.regulated else '0'} {'$&i(vfw)' if structure.p_well == 'vnw' else '0'}",
+                f"{'$&i(vl10)' if structure.regulated else '0'} {'$&i(vfw)' if structure.p_well == 'vnw' else '0'} "
+                "$&i(v9)",
                 "ac lin 1 1 1",
                 "let gm_all = -real(i(vout))",
                 "let gm_n = real(i(vs1))",
@@ -160,7 +161,7 @@ def bench_deck(record, bias, corner, vdd, library, ibias=IBIAS, temperatures=dev
 
 
 OP_FIELDS = ("vrep", "vm", "vpos", "g7", "g10", "i_vdd", "i_replica", "i_mp7", "i_n", "leak_mp7", "leak_mp10",
-             "i_well")
+             "i_well", "i_mp9")
 AC_FIELDS = ("gm", "gm_n", "g_out")
 INTEGRATOR_FIELDS = ("ugf", "phase_deg", "core_deg")
 KINDS = {"op": OP_FIELDS, "ac": AC_FIELDS, "integrator": INTEGRATOR_FIELDS}
@@ -239,10 +240,11 @@ def figures(points, bias, ibias=IBIAS):
             "gate_mp7_top": high["g7"], "gate_mp10_top": high["g10"],
             "vrep_bottom": low["vrep"], "gate_mp7_bottom": low["g7"], "gate_mp10_bottom": low["g10"],
             "leak_mp7": low["leak_mp7"], "leak_mp10": low["leak_mp10"], "core_bottom": low["i_mp7"],
-            "spread_pct": 100 * (max(per_ibias) / min(per_ibias) - 1),
+            "spread_pct": float(sizing.spread_pct(per_ibias)),
             "gain_db": 20 * math.log10(gain), "share_p": 1 - middle["gm_n"] / middle["gm"],
             "supply_ua": (middle["i_vdd"] + budgets * GAIN_POINT) * 1e6,
-            "supply_measured_ua": middle["i_vdd"] * 1e6,
+            "supply_measured_ua": middle["i_vdd"] * 1e6, "mp9_ua": middle["i_mp9"] * 1e6,
+            "probes_ua": (middle["leak_mp7"] + middle["leak_mp10"]) * 1e6,
             "ugf_hz": middle["ugf"], "phase_deg": middle["phase_deg"],
             "lead_finite_gain": finite_gain, "lead_core": error - finite_gain, "core_deg": middle["core_deg"],
             "well_current": max(at(current)["i_well"] for current in ibias),
@@ -282,6 +284,20 @@ def ugf_drift(found):
     return {key: 100 * (max(values) / min(values) - 1) for key, values in drifts.items()}
 
 
+def mp9_drift(found):
+    """100 (I(1.8 V) / I(1.2 V) - 1) of MP9's current at Ibias 1 uA, at each corner and temperature."""
+    currents = {}
+    for figure in found:
+        currents.setdefault((figure["corner"], figure["temperature"]), {})[figure["vdd"]] = figure["mp9_ua"]
+    drifts = {}
+    for key, values in currents.items():
+        low, high = min(SUPPLIES), max(SUPPLIES)
+        if low not in values or high not in values:
+            raise AttemptError(f"MP9's current at {key[0]}, {key[1]} C lacks the {low:g} or the {high:g} V run")
+        drifts[key] = 100 * (values[high] / values[low] - 1)
+    return drifts
+
+
 def summary(found, bias):
     """The attempt's lines at each figure's worst condition."""
     structure = bias.structure
@@ -296,6 +312,8 @@ def summary(found, bias):
     phase = worst(found, "phase_total_deg", value=lambda figure: abs(figure["phase_total_deg"] + 90))
     drift = ugf_drift(found)
     drift_at = max(drift, key=drift.get)
+    mirror = mp9_drift(found)
+    mirror_at = max(mirror, key=lambda key: abs(mirror[key]))
     failing = [figure for figure in found if not works(figure)]
     hot = [figure for figure in found if figure["corner"] == "ff" and figure["temperature"] == max(devices.TEMPERATURES)]
     yield f"structure {structure.name}: {sizing.STRUCTURES[structure.name]}"
@@ -309,12 +327,15 @@ def summary(found, bias):
     yield f"gm_flatness: {spread['spread_pct']:.1f} % at {where(spread)}"
     yield f"P share of gm: {share['share_p']:.2f} at {where(share)}, Ibias 1 uA"
     yield (f"supply_current: {supply['supply_ua']:.2f} uA at {where(supply)}, of which {supply['supply_measured_ua']:.2f}"
-           f" uA simulated and the rest the plan's budgets")
+           f" uA simulated and the rest the plan's budgets; the leakage probes ML7 and ML10 draw "
+           f"{supply['probes_ua'] * 1e3:.1f} nA there from a supply of their own, which is not counted")
     yield (f"phase_at_ugf: {phase['phase_total_deg']:.2f} deg at {where(phase)} ({phase['ugf_hz'] / 1e6:.3g} MHz), of "
            f"which finite gain {phase['lead_finite_gain']:+.2f}, the stacks {phase['lead_core']:+.2f}, vpos "
            f"{sizing.PHASE_VPOS_DEG:+.2f} (the capacitor's budget, vpos ideal here); layout not counted until extraction")
     yield (f"ugf_supply_drift: {drift[drift_at]:.2f} % at {drift_at[0]}, {drift_at[1]} C, over 1.2, 1.5 and 1.8 V "
            f"(MP9 and the core; MN9, the follower and the replica loop ideal)")
+    yield (f"MP9's current from 1.2 to 1.8 V at Ibias 1 uA: {mirror[mirror_at]:+.2f} % at {mirror_at[0]}, "
+           f"{mirror_at[1]} C, the figure the tool gives as MP9's share of the drift")
     for figure in sorted(hot, key=lambda figure: figure["vdd"]):
         yield (f"ff, {figure['vdd']:g} V, 125 C, Ibias 0.1 uA: vrep {figure['vrep_bottom']:.3f} V, MP7 gate "
                f"{figure['gate_mp7_bottom']:.3f} V, MP7 off leaks {figure['leak_mp7'] * 1e9:.1f} nA against the core's "
@@ -359,11 +380,50 @@ def plot(points, bias, path):
     return path
 
 
-def table_text(found, structure):
+def table_text(found, structure, record):
     names = [name for name in found[0] if name not in ("corner", "vdd", "temperature")]
     lines = [f"# written by `altogm attempt`: the {structure.name} structure on the schematic at each condition",
+             f"# record: {record.path} sha256 {record.digest}",
              "\t".join(["corner", "vdd_v", "temp_c"] + names)]
     for figure in found:
         lines.append("\t".join([figure["corner"], f"{figure['vdd']:g}", str(figure["temperature"])]
                                + [f"{figure[name]:.5g}" for name in names]))
     return "\n".join(lines) + "\n"
+
+
+def read_table(path, record, corners=devices.CORNERS, supplies=SUPPLIES):
+    """The rows of an attempt.tsv written from `record`, one for each corner, supply and temperature; a table of
+    another record, a missing, doubled or garbled row, or a missing file raises."""
+    path = Path(path)
+    if not path.is_file():
+        raise AttemptError(f"no {path}; `make attempt` writes it")
+    lines = path.read_text().splitlines()
+    header = [line for line in lines if line.startswith("# record: ")]
+    wanted = f"sha256 {record.digest}"
+    if len(header) != 1 or not header[0].endswith(wanted):
+        raise AttemptError(f"{path} was not written from {record.path} ({wanted}): "
+                           f"{header[0] if header else 'it names no record'}; run `make attempt` again")
+    body = [line for line in lines if line and not line.startswith("#")]
+    if not body:
+        raise AttemptError(f"{path} has no column names")
+    names = body[0].split("\t")
+    rows = {}
+    for number, line in enumerate(body[1:], 2):
+        values = line.split("\t")
+        if len(values) != len(names):
+            raise AttemptError(f"{path}: row {number} has {len(values)} values for {len(names)} columns")
+        try:
+            row = {name: (value if name == "corner" else float(value)) for name, value in zip(names, values)}
+        except ValueError:
+            raise AttemptError(f"{path}: row {number} has an unparsed value") from None
+        key = (row["corner"], row["vdd_v"], int(row["temp_c"]))
+        if key in rows:
+            raise AttemptError(f"{path}: {key} is there twice")
+        rows[key] = row
+    wanted_keys = {(corner, float(vdd), temperature) for corner in corners for vdd in supplies
+                   for temperature in devices.TEMPERATURES}
+    if set(rows) != wanted_keys:
+        raise AttemptError(f"{path} holds {len(rows)} conditions, not the {len(wanted_keys)} of every corner, supply "
+                           f"and temperature" + (f"; {len(wanted_keys - set(rows))} missing" if wanted_keys - set(rows)
+                                                 else ""))
+    return [rows[key] for key in sorted(rows)]

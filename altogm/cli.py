@@ -125,13 +125,18 @@ def _sized(arguments):
 
 
 def size(arguments):
-    from altogm import devices, sizing
+    from altogm import leakage, sizing
     tables, result, low, high, avt = _sized(arguments)
     figures, rows = sizing.evaluate(tables, result, low, high, avt)
     filters = sizing.filter_corners(tables)
-    for line in sizing.report_lines(result, figures, rows, filters):
+    hot = [figure for figure in figures if (figure["corner"], figure["temperature"]) == (leakage.CORNER,
+                                                                                         leakage.TEMPERATURE)]
+    work = Path(arguments.work or Path("build") / "size" / result.structure.name)
+    print(f"altogm: off-state leakage of {', '.join(sizing.pass_devices(result))} in {work / 'leakage'}")
+    leaks = leakage.measure(sizing.pass_devices(result), hot[0]["vrep_bottom"], work / "leakage")
+    for line in sizing.report_lines(result, figures, rows, filters, leaks):
         print(f"altogm: {line}")
-    text = sizing.record_text(result, figures, rows, filters, low, high, arguments.kit, arguments.tables)
+    text = sizing.record_text(result, figures, rows, filters, leaks, low, high, arguments.kit, arguments.tables)
     with tempfile.TemporaryDirectory() as folder:
         # the record must load before it replaces the earlier one
         trial = Path(folder) / "gm_cell.toml"
@@ -150,25 +155,37 @@ def window(arguments):
 
 
 def predict(arguments):
-    from altogm import attempt as bench, devices, prediction
+    from altogm import attempt as bench, devices, letter_laws, prediction
     design = records.load(arguments.record)
     structure = bench.bias_of(design).structure
     tables = devices.load_tables(arguments.tables)
     out = Path(arguments.out)
     print(f"altogm: prediction bench of {arguments.record} in {out}, one ngspice run for each corner")
-    simulated = prediction.simulate(design, out, structure=structure)
+    simulated = prediction.simulate(design, out, structure=structure, jobs=arguments.jobs)
     predicted = prediction.predict(design, tables, structure=structure)
     errors, misses = prediction.compare(predicted, simulated, design["MN1"].units)
-    _write_text(out / "prediction.tsv", prediction.table_text(predicted, simulated))
+    _write_text(out / "prediction.tsv", prediction.table_text(predicted, simulated, design))
     listed = prediction.listed_figures(arguments.pending)
     for line in prediction.summary(errors, misses, listed):
         print(f"altogm: {line}")
-    unlisted = sorted({miss.figure for miss in misses} - listed)
-    for figure in unlisted:
-        count = sum(miss.figure == figure for miss in misses)
-        print(f"prediction: {figure} misses its limit at {count} points and is not on {arguments.pending}",
-              file=sys.stderr)
-    return 1 if unlisted else 0
+    faults = prediction.held_to_rows(errors, misses, listed)
+    for fault in faults:
+        print(f"prediction: {fault} ({arguments.pending})", file=sys.stderr)
+
+    # LETTER'S LAWS
+    pair = letter_laws.fit_pair(design, tables, structure)
+    gm = letter_laws.gm_rows(pair, simulated)
+    folder = out / "laws"
+    print(f"altogm: letter's laws bench in {folder}, one ngspice run at {letter_laws.CORNER}, "
+          f"{letter_laws.TEMPERATURE} C")
+    transfer = letter_laws.transfer_rows(pair, letter_laws.simulate(design, folder, structure))
+    _write_text(out / "laws.tsv", letter_laws.table_text(gm, transfer))
+    for line in letter_laws.summary(gm, transfer, folder):
+        print(f"altogm: {line}")
+    print(f"altogm: wrote {out / 'laws.tsv'}")
+    if arguments.png:
+        print(f"altogm: wrote {letter_laws.plot(gm, transfer, arguments.png)}")
+    return 1 if faults else 0
 
 
 def attempt(arguments):
@@ -185,7 +202,7 @@ def attempt(arguments):
     points = bench.simulate(design, bias, out, corners=corners, say=lambda line: print(f"altogm: {line}"))
     found = bench.figures(points, bias)
     lines = list(bench.summary(found, bias))
-    _write_text(out / "attempt.tsv", bench.table_text(found, bias.structure))
+    _write_text(out / "attempt.tsv", bench.table_text(found, bias.structure, design))
     _write_text(out / "summary.txt", "".join(line + "\n" for line in lines))
     for line in lines:
         print(f"altogm: {line}")
@@ -238,6 +255,8 @@ def main(argv=None):
         command.add_argument("--structure", default="letter", choices=sorted(STRUCTURES),
                              help="bias structure around the core (doc/window.md)")
         command.add_argument("--out", default=DEFAULT_RECORD)
+        if name == "size":
+            command.add_argument("--work", help="folder for the leakage run (default: build/size/STRUCTURE)")
         command.set_defaults(run=run)
 
     command = commands.add_parser("predict", help="compare the laws' gm with ngspice at every corner")
@@ -245,6 +264,8 @@ def main(argv=None):
     command.add_argument("--tables", default="build/tables")
     command.add_argument("--out", default="build/prediction")
     command.add_argument("--pending", default="signoff/pending", help="the list whose design:prediction rows may miss")
+    command.add_argument("--png", help="also plot gm/Ibias and the transfer under the letter's laws here")
+    command.add_argument("--jobs", type=int, default=0, help="corner runs side by side (default: every corner)")
     command.set_defaults(run=predict)
 
     command = commands.add_parser("attempt", help="check a design record's structure on the schematic at every "

@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -35,9 +35,6 @@ class Law:
     @property
     def ut(self):
         return devices.thermal_voltage(self.temperature)
-
-    def units(self, count):
-        return replace(self, w=self.w * count, ispec=self.ispec * count)
 
     def threshold(self, vds):
         return self.vt0 - self.dibl * (np.asarray(vds, dtype=float) - TRIODE_VDS)
@@ -98,19 +95,7 @@ def strong_current(law, vg, vs, vd):
     return law.ispec / 4 * (np.maximum(forward, 0.0) ** 2 - np.maximum(reverse, 0.0) ** 2)
 
 
-# TWO-TRANSISTOR PAIR
-
-def tanh_pair(vin, ibias, n, ut):
-    """The letter's equation 3: one stack's current in weak inversion, equal devices, vin from the bias gate."""
-    return ibias / 2 * (1 + np.tanh(np.asarray(vin, dtype=float) / (2 * n * ut)))
-
-
-def strong_pair(vin, ibias, k):
-    """The letter's equation 4 written out: Ib/2 + (k/2) vin sqrt(2 Ib/k - vin^2), k = (W/L)(beta/2), equal devices."""
-    vin = np.asarray(vin, dtype=float)
-    root = np.sqrt(np.maximum(2 * ibias / k - vin ** 2, 0.0))
-    return np.clip(ibias / 2 + k / 2 * vin * root, 0.0, ibias)
-
+# STACK
 
 def stack_current(lower, upper, vg_lower, vg_upper, v_top, law=current):
     """Current of a triode device under a saturated one, and their middle node, by bisection on the middle node."""
@@ -282,18 +267,6 @@ def fit(table, w, l, currents, vsb=0.0):
     return Law(table.header["device"], table.header["corner"], temperature, w, l, ispec, vt0, dibl, n, n_body)
 
 
-def fit_error(table, law, currents):
-    """Greatest relative error of the law's current against the table's triode and saturated curves over the span."""
-    worst = 0.0
-    for vds in (TRIODE_VDS, FIT_VDS):
-        curve = table.curve(law.l, vds, 0.0)
-        per_device = curve["id"] * law.w / devices.WIDTH
-        chosen = (per_device >= min(currents) / FIT_SPAN) & (per_device <= max(currents) * FIT_SPAN)
-        predicted = current(law, curve["vgs"][chosen], 0.0, vds)
-        worst = max(worst, float(np.max(np.abs(predicted / per_device[chosen] - 1))))
-    return worst
-
-
 # TABLE FIGURES BEYOND THE LAW
 
 def _curve_at(table, w, l, vds, current, column):
@@ -332,9 +305,3 @@ def triode_drop(table, w, l, vgs, current):
     if current > currents[-1]:
         raise LawError(f"a {w}/{l} um device at VGS {vgs:.3g} V can't pass {current:.3g} A within {steps[-1]} V")
     return float(np.interp(current, currents, steps))
-
-
-def leakage(table, w, l, vds=devices.VDS[-1]):
-    """Drain current of a w/l device with its gate at its source."""
-    curve = table.curve(l, vds, 0.0)
-    return float(np.interp(0.0, curve["vgs"], curve["id"])) * w / devices.WIDTH

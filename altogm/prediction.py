@@ -1,4 +1,5 @@
 import math
+import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -278,20 +279,73 @@ def compare(predicted, simulated, units):
 
 # REPORT
 
+UNITS = {"gm": "%", "gain": "dB", "gm_stack": "%", "vrep": "mV", "ratio": "%", "balance": "%"}
+LISTED = re.compile(r"\bup to (?P<value>\d+(?:\.\d+)?) ?(?P<unit>dB|%|mV)(?![A-Za-z]).*?\b(?P<count>\d+) points?\b")
+
+
+@dataclass(frozen=True)
+class Listed:
+    """A design:prediction row: the most a figure may miss by, in its unit, and at how many points."""
+    value: float
+    decimals: int
+    count: int
+
+
+def in_unit(figure, error):
+    """An error in the unit that the pending list gives it in."""
+    return {"%": 100 * error, "mV": 1000 * error, "dB": error}[UNITS[figure]]
+
+
 def listed_figures(pending):
-    """Figures whose misses signoff/pending names as design:prediction:FIGURE rows."""
+    """Figures whose misses signoff/pending names as design:prediction:FIGURE rows, each with the most it may miss
+    by and at how many points, read from the row's "up to 4.4 dB ... 3 points"."""
     path = Path(pending)
     if not path.is_file():
         raise PredictionError(f"no pending list {path}")
-    listed = set()
-    for line in path.read_text().splitlines():
+    listed = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
         key = line.split()[0] if line.strip() and not line.startswith("#") else ""
-        if key.startswith("design:prediction:"):
-            figure = key.split(":", 2)[2]
-            if "*" in figure:
-                raise PredictionError(f"{path}: {key} would cover every figure; name each one that misses")
-            listed.add(figure)
+        if not key.startswith("design:prediction:"):
+            continue
+        figure = key.split(":", 2)[2]
+        if "*" in figure:
+            raise PredictionError(f"{path}: {key} would cover every figure; name each one that misses")
+        if figure not in UNITS:
+            raise PredictionError(f"{path}:{number}: {key} names no figure of the comparison "
+                                  f"({', '.join(UNITS)})")
+        found = LISTED.search(line[len(key):])
+        if not found or found["unit"] != UNITS[figure]:
+            raise PredictionError(f"{path}:{number}: {key} must give how far and at how many points it misses, "
+                                  f"such as 'up to 4.4 {UNITS[figure]} ... 3 points'")
+        if figure in listed:
+            raise PredictionError(f"{path}:{number}: {key} is listed twice")
+        decimals = len(found["value"].partition(".")[2])
+        listed[figure] = Listed(float(found["value"]), decimals, int(found["count"]))
     return listed
+
+
+def held_to_rows(errors, misses, listed):
+    """What the misses do against the pending rows: a figure that misses with no row, a row that its misses have
+    outgrown (more points, or further than its figure at the figure's printed precision), and a row with no miss
+    left. A miss may shrink within its row."""
+    faults = []
+    for figure, entries in errors.items():
+        count = sum(miss.figure == figure for miss in misses)
+        if figure not in listed:
+            if count:
+                faults.append(f"{figure} misses its limit at {count} points and is not on the pending list")
+            continue
+        row = listed[figure]
+        if not count:
+            faults.append(f"{figure} meets its limit at every point, so its design:prediction row must go")
+            continue
+        worst_error = abs(in_unit(figure, worst(entries)[1]))
+        shown = round(worst_error, row.decimals)
+        if count > row.count or shown > row.value:
+            faults.append(f"{figure} misses its limit at {count} points, up to {shown:.{row.decimals}f} "
+                          f"{UNITS[figure]}, past its pending row's {row.count} points and "
+                          f"{row.value:.{row.decimals}f} {UNITS[figure]}")
+    return faults
 
 
 def summary(errors, misses, listed):
@@ -302,17 +356,57 @@ def summary(errors, misses, listed):
         value = {"vrep": f"{error * 1e3:+.1f} mV", "gain": f"{error:+.1f} dB"}.get(figure, f"{100 * error:+.1f} %")
         count = sum(miss.figure == figure for miss in misses)
         state = "within its limit" if not count else (
-            f"{count} misses, listed on pending" if figure in listed else f"{count} misses, NOT on pending")
+            f"{count} misses, listed on pending ({listed[figure].count} points)" if figure in listed
+            else f"{count} misses, NOT on pending")
         yield f"{figure}: worst {value} at {corner}, {temperature} C, {current * 1e6:.3g} uA; {state}"
 
 
-def table_text(predicted, simulated):
+COLUMNS = ("corner", "temp_c", "ibias_a", "gm_tool", "gm_ngspice", "gain_tool", "gain_ngspice", "vrep_tool",
+           "vrep_ngspice", "gm_stack_tool", "gm_stack_ngspice", "i_p_over_replica", "i_n_over_i_p")
+
+
+def table_text(predicted, simulated, record):
     lines = ["# written by `altogm predict`: the laws' figures against ngspice at each bench point",
-             "corner\ttemp_c\tibias_a\tgm_tool\tgm_ngspice\tgain_tool\tgain_ngspice\tvrep_tool\tvrep_ngspice"
-             "\tgm_stack_tool\tgm_stack_ngspice\ti_p_over_replica\ti_n_over_i_p"]
+             f"# record: {record.path} sha256 {record.digest}",
+             "\t".join(COLUMNS)]
     for key in sorted(simulated):
         guess, run = predicted[key], simulated[key]
         lines.append("\t".join([key[0], str(key[1]), f"{key[2]:.4g}"] + [f"{value:.5g}" for value in (
             guess["gm"], run["gm"], guess["gm"] / guess["g_out"], run["gm"] / run["g_out"], guess["vrep"], run["vrep"],
             guess["gm_stack"], run["gm_stack"], run["i_p"] / run["i_replica"], run["i_n"] / run["i_p"])]))
     return "\n".join(lines) + "\n"
+
+
+def read_table(path, record, corners=devices.CORNERS, ibias=IBIAS):
+    """{(corner, temperature, ibias): row} of a prediction.tsv written from `record` at every bench point; a table
+    of another record, a missing, doubled or garbled row, or a missing file raises."""
+    path = Path(path)
+    if not path.is_file():
+        raise PredictionError(f"no {path}; `make predict` writes it")
+    lines = path.read_text().splitlines()
+    named = [line for line in lines if line.startswith("# record: ")]
+    wanted = f"sha256 {record.digest}"
+    if len(named) != 1 or not named[0].endswith(wanted):
+        raise PredictionError(f"{path} was not written from {record.path} ({wanted}): "
+                              f"{named[0] if named else 'it names no record'}; run `make predict` again")
+    body = [line for line in lines if line and not line.startswith("#")]
+    if not body or tuple(body[0].split("\t")) != COLUMNS:
+        raise PredictionError(f"{path} lacks its column names")
+    rows = {}
+    for number, line in enumerate(body[1:], 2):
+        values = line.split("\t")
+        if len(values) != len(COLUMNS):
+            raise PredictionError(f"{path}: row {number} has {len(values)} values for {len(COLUMNS)} columns")
+        try:
+            row = {name: (value if name == "corner" else float(value)) for name, value in zip(COLUMNS, values)}
+        except ValueError:
+            raise PredictionError(f"{path}: row {number} has an unparsed value") from None
+        key = (row["corner"], int(row["temp_c"]), row["ibias_a"])
+        if key in rows:
+            raise PredictionError(f"{path}: {key} is there twice")
+        rows[key] = row
+    wanted_keys = {(corner, temperature, float(f"{current:.4g}")) for corner in corners
+                   for temperature in devices.TEMPERATURES for current in ibias}
+    if set(rows) != wanted_keys:
+        raise PredictionError(f"{path} holds {len(rows)} points, not the {len(wanted_keys)} of the bench")
+    return rows

@@ -1,3 +1,4 @@
+import hashlib
 import math
 import tomllib
 from dataclasses import dataclass
@@ -41,6 +42,12 @@ class Record:
 
     def __getitem__(self, name):
         return self.devices[name]
+
+    @property
+    def digest(self):
+        """The first 16 hex digits of the SHA-256 of the record's file, which names the record that a run was made
+        from."""
+        return hashlib.sha256(Path(self.path).read_bytes()).hexdigest()[:16]
 
     @property
     def ports(self):

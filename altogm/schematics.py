@@ -324,9 +324,12 @@ def compare_parameters(schematic_netlist, netlist):
         faults.append(f"instances {', '.join(sorted(set(instances) ^ set(wanted)))} are on one side only")
     for name in sorted(set(instances) & set(wanted)):
         parameters, wanted_parameters = instances[name][1], wanted[name][1]
-        for key in COMPARED:
+        shared = [key for key in parameters if key in wanted_parameters and key not in COMPARED]
+        for key in COMPARED + tuple(sorted(shared)):
             value, wanted_value = parameters.get(key), wanted_parameters.get(key)
-            if value is None or wanted_value is None or _number(value) != _number(wanted_value):
+            numbers = [_number(item) if item is not None else None for item in (value, wanted_value)]
+            # an unparsed value on either side is a difference, not a match of two unknowns
+            if None in numbers or numbers[0] != numbers[1]:
                 faults.append(f"{name} has {key}={value}, the netlist {key}={wanted_value}")
         for key, value in parameters.items():
             if key not in wanted_parameters and key in defaults and _number(value) != defaults[key]:

@@ -130,9 +130,42 @@ def check_request(low, high):
                           f"{least * 1e6:g} to {most * 1e6:g} uA that the bias generator serves")
 
 
+def flatness_points(low, high):
+    """The Ibias values that the gm_flatness row spans."""
+    return np.geomspace(low, high, FLATNESS_POINTS)
+
+
 def ibias_points(low, high):
-    points = np.geomspace(low, high, FLATNESS_POINTS)
+    points = flatness_points(low, high)
     return np.unique(np.concatenate([points, [GAIN_IBIAS]] if low <= GAIN_IBIAS <= high else [points]))
+
+
+def flat_columns(currents, low, high):
+    """Indices of `currents` that are flatness points; each point must be there."""
+    columns = [int(np.argmin(np.abs(np.log(np.asarray(currents) / point)))) for point in flatness_points(low, high)]
+    if len(set(columns)) != FLATNESS_POINTS or not np.allclose(np.asarray(currents)[columns],
+                                                               flatness_points(low, high), rtol=1e-3):
+        raise SizingError(f"the currents {currents} lack some of the {FLATNESS_POINTS} flatness points")
+    return columns
+
+
+def spread_pct(gm_per_ibias, axis=-1):
+    """100 (greatest / least - 1) of gm/Ibias along `axis`."""
+    values = np.asarray(gm_per_ibias, dtype=float)
+    if values.shape[axis] < 2:
+        raise SizingError("a spread needs gm/Ibias at two currents or more")
+    return 100 * (values.max(axis=axis) / values.min(axis=axis) - 1)
+
+
+def flat_spread(per_ibias, currents, low, high, axis=-1):
+    """The gm_flatness row's spread of gm/Ibias (`per_ibias`, along `axis` at `currents`) over its flatness points."""
+    return spread_pct(np.take(np.asarray(per_ibias, dtype=float), flat_columns(currents, low, high), axis=axis),
+                      axis=axis)
+
+
+def finite_gain_lead(gain):
+    """Phase lead in degrees that a DC gain `gain` (V/V) gives the integrator at its unity-gain frequency."""
+    return np.degrees(np.arctan(1 / np.asarray(gain, dtype=float)))
 
 
 # STACK CANDIDATES
@@ -270,13 +303,12 @@ def follower_and_mirror(tables, corners, low, high, units, structure=Structure()
     found = {"mp8_vsg_hot": _gate_for(hot, w_unit * MIRROR_UNITS["MP8"], l_unit, low * MIRROR_UNITS["MN9"] / MIRROR_UNITS["MN7"]),
              "mp8_vsg_cold": _gate_for(cold, w_unit * MIRROR_UNITS["MP8"], l_unit,
                                        high * MIRROR_UNITS["MN9"] / MIRROR_UNITS["MN7"]),
-             "mp7_w": w, "mp7_drop": drop, "mp7_leak": laws.leakage(hot, w, FOLLOWER_L),
-             "mp7_leak_limit": LEAKAGE_SHARE * least_core, "mp9_room": _mp9_room(tables, corners, high, structure),
+             "mp7_w": w, "mp7_drop": drop, "mp7_leak_limit": LEAKAGE_SHARE * least_core, "mp9_room": _mp9_room(tables, corners, high, structure),
              "mp7_gate_v": VDD_MIN - gate_drive}
     if structure.regulated:
         pass_w = w / units
         found.update({"mp10_w": pass_w, "mp10_drop": laws.triode_drop(cold, pass_w, PASS_L, VDD_MIN, core / units),
-                      "mp10_leak": laws.leakage(hot, pass_w, PASS_L), "mp10_leak_limit": LEAKAGE_SHARE * least_core / units})
+                      "mp10_leak_limit": LEAKAGE_SHARE * least_core / units})
         found["room"] = max(drop, found["mp10_drop"])
     else:
         found["room"] = max(drop, found["mp9_room"])
@@ -300,22 +332,46 @@ def _corner_points(corners):
     return [(corner, temperature) for corner in corners for temperature in devices.TEMPERATURES]
 
 
-def search(tables, low, high, avt, corners=devices.CORNERS, units=UNITS, report=print, structure="letter"):
-    """Every stack candidate at every corner, then the pair of N and P stacks, and in the body structure the
-    n-well's law, by the plan's priority."""
+def choose(works, chain, spread):
+    """The plan's priority over an array of sizings: among those that work, each row of `chain` (name, badness,
+    limits, tie band) is held at its first limit that some sizing reaches, else at the best figure within its tie
+    band, and the least spread then picks. Returns the index of the pick and the rows it falls short of."""
+    if not works.any():
+        raise SizingError("no sizing works, so the priority has nothing to choose from")
+    chosen = works.copy()
+    short = []
+    for name, badness, limits, tie in chain:
+        for limit in limits:
+            if (chosen & (badness <= limit)).any():
+                chosen &= badness <= limit
+                break
+        else:
+            best = np.where(chosen, badness, np.inf).min()
+            chosen &= badness <= best + tie
+            short.append(name)
+    pick = np.unravel_index(np.argmin(np.where(chosen, spread, np.inf)), chosen.shape)
+    return tuple(int(index) for index in pick), short
+
+
+def search(tables, low, high, avt, corners=devices.CORNERS, units=UNITS, report=print, structure="letter",
+           options=None):
+    """Every stack candidate (`options`, by default candidates()) at every corner, then the pair of N and P stacks,
+    and in the body structure the n-well's law, by the plan's priority."""
     check_request(low, high)
     currents = ibias_points(low, high)
-    flat = [index for index, value in enumerate(currents) if value in np.geomspace(low, high, FLATNESS_POINTS)]
     top = int(np.argmax(currents))
     at = int(np.argmin(np.abs(currents - GAIN_IBIAS)))
-    options = candidates()
+    options = candidates() if options is None else list(options)
+    if not options:
+        raise SizingError("no stack candidates to search")
     count = len(options)
     laws_of_well = well_laws(structure)
     bias = follower_and_mirror(tables, corners, low, high, units, laws_of_well[0])
     room = bias["room"]
+    points = _corner_points(corners)
     fits = {}
     stacks = {}
-    for number, (corner, temperature) in enumerate(_corner_points(corners), 1):
+    for number, (corner, temperature) in enumerate(points, 1):
         stacks["n", corner, temperature] = stack_figures(tables["nfet_01v8_lvt", corner, temperature], options,
                                                          currents, units, fits)
         for law in laws_of_well:
@@ -323,7 +379,7 @@ def search(tables, low, high, avt, corners=devices.CORNERS, units=UNITS, report=
                 tables["pfet_01v8_lvt", corner, temperature], options, currents, units, fits,
                 forward=law.forward(temperature))
         report(f"sizing: {count} stack candidates of each kind at {corner}, {temperature} C "
-               f"({number} of {len(corners) * len(devices.TEMPERATURES)})")
+               f"({number} of {len(points)})")
 
     # offset in mV: each device's sigma(VT) weighted by its share of gm, a replica unit counted whole and the
     # core's units averaged
@@ -335,25 +391,27 @@ def search(tables, low, high, avt, corners=devices.CORNERS, units=UNITS, report=
 
     shape = (len(laws_of_well), count, count)
     vrep_high = np.full(shape, -np.inf)
+    vrep_where = np.zeros(shape, dtype=int)
     gain_low = np.full(shape, np.inf)
     spread_high = np.full(shape, -np.inf)
     phase_high = np.full(shape, -np.inf)
     offset_high = np.full(shape, -np.inf)
     vm_high = np.full(count, -np.inf)
     for index, law in enumerate(laws_of_well):
-        for corner, temperature in _corner_points(corners):
+        for place, (corner, temperature) in enumerate(points):
             n, p = stacks["n", corner, temperature], stacks["p", law.well, corner, temperature]
             vm_high = np.maximum(vm_high, n.voltage[:, top])
-            vrep_high[index] = np.maximum(vrep_high[index], n.voltage[:, top][:, None] + p.voltage[:, top][None, :])
+            vrep = n.voltage[:, top][:, None] + p.voltage[:, top][None, :]
+            vrep_where[index] = np.where(vrep > vrep_high[index], place, vrep_where[index])
+            vrep_high[index] = np.maximum(vrep_high[index], vrep)
             gm_unit = n.gm[:, at][:, None] + p.gm[:, at][None, :]
             gain = gm_unit / (n.g_out[:, at][:, None] + p.g_out[:, at][None, :])
             gain_low[index] = np.minimum(gain_low[index], 20 * np.log10(gain))
-            per_ibias = (n.gm[:, flat][:, None, :] + p.gm[:, flat][None, :, :]) / currents[flat]
-            spread = 100 * (per_ibias.max(axis=2) / per_ibias.min(axis=2) - 1)
-            spread_high[index] = np.maximum(spread_high[index], spread)
+            per_ibias = (n.gm[:, None, :] + p.gm[None, :, :]) / currents
+            spread_high[index] = np.maximum(spread_high[index], flat_spread(per_ibias, currents, low, high, axis=2))
             omega = units * gm_unit / LOAD_F
             admittance = n.admittance(omega, at, axis=0) + p.admittance(omega, at, axis=1)
-            error = np.degrees(np.angle(admittance) + np.arctan(1 / gain)) + PHASE_VPOS_DEG
+            error = np.degrees(np.angle(admittance)) + finite_gain_lead(gain) + PHASE_VPOS_DEG
             phase_high[index] = np.maximum(phase_high[index], np.abs(error))
             variance = (mismatch("n", n.gm_triode[:, at], n.gm[:, at])[:, None]
                         + mismatch("p", p.gm_triode[:, at], p.gm[:, at])[None, :]) / gm_unit ** 2
@@ -367,7 +425,7 @@ def search(tables, low, high, avt, corners=devices.CORNERS, units=UNITS, report=
     per_unit = currents * REPLICA_SHARE
     span = (per_unit.min(), per_unit.max())
     trusted = np.ones(count, dtype=bool)
-    for corner, temperature in _corner_points(corners):
+    for corner, temperature in points:
         table = tables["nfet_01v8_lvt", corner, temperature]
         for row, ((w, l), _) in enumerate(options):
             law = fits[table.path, w, l, span, 0.0]
@@ -379,27 +437,15 @@ def search(tables, low, high, avt, corners=devices.CORNERS, units=UNITS, report=
     # the plan's priority: works everywhere, then dc_gain, then gm_flatness. The phase joins the gain, since both
     # set the filter's Q, and the offset comes before flatness, since the tuning loop absorbs a gm/Ibias that is
     # not flat but nothing absorbs an offset
-    # each row in turn at its target with the tool's margin, else at its limit, else the best within a tie band
     chain = (("dc_gain", -gain_low, (-GAIN_DB,), GAIN_TIE_DB),
              ("phase_at_ugf", phase_high, (PHASE_BUDGET_DEG, 3.0), 0.2),
              ("offset_3sigma", offset_high, (OFFSET_BUDGET_MV, 10.0), 0.2),
              ("gm_flatness", spread_high, (SPREAD_PCT - SPREAD_MARGIN_PCT, SPREAD_PCT), 0.5))
-    short = []
     if works.any():
-        chosen = works.copy()
-        for name, badness, limits, tie in chain:
-            for limit in limits:
-                if (chosen & (badness <= limit)).any():
-                    chosen &= badness <= limit
-                    break
-            else:
-                best = np.where(chosen, badness, np.inf).min()
-                chosen &= badness <= best + tie
-                short.append(name)
-        pick = np.unravel_index(np.argmin(np.where(chosen, spread_high, np.inf)), chosen.shape)
+        pick, short = choose(works, chain, spread_high)
     else:
         short = ["headroom"] + [name for name, *_ in chain]
-        pick = np.unravel_index(np.argmax(headroom), headroom.shape)
+        pick = tuple(int(index) for index in np.unravel_index(np.argmax(headroom), headroom.shape))
     law, row, column = pick
     (lower_n, upper_n), (lower_p, upper_p) = options[row], options[column]
     result = Result(lower_n, upper_n, lower_p, upper_p, units, structure=laws_of_well[law])
@@ -408,8 +454,10 @@ def search(tables, low, high, avt, corners=devices.CORNERS, units=UNITS, report=
 
     def least(values, mask):
         return float(np.where(mask, values, np.inf).min()) if mask.any() else None
+    high_corner, high_temperature = points[vrep_where[pick]]
     result.window = {
-        "vrep_high": float(vrep_high[pick]), "room": room, "headroom": float(headroom[pick]),
+        "vrep_high": float(vrep_high[pick]), "vrep_high_at": f"{high_corner}, {high_temperature} C",
+        "room": room, "headroom": float(headroom[pick]),
         "gain_low_db": float(gain_low[pick]), "spread_pct": float(spread_high[pick]),
         "candidates": int(works.size), "working": int(works.sum()),
         "best_gain_working_db": float(np.where(works, gain_low, -np.inf).max()) if works.any() else None,
@@ -458,11 +506,9 @@ def mismatch_sigma(folder, model, corner="tt"):
 def evaluate(tables, result, low, high, avt, corners=devices.CORNERS):
     """Every predicted figure of the chosen sizing, with its corner, and the budget lines."""
     currents = ibias_points(low, high)
-    flat = [index for index, value in enumerate(currents) if value in np.geomspace(low, high, FLATNESS_POINTS)]
     top, bottom = int(np.argmax(currents)), int(np.argmin(currents))
     at = int(np.argmin(np.abs(currents - GAIN_IBIAS)))
     omega_of = lambda gm: gm / LOAD_F
-    rows = {}
     figures = []
     fits = {}
     mp9_model, mp9_unit, mp9_l = result.structure.mirror
@@ -472,13 +518,13 @@ def evaluate(tables, result, low, high, avt, corners=devices.CORNERS):
         p = _stack_at(tables, "p", corner, temperature, result, currents, fits)
         gm_unit = n.gm[0] + p.gm[0]
         gm = result.units * gm_unit
-        spread = 100 * (max(gm[flat] / currents[flat]) / min(gm[flat] / currents[flat]) - 1)
+        spread = flat_spread(gm / currents, currents, low, high)
         gain = gm_unit[at] / (n.g_out[0, at] + p.g_out[0, at])
         share_p = p.gm[0, at] / gm_unit[at]
         omega = omega_of(gm[at])
         yn, yp = n.admittance(omega, at)[0], p.admittance(omega, at)[0]
         leads = {
-            "finite_gain": math.degrees(math.atan(1 / gain)),
+            "finite_gain": float(finite_gain_lead(gain)),
             "stack_n": (1 - share_p) * math.degrees(np.angle(yn)),
             "stack_p": share_p * math.degrees(np.angle(yp)),
             "vpos": PHASE_VPOS_DEG if share_p > 0 else 0.0,
@@ -525,21 +571,35 @@ def evaluate(tables, result, low, high, avt, corners=devices.CORNERS):
             "ugf_hz": float(gm[at] / (2 * math.pi * LOAD_F)),
         })
 
-    def worst(key, pick=max, value=lambda figure, key: figure[key]):
-        chosen = pick(figures, key=lambda figure: value(figure, key))
-        return float(value(chosen, key)), f"{chosen['corner']}, {chosen['temperature']} C"
+    return figures, rows_of(figures, result.structure, result.units)
 
-    branches = supply_branches(result.structure, result.units)
-    supply = currents[at] * sum(branches.values())
+
+def worst_figure(figures, key, least=False, value=None):
+    """The figure at which `key` (or value(figure)) is greatest, or least; the first of a tie wins."""
+    if not figures:
+        raise SizingError(f"no figures to take the worst {key} of")
+    value = value or (lambda figure: figure[key])
+    return (min if least else max)(figures, key=value)
+
+
+def rows_of(figures, structure, units=UNITS):
+    """Each binding row's predicted figure at its worst corner."""
+    rows = {}
+
+    def worst(key, least=False, value=None):
+        chosen = worst_figure(figures, key, least, value)
+        return float(chosen[key]), f"{chosen['corner']}, {chosen['temperature']} C"
+
+    branches = supply_branches(structure, units)
+    supply = GAIN_IBIAS * sum(branches.values())
     rows["supply_current"] = {"value": supply * 1e6, "unit": "uA", "corner": "every corner", "max": 2.2,
                               "note": "mirror ratios and budgets at Ibias 1 uA: " + ", ".join(
                                   f"{name} {share * GAIN_IBIAS * 1e6:.3g} uA" for name, share in branches.items())}
     value, where = worst("spread_pct")
     rows["gm_flatness"] = {"value": value, "unit": "%", "corner": where, "max": SPREAD_PCT}
-    value, where = worst("gain_db", pick=min)
+    value, where = worst("gain_db", least=True)
     rows["dc_gain"] = {"value": value, "unit": "dB", "corner": where, "min": GAIN_DB}
-    value, where = worst("phase_error_deg", value=lambda figure, key: abs(figure[key]))
-    signed = next(figure["phase_error_deg"] for figure in figures if abs(figure["phase_error_deg"]) == value)
+    signed, where = worst("phase_error_deg", value=lambda figure: abs(figure["phase_error_deg"]))
     rows["phase_at_ugf"] = {"value": -90 + signed, "unit": "deg", "corner": where, "min": -93, "max": -87,
                             "note": "finite gain, the stacks' middle nodes and gates, and the vpos budget; layout not counted"}
     value, where = worst("drift_pct")
@@ -550,7 +610,7 @@ def evaluate(tables, result, low, high, avt, corners=devices.CORNERS):
                              "note": f"follower {FOLLOWER_SIGMA_MV} mV sigma and filters {FILTER_ERROR_MV} mV are budgets"}
     for row in rows.values():
         row["meets"] = bool(row.get("min", -math.inf) <= row["value"] <= row.get("max", math.inf))
-    return figures, rows
+    return rows
 
 
 def _gate_for(table, w, l, current):
@@ -614,16 +674,39 @@ def temperature_key(temperature):
     return f"{'m' if temperature < 0 else ''}{abs(temperature)}c"
 
 
-def record_text(result, figures, rows, filters, low, high, kit, tables_name):
+def pass_devices(result):
+    """The supply devices that must stay off at ff, 125 C, with their W and L in um."""
+    sizes = {"MP7": (result.window["mp7_w"], FOLLOWER_L)}
+    if result.structure.regulated:
+        sizes["MP10"] = (result.window["mp10_w"], PASS_L)
+    return sizes
+
+
+def leakage_rows(result, leaks):
+    """Each pass device's greatest leakage at ff, 125 C against its limit; `leaks` maps a name to (current, vdd,
+    vds) from altogm.leakage.measure."""
+    rows = {}
+    for name in pass_devices(result):
+        if name not in leaks:
+            raise SizingError(f"no leakage figure of {name}")
+        current, vdd, vds = leaks[name]
+        limit = result.window[f"{name.lower()}_leak_limit"]
+        rows[name] = {"leakage_ff_125c_a": current, "leakage_vdd_v": vdd, "leakage_vds_v": vds,
+                      "leakage_limit_a": limit, "leakage_meets": bool(current <= limit)}
+    return rows
+
+
+def record_text(result, figures, rows, filters, leaks, low, high, kit, tables_name):
     window = result.window
-    worst_gain = min(figures, key=lambda figure: figure["gain_db"])
+    worst_gain = worst_figure(figures, "gain_db", least=True)
+    leaking = leakage_rows(result, leaks)
     parts = [
         f"# Written by `altogm size` from the device tables in {tables_name}; do not edit.\n"
         "# The netlists, schematics and layouts are built from this record.\n"
         f'kit = "{kit}"\n',
         _table("request", {"ibias_ua": [low * 1e6, high * 1e6]}),
         _table("window", {
-            "vrep_high_v": window["vrep_high"], "vrep_high_at": "ss, -40 C, the greatest Ibias",
+            "vrep_high_v": window["vrep_high"], "vrep_high_at": f"{window['vrep_high_at']}, Ibias {high * 1e6:g} uA",
             "room_v": window["room"], "mp7_drop_v": window["mp7_drop"], "mp9_room_v": window["mp9_room"],
             **({"mp10_drop_v": window["mp10_drop"]} if result.structure.regulated else {}),
             "headroom_v": window["headroom"], "vdd_v": VDD_MIN,
@@ -674,13 +757,10 @@ def record_text(result, figures, rows, filters, low, high, kit, tables_name):
         parts.append(_table("bias_generator.MP10", {
             "model": "pfet_01v8_lvt", "w": window["mp10_w"], "l": PASS_L, "units": 1,
             "role": "the replica's pass device, its gate driven so that the replica's vm equals the reference's",
-            "drop_v": window["mp10_drop"], "leakage_ff_125c_a": window["mp10_leak"],
-            "leakage_limit_a": window["mp10_leak_limit"],
-            "leakage_meets": window["mp10_leak"] <= window["mp10_leak_limit"]}))
+            "drop_v": window["mp10_drop"], **leaking["MP10"]}))
     parts.append(_table("bias_generator.MP7", {
         "model": "pfet_01v8_lvt", "w": window["mp7_w"], "l": FOLLOWER_L, "units": 1,
-        "role": "follower output", "drop_v": window["mp7_drop"], "leakage_ff_125c_a": window["mp7_leak"],
-        "leakage_limit_a": window["mp7_leak_limit"], "leakage_meets": window["mp7_leak"] <= window["mp7_leak_limit"]}))
+        "role": "follower output", "drop_v": window["mp7_drop"], **leaking["MP7"]}))
     model, w, l = FILTER
     cold = filters["ss", -40]
     hot = filters["ff", 125]
@@ -703,7 +783,7 @@ def record_text(result, figures, rows, filters, low, high, kit, tables_name):
     return "\n".join(parts)
 
 
-def report_lines(result, figures, rows, filters):
+def report_lines(result, figures, rows, filters, leaks=None):
     window = result.window
     structure = result.structure
     if structure.regulated:
@@ -714,7 +794,8 @@ def report_lines(result, figures, rows, filters):
     if structure.p_well == "vnw":
         yield ("n-well forward bias: " + ", ".join(f"{structure.forward(t):+.3f} V at {t} C" for t in devices.TEMPERATURES)
                + f" (best of {window['well_laws']} laws)")
-    yield (f"window, high end: vrep {window['vrep_high']:.3f} V at ss, -40 C, Ibias 3 uA, plus {window['room']:.3f} V "
+    yield (f"window, high end: vrep {window['vrep_high']:.3f} V at {window['vrep_high_at']}, the greatest Ibias, plus "
+           f"{window['room']:.3f} V "
            f"for {rooms} against {VDD_MIN} V: {window['headroom'] * 1e3:+.0f} mV to spare")
     worst_gain = min(figures, key=lambda figure: figure["gain_db"])
     yield (f"window, low end: stacks of {worst_gain['stack_n']:.3f} V (N) and {worst_gain['stack_p']:.3f} V (P) at "
@@ -749,5 +830,9 @@ def report_lines(result, figures, rows, filters):
                f"phase {leads['finite_gain']:+.2f} {leads['stack_n']:+.2f} {leads['stack_p']:+.2f} "
                f"{leads['vpos']:+.2f} deg  offset {figure['offset_3sigma_mv']:.2f} mV  drift {figure['drift_pct']:.2f} % "
                f"(MP9 {figure['drift_mp9_pct']:+.2f} %)")
+    for name, row in (leakage_rows(result, leaks) if leaks is not None else {}).items():
+        state = "meets" if row["leakage_meets"] else "CAN'T MEET"
+        yield (f"{name} off leaks {row['leakage_ff_125c_a'] * 1e9:.3g} nA at ff, 125 C, {row['leakage_vdd_v']:g} V "
+               f"(VDS {row['leakage_vds_v']:.2f} V), against {row['leakage_limit_a'] * 1e9:.3g} nA: {state}")
     yield (f"bias filters ({FILTER[1]:g}/{FILTER[2]:g} um pairs, {FILTER_C * 1e12:g} pF): corner "
            f"{filters['ss', -40]:.3g} Hz at ss, -40 C and {filters['ff', 125]:.3g} Hz at ff, 125 C")

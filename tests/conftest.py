@@ -31,3 +31,20 @@ def tables_27():
     from altogm import devices
     folder = ROOT / "build" / "tables"
     return {model: devices.load_table(folder / devices.table_name(model, "tt", 27)) for model in devices.DEVICES}
+
+
+@pytest.fixture(scope="session")
+def all_tables():
+    from altogm import devices
+    folder = ROOT / "build" / "tables"
+    names = [devices.table_name(device, corner, temperature) for device in devices.DEVICES
+             for corner in devices.CORNERS for temperature in devices.TEMPERATURES]
+    missing = [name for name in names if not (folder / name).is_file()]
+    assert not missing, f"{folder} lacks {len(missing)} device tables ({missing[0]} first): run `make tables`"
+    return devices.load_tables(folder)
+
+
+@pytest.fixture(scope="session")
+def avt():
+    from altogm import devices, sizing
+    return {model: sizing.mismatch_sigma(ROOT / "build" / "tables", model) for model in devices.DEVICES}

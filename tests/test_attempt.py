@@ -12,13 +12,16 @@ TABLE = ROOT / "build" / "attempt" / "attempt.tsv"
 
 # LOG PARSING
 
-def log_lines(skip=None, garble=None, extra=None):
+def log_lines(skip=None, garble=None, extra=None, gm=None, vdd=VDD, corner=CORNER, mp9=0.25e-6):
+    """An attempt bench log of one corner and supply; gm(current) gives gm, of which 70% is the N stack's."""
+    gm = gm or (lambda current: 20 * current)
     lines = []
     for temperature in devices.TEMPERATURES:
         for current in attempt.IBIAS:
-            point = f"{CORNER} {VDD} {temperature} {current:.4g}"
-            op = [0.8, 0.4, 0.8, 0.3, 0.3, -1.2 * current, current / 4, current, current, 3e-8, 2e-8, 0.0]
-            kinds = [("op", op), ("ac", [20 * current, 10 * current, 0.2 * current])]
+            point = f"{corner} {vdd} {temperature} {current:.4g}"
+            op = [0.8, 0.4, 0.8, 0.3, 0.3, -1.2 * current, current / 4, current, current, 3e-8, 2e-8, 0.0,
+                  mp9 * current / 1e-6]
+            kinds = [("op", op), ("ac", [gm(current), 0.7 * gm(current), 0.2 * current])]
             if current == attempt.GAIN_POINT:
                 kinds.append(("integrator", [1.6e6, -90.5, -1.0]))
             for kind, values in kinds:
@@ -80,10 +83,11 @@ def test_figures_against_hand_values():
     points = attempt.parse_log(log_lines(), CORNER, VDD)
     found = attempt.figures(points, BIAS)
     figure = next(item for item in found if item["temperature"] == 27)
-    # gm is 20 Ibias and g_out 0.2 Ibias at every point: 40 dB and a flat gm/Ibias
+    # gm is 20 Ibias and g_out 0.2 Ibias at every point: 40 dB and a flat gm/Ibias; the N stack carries 70% of gm
     assert figure["gain_db"] == pytest.approx(40.0)
     assert figure["spread_pct"] == pytest.approx(0.0, abs=1e-9)
-    assert figure["share_p"] == pytest.approx(0.5)
+    assert figure["share_p"] == pytest.approx(0.3)
+    assert figure["mp9_ua"] == pytest.approx(0.25)
     # 1.2 uA simulated, plus the follower's 2/8 and the regulator's 1/16 of Ibias
     assert figure["supply_ua"] == pytest.approx(1.2 + 0.25 + 0.0625)
     assert figure["lead_finite_gain"] == pytest.approx(math.degrees(math.atan(0.01)))
@@ -135,9 +139,14 @@ def test_ugf_drift_refuses_one_supply():
 # RECORD
 
 def test_bias_of_the_committed_record():
+    import tomllib
+    data = tomllib.loads(RECORD.read_text())
     bias = attempt.bias_of(records.load(RECORD))
-    assert bias.structure.name in sizing.STRUCTURES
-    assert bias.mp7_w > 0
+    assert bias.structure == sizing.Structure("body", (data["structure"]["forward_m40c_v"],
+                                                       data["structure"]["forward_27c_v"],
+                                                       data["structure"]["forward_125c_v"]))
+    assert (bias.mp7_w, bias.mp10_w) == (data["bias_generator"]["MP7"]["w"], data["bias_generator"]["MP10"]["w"])
+    assert bias.driver_floor == 0.0
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -162,15 +171,7 @@ def test_bias_of_a_record_without_structure():
 # THE CHOSEN POINT ON THE SCHEMATIC (make attempt)
 
 def chosen_point():
-    if not TABLE.is_file():
-        pytest.fail(f"no {TABLE}; `make attempt` writes it")
-    lines = [line for line in TABLE.read_text().splitlines() if not line.startswith("#")]
-    names = lines[0].split("\t")
-    rows = []
-    for line in lines[1:]:
-        values = line.split("\t")
-        rows.append({name: (value if name == "corner" else float(value)) for name, value in zip(names, values)})
-    return rows
+    return attempt.read_table(TABLE, records.load(RECORD))
 
 
 def test_stacks_phase_read_twice():
@@ -191,3 +192,135 @@ def test_cli_refuses_bad_input(tmp_path, capsys, extra, message):
     assert cli.main(["attempt", "--out", str(tmp_path / "run")] + extra) == 2
     assert message in capsys.readouterr().err
     assert not (tmp_path / "run").exists()
+
+
+# FLATNESS OVER ALL EIGHT POINTS
+
+@pytest.mark.parametrize("dip", range(8))
+def test_spread_sees_each_flatness_point(dip):
+    # gm/Ibias is 20 /V everywhere but at one flatness point, where it is 16 /V: 25% at whichever point it is
+    low = attempt.FLAT_POINTS[dip]
+    points = attempt.parse_log(log_lines(gm=lambda current: (16 if current == low else 20) * current), CORNER, VDD)
+    found = attempt.figures(points, BIAS)
+    assert all(figure["spread_pct"] == pytest.approx(25.0) for figure in found)
+
+
+# MP9'S SHARE OF THE DRIFT
+
+def supplies(mp9_currents, corner=CORNER):
+    points = {}
+    for vdd, mp9 in zip(attempt.SUPPLIES, mp9_currents):
+        points.update(attempt.parse_log(log_lines(vdd=vdd, corner=corner, mp9=mp9), corner, vdd))
+    return attempt.figures(points, BIAS)
+
+
+@pytest.mark.parametrize("currents, drift", [((0.25e-6, 0.255e-6, 0.26e-6), 4.0), ((0.26e-6, 0.255e-6, 0.25e-6), -3.846)])
+def test_mp9_drift_from_the_supply_ends(currents, drift):
+    found = supplies(currents)
+    assert attempt.mp9_drift(found)[CORNER, 27] == pytest.approx(drift, rel=1e-3)
+
+
+def test_mp9_drift_refuses_a_missing_supply():
+    found = [figure for figure in supplies((0.25e-6, 0.255e-6, 0.26e-6)) if figure["vdd"] != 1.8]
+    with pytest.raises(attempt.AttemptError, match="lacks the 1.2 or the 1.8 V run"):
+        attempt.mp9_drift(found)
+
+
+def test_summary_of_written_logs():
+    found = supplies((0.25e-6, 0.255e-6, 0.26e-6))
+    lines = list(attempt.summary(found, BIAS))
+    assert lines[0].startswith("structure regulated")
+    assert "works at 9 of 9 conditions" in lines
+    assert any(line.startswith("dc_gain: 40.0 dB") for line in lines)
+    assert any(line.startswith("P share of gm: 0.30") for line in lines)
+    # 1.2 uA simulated at 1 uA, and the budgets of the follower's tail and the replica loop's amplifier
+    assert any(line.startswith("supply_current: 1.51 uA") and "1.20 uA simulated" in line and "draw 50.0 nA" in line
+               for line in lines)
+    assert any(line.startswith("MP9's current from 1.2 to 1.8 V at Ibias 1 uA: +4.00 %") for line in lines)
+
+
+# THE BENCH'S TABLE
+
+@pytest.fixture
+def written_table(tmp_path):
+    record = records.load(RECORD)
+    found = []
+    for corner in devices.CORNERS:
+        points = {}
+        for vdd in attempt.SUPPLIES:
+            points.update(attempt.parse_log(log_lines(vdd=vdd, corner=corner), corner, vdd))
+        found += attempt.figures(points, BIAS)
+    path = tmp_path / "attempt.tsv"
+    path.write_text(attempt.table_text(found, BIAS.structure, record))
+    return record, path
+
+
+def test_table_reads_back(written_table):
+    record, path = written_table
+    rows = attempt.read_table(path, record)
+    assert len(rows) == 27
+    assert {(row["corner"], row["vdd_v"], row["temp_c"]) for row in rows} == {
+        (corner, vdd, temperature) for corner in devices.CORNERS for vdd in attempt.SUPPLIES
+        for temperature in devices.TEMPERATURES}
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (lambda lines: lines[:-1], "26 conditions, not the 27"),
+    (lambda lines: lines + lines[-1:], "twice"),
+    (lambda lines: lines[:5] + [lines[5].replace("\t", "\tx", 1)] + lines[6:], "unparsed"),
+    (lambda lines: lines[:5] + [lines[5].rsplit("\t", 1)[0]] + lines[6:], "values for"),
+    (lambda lines: [line for line in lines if not line.startswith("# record")], "names no record"),
+    (lambda lines: [line.replace("sha256 ", "sha256 f") for line in lines], "was not written from"),
+    (lambda lines: lines[:2], "has no column names"),
+])
+def test_spoilt_table_fails(written_table, spoil, message):
+    record, path = written_table
+    path.write_text("\n".join(spoil(path.read_text().splitlines())) + "\n")
+    with pytest.raises(attempt.AttemptError, match=message):
+        attempt.read_table(path, record)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(attempt.AttemptError, match="make attempt"):
+        attempt.read_table(tmp_path / "attempt.tsv", records.load(RECORD))
+
+
+# THE DECK
+
+def test_deck_reads_the_circuit_and_its_probes_apart(record):
+    bias = attempt.bias_of(record)
+    deck = attempt.bench_deck(record, bias, "ff", 1.8, "LIB")
+    assert deck.startswith("* altogm attempt bench, structure body, corner ff, vdd 1.8 V")
+    # the off-state probes draw from vddl, so i(vdd) is the circuit's own current
+    assert "vddl vddl 0 1.8" in deck
+    assert " lk7 vddl vddl vddl sky130_fd_pr__pfet_01v8_lvt" in deck
+    assert " lk10 vddl vddl vddl sky130_fd_pr__pfet_01v8_lvt" in deck
+    assert "$&i(v9)" in deck and "v9 f9 vmref 0" in deck
+    assert f"w={bias.mp10_w} l={sizing.PASS_L}" in deck
+    assert deck.count("ac lin 1 1 1") == len(attempt.IBIAS) * len(devices.TEMPERATURES)
+    assert " m=" not in deck
+
+
+def test_simulate_one_corner_and_supply(record, tmp_path):
+    bias = attempt.bias_of(record)
+    said = []
+    points = attempt.simulate(record, bias, tmp_path, corners=("tt",), supplies=(1.5,), ibias=(attempt.GAIN_POINT,),
+                              say=said.append)
+    assert said == ["attempt bench: tt, 1.5 V done"]
+    assert set(points) == {("tt", 1.5, temperature, attempt.GAIN_POINT) for temperature in devices.TEMPERATURES}
+    for figures in points.values():
+        # the core carries four replicas' current, and vdd carries MP9, MP10, MP8 and the core
+        assert figures["i_mp7"] == pytest.approx(4 * figures["i_replica"], rel=0.02)
+        assert figures["i_mp9"] == pytest.approx(attempt.GAIN_POINT * sizing.REPLICA_SHARE, rel=0.05)
+        own = figures["i_mp7"] + figures["i_replica"] + figures["i_mp9"] + attempt.GAIN_POINT / 8
+        assert figures["i_vdd"] == pytest.approx(own, rel=0.02)
+        assert figures["phase_deg"] == pytest.approx(-91, abs=2)
+
+
+def test_plot_of_written_logs(tmp_path):
+    points = {}
+    for corner in devices.CORNERS:
+        for vdd in attempt.SUPPLIES:
+            points.update(attempt.parse_log(log_lines(vdd=vdd, corner=corner), corner, vdd))
+    path = attempt.plot(points, BIAS, tmp_path / "attempt.png")
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"

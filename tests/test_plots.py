@@ -16,12 +16,8 @@ MARKER = "fall sweep finished"
 
 
 @pytest.fixture(scope="module")
-def tables():
-    names = [devices.table_name(device, corner, temperature) for device in devices.DEVICES
-             for corner in devices.CORNERS for temperature in devices.TEMPERATURES]
-    missing = [name for name in names if not (TABLES / name).is_file()]
-    assert not missing, f"{TABLES} lacks {len(missing)} device tables ({missing[0]} first): run `make tables`"
-    return devices.load_tables(TABLES)
+def tables(all_tables):
+    return all_tables
 
 
 @pytest.fixture(scope="module")

@@ -123,13 +123,74 @@ def test_unasked_points_fail():
 
 def test_listed_figures(tmp_path):
     pending = tmp_path / "pending"
-    pending.write_text("# heading\ndesign:prediction:gain   reason\ndesign:tables   reason\n")
-    assert prediction.listed_figures(pending) == {"gain"}
-    pending.write_text("design:prediction:*   reason\n")
+    pending.write_text("# heading\ndesign:prediction:gain   up to 4.4 dB under ngspice against 3 dB, at 3 points\n"
+                       "design:tables   reason\n")
+    assert prediction.listed_figures(pending) == {"gain": prediction.Listed(4.4, 1, 3)}
+    pending.write_text("design:prediction:*   up to 4.4 dB, 3 points\n")
     with pytest.raises(prediction.PredictionError, match="every figure"):
         prediction.listed_figures(pending)
     with pytest.raises(prediction.PredictionError, match="no pending list"):
         prediction.listed_figures(tmp_path / "none")
+
+
+@pytest.mark.parametrize("row, message", [
+    ("design:prediction:gain   the gain misses at ff, 125 C", "how far and at how many points"),
+    ("design:prediction:gain   up to 4.4 dB", "how far and at how many points"),
+    ("design:prediction:gain   up to 4.4 % at 3 points", "how far and at how many points"),
+    ("design:prediction:gains   up to 4.4 dB at 3 points", "names no figure"),
+])
+def test_garbled_pending_row_fails(tmp_path, row, message):
+    pending = tmp_path / "pending"
+    pending.write_text(row + "\n")
+    with pytest.raises(prediction.PredictionError, match=message):
+        prediction.listed_figures(pending)
+
+
+def test_doubled_pending_row_fails(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("design:prediction:gain   up to 4.4 dB at 3 points\n" * 2)
+    with pytest.raises(prediction.PredictionError, match="listed twice"):
+        prediction.listed_figures(pending)
+
+
+def gain_misses(errors_db):
+    errors = {"gain": [(("ff", 125, 1e-7 * (index + 1)), error) for index, error in enumerate(errors_db)]}
+    misses = [prediction.Miss("gain", key, 0, 0, error, 3.0) for key, error in errors["gain"] if abs(error) > 3.0]
+    return errors, misses
+
+
+ROW = {"gain": prediction.Listed(4.4, 1, 3)}
+
+
+@pytest.mark.parametrize("errors_db, grown", [
+    ((-4.4, -3.5, -3.1), False),          # as listed
+    ((-4.44, -3.5, -3.1), False),         # prints as 4.4 dB
+    ((-4.46, -3.5, -3.1), True),          # prints as 4.5 dB, past the row
+    ((-3.5, -4.46, -3.1), True),          # the same in another order
+    ((-4.4, -3.5, -3.1, -3.01), True),    # a fourth point
+    ((-3.2, -3.1, 1.0), False),           # shrunk: two points, 3.2 dB
+    ((4.46, 1.0), True),                  # past the row on the other side of ngspice
+])
+def test_listed_miss_may_shrink_but_not_grow(errors_db, grown):
+    errors, misses = gain_misses(errors_db)
+    faults = prediction.held_to_rows(errors, misses, ROW)
+    assert bool(faults) == grown, faults
+    if grown:
+        assert "past its pending row's 3 points and 4.4 dB" in faults[0]
+
+
+def test_unlisted_miss_and_met_row_fail():
+    errors, misses = gain_misses((-3.5, 1.0))
+    assert "is not on the pending list" in prediction.held_to_rows(errors, misses, {})[0]
+    errors, misses = gain_misses((-2.9, 1.0))
+    assert prediction.held_to_rows(errors, misses, {}) == []
+    assert "its design:prediction row must go" in prediction.held_to_rows(errors, misses, ROW)[0]
+
+
+def test_committed_pending_rows_read():
+    listed = prediction.listed_figures(ROOT / "signoff" / "pending")
+    assert set(listed) == {"gain", "gm_stack"}
+    assert listed["gm_stack"].count == 11
 
 
 def test_bench_deck_holds_the_record(record):
@@ -145,15 +206,106 @@ def test_bench_deck_holds_the_record(record):
 
 def test_window_ends_against_the_prediction_bench(record):
     import tomllib
-    table = ROOT / "build" / "prediction" / "prediction.tsv"
-    if not table.is_file():
-        pytest.fail(f"no {table}: run `make predict` first")
-    rows = [line.split("\t") for line in table.read_text().splitlines() if not line.startswith("#")]
-    names, rows = rows[0], rows[1:]
-    found = {(row[0], int(row[1]), float(row[2])): dict(zip(names, row)) for row in rows}
+    found = prediction.read_table(ROOT / "build" / "prediction" / "prediction.tsv", record)
     window = tomllib.loads(record.path.read_text())["window"]
     high = found["ss", -40, 3e-6]
-    assert float(high["vrep_ngspice"]) == pytest.approx(window["vrep_high_v"], abs=prediction.VREP_LIMIT)
+    assert high["vrep_ngspice"] == pytest.approx(window["vrep_high_v"], abs=prediction.VREP_LIMIT)
     low = found["ff", 125, 1e-6]
-    assert 20 * math.log10(float(low["gain_ngspice"])) == pytest.approx(window["gain_low_db"],
-                                                                        abs=prediction.GAIN_LIMIT_DB)
+    assert 20 * math.log10(low["gain_ngspice"]) == pytest.approx(window["gain_low_db"], abs=prediction.GAIN_LIMIT_DB)
+
+
+# THE BENCH'S TABLE
+
+def table_point(corner="tt", temperature=27, current=1e-6):
+    return {(corner, temperature, current): point()}
+
+
+def test_table_round_trip(record, tmp_path):
+    points = {(corner, temperature, float(f"{current:.4g}")): point() for corner in ("tt", "ss", "ff")
+              for temperature in (-40, 27, 125) for current in prediction.IBIAS}
+    path = tmp_path / "prediction.tsv"
+    path.write_text(prediction.table_text(points, points, record))
+    rows = prediction.read_table(path, record)
+    assert len(rows) == 81
+    assert rows["tt", 27, 1e-6]["gm_tool"] == pytest.approx(20e-6)
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (lambda lines: lines[:-1], "80 points, not the 81"),
+    (lambda lines: lines + lines[-1:], "twice"),
+    (lambda lines: lines[:4] + [lines[4].replace("\t2e-05", "\t2e-05x", 1)] + lines[5:], "unparsed"),
+    (lambda lines: lines[:4] + [lines[4].rsplit("\t", 1)[0]] + lines[5:], "values for 13 columns"),
+    (lambda lines: [line for line in lines if not line.startswith("# record")], "names no record"),
+    (lambda lines: [line.replace("sha256 ", "sha256 0") for line in lines], "was not written from"),
+    (lambda lines: lines[:3], "0 points, not the 81"),
+    (lambda lines: lines[:2], "lacks its column names"),
+])
+def test_spoilt_table_fails(record, tmp_path, spoil, message):
+    points = {(corner, temperature, float(f"{current:.4g}")): point() for corner in ("tt", "ss", "ff")
+              for temperature in (-40, 27, 125) for current in prediction.IBIAS}
+    lines = prediction.table_text(points, points, record).splitlines()
+    path = tmp_path / "prediction.tsv"
+    path.write_text("\n".join(spoil(lines)) + "\n")
+    with pytest.raises(prediction.PredictionError, match=message):
+        prediction.read_table(path, record)
+
+
+def test_table_of_another_record_fails(record, tmp_path):
+    other = tmp_path / "other.toml"
+    other.write_text(record.path.read_text() + "\n# another record\n")
+    from altogm import record as records
+    points = {(corner, temperature, float(f"{current:.4g}")): point() for corner in ("tt", "ss", "ff")
+              for temperature in (-40, 27, 125) for current in prediction.IBIAS}
+    path = tmp_path / "prediction.tsv"
+    path.write_text(prediction.table_text(points, points, records.load(other)))
+    with pytest.raises(prediction.PredictionError, match="was not written from"):
+        prediction.read_table(path, record)
+    with pytest.raises(prediction.PredictionError, match="no .*none.tsv"):
+        prediction.read_table(tmp_path / "none.tsv", record)
+
+
+# THE CORE-TO-REPLICA RATIO READS THE P STACK'S CURRENT, WHICH MP7 FEEDS
+
+def test_ratio_reads_the_p_current():
+    # the N stack alone off by 2%: only the balance misses; the P stack alone off: the ratio misses too
+    assert misses(point(), point(i_n=1.02e-6), TOP) == {"balance"}
+    assert misses(point(), point(i_p=1.02e-6), TOP) == {"balance", "ratio"}
+
+
+# THE BENCH ON ONE CORNER
+
+@pytest.fixture(scope="module")
+def one_corner(record, tmp_path_factory):
+    from altogm import attempt
+    structure = attempt.bias_of(record).structure
+    folder = tmp_path_factory.mktemp("prediction")
+    return structure, prediction.simulate(record, folder, corners=("tt",), ibias=SHORT, structure=structure)
+
+
+# the range's two ends, so that each device is fitted over the span the full bench fits it on, and 1 uA
+SHORT = (prediction.IBIAS[0], 1e-6, prediction.IBIAS[-1])
+
+
+def test_simulate_and_predict_one_corner(record, all_tables, one_corner):
+    structure, simulated = one_corner
+    assert set(simulated) == {("tt", temperature, current) for temperature in (-40, 27, 125) for current in SHORT}
+    predicted = prediction.predict(record, all_tables, corners=("tt",), ibias=SHORT, structure=structure)
+    errors, found = prediction.compare(predicted, simulated, record["MN1"].units)
+    assert {miss.figure for miss in found} <= {"gain", "gm_stack"}
+    for key, run in simulated.items():
+        # the core carries four times the replica's current, and the P stack's current is the N stack's
+        assert run["i_p"] / run["i_replica"] == pytest.approx(4, rel=0.01)
+        assert run["i_n"] == pytest.approx(run["i_p"], rel=0.01)
+        assert predicted[key]["gm"] == pytest.approx(run["gm"], rel=prediction.GM_LIMIT)
+
+
+def test_summary_names_each_figure_and_its_state():
+    errors = {"gm": [(("tt", 27, 1e-6), 0.05), (("ss", -40, 3e-6), -0.12)],
+              "gain": [(("ff", 125, 1e-7), -4.4), (("tt", 27, 1e-6), 1.0)], "gm_stack": [], "vrep": [],
+              "ratio": [], "balance": []}
+    found = [prediction.Miss("gain", ("ff", 125, 1e-7), 30.0, 34.4, -4.4, 3.0)]
+    lines = list(prediction.summary(errors, found, {"gain": prediction.Listed(4.4, 1, 3)}))
+    assert lines == ["gm: worst -12.0 % at ss, -40 C, 3 uA; within its limit",
+                     "gain: worst -4.4 dB at ff, 125 C, 0.1 uA; 1 misses, listed on pending (3 points)"]
+    assert str(found[0]) == "gain at ff, 125 C, 0.1 uA: predicted 30, ngspice 34.4, error -4.4 against 3"
+    assert list(prediction.summary(errors, found, {}))[1].endswith("1 misses, NOT on pending")

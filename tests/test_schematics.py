@@ -44,6 +44,16 @@ def planted(schematic, folder, old, new, count=1):
     return copy
 
 
+def run_xschem(source, folder, commands):
+    """Open source in xschem under the kit's xschemrc and run commands, with HOME and the netlist folder in folder."""
+    rcfile = kit.pdk_root() / kit.KIT / "libs.tech" / "xschem" / "xschemrc"
+    (folder / "run").mkdir(parents=True, exist_ok=True)
+    subprocess.run(["xschem", "-q", "-x", "--pipe", "--rcfile", str(rcfile), "-o", str(folder / "run"),
+                    "--tcl", "set bespice_listen_port {}", "--command", commands, str(source)],
+                   cwd=folder, env={**os.environ, "HOME": str(folder)}, stdin=subprocess.DEVNULL,
+                   capture_output=True, timeout=120, check=True)
+
+
 def check_fails(schematic, netlist, folder):
     with pytest.raises(schematics.SchematicError) as caught:
         schematics.compare(schematic, netlist, folder, say=lambda line: None)
@@ -105,15 +115,70 @@ def test_views_say_they_are_generated(written):
 @pytest.mark.parametrize("well", ["vpos", "vnw"])
 def test_xschem_saves_the_views_unchanged(written, tmp_path, well):
     # an open and a save in xschem leave the file as altogm wrote it, text notes included
-    rcfile = kit.pdk_root() / kit.KIT / "libs.tech" / "xschem" / "xschemrc"
     schematic = written[0] if well == "vpos" else write_views(P_WELL_VNW, tmp_path / "views")[0]
     for source in (schematic, schematic.with_suffix(".sym")):
         saved = tmp_path / f"saved{source.suffix}"
-        subprocess.run(["xschem", "-q", "-x", "--pipe", "--rcfile", str(rcfile),
-                        "--tcl", "set bespice_listen_port {}", "--command", f"xschem saveas {saved}", str(source)],
-                       cwd=tmp_path, env={**os.environ, "HOME": str(tmp_path)}, stdin=subprocess.DEVNULL,
-                       capture_output=True, timeout=120, check=True)
+        run_xschem(source, tmp_path, f"xschem saveas {saved}")
         assert saved.read_text() == source.read_text()
+
+
+@pytest.mark.parametrize("record_path", [RECORD, FIRST_CUT], ids=["committed", "first_cut"])
+def test_wire_labels_are_the_nets_xschem_finds(record_path, tmp_path):
+    # A plain save keeps each wire's lab= as written, but netlisting renames
+    # every wire after its net, so only a save after the netlist shows a wrong one.
+    schematic, _ = write_views(record_path, tmp_path / "views")
+    saved = tmp_path / "saved.sch"
+    run_xschem(schematic, tmp_path, f"xschem netlist; xschem saveas {saved}")
+    units = re.findall(r"^XM[NP][12]_\d+ ", (tmp_path / "run" / "transconductor.spice").read_text(), re.M)
+    assert len(units) == 4 * records.load(record_path)["MN1"].units
+    assert saved.read_text().splitlines() == schematic.read_text().splitlines()
+
+
+# unit 0 as drawn: stack line at x 20, bulk bus at x 120, the next unit's line at x 280,
+# P rows at y -330 and -210, N rows at -90 and 30, rails at -390 (vpos) and 90 (vss)
+N_BULK_WIRES = {
+    (20, -90, 120, -90): "vss",             # MN2 bulk
+    (20, 30, 120, 30): "vss",               # MN1 bulk
+    (120, -90, 120, 30): "vss",             # bus
+    (120, 30, 120, 90): "vss",              # bus to rail
+    (20, 90, 120, 90): "vss",               # rail
+    (120, 90, 280, 90): "vss",
+}
+P_BULK_WIRES = {
+    "vpos": {
+        (20, -330, 120, -330): "vpos",      # MP1 bulk
+        (20, -210, 120, -210): "vpos",      # MP2 bulk
+        (120, -330, 120, -210): "vpos",     # bus
+        (120, -390, 120, -330): "vpos",     # bus to rail
+        (20, -390, 120, -390): "vpos",      # rail
+        (120, -390, 280, -390): "vpos",
+    },
+    "vnw": {
+        (20, -330, 120, -330): "vnw",
+        (20, -210, 120, -210): "vnw",
+        (120, -330, 120, -210): "vnw",
+    },
+}
+
+
+@pytest.mark.parametrize("record_path, well", [(RECORD, "vnw"), (P_WELL_VNW, "vnw"), (FIRST_CUT, "vpos")],
+                         ids=["committed", "p_well_vnw", "first_cut"])
+def test_bulk_wires_carry_their_net(record_path, well, tmp_path):
+    # xschem netlists by the labels and pins alone, so a wrong lab= on a wire passes netgen
+    record = records.load(record_path)
+    assert record.p_well == well
+    text = schematics.render_schematic(record)
+    wires = {}
+    for found in re.finditer(r"^N (\S+) (\S+) (\S+) (\S+) \{lab=(\S+)\}$", text, re.M):
+        first, second = sorted([(int(found[1]), int(found[2])), (int(found[3]), int(found[4]))])
+        wires.setdefault((*first, *second), []).append(found[5])
+    expected = {**N_BULK_WIRES, **P_BULK_WIRES[well]}
+    assert {points: wires.get(points) for points in expected} == {points: [net] for points, net in expected.items()}
+
+    # the P bus is named by the well's label, or joins the vpos rail
+    labels = re.findall(r"^C \{lab_pin\.sym\} 120 -330 \S+ \S+ \{.*lab=(\S+)\}$", text, re.M)
+    assert labels == ([] if well == "vpos" else [well])
+    assert ((120, -390, 120, -330) in wires) == (well == "vpos")
 
 
 @pytest.mark.parametrize("record_path", [FIRST_CUT, P_WELL_VNW], ids=["vpos", "vnw"])
@@ -187,6 +252,106 @@ def test_missing_symbol_fails(written, tmp_path):
     assert "xschem found no symbol sky130_fd_pr/pfet_nothing.sym" in check_fails(copy, netlist, tmp_path / "check")
 
 
+# PARAMETER COMPARISON
+
+UNITS = {
+    "XMN1_0": ("nn vbn vss vss sky130_fd_pr__nfet_01v8_lvt", "4.0", "0.68", "4.34"),
+    "XMN2_0": ("out in nn vss sky130_fd_pr__nfet_01v8_lvt", "4.0", "0.68", "4.34"),
+    "XMP1_0": ("np vbp vpos vpos sky130_fd_pr__pfet_01v8_lvt", "8.0", "1.36", "8.34"),
+}
+
+
+def unit_parameters(name):
+    _, w, area, perimeter = UNITS[name]
+    return {"w": w, "l": "0.5", "nf": "1", "ad": area, "as": area, "pd": perimeter, "ps": perimeter}
+
+
+def write_pair(folder, schematic_edits=None, netlist_edits=None):
+    """Three units as xschem and altogm write them, each edit setting (unit, key) to a value or leaving it out (None)."""
+    paths = []
+    for side, edits in (("schematic", schematic_edits or {}), ("netlist", netlist_edits or {})):
+        lines = [".subckt transconductor in out vbn vbp vpos vss"]
+        for name, (nodes, *_) in UNITS.items():
+            parameters = unit_parameters(name)
+            for (unit, key), value in edits.items():
+                if unit == name:
+                    parameters[key] = value
+            words = [f"{key.upper() if side == 'schematic' and key in ('w', 'l') else key}={value}"
+                     for key, value in parameters.items() if value is not None]
+            if side == "schematic":
+                lines += [f"{name} {nodes} {' '.join(words)} nrd=0 nrs=0 sa=0 sb=0 sd=0", "+ mult=1 m=1"]
+            else:
+                lines.append(f"{name} {nodes} {' '.join(words)}")
+        lines.append(".ends transconductor")
+        paths.append(folder / f"{side}.spice")
+        paths[-1].write_text("\n".join(lines) + "\n")
+    return paths
+
+
+def comparison_fails(paths):
+    with pytest.raises(schematics.SchematicError) as caught:
+        schematics.compare_parameters(*paths)
+    message = str(caught.value)
+    assert message.startswith("the schematic's netlist differs from the netlist: ")
+    return message.split(": ", 1)[1].split("; ")
+
+
+def test_equal_parameters_pass(tmp_path):
+    assert schematics.compare_parameters(*write_pair(tmp_path)) == 3
+
+
+@pytest.mark.parametrize("key", schematics.COMPARED)
+def test_parameter_missing_from_the_schematic_fails(tmp_path, key):
+    value = unit_parameters("XMN2_0")[key]
+    paths = write_pair(tmp_path, schematic_edits={("XMN2_0", key): None})
+    assert comparison_fails(paths) == [f"xmn2_0 has {key}=None, the netlist {key}={value}"]
+
+
+@pytest.mark.parametrize("key", schematics.COMPARED)
+def test_parameter_missing_from_the_netlist_fails(tmp_path, key):
+    value = unit_parameters("XMP1_0")[key]
+    paths = write_pair(tmp_path, netlist_edits={("XMP1_0", key): None})
+    assert comparison_fails(paths) == [f"xmp1_0 has {key}={value}, the netlist {key}=None",
+                                       f"xmp1_0 has {key}={value}, which the netlist does not set"]
+
+
+@pytest.mark.parametrize("schematic_value, netlist_value", [("1.3600001", "1.36"), ("1.36", "1.3600001")])
+def test_parameter_just_off_fails(tmp_path, schematic_value, netlist_value):
+    # the comparison is exact in float
+    paths = write_pair(tmp_path, {("XMP1_0", "ad"): schematic_value}, {("XMP1_0", "ad"): netlist_value})
+    assert comparison_fails(paths) == [f"xmp1_0 has ad={schematic_value}, the netlist ad={netlist_value}"]
+
+
+@pytest.mark.parametrize("schematic_value", ["1.360", "1.36e0", "'1.36'"])
+def test_same_number_written_otherwise_passes(tmp_path, schematic_value):
+    assert schematics.compare_parameters(*write_pair(tmp_path, {("XMP1_0", "ad"): schematic_value})) == 3
+
+
+@pytest.mark.parametrize("schematic_value, netlist_value", [
+    ("1.36x", "1.36"),
+    ("1.36", "1.36x"),
+    ("1.36p", "1.5p"),
+    ("1.36p", "1.36p"),
+])
+def test_unparsed_parameter_fails(tmp_path, schematic_value, netlist_value):
+    paths = write_pair(tmp_path, {("XMN1_0", "pd"): schematic_value}, {("XMN1_0", "pd"): netlist_value})
+    assert comparison_fails(paths) == [f"xmn1_0 has pd={schematic_value}, the netlist pd={netlist_value}"]
+
+
+def test_netlist_without_subcircuit_fails(tmp_path):
+    schematic, netlist = write_pair(tmp_path)
+    netlist.write_text(netlist.read_text().replace(".subckt transconductor", ".subckt other"))
+    with pytest.raises(schematics.SchematicError, match="no .subckt transconductor"):
+        schematics.compare_parameters(schematic, netlist)
+
+
+def test_missing_netlist_file_fails(tmp_path):
+    schematic, netlist = write_pair(tmp_path)
+    netlist.unlink()
+    with pytest.raises(FileNotFoundError):
+        schematics.compare_parameters(schematic, netlist)
+
+
 # REPORTS AND TOOLS
 
 @pytest.mark.parametrize("spoil, fault", [
@@ -257,3 +422,10 @@ def test_bad_record_keeps_old_outputs(tmp_path, capsys):
     assert cli.main(["schematic", "--record", str(CASES / "short_l.toml"), "--out", str(out)]) == 2
     assert "transconductor.MP2.l" in capsys.readouterr().err
     assert {path.name: path.read_text() for path in out.iterdir()} == before
+
+
+@pytest.mark.parametrize("key, schematic_value, netlist_value", [("m", "1", "2"), ("sa", "0", "0.5")])
+def test_other_shared_parameter_differs(tmp_path, key, schematic_value, netlist_value):
+    # a key that both sides set beyond W, L, nf and the diffusions must agree as well
+    paths = write_pair(tmp_path, {("XMN1_0", key): schematic_value}, {("XMN1_0", key): netlist_value})
+    assert f"xmn1_0 has {key}={schematic_value}, the netlist {key}={netlist_value}" in comparison_fails(paths)
