@@ -2,7 +2,7 @@
 
 altogm sizes the transconductor from its own device tables (doc/devices.md) with the laws of the Delft letter ("Current-efficient CMOS transconductor for continuous-time gm-C filters", section Principle of operation, equations 1 to 4). `make record` runs `altogm size` and writes design/gm_cell.toml, and the netlist, the xschem schematic and the layout are built from that record. `altogm window` prints the window check alone, and `altogm predict` (`make predict`) compares the tool with ngspice.
 
-The figures in this note are from `make record` and `make predict` at 3cb2bbf on 2026-12-23, on the tables of that commit, except where a section names a later commit. `make record` at COMMIT gives the same sizes and predicted rows. The record is attempt 3 of doc/window.md, the body-biased structure, and that note gives all three attempts on the schematic.
+The figures in this note are from `make record` and `make predict` at 3cb2bbf on 2026-12-23, on the tables of that commit, except where a section names a later commit. `make record` at 0783c59 gives the same sizes and predicted rows. The record is attempt 3 of doc/window.md, the body-biased structure, and that note gives all three attempts on the schematic.
 
 ## Laws
 
@@ -40,7 +40,7 @@ The stack's admittance at the unity-gain frequency counts the saturated device's
 | 1 uA | 22.42 /V | 22.48 /V | 26.67 /V | 48.9 /V |
 | 3 uA | 19.11 /V | 18.37 /V | 26.61 /V | 30.4 /V |
 
-These are gm/Ibias from `make predict` at COMMIT on 2026-12-23. The charge law holds over the whole range (within -3.9 to +2.1%). The weak-inversion law gives the letter's flat gm/Ibias, 26.6 to 26.8 /V, and holds from 0.1 to 1 uA, but the devices leave weak inversion above that, and ngspice falls 28% below it by 3 uA. That fall is the gm_flatness miss of doc/window.md. The strong-inversion law gives gm/Ibias falling as 1/sqrt(Ibias) and holds nowhere, five times ngspice at 0.1 uA and still 59% above it at 3 uA. The transfer at 1 uA tells the same story. The charge law lies within 7% of ngspice from -100 to +100 mV (-1018 against -1004 nA at -100 mV, +4031 against +4329 nA at +100 mV), the weak-inversion law holds only below -10 mV, where the N stack turns off, and the strong-inversion law only below -70 mV.
+These are gm/Ibias from `make predict` at 0783c59 on 2026-12-23. The charge law holds over the whole range (within -3.9 to +2.1%). The weak-inversion law gives the letter's flat gm/Ibias, 26.6 to 26.8 /V, and holds from 0.1 to 1 uA, but the devices leave weak inversion above that, and ngspice falls 28% below it by 3 uA. That fall is the gm_flatness miss of doc/window.md. The strong-inversion law gives gm/Ibias falling as 1/sqrt(Ibias) and holds nowhere, five times ngspice at 0.1 uA and still 59% above it at 3 uA. The transfer at 1 uA tells the same story. The charge law lies within 7% of ngspice from -100 to +100 mV (-1018 against -1004 nA at -100 mV, +4031 against +4329 nA at +100 mV), the weak-inversion law holds only below -10 mV, where the N stack turns off, and the strong-inversion law only below -70 mV.
 
 ## Window check
 
@@ -128,7 +128,7 @@ MP7 and MP10 must stay off at ff, 125 C, Ibias 0.1 uA, where the follower holds 
 | MP7, 5/1 um | 34.8 nA | 1.8 V, VDS 1.41 V | 50 nA, half the core's least current | meets |
 | MP10, 1.25/1 um | 19.7 nA | 1.8 V, VDS 1.41 V | 12.5 nA, half the replica's least current | misses (design:leakage:MP10 on signoff/pending) |
 
-These are from `make record` at COMMIT. The attempt bench's probes give 34.7 and 19.6 nA at the same condition, and tests/test_leakage.py holds the record within 3% of them. The plan now asks for a tenth of the least current (W4), which the sizing of attempt 4 takes up.
+These are from `make record` at 0783c59. The attempt bench's probes give 34.7 and 19.6 nA at the same condition, and tests/test_leakage.py holds the record within 3% of them. The plan now asks for a tenth of the least current (W4), which the sizing of attempt 4 takes up.
 
 ## Fault
 

@@ -2,7 +2,7 @@
 
 The review's schematic map found no sizing of the letter's core that holds the headroom at ss, -40 C, 1.2 V, 3 uA, 40 dB of DC gain at ff, 125 C and a gm/Ibias spread of 15% at once (design_review.rst, D4 revisited). We made three attempts at closing that window, each a change of structure and not a resizing alone. Each was sized by `altogm size --structure NAME` and then checked on the schematic by `altogm attempt` at tt, ss and ff, -40, 27 and 125 C, 1.2, 1.5 and 1.8 V, with nine values of Ibias from 0.1 to 3 uA. `make attempts` runs all three into build/window/, with a plot of gm/Ibias at every condition in build/window/NAME.png.
 
-Every figure in this note is from `make attempts` at 3cb2bbf on 2026-12-23, and the chosen point's from `make attempt` and `make predict` at the same commit, except the supply current and MP9's current. Those are from `make attempts` and `make attempt` at COMMIT, where the bench's leakage probes left vdd and MP9's current was first printed, and every other figure of that run is the same as at 3cb2bbf. The design record, the netlist, the schematic and the transconductor layout are built from the chosen point, the body-biased structure of attempt 3.
+Every figure in this note is from `make attempts` at 3cb2bbf on 2026-12-23, and the chosen point's from `make attempt` and `make predict` at the same commit, except the supply current and MP9's current. Those are from `make attempts` and `make attempt` at 0783c59, where the bench's leakage probes left vdd and MP9's current was first printed, and every other figure of that run is the same as at 3cb2bbf. The design record, the netlist, the schematic and the transconductor layout are built from the chosen point, the body-biased structure of attempt 3.
 
 ## The attempt bench
 
@@ -18,7 +18,7 @@ The bench holds the transconductor's netlist as the record builds it and, around
 | bias filters, n-well driver | ideal buffers: vbn = vbp = vm, vnw = vrep less the record's forward bias |
 | loads | one core on MP7 driven at its input with its output held at vm, one driven at its output, and the integrator (2 pF to ground, held at vm through 1 GH) on an ideal copy of vpos |
 
-vpos is ideal for AC, so the vpos part of the phase is the record's budget of +1 degree, which the vpos capacitor is sized to give. The bench counts a condition as working when, at Ibias 3 uA, the replica carries at least 98% of its share and vpos lies within 5 mV of vrep. The supply current is the simulated current from vdd plus the budgets of the parts that are not designed (the follower's tail, the replica loop's amplifier and the n-well driver). The off-state probes of MP7 and MP10 (ML7 and ML10, with their gates at vdd and their drains at vrep) draw from a supply of their own, and the bench prints their current apart. Until COMMIT they sat on vdd and added 36 to 54 nA to the figure at ff, 1.8 V, 125 C. The supply drift is the unity-gain frequency's spread over the three supplies at Ibias 1 uA, and MP9's own current is printed at 1.2 and 1.8 V beside it. The drift covers MP9 and the core only, since MN9, the follower and the loops are ideal, and the plan's 0.5% for MN9 and 1% for the follower come on top of it. The stacks' part of the phase is read twice, as the integrator's error less atan(1/A0) and as the phase of the held core's current at the same frequency, and the two agree within 0.1 degree at all 27 conditions (tests/test_attempt.py).
+vpos is ideal for AC, so the vpos part of the phase is the record's budget of +1 degree, which the vpos capacitor is sized to give. The bench counts a condition as working when, at Ibias 3 uA, the replica carries at least 98% of its share and vpos lies within 5 mV of vrep. The supply current is the simulated current from vdd plus the budgets of the parts that are not designed (the follower's tail, the replica loop's amplifier and the n-well driver). The off-state probes of MP7 and MP10 (ML7 and ML10, with their gates at vdd and their drains at vrep) draw from a supply of their own, and the bench prints their current apart. Until 0783c59 they sat on vdd and added 36 to 54 nA to the figure at ff, 1.8 V, 125 C. The supply drift is the unity-gain frequency's spread over the three supplies at Ibias 1 uA, and MP9's own current is printed at 1.2 and 1.8 V beside it. The drift covers MP9 and the core only, since MN9, the follower and the loops are ideal, and the plan's 0.5% for MN9 and 1% for the follower come on top of it. The stacks' part of the phase is read twice, as the integrator's error less atan(1/A0) and as the phase of the held core's current at the same frequency, and the two agree within 0.1 degree at all 27 conditions (tests/test_attempt.py).
 
 ## The sizing's priority
 
@@ -132,4 +132,4 @@ dc_gain and phase_at_ugf, which attempts 1 and 2 miss, are met by attempt 3. gm_
 | MP9's current from 1.2 to 1.8 V at ss, -40 C | +4.53 against +4.69% | +1.85 against +1.83% | +1.85 against +1.86% |
 | the unity-gain frequency's drift over supply, MP9 and the core, schematic only | 4.98% | 4.08% | 3.33% |
 
-The tool's gain lies below the schematic's, so it carries no margin. Its spread misses attempt 1's mirror fault, which it does not model, and falls up to 7 points short elsewhere. Its MP9 drift, read from the tables with the Early effect taken straight beyond VDS 0.9 V, is MP9's current at the two supply ends, and the bench's own reading of MP9's current agrees with it within 0.2 points. Until COMMIT this note set it against the bench's drift of the unity-gain frequency, which also holds the core's own drift, and called it half the bench's. The tool's drift row adds the budgets of MN9 and the follower to MP9's share, and the schematic's figure holds MP9 and the core with those two ideal, so that row compares a prediction with a part of what it predicts. The stacks' phase counts each saturated device's drain and source charge, from the tables' cdg and csg columns, and the table above shows it within 1 degree of the bench for all three attempts. The earlier count of the middle node's drain capacitance alone had given attempt 1's stacks a small lead where the bench shows 22 degrees of lag.
+The tool's gain lies below the schematic's, so it carries no margin. Its spread misses attempt 1's mirror fault, which it does not model, and falls up to 7 points short elsewhere. Its MP9 drift, read from the tables with the Early effect taken straight beyond VDS 0.9 V, is MP9's current at the two supply ends, and the bench's own reading of MP9's current agrees with it within 0.2 points. Until 0783c59 this note set it against the bench's drift of the unity-gain frequency, which also holds the core's own drift, and called it half the bench's. The tool's drift row adds the budgets of MN9 and the follower to MP9's share, and the schematic's figure holds MP9 and the core with those two ideal, so that row compares a prediction with a part of what it predicts. The stacks' phase counts each saturated device's drain and source charge, from the tables' cdg and csg columns, and the table above shows it within 1 degree of the bench for all three attempts. The earlier count of the middle node's drain capacitance alone had given attempt 1's stacks a small lead where the bench shows 22 degrees of lag.
