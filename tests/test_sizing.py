@@ -503,23 +503,24 @@ def test_leakage_row_without_its_figure_fails():
 
 # THE RECORD'S MISSES AND THE PENDING LIST
 
-def pending_keys():
+def pending_rows():
     path = ROOT / "signoff" / "pending"
     if not path.is_file():
         pytest.fail(f"no {path}")
-    return {line.split()[0] for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")}
+    return {line.split()[0]: line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")}
 
 
 def test_record_misses_are_on_pending(record):
     import tomllib
     data = tomllib.loads(record.path.read_text())
-    keys = pending_keys()
+    import re
+    rows = pending_rows()
     for name, row in data["predicted"].items():
         if not row["meets"]:
-            assert f"gm_cell:spec:{name}*" in keys, name
+            assert f"gm_cell:spec:{name}*" in rows, name
     leaking = {name for name, entry in data["bias_generator"].items() if entry.get("leakage_meets") is False}
-    listed = {key.split(":", 2)[2] for key in keys if key.startswith("design:leakage:")}
-    # a leakage over its limit is listed, and a listed one is over its limit
+    # the locked list has no key of its own for a leakage, so the design:sizing row names each device over its limit
+    listed = set(re.findall(r"\b(MP\d+) \([^)]*\) off leaks", rows["design:sizing"]))
     assert leaking == listed
 
 

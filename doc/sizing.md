@@ -126,7 +126,7 @@ MP7 and MP10 must stay off at ff, 125 C, Ibias 0.1 uA, where the follower holds 
 | device | leakage at ff, 125 C | at | limit | |
 |---|---|---|---|---|
 | MP7, 5/1 um | 34.8 nA | 1.8 V, VDS 1.41 V | 50 nA, half the core's least current | meets |
-| MP10, 1.25/1 um | 19.7 nA | 1.8 V, VDS 1.41 V | 12.5 nA, half the replica's least current | misses (design:leakage:MP10 on signoff/pending) |
+| MP10, 1.25/1 um | 19.7 nA | 1.8 V, VDS 1.41 V | 12.5 nA, half the replica's least current | misses (on the design:sizing row of signoff/pending) |
 
 These are from `make record` at 0783c59. The attempt bench's probes give 34.7 and 19.6 nA at the same condition, and tests/test_leakage.py holds the record within 3% of them. The plan now asks for a tenth of the least current (W4), which the sizing of attempt 4 takes up.
 
