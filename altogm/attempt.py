@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from altogm import devices, kit, netlists, sizing
-from altogm.prediction import IBIAS, _device, driven_cores, read_echoes, replica_lines
+from altogm.prediction import IBIAS, _device, driven_cores, read_echoes, read_run_table, replica_lines
 
 SUPPLIES = (1.2, 1.5, 1.8)      # V
 HOLD_GAIN = 1000                # of the ideal drivers standing in for the follower and the replica loop
@@ -392,38 +392,9 @@ def table_text(found, structure, record):
 
 
 def read_table(path, record, corners=devices.CORNERS, supplies=SUPPLIES):
-    """The rows of an attempt.tsv written from `record`, one for each corner, supply and temperature; a table of
-    another record, a missing, doubled or garbled row, or a missing file raises."""
-    path = Path(path)
-    if not path.is_file():
-        raise AttemptError(f"no {path}; `make attempt` writes it")
-    lines = path.read_text().splitlines()
-    header = [line for line in lines if line.startswith("# record: ")]
-    wanted = f"sha256 {record.digest}"
-    if len(header) != 1 or not header[0].endswith(wanted):
-        raise AttemptError(f"{path} was not written from {record.path} ({wanted}): "
-                           f"{header[0] if header else 'it names no record'}; run `make attempt` again")
-    body = [line for line in lines if line and not line.startswith("#")]
-    if not body:
-        raise AttemptError(f"{path} has no column names")
-    names = body[0].split("\t")
-    rows = {}
-    for number, line in enumerate(body[1:], 2):
-        values = line.split("\t")
-        if len(values) != len(names):
-            raise AttemptError(f"{path}: row {number} has {len(values)} values for {len(names)} columns")
-        try:
-            row = {name: (value if name == "corner" else float(value)) for name, value in zip(names, values)}
-        except ValueError:
-            raise AttemptError(f"{path}: row {number} has an unparsed value") from None
-        key = (row["corner"], row["vdd_v"], int(row["temp_c"]))
-        if key in rows:
-            raise AttemptError(f"{path}: {key} is there twice")
-        rows[key] = row
-    wanted_keys = {(corner, float(vdd), temperature) for corner in corners for vdd in supplies
-                   for temperature in devices.TEMPERATURES}
-    if set(rows) != wanted_keys:
-        raise AttemptError(f"{path} holds {len(rows)} conditions, not the {len(wanted_keys)} of every corner, supply "
-                           f"and temperature" + (f"; {len(wanted_keys - set(rows))} missing" if wanted_keys - set(rows)
-                                                 else ""))
+    """The rows of an attempt.tsv written from `record`, one for each corner, supply and temperature, in order."""
+    wanted = {(corner, float(vdd), temperature) for corner in corners for vdd in supplies
+              for temperature in devices.TEMPERATURES}
+    rows = read_run_table(path, record, lambda row: (row["corner"], row["vdd_v"], int(row["temp_c"])), wanted,
+                          "conditions", "make attempt", AttemptError)
     return [rows[key] for key in sorted(rows)]

@@ -377,36 +377,42 @@ def table_text(predicted, simulated, record):
     return "\n".join(lines) + "\n"
 
 
-def read_table(path, record, corners=devices.CORNERS, ibias=IBIAS):
-    """{(corner, temperature, ibias): row} of a prediction.tsv written from `record` at every bench point; a table
-    of another record, a missing, doubled or garbled row, or a missing file raises."""
+def read_run_table(path, record, key, wanted, noun, writer, error, columns=None):
+    """{key(row): row} of a bench's table written from `record` by `writer`, holding exactly the `wanted` keys; a
+    table of another record, a missing, doubled or garbled row, other column names, or a missing file raises."""
     path = Path(path)
     if not path.is_file():
-        raise PredictionError(f"no {path}; `make predict` writes it")
+        raise error(f"no {path}; `{writer}` writes it")
     lines = path.read_text().splitlines()
     named = [line for line in lines if line.startswith("# record: ")]
-    wanted = f"sha256 {record.digest}"
-    if len(named) != 1 or not named[0].endswith(wanted):
-        raise PredictionError(f"{path} was not written from {record.path} ({wanted}): "
-                              f"{named[0] if named else 'it names no record'}; run `make predict` again")
+    identity = f"sha256 {record.digest}"
+    if len(named) != 1 or not named[0].endswith(identity):
+        raise error(f"{path} was not written from {record.path} ({identity}): "
+                    f"{named[0] if named else 'it names no record'}; run `{writer}` again")
     body = [line for line in lines if line and not line.startswith("#")]
-    if not body or tuple(body[0].split("\t")) != COLUMNS:
-        raise PredictionError(f"{path} lacks its column names")
+    if not body or (columns is not None and tuple(body[0].split("\t")) != tuple(columns)):
+        raise error(f"{path} lacks its column names")
+    names = body[0].split("\t")
     rows = {}
     for number, line in enumerate(body[1:], 2):
         values = line.split("\t")
-        if len(values) != len(COLUMNS):
-            raise PredictionError(f"{path}: row {number} has {len(values)} values for {len(COLUMNS)} columns")
+        if len(values) != len(names):
+            raise error(f"{path}: row {number} has {len(values)} values for {len(names)} columns")
         try:
-            row = {name: (value if name == "corner" else float(value)) for name, value in zip(COLUMNS, values)}
+            row = {name: (value if name == "corner" else float(value)) for name, value in zip(names, values)}
         except ValueError:
-            raise PredictionError(f"{path}: row {number} has an unparsed value") from None
-        key = (row["corner"], int(row["temp_c"]), row["ibias_a"])
-        if key in rows:
-            raise PredictionError(f"{path}: {key} is there twice")
-        rows[key] = row
-    wanted_keys = {(corner, temperature, float(f"{current:.4g}")) for corner in corners
-                   for temperature in devices.TEMPERATURES for current in ibias}
-    if set(rows) != wanted_keys:
-        raise PredictionError(f"{path} holds {len(rows)} points, not the {len(wanted_keys)} of the bench")
+            raise error(f"{path}: row {number} has an unparsed value") from None
+        if key(row) in rows:
+            raise error(f"{path}: {key(row)} is there twice")
+        rows[key(row)] = row
+    if set(rows) != set(wanted):
+        raise error(f"{path} holds {len(rows)} {noun}, not the {len(set(wanted))} of the bench")
     return rows
+
+
+def read_table(path, record, corners=devices.CORNERS, ibias=IBIAS):
+    """{(corner, temperature, ibias): row} of a prediction.tsv written from `record` at every bench point."""
+    wanted = {(corner, temperature, float(f"{current:.4g}")) for corner in corners
+              for temperature in devices.TEMPERATURES for current in ibias}
+    return read_run_table(path, record, lambda row: (row["corner"], int(row["temp_c"]), row["ibias_a"]), wanted,
+                          "points", "make predict", PredictionError, COLUMNS)

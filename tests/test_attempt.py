@@ -265,13 +265,13 @@ def test_table_reads_back(written_table):
 
 
 @pytest.mark.parametrize("spoil, message", [
-    (lambda lines: lines[:-1], "26 conditions, not the 27"),
+    (lambda lines: lines[:-1], "26 conditions, not the 27 of the bench"),
     (lambda lines: lines + lines[-1:], "twice"),
     (lambda lines: lines[:5] + [lines[5].replace("\t", "\tx", 1)] + lines[6:], "unparsed"),
     (lambda lines: lines[:5] + [lines[5].rsplit("\t", 1)[0]] + lines[6:], "values for"),
     (lambda lines: [line for line in lines if not line.startswith("# record")], "names no record"),
     (lambda lines: [line.replace("sha256 ", "sha256 f") for line in lines], "was not written from"),
-    (lambda lines: lines[:2], "has no column names"),
+    (lambda lines: lines[:2], "lacks its column names"),
 ])
 def test_spoilt_table_fails(written_table, spoil, message):
     record, path = written_table

@@ -231,13 +231,13 @@ def test_table_round_trip(record, tmp_path):
 
 
 @pytest.mark.parametrize("spoil, message", [
-    (lambda lines: lines[:-1], "80 points, not the 81"),
+    (lambda lines: lines[:-1], "80 points, not the 81 of the bench"),
     (lambda lines: lines + lines[-1:], "twice"),
     (lambda lines: lines[:4] + [lines[4].replace("\t2e-05", "\t2e-05x", 1)] + lines[5:], "unparsed"),
     (lambda lines: lines[:4] + [lines[4].rsplit("\t", 1)[0]] + lines[5:], "values for 13 columns"),
     (lambda lines: [line for line in lines if not line.startswith("# record")], "names no record"),
     (lambda lines: [line.replace("sha256 ", "sha256 0") for line in lines], "was not written from"),
-    (lambda lines: lines[:3], "0 points, not the 81"),
+    (lambda lines: lines[:3], "0 points, not the 81 of the bench"),
     (lambda lines: lines[:2], "lacks its column names"),
 ])
 def test_spoilt_table_fails(record, tmp_path, spoil, message):
