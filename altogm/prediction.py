@@ -353,7 +353,7 @@ def summary(errors, misses, listed):
         if not entries:
             continue
         (corner, temperature, current), error = worst(entries)
-        value = {"vrep": f"{error * 1e3:+.1f} mV", "gain": f"{error:+.1f} dB"}.get(figure, f"{100 * error:+.1f} %")
+        value = f"{in_unit(figure, error):+.1f} {UNITS[figure]}"
         count = sum(miss.figure == figure for miss in misses)
         state = "within its limit" if not count else (
             f"{count} misses, listed on pending ({listed[figure].count} points)" if figure in listed
