@@ -41,6 +41,9 @@ FULL_DRIVE_DROP = 0.03               # V across MP7 and MP10 at ss, -40 C, Ibias
 PASS_L = 1.0                         # um, MP10, the replica's pass device
 REGULATOR_SHARE = 1 / 16             # of Ibias, budget of the replica loop's amplifier
 WELL_DRIVER_SHARE = 1 / 32           # of Ibias, budget of the n-well bias driver
+CASCODE_BIAS_SHARE = 1 / 16          # of Ibias, budget of the branch that makes vcn and vcp
+MP9_CASCODE_SHARE = 1 / 32           # of Ibias, budget of the gate bias of MP9's cascode and of MN10
+MP9_CASCODE_DROP = 0.25              # V, MP9's cascode gate below the mirror's gate g8, which leaves MP9 about that VSD
 WELL_COLD = (0.3, 0.4, 0.5)          # V, forward bias of the P stacks' n-well at -40 C
 WELL_HOT = (-0.2, -0.4, -0.6)        # V at 125 C, reverse
 WELL_STEP = 0.1                      # V, the tables' VSB step, which every value of the law lies on
@@ -67,6 +70,8 @@ STRUCTURES = {
     "regulated": "replica-regulated vpos: MP9 feeds a reference N diode, a loop drives the replica's pass device MP10, "
                  "MP7 and MP10 at full gate drive",
     "body": "the regulated structure with the P stacks' n-well (vnw) at vrep less a bias that falls with temperature",
+    "cascode": "the body structure with a cascode in each stack between the saturated device and out, its gate at vm "
+               "plus (vcn) or less (vcp) a multiple of UT, the replica and the reference cascoded alike, MP9 cascoded",
 }
 
 
@@ -74,12 +79,15 @@ STRUCTURES = {
 class Structure:
     name: str = "letter"
     well: tuple = (0.0, 0.0, 0.0)     # V of forward bias of the P stacks' n-well at each of devices.TEMPERATURES
+    gate: tuple = (0.0, 0.0)          # the cascode gates' offsets from vm in UT: vcn = vm + a UT, vcp = vm - b UT
 
     def __post_init__(self):
         if self.name not in STRUCTURES:
             raise SizingError(f"structure '{self.name}' is not one of {', '.join(STRUCTURES)}")
         if len(self.well) != len(devices.TEMPERATURES):
             raise SizingError(f"the well law {self.well} needs one value at each of {devices.TEMPERATURES} C")
+        if len(self.gate) != 2 or (self.cascoded and not all(value > 0 for value in self.gate)):
+            raise SizingError(f"the cascode gate law {self.gate} needs a positive number of UT for vcn and for vcp")
 
     @property
     def regulated(self):
@@ -97,7 +105,17 @@ class Structure:
 
     @property
     def p_well(self):
-        return "vnw" if self.name == "body" else "vpos"
+        return "vnw" if self.name in ("body", "cascode") else "vpos"
+
+    @property
+    def cascoded(self):
+        return self.name == "cascode"
+
+    def cascode_offsets(self, temperature):
+        """vcn less vm and vm less vcp, in V, at `temperature`."""
+        self.forward(temperature)
+        ut = devices.thermal_voltage(temperature)
+        return self.gate[0] * ut, self.gate[1] * ut
 
     def forward(self, temperature):
         if temperature not in devices.TEMPERATURES:
@@ -492,6 +510,9 @@ def supply_branches(structure, units=UNITS):
         branches["regulator"] = REGULATOR_SHARE
     if structure.p_well == "vnw":
         branches["well driver"] = WELL_DRIVER_SHARE
+    if structure.cascoded:
+        branches["cascode bias"] = CASCODE_BIAS_SHARE
+        branches["MP9 cascode bias"] = MP9_CASCODE_SHARE
     return branches
 
 
