@@ -127,34 +127,42 @@ class StackPoint:
     gd_upper: np.ndarray      # S, the saturated device's drain conductance in the law (reverse charge and DIBL)
 
 
-def _middle_for(upper, voltage, target):
-    """Middle node that carries `target` through the saturated device with its gate and drain at `voltage`.
+def source_for(law, vg, vd, target, passes=3):
+    """Source node that carries `target` through a device with its gate at `vg` and drain at `vd`.
 
-    With VT falling linearly in VDS the forward potential is linear in the middle node, so
+    With VT falling linearly in VDS the forward potential is linear in the source node, so
     the node follows from the forward charge; two passes settle the small reverse term.
     """
-    scale = upper.n * upper.ut
-    middle = np.zeros_like(voltage)
-    for _ in range(3):
-        _, reverse = _ends(upper, voltage, middle, voltage)
-        forward = potential(charge_of_current(target / upper.ispec + normalised_current(reverse)))
-        gate = voltage - upper.vt0 + upper.dibl * (voltage - TRIODE_VDS)
-        middle = (gate - scale * forward) / (upper.n_body + upper.dibl)
-    return middle
+    scale = law.n * law.ut
+    source = np.zeros_like(np.broadcast_to(np.asarray(vd, dtype=float), np.shape(target)), dtype=float)
+    for _ in range(passes):
+        _, reverse = _ends(law, vg, source, vd)
+        forward = potential(charge_of_current(target / law.ispec + normalised_current(reverse)))
+        gate = vg - law.vt0 + law.dibl * (vd - TRIODE_VDS)
+        source = (gate - scale * forward) / (law.n_body + law.dibl)
+    return source
 
 
-def diode(lower, upper, target):
-    """Composite diode (both gates at the saturated device's drain) carrying `target`, by bisection on its voltage.
+def _middle_for(upper, voltage, target, drop=0.0):
+    """Middle node that carries `target` through the saturated device with its gate at `voltage` and its drain
+    `drop` below it."""
+    return source_for(upper, voltage, voltage - drop, target)
+
+
+def diode(lower, upper, target, drop=0.0):
+    """Composite diode (both gates at the top) carrying `target`, by bisection on its voltage; the saturated
+    device's drain sits `drop` below the top, where a cascode takes part of its VDS.
 
     Law fields may be arrays, one entry for each candidate size, which broadcast against `target`.
     """
     shape = np.broadcast(np.asarray(target), np.asarray(lower.ispec), np.asarray(upper.ispec)).shape
     target = np.broadcast_to(np.asarray(target, dtype=float), shape).copy()
+    drop = np.broadcast_to(np.asarray(drop, dtype=float), shape)
     low = np.zeros_like(target)
     high = np.full_like(target, DIODE_CEILING)
     for _ in range(BISECTIONS):
         voltage = (low + high) / 2
-        middle = _middle_for(upper, voltage, target)
+        middle = _middle_for(upper, voltage, target, drop)
         short = (middle <= 0) | (current(lower, voltage, 0.0, np.clip(middle, 0.0, None)) < target)
         low = np.where(short, voltage, low)
         high = np.where(short, high, voltage)
@@ -162,7 +170,9 @@ def diode(lower, upper, target):
     if np.any(high >= DIODE_CEILING):
         raise LawError(f"a composite diode needs more than {DIODE_CEILING} V at {lower.corner}, "
                        f"{lower.temperature:g} C")
-    return small_signal(lower, upper, voltage, voltage, voltage, _middle_for(upper, voltage, target))
+    point = small_signal(lower, upper, voltage, voltage, voltage - drop, _middle_for(upper, voltage, target, drop))
+    point.voltage = voltage
+    return point
 
 
 def terminal_slope(law, vg, vs, vd, which, step=1e-6):
@@ -278,6 +288,26 @@ def _curve_at(table, w, l, vds, current, column):
         curve = table.curve(l, step, 0.0)
         logs.append(np.interp(np.log(current), np.log(curve["id"] * w / devices.WIDTH), np.log(curve[column])))
     return float(np.interp(float(np.clip(vds, steps[0], steps[-1])), steps, logs))
+
+
+def curve_values(table, w, l, vds, current, column):
+    """A column of many w/l devices at their currents and VDS, as _curve_at takes it for one, scaled to each W;
+    the arguments broadcast."""
+    w, l, vds, current = np.broadcast_arrays(*(np.asarray(x, dtype=float) for x in (w, l, vds, current)))
+    steps = np.array(devices.VDS)
+    found = np.full(w.shape, np.nan)
+    clipped = np.clip(vds, steps[0], steps[-1])
+    upper = np.clip(np.searchsorted(steps, clipped, side="right"), 1, len(steps) - 1)
+    share = (clipped - steps[upper - 1]) / (steps[upper] - steps[upper - 1])
+    for length in np.unique(l):
+        mask = l == length
+        density = np.log(current[mask] * devices.WIDTH / w[mask])
+        logs = np.array([np.interp(density, np.log(table.curve(length, step, 0.0)["id"]),
+                                   np.log(table.curve(length, step, 0.0)[column])) for step in steps])
+        picked = np.arange(mask.sum())
+        below, above = logs[upper[mask] - 1, picked], logs[upper[mask], picked]
+        found[mask] = np.exp(below + share[mask] * (above - below))
+    return found * w / devices.WIDTH
 
 
 def drain_conductance(table, w, l, vds, current):

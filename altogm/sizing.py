@@ -20,6 +20,7 @@ OFFSET_BUDGET_MV = 8.0               # 3 sigma
 LENGTHS = (0.35, 0.5, 1.0, 2.0, 4.0)  # um, each core device
 WIDTHS = (1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0)  # um, one unit
 LOAD_F = 2e-12                       # the integrator's capacitor
+WIDE_WIDTHS = WIDTHS + (128.0, 256.0)  # um, one unit, where the stacks are cascoded
 TRUST_COUPLING = 1.2                 # greatest n / n_body of an N triode device (MN1 4/4 um at 1.36 was 62% off)
 
 # BIAS GENERATOR
@@ -39,6 +40,10 @@ FOLLOWER_DROP = 0.08                 # V across MP7 at ss, -40 C, Ibias 3 uA
 LEAKAGE_SHARE = 0.5                  # of the core current at the least Ibias, MP7 off at ff, 125 C
 FULL_DRIVE_DROP = 0.03               # V across MP7 and MP10 at ss, -40 C, Ibias 3 uA, their gates at vss
 PASS_L = 1.0                         # um, MP10, the replica's pass device
+PASS_LENGTHS = (1.0, 2.0, 4.0)       # um, MP7 and MP10 where each must leak under a tenth of its least current
+PASS_WIDTHS = (0.5, 1.0, 2.0, 3.0, 4.0, 6.0, 8.0, 12.0, 16.0, 24.0, 32.0)
+PASS_LEAKAGE_SHARE = 0.1             # of the least current a pass device carries, off at ff, 125 C (W4)
+LEAKAGE_VDS = 1.6                    # V, 1.8 V less vrep of about 0.2 V at ff, 125 C, Ibias 0.1 uA
 REGULATOR_SHARE = 1 / 16             # of Ibias, budget of the replica loop's amplifier
 WELL_DRIVER_SHARE = 1 / 32           # of Ibias, budget of the n-well bias driver
 CASCODE_BIAS_SHARE = 1 / 16          # of Ibias, budget of the branch that makes vcn and vcp
@@ -47,6 +52,10 @@ MP9_CASCODE_DROP = 0.25              # V, MP9's cascode gate below the mirror's 
 WELL_COLD = (0.3, 0.4, 0.5)          # V, forward bias of the P stacks' n-well at -40 C
 WELL_HOT = (-0.2, -0.4, -0.6)        # V at 125 C, reverse
 WELL_STEP = 0.1                      # V, the tables' VSB step, which every value of the law lies on
+CASCODE_GATES = (3.0, 4.0, 5.0, 6.0)  # UT, vcn less vm and vm less vcp, that the search tries
+CASCODE_LENGTHS = (0.35, 1.0)        # um, a cascode unit's L; its W is the saturated device's
+CASCODE_POLE_RATIO = 100.0           # the cascode's source pole over the stack's own gm / load, at least
+CASCODE_PASSES = 3                   # between the cascode's source and the diode's top
 MIRROR_SATURATION = 0.05             # MP9's current may fall this far below its value on the saturated curve
 FILTER = ("pfet_01v8_lvt", 1.0, 4.0)        # one filter device (D3, R1)
 FILTER_C = 2e-12
@@ -126,14 +135,16 @@ class Structure:
 def well_laws(name):
     """The laws the search tries: each forward bias at -40 C with each reverse bias at 125 C, and at 27 C the
     straight line between them on the tables' VSB step."""
-    if name != "body":
+    if name not in ("body", "cascode"):
         return [Structure(name)]
+    # a cascoded structure's gate law is chosen stack by stack after the well's, so it starts at the least tried
+    gate = (CASCODE_GATES[0],) * 2 if name == "cascode" else (0.0, 0.0)
     least, room, most = devices.TEMPERATURES
     found = []
     for cold in WELL_COLD:
         for hot in WELL_HOT:
             middle = cold + (hot - cold) * (room - least) / (most - least)
-            found.append(Structure(name, (cold, round(round(middle / WELL_STEP) * WELL_STEP, 6), hot)))
+            found.append(Structure(name, (cold, round(round(middle / WELL_STEP) * WELL_STEP, 6), hot), gate))
     return found
 
 
@@ -202,6 +213,10 @@ class Stack:
     c_middle: np.ndarray      # F per unit, on the middle node, where g_out is
     c_source: np.ndarray      # F per unit, the saturated device's source-to-gate transcapacitance, where g_out is
     c_drain: np.ndarray       # F per unit, its drain-to-gate transcapacitance
+    g_below: np.ndarray = None      # S per unit, into the saturated device's drain, where g_out is
+    gs_cascode: np.ndarray = None   # S per unit, the cascode's source transconductance, where g_out is
+    c_cascode: np.ndarray = None    # F per unit, on the cascode's source node
+    cascode_source: np.ndarray = None   # V, at every current
 
     def admittance(self, omega, column, axis=0):
         """Y(j omega) of one unit with the input on the saturated device, the candidates along `axis` of omega.
@@ -217,7 +232,12 @@ class Stack:
         # the saturated device's channel charge, like its current, follows the gate less gs/gm times the source
         coupling = gs / gm
         middle = (gm + 1j * omega * cs) / (gd + gs + 1j * omega * (cx + coupling * cs))
-        return gm - gs * middle - 1j * omega * cd * (1 - coupling * middle)
+        admittance = gm - gs * middle - 1j * omega * cd * (1 - coupling * middle)
+        if self.gs_cascode is None:
+            return admittance
+        # the cascode passes the saturated device's drain current against its own source node
+        below, gsc, cc = (take(values) for values in (self.g_below, self.gs_cascode, self.c_cascode))
+        return admittance * gsc / (gsc + below + 1j * omega * cc)
 
 
 def _law_array(table, sizes, span, fits, forward=0.0):
@@ -237,16 +257,20 @@ def _row(law, row):
                            for name in ("w", "l", "ispec", "vt0", "dibl", "n", "n_body")})
 
 
-def stack_figures(table, candidates, currents, units, fits, every_current=False, forward=0.0):
+def stack_figures(table, candidates, currents, units, fits, every_current=False, forward=0.0, cascodes=None,
+                  span=None):
     """candidates: ((w_lower, l_lower), (w_upper, l_upper)) per row; currents: Ibias points; forward: the well's
-    forward bias from the triode device's source."""
+    forward bias from the triode device's source; cascodes: (w, l, gate offset in UT) per row, or none; span: the
+    per-unit currents that the laws are fitted over, by default those of `currents`."""
     per_unit = np.asarray(currents) * REPLICA_SHARE
 
-    span = (per_unit.min(), per_unit.max())
+    span = span or (per_unit.min(), per_unit.max())
     lower = _law_array(table, [candidate[0] for candidate in candidates], span, fits, forward)
     upper = _law_array(table, [candidate[1] for candidate in candidates], span, fits, forward)
-    point = laws.diode(lower, upper, per_unit[None, :])
     columns = range(len(per_unit)) if every_current else [int(np.argmin(np.abs(np.asarray(currents) - GAIN_IBIAS)))]
+    if cascodes is not None:
+        return _cascoded_figures(table, candidates, per_unit, columns, lower, upper, fits, span, forward, cascodes)
+    point = laws.diode(lower, upper, per_unit[None, :])
     g_out = np.full(point.voltage.shape, np.nan)
     c_middle = np.full(point.voltage.shape, np.nan)
     c_source = np.full(point.voltage.shape, np.nan)
@@ -273,9 +297,70 @@ def stack_figures(table, candidates, currents, units, fits, every_current=False,
                  point.gm_upper, c_middle, c_source, c_drain)
 
 
-def candidates():
+def _cascoded_figures(table, candidates, per_unit, columns, lower, upper, fits, span, forward, cascodes):
+    """Stack figures with a cascode between the saturated device and out, its gate `offset` above the top.
+
+    The cascode's source and the diode's top are solved in turn, since the saturated device loses DIBL as the
+    cascode takes part of its VDS and the top rises to keep the current.
+    """
+    cascode = _law_array(table, [(w, l) for w, l, _ in cascodes], span, fits, forward)
+    offset = np.array([[gate] for *_, gate in cascodes]) * upper.ut
+    target = np.broadcast_to(per_unit[None, :], (len(candidates), len(per_unit)))
+    drop = 0.0
+    for _ in range(CASCODE_PASSES):
+        point = laws.diode(lower, upper, target, drop)
+        source = np.clip(laws.source_for(cascode, point.voltage + offset, point.voltage, target),
+                         point.middle, point.voltage)
+        drop = point.voltage - source
+
+    columns = list(columns)
+    take = lambda values: np.asarray(values)[:, columns]
+    current = target[:, columns]
+    top, middle, node = take(point.voltage), take(point.middle), take(source)
+    size = lambda index, part: np.array([[candidate[index][part]] for candidate in candidates], dtype=float)
+    w_lower, l_lower, w, l = size(0, 0), size(0, 1), size(1, 0), size(1, 1)
+    w_cascode = np.array([[entry[0]] for entry in cascodes], dtype=float)
+    l_cascode = np.array([[entry[1]] for entry in cascodes], dtype=float)
+    lowest = devices.VDS[0]
+
+    # the saturated device, its drain on the cascode's source
+    swept = np.maximum(node - middle, lowest)
+    law_there = laws.terminal_slope(upper, top, middle, middle + swept, 2)
+    excess = np.maximum(laws.curve_values(table, w, l, swept, current, "gds") - law_there, 0.0)
+    gd, gs = take(point.gd), take(point.gs)
+    below = (take(point.gd_upper) + excess) * gd / (gd + gs)
+
+    # the cascode
+    gate = top + offset
+    gs_cascode = -laws.terminal_slope(cascode, gate, node, top, 1)
+    swept_cascode = np.maximum(top - node, lowest)
+    law_cascode = laws.terminal_slope(cascode, gate, node, node + swept_cascode, 2)
+    excess_cascode = np.maximum(laws.curve_values(table, w_cascode, l_cascode, swept_cascode, current, "gds")
+                                - law_cascode, 0.0)
+    gd_cascode = laws.terminal_slope(cascode, gate, node, top, 2) + excess_cascode
+
+    shape = point.voltage.shape
+    spread = lambda values: _in_columns(values, columns, shape)
+    drain = laws.curve_values(table, w, l, swept, current, "cdd")
+    return Stack(point.voltage, point.middle, point.gm_saturated, point.gm_triode, point.gs, point.gd,
+                 spread(below * gd_cascode / (below + gs_cascode)), point.gm_upper,
+                 spread(laws.curve_values(table, w_lower, l_lower, np.maximum(middle, lowest), current, "cdd") + drain),
+                 spread(laws.curve_values(table, w, l, swept, current, "csg")),
+                 spread(laws.curve_values(table, w, l, swept, current, "cdg")),
+                 g_below=spread(below), gs_cascode=spread(gs_cascode),
+                 c_cascode=spread(drain + laws.curve_values(table, w_cascode, l_cascode, swept_cascode, current, "cdd")),
+                 cascode_source=source)
+
+
+def _in_columns(values, columns, shape):
+    found = np.full(shape, np.nan)
+    found[:, columns] = values
+    return found
+
+
+def candidates(widths=WIDTHS):
     return [((w1, l1), (w2, l2)) for l1 in LENGTHS for l2 in LENGTHS if l2 >= l1
-            for w1 in WIDTHS for w2 in WIDTHS]
+            for w1 in widths for w2 in widths]
 
 
 # BIAS GENERATOR
@@ -323,14 +408,75 @@ def follower_and_mirror(tables, corners, low, high, units, structure=Structure()
                                        high * MIRROR_UNITS["MN9"] / MIRROR_UNITS["MN7"]),
              "mp7_w": w, "mp7_drop": drop, "mp7_leak_limit": LEAKAGE_SHARE * least_core, "mp9_room": _mp9_room(tables, corners, high, structure),
              "mp7_gate_v": VDD_MIN - gate_drive}
+    found["mp7_l"] = FOLLOWER_L
     if structure.regulated:
         pass_w = w / units
-        found.update({"mp10_w": pass_w, "mp10_drop": laws.triode_drop(cold, pass_w, PASS_L, VDD_MIN, core / units),
+        found.update({"mp10_w": pass_w, "mp10_l": PASS_L,
+                      "mp10_drop": laws.triode_drop(cold, pass_w, PASS_L, VDD_MIN, core / units),
                       "mp10_leak_limit": LEAKAGE_SHARE * least_core / units})
         found["room"] = max(drop, found["mp10_drop"])
     else:
         found["room"] = max(drop, found["mp9_room"])
+    if structure.cascoded:
+        # each pass device leaks under a tenth of its least current with its gate at vdd (W4)
+        for name, most, least in (("mp7", core, least_core), ("mp10", core / units, least_core / units)):
+            w, l, drop, leak = pass_device(cold, hot, most, PASS_LEAKAGE_SHARE * least)
+            found.update({f"{name}_w": w, f"{name}_l": l, f"{name}_drop": drop,
+                          f"{name}_leak_limit": PASS_LEAKAGE_SHARE * least, f"{name}_leak_table": leak})
+        found["room"] = max(found["mp7_drop"], found["mp10_drop"])
     return found
+
+
+def pass_device(cold, hot, current, limit):
+    """The pass device of least drop at ss, -40 C with its gate at vss whose table leakage at ff, 125 C with its gate
+    at vdd stays within `limit`: (w, l, drop, leakage)."""
+    found = []
+    for l in PASS_LENGTHS:
+        for w in PASS_WIDTHS:
+            leak = _current_at_vds(hot, w, l, 0.0, LEAKAGE_VDS)
+            if leak > limit:
+                continue
+            try:
+                found.append((laws.triode_drop(cold, w, l, VDD_MIN, current), w, l, leak))
+            except laws.LawError:
+                continue
+    if not found:
+        raise SizingError(f"no pass device of L {PASS_LENGTHS} um and W {PASS_WIDTHS} um leaks under "
+                          f"{limit * 1e9:.3g} nA and passes {current * 1e6:.3g} uA at ss, -40 C")
+    drop, w, l, leak = min(found)
+    return w, l, drop, leak
+
+
+# CASCODES
+
+def cascode_options():
+    """(L, gate offset in UT) of each cascode the search tries on a stack; the cascode's W is its saturated device's."""
+    return [(l, gate) for l in CASCODE_LENGTHS for gate in CASCODE_GATES]
+
+
+def choose_cascodes(tables, model, options, currents, units, fits, points, forward=lambda temperature: 0.0):
+    """The cascode of each stack candidate: among those whose source pole lies CASCODE_POLE_RATIO above the stack's
+    own gm over the load at every corner, the one with the greatest least gain of the stack alone, else the one
+    with the greatest least pole ratio. Returns (w, l, gate) per candidate."""
+    per_unit = np.asarray(currents) * REPLICA_SHARE
+    span = (per_unit.min(), per_unit.max())
+    tried = cascode_options()
+    # every option of every candidate in one array, option by option
+    every = [option for _ in tried for option in options]
+    cascodes = [(upper[0], l, gate) for l, gate in tried for _, upper in options]
+    gain = np.full(len(every), np.inf)
+    ratio = np.full(len(every), np.inf)
+    for corner, temperature in points:
+        stack = stack_figures(tables[model, corner, temperature], every, [GAIN_IBIAS], units, fits,
+                              forward=forward(temperature), cascodes=cascodes, span=span)
+        gain = np.minimum(gain, stack.gm[:, 0] / stack.g_out[:, 0])
+        pole = stack.gs_cascode[:, 0] / stack.c_cascode[:, 0]
+        ratio = np.minimum(ratio, pole / (units * stack.gm[:, 0] / LOAD_F))
+    gain = gain.reshape(len(tried), len(options))
+    ratio = ratio.reshape(len(tried), len(options))
+    fast = ratio >= CASCODE_POLE_RATIO
+    pick = np.where(fast.any(axis=0), np.argmax(np.where(fast, gain, -np.inf), axis=0), np.argmax(ratio, axis=0))
+    return [(options[row][1][0], *tried[index]) for row, index in enumerate(pick)]
 
 
 # SEARCH
@@ -344,6 +490,8 @@ class Result:
     units: int
     structure: Structure = Structure()
     window: dict = field(default_factory=dict)
+    cascode_n: tuple = None      # (w, l) in um, where the structure is cascoded
+    cascode_p: tuple = None
 
 
 def _corner_points(corners):
@@ -379,23 +527,34 @@ def search(tables, low, high, avt, corners=devices.CORNERS, units=UNITS, report=
     currents = ibias_points(low, high)
     top = int(np.argmax(currents))
     at = int(np.argmin(np.abs(currents - GAIN_IBIAS)))
-    options = candidates() if options is None else list(options)
+    laws_of_well = well_laws(structure)
+    cascoded = laws_of_well[0].cascoded
+    if options is None:
+        options = candidates(WIDE_WIDTHS if cascoded else WIDTHS)
+    options = list(options)
     if not options:
         raise SizingError("no stack candidates to search")
     count = len(options)
-    laws_of_well = well_laws(structure)
     bias = follower_and_mirror(tables, corners, low, high, units, laws_of_well[0])
     room = bias["room"]
     points = _corner_points(corners)
     fits = {}
     stacks = {}
+    cascodes = {}
+    if cascoded:
+        cascodes["n"] = choose_cascodes(tables, "nfet_01v8_lvt", options, currents, units, fits, points)
+        report(f"sizing: a cascode for each of {count} N stack candidates")
+        for law in laws_of_well:
+            cascodes["p", law.well] = choose_cascodes(tables, "pfet_01v8_lvt", options, currents, units, fits, points,
+                                                      law.forward)
+            report(f"sizing: a cascode for each of {count} P stack candidates under the well law {law.well}")
     for number, (corner, temperature) in enumerate(points, 1):
         stacks["n", corner, temperature] = stack_figures(tables["nfet_01v8_lvt", corner, temperature], options,
-                                                         currents, units, fits)
+                                                         currents, units, fits, cascodes=cascodes.get("n"))
         for law in laws_of_well:
             stacks["p", law.well, corner, temperature] = stack_figures(
                 tables["pfet_01v8_lvt", corner, temperature], options, currents, units, fits,
-                forward=law.forward(temperature))
+                forward=law.forward(temperature), cascodes=cascodes.get(("p", law.well)))
         report(f"sizing: {count} stack candidates of each kind at {corner}, {temperature} C "
                f"({number} of {len(points)})")
 
@@ -415,10 +574,15 @@ def search(tables, low, high, avt, corners=devices.CORNERS, units=UNITS, report=
     phase_high = np.full(shape, -np.inf)
     offset_high = np.full(shape, -np.inf)
     vm_high = np.full(count, -np.inf)
+    gate_room = np.ones(shape, dtype=bool)
     for index, law in enumerate(laws_of_well):
         for place, (corner, temperature) in enumerate(points):
             n, p = stacks["n", corner, temperature], stacks["p", law.well, corner, temperature]
             vm_high = np.maximum(vm_high, n.voltage[:, top])
+            if cascoded:
+                # vcp = vm less the P cascode's offset must stay above vss
+                offsets = np.array([gate for *_, gate in cascodes["p", law.well]]) * devices.thermal_voltage(temperature)
+                gate_room[index] &= n.voltage.min(axis=1)[:, None] >= offsets[None, :]
             vrep = n.voltage[:, top][:, None] + p.voltage[:, top][None, :]
             vrep_where[index] = np.where(vrep > vrep_high[index], place, vrep_where[index])
             vrep_high[index] = np.maximum(vrep_high[index], vrep)
@@ -437,7 +601,7 @@ def search(tables, low, high, avt, corners=devices.CORNERS, units=UNITS, report=
             offset_high[index] = np.maximum(offset_high[index], offset)
 
     headroom = VDD_MIN - room - vrep_high
-    works = headroom >= 0
+    works = (headroom >= 0) & gate_room
     # the law's triode conductance follows n_body / n, which it takes from one fit over the whole span; where the
     # two couplings part by more than TRUST_COUPLING the N triode device's conductance was seen 60% off ngspice
     per_unit = currents * REPLICA_SHARE
@@ -450,8 +614,8 @@ def search(tables, low, high, avt, corners=devices.CORNERS, units=UNITS, report=
             trusted[row] &= law.n / law.n_body <= TRUST_COUPLING
     works &= trusted[None, :, None]
     if laws_of_well[0].regulated:
-        # MP9 feeds the reference N diode, whose top is vm
-        works &= (vm_high + bias["mp9_room"] <= VDD_MIN)[None, :, None]
+        # MP9 feeds the reference N diode, whose top is vm, and its cascode needs as much room again
+        works &= (vm_high + bias["mp9_room"] * (2 if cascoded else 1) <= VDD_MIN)[None, :, None]
     # the plan's priority: works everywhere, then dc_gain, then gm_flatness. The phase joins the gain, since both
     # set the filter's Q, and the offset comes before flatness, since the tuning loop absorbs a gm/Ibias that is
     # not flat but nothing absorbs an offset
@@ -467,6 +631,11 @@ def search(tables, low, high, avt, corners=devices.CORNERS, units=UNITS, report=
     law, row, column = pick
     (lower_n, upper_n), (lower_p, upper_p) = options[row], options[column]
     result = Result(lower_n, upper_n, lower_p, upper_p, units, structure=laws_of_well[law])
+    if cascoded:
+        *cascode_n, gate_n = cascodes["n"][row]
+        *cascode_p, gate_p = cascodes["p", laws_of_well[law].well][column]
+        result.cascode_n, result.cascode_p = tuple(cascode_n), tuple(cascode_p)
+        result.structure = replace(result.structure, gate=(gate_n, gate_p))
     with_gain = works & (gain_low >= GAIN_DB)
     in_phase = works & (phase_high <= 3.0)
 
@@ -497,8 +666,12 @@ def _stack_at(tables, kind, corner, temperature, result, currents, fits):
     model = "nfet_01v8_lvt" if kind == "n" else "pfet_01v8_lvt"
     pair = (result.lower_n, result.upper_n) if kind == "n" else (result.lower_p, result.upper_p)
     forward = result.structure.forward(temperature) if kind == "p" else 0.0
+    cascodes = None
+    if result.structure.cascoded:
+        size = result.cascode_n if kind == "n" else result.cascode_p
+        cascodes = [(*size, result.structure.gate[0 if kind == "n" else 1])]
     return stack_figures(tables[model, corner, temperature], [pair], currents, result.units, fits, every_current=True,
-                         forward=forward)
+                         forward=forward, cascodes=cascodes)
 
 
 def supply_branches(structure, units=UNITS):
@@ -575,6 +748,13 @@ def evaluate(tables, result, low, high, avt, corners=devices.CORNERS):
         mp9 = [_current_at_vds(tables[mp9_model, corner, temperature], mp9_w, mp9_l, vgs, vdd - mp9_drain)
                for vdd in (VDD_MIN, 1.8)]
         drift_mp9 = 100 * (mp9[1] / mp9[0] - 1)
+        if result.structure.cascoded:
+            # the cascode MP13 holds MP9's drain, so the supply reaches MP9 through the cascode's own gain
+            table = tables[mp9_model, corner, temperature]
+            current = np.array([currents[at] * REPLICA_SHARE])
+            gain_mp13 = (laws.curve_values(table, mp9_w, mp9_l, 0.4, current, "gm")
+                         / laws.curve_values(table, mp9_w, mp9_l, 0.4, current, "gds"))[0]
+            drift_mp9 /= 1 + gain_mp13
         drift = abs(drift_mp9) + DRIFT_MN9_PCT + DRIFT_FOLLOWER_PCT
 
         figures.append({
@@ -593,6 +773,39 @@ def evaluate(tables, result, low, high, avt, corners=devices.CORNERS):
         })
 
     return figures, rows_of(figures, result.structure, result.units)
+
+
+def result_of(path):
+    """The sizing of a design record, without its window, for evaluate()."""
+    import tomllib
+    source = Path(path)
+    try:
+        data = tomllib.loads(source.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"{source}: can't read the design record ({error})") from None
+
+    def field(*keys):
+        value = data
+        for key in keys:
+            if not isinstance(value, dict) or key not in value:
+                raise SizingError(f"{source}: missing key '{'.'.join(keys)}'")
+            value = value[key]
+        return value
+
+    name = field("structure", "name")
+    well = (0.0,) * len(devices.TEMPERATURES)
+    gate = (0.0, 0.0)
+    if name in ("body", "cascode"):
+        well = tuple(float(field("structure", f"forward_{temperature_key(t)}_v")) for t in devices.TEMPERATURES)
+    if name == "cascode":
+        gate = (float(field("structure", "cascode_n_ut")), float(field("structure", "cascode_p_ut")))
+    structure = Structure(name, well, gate)
+    size = lambda device: (float(field("transconductor", device, "w")), float(field("transconductor", device, "l")))
+    result = Result(size("MN1"), size("MN2"), size("MP1"), size("MP2"), int(field("transconductor", "units")),
+                    structure)
+    if structure.cascoded:
+        result.cascode_n, result.cascode_p = size("MN13"), size("MP11")
+    return result
 
 
 def worst_figure(figures, key, least=False, value=None):
@@ -691,15 +904,24 @@ def _table(name, entries):
     return "\n".join(lines) + "\n"
 
 
+def _gate_law(structure):
+    entries = {"cascode_n_ut": structure.gate[0], "cascode_p_ut": structure.gate[1]}
+    for temperature in devices.TEMPERATURES:
+        above, below = structure.cascode_offsets(temperature)
+        entries[f"vcn_above_vm_{temperature_key(temperature)}_v"] = above
+        entries[f"vcp_below_vm_{temperature_key(temperature)}_v"] = below
+    return entries
+
+
 def temperature_key(temperature):
     return f"{'m' if temperature < 0 else ''}{abs(temperature)}c"
 
 
 def pass_devices(result):
     """The supply devices that must stay off at ff, 125 C, with their W and L in um."""
-    sizes = {"MP7": (result.window["mp7_w"], FOLLOWER_L)}
+    sizes = {"MP7": (result.window["mp7_w"], result.window.get("mp7_l", FOLLOWER_L))}
     if result.structure.regulated:
-        sizes["MP10"] = (result.window["mp10_w"], PASS_L)
+        sizes["MP10"] = (result.window["mp10_w"], result.window.get("mp10_l", PASS_L))
     return sizes
 
 
@@ -749,17 +971,23 @@ def record_text(result, figures, rows, filters, leaks, low, high, kit, tables_na
         _table("structure", {"name": result.structure.name, "about": STRUCTURES[result.structure.name],
                              "p_well": result.structure.p_well,
                              **({f"forward_{temperature_key(t)}_v": result.structure.forward(t)
-                                 for t in devices.TEMPERATURES} if result.structure.p_well == "vnw" else {})}),
-        _table("transconductor", {"units": result.units, "p_well": result.structure.p_well}),
+                                 for t in devices.TEMPERATURES} if result.structure.p_well == "vnw" else {}),
+                             **(_gate_law(result.structure) if result.structure.cascoded else {})}),
+        _table("transconductor", {"units": result.units, "p_well": result.structure.p_well,
+                                  **({"cascodes": True} if result.structure.cascoded else {})}),
     ]
-    for name, model, (w, l), role in (
-            ("MN1", "nfet_01v8_lvt", result.lower_n, "triode, gate vbn"),
+    core = [("MN1", "nfet_01v8_lvt", result.lower_n, "triode, gate vbn"),
             ("MN2", "nfet_01v8_lvt", result.upper_n, "saturated, gate in"),
             ("MP1", "pfet_01v8_lvt", result.lower_p, "triode, gate vbp"),
-            ("MP2", "pfet_01v8_lvt", result.upper_p, "saturated, gate in")):
+            ("MP2", "pfet_01v8_lvt", result.upper_p, "saturated, gate in")]
+    if result.structure.cascoded:
+        core += [("MN13", "nfet_01v8_lvt", result.cascode_n, "cascode of MN2, gate vcn"),
+                 ("MP11", "pfet_01v8_lvt", result.cascode_p, "cascode of MP2, gate vcp")]
+    for name, model, (w, l), role in core:
         parts.append(_table(f"transconductor.{name}", {"model": model, "w": w, "l": l, "role": role}))
-    parts.append(_table("replica", {"units": 1, "share_of_ibias": REPLICA_SHARE,
-                                    "devices": "MN3, MN4, MP3 and MP4, one unit of MN1, MN2, MP1 and MP2"}))
+    parts.append(_table("replica", {"units": 1, "share_of_ibias": REPLICA_SHARE, "devices": (
+        "MN3, MN4, MN14, MP3, MP4 and MP12, one unit of MN1, MN2, MN13, MP1, MP2 and MP11"
+        if result.structure.cascoded else "MN3, MN4, MP3 and MP4, one unit of MN1, MN2, MP1 and MP2")}))
     mirror = {"MN7": MIRROR_N, "MN8": MIRROR_N, "MN9": MIRROR_N, "MN10": MIRROR_N, "MP8": result.structure.mirror, "MP9": result.structure.mirror}
     roles = {"MN7": "diode, takes Ibias", "MN8": "the follower's tail", "MN9": "mirror into MP8",
              "MN10": "MN9's cascode", "MP8": "diode", "MP9": "feeds the replica"}
@@ -771,16 +999,22 @@ def record_text(result, figures, rows, filters, leaks, low, high, kit, tables_na
         if name == "MP8":
             entries.update({"vsg_ff_125c_least_v": window["mp8_vsg_hot"], "vsg_ss_m40c_greatest_v": window["mp8_vsg_cold"]})
         parts.append(_table(f"bias_generator.{name}", entries))
+    if result.structure.cascoded:
+        model, w, l = result.structure.mirror
+        parts.append(_table("bias_generator.MP13", {
+            "model": model, "w": w, "l": l, "units": MIRROR_UNITS["MP9"],
+            "role": f"MP9's cascode, gate at the mirror's gate less {MP9_CASCODE_DROP:g} V"}))
     if result.structure.regulated:
         parts.append(_table("bias_generator.reference", {
-            "devices": "MN11 and MN12, one unit of MN1 and MN2 as a composite diode",
+            "devices": ("MN11, MN12 and MN15, one unit of MN1, MN2 and MN13, MN15's gate on vcn"
+                        if result.structure.cascoded else "MN11 and MN12, one unit of MN1 and MN2 as a composite diode"),
             "share_of_ibias": REPLICA_SHARE}))
         parts.append(_table("bias_generator.MP10", {
-            "model": "pfet_01v8_lvt", "w": window["mp10_w"], "l": PASS_L, "units": 1,
+            "model": "pfet_01v8_lvt", "w": window["mp10_w"], "l": window.get("mp10_l", PASS_L), "units": 1,
             "role": "the replica's pass device, its gate driven so that the replica's vm equals the reference's",
             "drop_v": window["mp10_drop"], **leaking["MP10"]}))
     parts.append(_table("bias_generator.MP7", {
-        "model": "pfet_01v8_lvt", "w": window["mp7_w"], "l": FOLLOWER_L, "units": 1,
+        "model": "pfet_01v8_lvt", "w": window["mp7_w"], "l": window.get("mp7_l", FOLLOWER_L), "units": 1,
         "role": "follower output", "drop_v": window["mp7_drop"], **leaking["MP7"]}))
     model, w, l = FILTER
     cold = filters["ss", -40]
@@ -836,6 +1070,12 @@ def report_lines(result, figures, rows, filters, leaks=None):
     yield (f"sized: MN1 {result.lower_n[0]:g}/{result.lower_n[1]:g} um, MN2 {result.upper_n[0]:g}/{result.upper_n[1]:g} um, "
            f"MP1 {result.lower_p[0]:g}/{result.lower_p[1]:g} um, MP2 {result.upper_p[0]:g}/{result.upper_p[1]:g} um, "
            f"{result.units} units each")
+    if structure.cascoded:
+        yield (f"cascodes: MN13 {result.cascode_n[0]:g}/{result.cascode_n[1]:g} um with vcn = vm + "
+               f"{structure.gate[0]:g} UT, MP11 {result.cascode_p[0]:g}/{result.cascode_p[1]:g} um with vcp = vm - "
+               f"{structure.gate[1]:g} UT (" + ", ".join(
+                   f"{1e3 * structure.cascode_offsets(t)[0]:.0f} and {1e3 * structure.cascode_offsets(t)[1]:.0f} mV at "
+                   f"{t} C" for t in devices.TEMPERATURES) + ")")
     yield "row                 predicted     limit        worst at            "
     for name, row in rows.items():
         limit = " to ".join(f"{row[key]:g}" for key in ("min", "max") if key in row)
