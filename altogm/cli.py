@@ -134,9 +134,11 @@ def size(arguments):
     work = Path(arguments.work or Path("build") / "size" / result.structure.name)
     print(f"altogm: off-state leakage of {', '.join(sizing.pass_devices(result))} in {work / 'leakage'}")
     leaks = leakage.measure(sizing.pass_devices(result), hot[0]["vrep_bottom"], work / "leakage")
-    for line in sizing.report_lines(result, figures, rows, filters, leaks):
+    ranges = sizing.output_range(tables, result)
+    for line in sizing.report_lines(result, figures, rows, filters, leaks, ranges):
         print(f"altogm: {line}")
-    text = sizing.record_text(result, figures, rows, filters, leaks, low, high, arguments.kit, arguments.tables)
+    text = sizing.record_text(result, figures, rows, filters, leaks, low, high, arguments.kit, arguments.tables,
+                              ranges)
     with tempfile.TemporaryDirectory() as folder:
         # the record must load before it replaces the earlier one
         trial = Path(folder) / "gm_cell.toml"

@@ -472,11 +472,21 @@ def choose_cascodes(tables, model, options, currents, units, fits, points, forwa
         gain = np.minimum(gain, stack.gm[:, 0] / stack.g_out[:, 0])
         pole = stack.gs_cascode[:, 0] / stack.c_cascode[:, 0]
         ratio = np.minimum(ratio, pole / (units * stack.gm[:, 0] / LOAD_F))
-    gain = gain.reshape(len(tried), len(options))
-    ratio = ratio.reshape(len(tried), len(options))
-    fast = ratio >= CASCODE_POLE_RATIO
-    pick = np.where(fast.any(axis=0), np.argmax(np.where(fast, gain, -np.inf), axis=0), np.argmax(ratio, axis=0))
+    pick = pick_cascodes(gain.reshape(len(tried), len(options)), ratio.reshape(len(tried), len(options)))
     return [(options[row][1][0], *tried[index]) for row, index in enumerate(pick)]
+
+
+def pick_cascodes(gain, ratio):
+    """Index of the cascode option (rows) for each candidate (columns): the greatest gain among those whose pole
+    ratio reaches CASCODE_POLE_RATIO, else the greatest ratio; the first wins a tie."""
+    fast = ratio >= CASCODE_POLE_RATIO
+    return np.where(fast.any(axis=0), np.argmax(np.where(fast, gain, -np.inf), axis=0), np.argmax(ratio, axis=0))
+
+
+def above_vss(n_voltage, offsets):
+    """[N candidate, P candidate]: vcp, vm less the P cascode's offset, stays at or above vss at every current, vm
+    being the N stack's voltage (`n_voltage`, [candidate, current])."""
+    return np.asarray(n_voltage).min(axis=1)[:, None] >= np.asarray(offsets)[None, :]
 
 
 # SEARCH
@@ -580,9 +590,8 @@ def search(tables, low, high, avt, corners=devices.CORNERS, units=UNITS, report=
             n, p = stacks["n", corner, temperature], stacks["p", law.well, corner, temperature]
             vm_high = np.maximum(vm_high, n.voltage[:, top])
             if cascoded:
-                # vcp = vm less the P cascode's offset must stay above vss
                 offsets = np.array([gate for *_, gate in cascodes["p", law.well]]) * devices.thermal_voltage(temperature)
-                gate_room[index] &= n.voltage.min(axis=1)[:, None] >= offsets[None, :]
+                gate_room[index] &= above_vss(n.voltage, offsets)
             vrep = n.voltage[:, top][:, None] + p.voltage[:, top][None, :]
             vrep_where[index] = np.where(vrep > vrep_high[index], place, vrep_where[index])
             vrep_high[index] = np.maximum(vrep_high[index], vrep)
@@ -775,6 +784,100 @@ def evaluate(tables, result, low, high, avt, corners=devices.CORNERS):
     return figures, rows_of(figures, result.structure, result.units)
 
 
+# OUTPUT RANGE
+
+RANGE_GM_SHARE = 0.10                # gm may move this far from its value at vm across the output range
+RANGE_POINTS = 241                   # output voltages from vss to vrep
+RANGE_STEP = 1e-4                    # V, the input step of gm's central difference
+
+
+def _stack_out_current(lower, upper, cascode, top, gate, offset, out):
+    """Current of a stack (laws in its own frame, triode source at 0) with the triode gate at `top`, the saturated
+    gate at `gate` and its output at `out`, through a cascode whose gate is `offset` above `top` where there is one."""
+    if cascode is None:
+        current, _ = laws.stack_current(lower, upper, top, gate, out)
+        return current
+    # the cascode's source node, where the stack below and the cascode carry the same current
+    low = np.zeros_like(out)
+    high = out.copy()
+    for _ in range(laws.BISECTIONS):
+        node = (low + high) / 2
+        below, _ = laws.stack_current(lower, upper, top, gate, node)
+        excess = below - laws.current(cascode, top + offset, node, out)
+        high = np.where(excess > 0, node, high)
+        low = np.where(excess > 0, low, node)
+    below, _ = laws.stack_current(lower, upper, top, gate, (low + high) / 2)
+    return below
+
+
+def output_range(tables, result, supplies=(1.2, 1.5, 1.8), corners=devices.CORNERS):
+    """Width of the output range over which gm stays within RANGE_GM_SHARE of its value at vm, at Ibias 1 uA, at
+    each corner and temperature, and its share of each supply, from the laws."""
+    currents = ibias_points(*IBIAS_LIMITS)
+    per_unit = currents * REPLICA_SHARE
+    span = (per_unit.min(), per_unit.max())
+    current = GAIN_IBIAS * REPLICA_SHARE
+    fits = {}
+    found = []
+    for corner, temperature in _corner_points(corners):
+        stacks = {}
+        for kind, model, pair, forward in (
+                ("n", "nfet_01v8_lvt", (result.lower_n, result.upper_n, result.cascode_n), 0.0),
+                ("p", "pfet_01v8_lvt", (result.lower_p, result.upper_p, result.cascode_p),
+                 result.structure.forward(temperature))):
+            table = tables[model, corner, temperature]
+            lower, upper = (_law_array(table, [size], span, fits, forward) for size in pair[:2])
+            cascode = _law_array(table, [pair[2]], span, fits, forward) if result.structure.cascoded else None
+            offset = (result.structure.cascode_offsets(temperature)[0 if kind == "n" else 1]
+                      if result.structure.cascoded else 0.0)
+            drop = 0.0
+            for _ in range(CASCODE_PASSES if cascode is not None else 1):
+                point = laws.diode(lower, upper, np.array([[current]]), drop)
+                if cascode is not None:
+                    source = laws.source_for(cascode, point.voltage + offset, point.voltage, np.array([[current]]))
+                    drop = point.voltage - np.clip(source, point.middle, point.voltage)
+            stacks[kind] = (lower, upper, cascode, float(point.voltage[0, 0]), offset)
+        vm = stacks["n"][3]
+        vrep = vm + stacks["p"][3]
+        out = np.linspace(0.0, vrep, RANGE_POINTS)[1:-1]
+
+        def gm(kind, voltage):
+            lower, upper, cascode, top, offset = stacks[kind]
+            plus = _stack_out_current(lower, upper, cascode, top, top + RANGE_STEP, offset, voltage)
+            minus = _stack_out_current(lower, upper, cascode, top, top - RANGE_STEP, offset, voltage)
+            return (plus - minus) / (2 * RANGE_STEP)
+
+        total = np.ravel(gm("n", out) + gm("p", vrep - out))
+        centre = float(np.ravel(gm("n", np.array([vm])) + gm("p", np.array([vrep - vm])))[0])
+        inside = np.abs(total / centre - 1) <= RANGE_GM_SHARE
+        middle = int(np.argmin(np.abs(out - vm)))
+        if not inside[middle]:
+            width = 0.0
+        else:
+            first = middle
+            while first > 0 and inside[first - 1]:
+                first -= 1
+            last = middle
+            while last < len(out) - 1 and inside[last + 1]:
+                last += 1
+            width = float(out[last] - out[first])
+        found.append({"corner": corner, "temperature": temperature, "vm": vm, "vrep": float(vrep),
+                      "width_v": width, **{f"range_pct_{vdd:g}v": 100 * width / vdd for vdd in supplies}})
+    return found
+
+
+def range_row(ranges):
+    """The stretch row output_range at its worst corner, temperature and supply."""
+    if not ranges:
+        raise SizingError("no output range figures")
+    keys = [key for key in ranges[0] if key.startswith("range_pct_")]
+    value, key, chosen = min((figure[key], key, figure) for figure in ranges for key in keys)
+    supply = key.removeprefix("range_pct_").removesuffix("v")
+    return {"value": value, "unit": "%", "corner": f"{chosen['corner']}, {supply} V, {chosen['temperature']} C",
+            "min": 60.0, "stretch": True, "width_v": chosen["width_v"], "meets": bool(value >= 60.0),
+            "note": f"from the laws, gm within {100 * RANGE_GM_SHARE:g} % of its value at vm, Ibias 1 uA"}
+
+
 def result_of(path):
     """The sizing of a design record, without its window, for evaluate()."""
     import tomllib
@@ -939,7 +1042,7 @@ def leakage_rows(result, leaks):
     return rows
 
 
-def record_text(result, figures, rows, filters, leaks, low, high, kit, tables_name):
+def record_text(result, figures, rows, filters, leaks, low, high, kit, tables_name, ranges=None):
     window = result.window
     worst_gain = worst_figure(figures, "gain_db", least=True)
     leaking = leakage_rows(result, leaks)
@@ -1028,6 +1131,8 @@ def record_text(result, figures, rows, filters, leaks, low, high, kit, tables_na
                                                 "loop": "not computed until the follower's driver is chosen"}))
     for name, row in rows.items():
         parts.append(_table(f"predicted.{name}", row))
+    if ranges is not None:
+        parts.append(_table("stretch.output_range", range_row(ranges)))
     for figure in figures:
         key = f"{figure['corner']}_{temperature_key(figure['temperature'])}"
         entries = {name: value for name, value in figure.items()
@@ -1038,7 +1143,7 @@ def record_text(result, figures, rows, filters, leaks, low, high, kit, tables_na
     return "\n".join(parts)
 
 
-def report_lines(result, figures, rows, filters, leaks=None):
+def report_lines(result, figures, rows, filters, leaks=None, ranges=None):
     window = result.window
     structure = result.structure
     if structure.regulated:
@@ -1081,6 +1186,11 @@ def report_lines(result, figures, rows, filters, leaks=None):
         limit = " to ".join(f"{row[key]:g}" for key in ("min", "max") if key in row)
         state = "meets" if row["meets"] else "CAN'T MEET"
         yield f"{name:20}{row['value']:9.3g} {row['unit']:4}{limit:>12}   {row['corner']:20}{state}"
+    if ranges is not None:
+        row = range_row(ranges)
+        state = "meets" if row["meets"] else "CAN'T MEET"
+        yield (f"output_range (stretch) {row['value']:9.3g} %   min {row['min']:g}   {row['corner']:20}"
+               f"{state}, {row['width_v']:.3f} V wide")
     yield "bias_settle, vpos_step: not predicted until the bias generator is designed"
     yield (f"budget at each corner, Ibias 1 uA: vrep, gain, P share of gm, phase error's parts (finite gain, N and P "
            f"stacks, vpos; a lead is positive), 3 sigma offset, supply drift")
