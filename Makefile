@@ -6,7 +6,7 @@ RECORD := design/gm_cell.toml
 BUILT_RECORD := build/design/gm_cell.toml
 RUN := PYTHONPATH=$(CURDIR) $(BIN)/python -m altogm.cli
 STRUCTURE := body          # the chosen design point (doc/window.md)
-ATTEMPTS := letter regulated body
+ATTEMPTS := letter regulated body cascode
 SOURCES := $(wildcard altogm/*.py altogm/layout/*.py altogm/templates/*.j2)
 
 .PHONY: all venv tables plots record netlist schematic layout predict attempt attempts test signoff check clean

@@ -7,7 +7,7 @@ from pathlib import Path
 from altogm import record as records
 
 DEFAULT_RECORD = "design/gm_cell.toml"
-STRUCTURES = ("letter", "regulated", "body")     # as altogm.sizing.STRUCTURES, which loads numpy
+STRUCTURES = ("letter", "regulated", "body", "cascode")     # as altogm.sizing.STRUCTURES, which loads numpy
 
 
 def _write_text(path, text):
