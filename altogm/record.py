@@ -13,7 +13,11 @@ CORE_DEVICES = {
     "MP1": "pfet_01v8_lvt",
     "MP2": "pfet_01v8_lvt",
 }
-P_WELLS = ("vpos", "vnw")   # net of the bulks of MP1 and MP2
+CASCODE_DEVICES = {
+    "MN13": "nfet_01v8_lvt",   # cascode of MN2, gate vcn
+    "MP11": "pfet_01v8_lvt",   # cascode of MP2, gate vcp
+}
+P_WELLS = ("vpos", "vnw")   # net of the bulks of MP1, MP2 and MP11
 
 
 class RecordError(ValueError):
@@ -39,6 +43,7 @@ class Record:
     kit: str
     devices: dict
     p_well: str = "vpos"
+    cascodes: bool = False
 
     def __getitem__(self, name):
         return self.devices[name]
@@ -52,7 +57,8 @@ class Record:
     @property
     def ports(self):
         """The transconductor's ports in the order of its .subckt line."""
-        return ("in", "out", "vbn", "vbp", "vpos") + (("vnw",) if self.p_well == "vnw" else ()) + ("vss",)
+        return (("in", "out", "vbn", "vbp", "vpos") + (("vnw",) if self.p_well == "vnw" else ())
+                + (("vcn", "vcp") if self.cascodes else ()) + ("vss",))
 
 
 def _field(table, key, where, source):
@@ -96,9 +102,12 @@ def load(path):
     if not isinstance(p_well, str) or p_well not in P_WELLS:
         raise RecordError(f"{source}: transconductor.p_well must be one of {', '.join(map(repr, P_WELLS))}, "
                           f"not {p_well!r}")
+    cascodes = cell.get("cascodes", False)
+    if not isinstance(cascodes, bool):
+        raise RecordError(f"{source}: transconductor.cascodes must be true or false, not {cascodes!r}")
 
     devices = {}
-    for name, model in CORE_DEVICES.items():
+    for name, model in (CORE_DEVICES | (CASCODE_DEVICES if cascodes else {})).items():
         where = f"transconductor.{name}."
         entry = _field(cell, name, "transconductor.", source)
         given = _field(entry, "model", where, source)
@@ -108,4 +117,4 @@ def load(path):
         l = _size(_field(entry, "l", where, source), where + "l", source, MIN_L_UM)
         devices[name] = Device(name, model, w, l, units)
 
-    return Record(path, kit, devices, p_well)
+    return Record(path, kit, devices, p_well, cascodes)

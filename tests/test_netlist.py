@@ -60,3 +60,31 @@ def test_diffusions_by_hand(record):
     line = next(line for line in text.splitlines() if line.startswith("XMN1_0"))
     values = {name: float(value) for name, value in DIFFUSION.findall(line)}
     assert values == pytest.approx({"ad": 0.68, "as": 0.68, "pd": 4.34, "ps": 4.34}, rel=1e-9)
+
+
+# CASCODES
+
+def test_cascodes_between_the_saturated_devices_and_out():
+    record = records.load(CASES / "cascode_record.toml")
+    text = netlists.render_transconductor(record)
+    assert re.search(r"^\.subckt transconductor in out vbn vbp vpos vnw vcn vcp vss$", text, re.M)
+    found = re.findall(r"^X(M[NP]\d+)_\d+ (\S+) (\S+) (\S+) (\S+) (\S+) w=(\S+) l=(\S+)", text, re.M)
+    wanted = {
+        "MN1": ("nn", "vbn", "vss", "vss"), "MN2": ("cn", "in", "nn", "vss"), "MN13": ("out", "vcn", "cn", "vss"),
+        "MP1": ("np", "vbp", "vpos", "vnw"), "MP2": ("cp", "in", "np", "vnw"), "MP11": ("out", "vcp", "cp", "vnw"),
+    }
+    assert sorted(name for name, *_ in found) == sorted(name for name in wanted for _ in range(4))
+    for name, *pins, model, w, l in found:
+        assert tuple(pins) == wanted[name]
+        assert model == record[name].kit_model
+        assert (float(w), float(l)) == (record[name].w, record[name].l)
+    assert not re.search(r"\bm *=", text)
+
+
+def test_netlists_of_the_structures_before_are_unchanged():
+    from structure_decks import decks, held
+    now, before = decks(), held()
+    names = [name for name in before if name.endswith("netlist")]
+    assert len(names) == 3
+    for name in names:
+        assert now[name] == before[name], name
