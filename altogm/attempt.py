@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from altogm import devices, kit, netlists, sizing
-from altogm.prediction import IBIAS, _device, driven_cores, read_echoes, read_run_table, replica_lines
+from altogm.prediction import (IBIAS, _device, driven_cores, instance, law_lines, read_echoes, read_run_table,
+                               replica_lines)
 
 SUPPLIES = (1.2, 1.5, 1.8)      # V
 HOLD_GAIN = 1000                # of the ideal drivers standing in for the follower and the replica loop
@@ -17,6 +18,7 @@ INDUCTOR_H = 1e9                # the integrator's DC path to vm
 SWEEP = (1e3, 1e9, 20)          # Hz, from, to, points a decade
 GAIN_POINT = min(IBIAS, key=lambda value: abs(value - sizing.GAIN_IBIAS))
 FLAT_POINTS = [IBIAS[column] for column in sizing.flat_columns(IBIAS, *sizing.IBIAS_LIMITS)]
+SIMULATED = ("MP8", "MP9", "MP10", "core")   # supply branches the bench runs; every other branch is a budget
 
 
 class AttemptError(RuntimeError):
@@ -32,6 +34,9 @@ class Bias:
     mp7_w: float
     mp10_w: float
     driver_floor: float
+    mp7_l: float = sizing.FOLLOWER_L
+    mp10_l: float = sizing.PASS_L
+    mp13: tuple = None                # w, l in um and units of MP9's cascode
 
 
 def bias_of(record):
@@ -41,25 +46,64 @@ def bias_of(record):
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise AttemptError(f"{path}: can't read the design record ({error})") from None
 
-    def field(*keys):
+    def field(*keys, default=None):
         value = data
         for key in keys:
             if not isinstance(value, dict) or key not in value:
+                if default is not None:
+                    return default
                 raise AttemptError(f"{path}: missing key '{'.'.join(keys)}'")
             value = value[key]
+        return value
+
+    def number(*keys, default=None):
+        value = field(*keys, default=default)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise AttemptError(f"{path}: {'.'.join(keys)} must be a number, not {value!r}")
+        return float(value)
+
+    def size(*keys, default=None):
+        value = number(*keys, default=default)
+        if value <= 0:
+            raise AttemptError(f"{path}: {'.'.join(keys)} must be positive, not {value:g}")
         return value
 
     name = field("structure", "name")
     if name not in sizing.STRUCTURES:
         raise AttemptError(f"{path}: structure.name '{name}' is not one of {', '.join(sizing.STRUCTURES)}")
+    if record.cascodes != (name == "cascode"):
+        raise AttemptError(f"{path}: transconductor.cascodes is {str(record.cascodes).lower()}, but the {name} "
+                           f"structure {'has' if name == 'cascode' else 'has no'} cascodes")
     well = (0.0,) * len(devices.TEMPERATURES)
-    if name == "body":
-        keys = [f"forward_{sizing.temperature_key(t)}_v" for t in devices.TEMPERATURES]
-        well = tuple(float(field("structure", key)) for key in keys)
-    structure = sizing.Structure(name, well)
-    mp10 = float(field("bias_generator", "MP10", "w")) if structure.regulated else 0.0
+    if record.p_well == "vnw":
+        well = tuple(number("structure", f"forward_{sizing.temperature_key(t)}_v") for t in devices.TEMPERATURES)
+    gate = (0.0, 0.0)
+    if record.cascodes:
+        gate = (number("structure", "cascode_n_ut"), number("structure", "cascode_p_ut"))
+    try:
+        structure = sizing.Structure(name, well, gate)
+    except sizing.SizingError as error:
+        raise AttemptError(f"{path}: {error}") from None
+    if structure.p_well != record.p_well:
+        raise AttemptError(f"{path}: transconductor.p_well is '{record.p_well}', but the {name} structure puts the "
+                           f"P bulks on {structure.p_well}")
+
+    mp10_w = mp10_l = 0.0
+    if structure.regulated:
+        mp10_w, mp10_l = size("bias_generator", "MP10", "w"), size("bias_generator", "MP10", "l", default=sizing.PASS_L)
+    mp13 = None
+    if structure.cascoded:
+        model = field("bias_generator", "MP13", "model")
+        if model != structure.mirror[0]:
+            raise AttemptError(f"{path}: bias_generator.MP13.model is '{model}', MP9's cascode needs "
+                               f"'{structure.mirror[0]}'")
+        units = field("bias_generator", "MP13", "units")
+        if isinstance(units, bool) or not isinstance(units, int) or units < 1:
+            raise AttemptError(f"{path}: bias_generator.MP13.units must be a whole number of 1 or more, not {units!r}")
+        mp13 = (size("bias_generator", "MP13", "w"), size("bias_generator", "MP13", "l"), units)
     floor = 0.0 if structure.regulated else sizing.DRIVER_FLOOR
-    return Bias(structure, float(field("bias_generator", "MP7", "w")), mp10, floor)
+    return Bias(structure, size("bias_generator", "MP7", "w"), mp10_w, floor,
+                size("bias_generator", "MP7", "l", default=sizing.FOLLOWER_L), mp10_l, mp13)
 
 
 # BENCH
@@ -85,47 +129,61 @@ def bench_deck(record, bias, corner, vdd, library, ibias=IBIAS, temperatures=dev
         # mirror: MP8 takes its share of Ibias from an ideal sink, MP9 feeds the replica or the reference
         f"i8 g8 0 dc {ibias[0] * mp8_share:.6g}",
         *_units("MP8", mirror_model, "g8", "g8", "vdd", "vdd", mirror_w, mirror_l, sizing.MIRROR_UNITS["MP8"]),
-        *_units("MP9", mirror_model, "f9", "g8", "vdd", "vdd", mirror_w, mirror_l, sizing.MIRROR_UNITS["MP9"]),
+        *_units("MP9", mirror_model, "c9" if structure.cascoded else "f9", "g8", "vdd", "vdd", mirror_w, mirror_l,
+                sizing.MIRROR_UNITS["MP9"]),
+    ]
+    if structure.cascoded:
+        mp13_w, mp13_l, mp13_units = bias.mp13
+        lines += [
+            # MP9's cascode, its gate bias ideal
+            *_units("MP13", mirror_model, "f9", "g13", "c9", "vdd", mp13_w, mp13_l, mp13_units),
+            f"bg13 g13 0 v = v(g8) - {sizing.MP9_CASCODE_DROP}",
+        ]
+    lines += [
         f"v9 f9 {feed} 0",
-        *replica_lines(record, structure.p_well),
+        *replica_lines(record, structure),
     ]
     if structure.regulated:
         lines += [
             _device("MN11", mn1.model, "xr", "vmref", "0", "0", mn1.w, mn1.l),
-            _device("MN12", mn2.model, "vmref", "vmref", "xr", "0", mn2.w, mn2.l),
-            _device("MP10", "pfet_01v8_lvt", "vrep", "g10", "vdd", "vdd", bias.mp10_w, sizing.PASS_L),
+            _device("MN12", mn2.model, "yr" if structure.cascoded else "vmref", "vmref", "xr", "0", mn2.w, mn2.l),
+        ]
+        if structure.cascoded:
+            mn13 = record["MN13"]
+            lines.append(_device("MN15", mn13.model, "vmref", "vcn", "yr", "0", mn13.w, mn13.l))
+        lines += [
+            _device("MP10", "pfet_01v8_lvt", "vrep", "g10", "vdd", "vdd", bias.mp10_w, bias.mp10_l),
             f"bg10 g10 0 v = max(0, min(v(vdd), 0.6 + {HOLD_GAIN} * (v(vm) - v(vmref))))",
         ]
     lines += [
         # follower: MP7 with an ideal driver that reaches the structure's floor
-        _device("MP7", "pfet_01v8_lvt", "d7", "g7", "vdd", "vdd", bias.mp7_w, sizing.FOLLOWER_L),
+        _device("MP7", "pfet_01v8_lvt", "d7", "g7", "vdd", "vdd", bias.mp7_w, bias.mp7_l),
         "v7 d7 vpos 0",
         f"bg7 g7 0 v = max({bias.driver_floor}, min(v(vdd), 0.6 + {HOLD_GAIN} * (v(vpos) - v(vrep))))",
         # MP7 and MP10 off, for their leakage, on a supply of their own so that vdd's current is the circuit's
         f"vddl vddl 0 {vdd}",
         "eleak lk 0 vrep 0 1",
-        _device("ML7", "pfet_01v8_lvt", "lk7", "vddl", "vddl", "vddl", bias.mp7_w, sizing.FOLLOWER_L),
+        _device("ML7", "pfet_01v8_lvt", "lk7", "vddl", "vddl", "vddl", bias.mp7_w, bias.mp7_l),
         "vl7 lk7 lk 0",
         # ideal copies of vpos for the cores that are not the follower's load
         "evpos2 vpos2 0 vpos 0 1", "evpos3 vpos3 0 vpos 0 1",
     ]
     if structure.regulated:
-        lines += [_device("ML10", "pfet_01v8_lvt", "lk10", "vddl", "vddl", "vddl", bias.mp10_w, sizing.PASS_L),
+        lines += [_device("ML10", "pfet_01v8_lvt", "lk10", "vddl", "vddl", "vddl", bias.mp10_w, bias.mp10_l),
                   "vl10 lk10 lk 0"]
     lines += [
         # the core on the follower is the one driven at its input
-        *driven_cores(structure.p_well, "vpos", "vpos2"),
+        *driven_cores(record, "vpos", "vpos2"),
         # integrator: 2 pF, its DC level held at vm through a large inductor
         "ein3 in3d 0 vm 0 1", "vin3 in3 in3d dc 0 ac 1",
-        f"x3 in3 out3 vbn vbp {'vpos3 vnw' if structure.p_well == 'vnw' else 'vpos3'} 0 transconductor",
+        instance("x3", record, "in3", "out3", "vpos3", "0"),
         f"cload out3 0 {sizing.LOAD_F}",
         "em3 m3 0 vm 0 1", f"lhold out3 m3 {INDUCTOR_H}",
         ".control", "set num_threads=1", "set noaskquit",
     ]
     for temperature in temperatures:
         lines.append(f"option temp={temperature}")
-        if structure.p_well == "vnw":
-            lines.append(f"alter vfw dc = {structure.forward(temperature):.6g}")
+        lines += law_lines(structure, temperature)
         for current in ibias:
             point = f"{corner} {vdd} {temperature} {current:.4g}"
             lines += [
@@ -221,8 +279,7 @@ def figures(points, bias, ibias=IBIAS):
     structure = bias.structure
     top, bottom = max(ibias), min(ibias)
     share = sizing.REPLICA_SHARE
-    branches = sizing.supply_branches(structure)
-    budgets = sum(value for name, value in branches.items() if name in ("follower", "regulator", "well driver"))
+    budgets = sum(budget_branches(structure).values())
     conditions = sorted({key[:3] for key in points})
     found = []
     for corner, vdd, temperature in conditions:
@@ -250,6 +307,11 @@ def figures(points, bias, ibias=IBIAS):
             "well_current": max(at(current)["i_well"] for current in ibias),
         })
     return found
+
+
+def budget_branches(structure):
+    """The supply branches that the bench does not run, each as a share of Ibias."""
+    return {name: share for name, share in sizing.supply_branches(structure).items() if name not in SIMULATED}
 
 
 def works(figure):
@@ -317,6 +379,12 @@ def summary(found, bias):
     failing = [figure for figure in found if not works(figure)]
     hot = [figure for figure in found if figure["corner"] == "ff" and figure["temperature"] == max(devices.TEMPERATURES)]
     yield f"structure {structure.name}: {sizing.STRUCTURES[structure.name]}"
+    if structure.cascoded:
+        offsets = [structure.cascode_offsets(temperature) for temperature in devices.TEMPERATURES]
+        n_mv, p_mv = ("/".join(f"{1e3 * pair[side]:.0f}" for pair in offsets) for side in (0, 1))
+        yield (f"cascode gates: vcn = vm + {structure.gate[0]:g} UT, vcp = vm - {structure.gate[1]:g} UT from ideal "
+               f"sources ({n_mv} and {p_mv} mV at {'/'.join(map(str, devices.TEMPERATURES))} C); MP9's cascode gate "
+               f"{sizing.MP9_CASCODE_DROP:g} V under MP8's")
     yield (f"headroom: vrep {high['vrep_top']:.3f} V at {where(high)}, Ibias 3 uA; least room under vdd "
            f"{tight['room_top'] * 1e3:.0f} mV at {where(tight)} (replica current {100 * tight['replica_error_top']:+.1f} %,"
            f" vpos less vrep {tight['follower_error_top'] * 1e3:+.1f} mV, MP7 gate {tight['gate_mp7_top']:.3f} V"
@@ -327,8 +395,9 @@ def summary(found, bias):
     yield f"gm_flatness: {spread['spread_pct']:.1f} % at {where(spread)}"
     yield f"P share of gm: {share['share_p']:.2f} at {where(share)}, Ibias 1 uA"
     yield (f"supply_current: {supply['supply_ua']:.2f} uA at {where(supply)}, of which {supply['supply_measured_ua']:.2f}"
-           f" uA simulated and the rest the plan's budgets; the leakage probes ML7 and ML10 draw "
-           f"{supply['probes_ua'] * 1e3:.1f} nA there from a supply of their own, which is not counted")
+           f" uA simulated and the rest the plan's budgets ({', '.join(budget_branches(structure))}); the leakage "
+           f"probes ML7 and ML10 draw {supply['probes_ua'] * 1e3:.1f} nA there from a supply of their own, which is "
+           "not counted")
     yield (f"phase_at_ugf: {phase['phase_total_deg']:.2f} deg at {where(phase)} ({phase['ugf_hz'] / 1e6:.3g} MHz), of "
            f"which finite gain {phase['lead_finite_gain']:+.2f}, the stacks {phase['lead_core']:+.2f}, vpos "
            f"{sizing.PHASE_VPOS_DEG:+.2f} (the capacitor's budget, vpos ideal here); layout not counted until extraction")

@@ -199,7 +199,8 @@ def attempt(arguments):
     out = Path(arguments.out)
     print(f"altogm: attempt bench of {arguments.record} ({bias.structure.name}) in {out}, one ngspice run for each "
           f"corner and supply")
-    points = bench.simulate(design, bias, out, corners=corners, say=lambda line: print(f"altogm: {line}"))
+    points = bench.simulate(design, bias, out, corners=corners, jobs=arguments.jobs or None,
+                            say=lambda line: print(f"altogm: {line}"))
     found = bench.figures(points, bias)
     lines = list(bench.summary(found, bias))
     _write_text(out / "attempt.tsv", bench.table_text(found, bias.structure, design))
@@ -274,6 +275,8 @@ def main(argv=None):
     command.add_argument("--out", default="build/attempt")
     command.add_argument("--corners", default="tt,ss,ff")
     command.add_argument("--png", help="also plot gm/Ibias against Ibias here")
+    command.add_argument("--jobs", type=int, default=0, help="runs side by side (default: one per core, at most one "
+                                                              "per corner and supply)")
     command.set_defaults(run=attempt)
 
     arguments = parser.parse_args(argv)

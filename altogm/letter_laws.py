@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 
 from altogm import devices, kit, laws, netlists, sizing
-from altogm.prediction import (GM_LIMIT, IBIAS, SUPPLY, PredictionError, driven_cores, read_echoes, relative,
-                               replica_lines)
+from altogm.prediction import (GM_LIMIT, IBIAS, SUPPLY, PredictionError, driven_cores, law_lines, read_echoes,
+                               relative, replica_lines)
 
 CORNER, TEMPERATURE = "tt", 27
 TRANSFER_IBIAS = 1e-6               # A
@@ -191,15 +191,14 @@ def sweep_deck(record, library, structure, ibias=TRANSFER_IBIAS, corner=CORNER, 
         devices.ITERATION_LIMITS,
         f"vsup sup 0 {SUPPLY}",
         f"ir sup vrep dc {ibias * sizing.REPLICA_SHARE:.6g}",
-        *replica_lines(record, structure.p_well),
+        *replica_lines(record, structure),
         # ideal follower
         "evpos vpos 0 vrep 0 1",
-        *driven_cores(structure.p_well, "vpos", "vpos"),
+        *driven_cores(record, "vpos", "vpos"),
         ".control", "set num_threads=1", "set noaskquit",
         f"option temp={temperature}",
     ]
-    if structure.p_well == "vnw":
-        lines.append(f"alter vfw dc = {structure.forward(temperature):.6g}")
+    lines += law_lines(structure, temperature)
     lines += [
         "op",
         f"echo altogm bias {ibias:.4g} $&v(vm) $&v(vrep)",

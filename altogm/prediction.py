@@ -30,33 +30,70 @@ def _device(name, model, drain, gate, source, bulk, w, l):
             f"{kit.diffusion_text(w)}")
 
 
-def replica_lines(record, well):
+def replica_lines(record, structure):
     """The replica: one unit of each core device from vrep to vss, its current read at its foot by vrb, and, where
-    the structure has one, the n-well vnw below vrep by the forward bias that vfw is altered to."""
+    the structure has them, the n-well vnw below vrep by the forward bias that vfw is altered to and the cascode gates
+    vcn and vcp off vm by the offsets that vcasn and vcasp are altered to (law_lines)."""
+    if record.p_well != structure.p_well:
+        raise PredictionError(f"{record.path}: transconductor.p_well is '{record.p_well}', but the {structure.name} "
+                              f"structure puts the P bulks on {structure.p_well}")
+    if record.cascodes != structure.cascoded:
+        raise PredictionError(f"{record.path}: transconductor.cascodes is {str(record.cascodes).lower()}, but the "
+                              f"{structure.name} structure {'has' if structure.cascoded else 'has no'} cascodes")
     mn1, mn2, mp1, mp2 = (record[name] for name in ("MN1", "MN2", "MP1", "MP2"))
+    well = structure.p_well
     bulk = "vnw" if well == "vnw" else "vrep"
-    return [
+    n_top, p_top = ("yn", "yp") if structure.cascoded else ("vm", "vm")
+    lines = [
         _device("MN3", mn1.model, "xn", "vm", "rb", "0", mn1.w, mn1.l),
-        _device("MN4", mn2.model, "vm", "vm", "xn", "0", mn2.w, mn2.l),
-        _device("MP4", mp2.model, "vm", "vm", "xp", bulk, mp2.w, mp2.l),
+        _device("MN4", mn2.model, n_top, "vm", "xn", "0", mn2.w, mn2.l),
+    ]
+    if structure.cascoded:
+        mn13 = record["MN13"]
+        lines.append(_device("MN14", mn13.model, "vm", "vcn", "yn", "0", mn13.w, mn13.l))
+    lines.append(_device("MP4", mp2.model, p_top, "vm", "xp", bulk, mp2.w, mp2.l))
+    if structure.cascoded:
+        mp11 = record["MP11"]
+        lines.append(_device("MP12", mp11.model, "vm", "vcp", "yp", bulk, mp11.w, mp11.l))
+    lines += [
         _device("MP3", mp1.model, "xp", "vm", "vrep", bulk, mp1.w, mp1.l),
         "vrb rb 0 0",
         *(["evnw vnwx 0 vrep 0 1", "vfw vnwx vnw dc 0"] if well == "vnw" else []),
     ]
+    if structure.cascoded:
+        # ideal cascode gates: vcn = vm + a UT and vcp = vm - b UT
+        lines += ["ecn vcnx 0 vm 0 1", "vcasn vcn vcnx dc 0", "ecp vcpx 0 vm 0 1", "vcasp vcpx vcp dc 0"]
+    return lines
 
 
-def driven_cores(well, vpos_input, vpos_output):
+def law_lines(structure, temperature):
+    """The alter lines that put the n-well and the cascode gates on the structure's laws at `temperature`."""
+    lines = []
+    if structure.p_well == "vnw":
+        lines.append(f"alter vfw dc = {structure.forward(temperature):.6g}")
+    if structure.cascoded:
+        n_offset, p_offset = structure.cascode_offsets(temperature)
+        lines += [f"alter vcasn dc = {n_offset:.6g}", f"alter vcasp dc = {p_offset:.6g}"]
+    return lines
+
+
+def instance(name, record, signal_in, signal_out, vpos, vss):
+    """A transconductor instance on the record's ports; the bias ports keep their own net names."""
+    nets = {"in": signal_in, "out": signal_out, "vpos": vpos, "vss": vss}
+    return f"{name} {' '.join(nets.get(port, port) for port in record.ports)} transconductor"
+
+
+def driven_cores(record, vpos_input, vpos_output):
     """Ideal bias filters, one core driven at its input with its output held at vm (vout, the N stack read at vs1),
     and one driven at its output (vout2)."""
-    ports = lambda vpos: f"{vpos} vnw" if well == "vnw" else vpos
     return [
         "evbn vbn 0 vm 0 1", "evbp vbp 0 vm 0 1",
         "ein1 in1d 0 vm 0 1", "vin in1 in1d dc 0 ac 1",
         "eout1 out1d 0 vm 0 1", "vout out1 out1d dc 0 ac 0",
-        f"x1 in1 out1 vbn vbp {ports(vpos_input)} s1 transconductor", "vs1 s1 0 0",
+        instance("x1", record, "in1", "out1", vpos_input, "s1"), "vs1 s1 0 0",
         "ein2 in2 0 vm 0 1",
         "eout2 out2d 0 vm 0 1", "vout2 out2 out2d dc 0 ac 1",
-        f"x2 in2 out2 vbn vbp {ports(vpos_output)} 0 transconductor",
+        instance("x2", record, "in2", "out2", vpos_output, "0"),
     ]
 
 
@@ -73,10 +110,10 @@ def bench_deck(record, corner, library, ibias=IBIAS, temperatures=devices.TEMPER
         devices.ITERATION_LIMITS,
         f"vsup sup 0 {SUPPLY}",
         f"ir sup vrep dc {ibias[0] * share:.6g}",
-        *replica_lines(record, structure.p_well),
+        *replica_lines(record, structure),
         # ideal follower
         "evpos1 vpos1 0 vrep 0 1", "evpos2 vpos2 0 vrep 0 1",
-        *driven_cores(structure.p_well, "vpos1", "vpos2"),
+        *driven_cores(record, "vpos1", "vpos2"),
         # the stack with unequal L: its own composite diode, and one stack at its bias
         f"is sup dst dc {ibias[0] * share:.6g}",
         _device("MS1", "nfet_01v8_lvt", "xs", "dst", "0", "0", wl, ll),
@@ -89,8 +126,7 @@ def bench_deck(record, corner, library, ibias=IBIAS, temperatures=devices.TEMPER
     ]
     for temperature in temperatures:
         lines.append(f"option temp={temperature}")
-        if structure.p_well == "vnw":
-            lines.append(f"alter vfw dc = {structure.forward(temperature):.6g}")
+        lines += law_lines(structure, temperature)
         for current in ibias:
             point = f"{corner} {temperature} {current:.4g}"
             lines += [

@@ -324,3 +324,146 @@ def test_plot_of_written_logs(tmp_path):
             points.update(attempt.parse_log(log_lines(vdd=vdd, corner=corner), corner, vdd))
     path = attempt.plot(points, BIAS, tmp_path / "attempt.png")
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+# CASCODES
+
+CASCODE = CASES / "cascode_record.toml"
+CASCODE_BIAS = attempt.Bias(sizing.Structure("cascode", (0.5, 0.2, -0.4), (5.0, 4.0)), 4.0, 1.0, 0.0, 2.0, 2.0,
+                            (4.0, 8.0, 2))
+
+
+def test_bias_of_the_cascode_record():
+    assert attempt.bias_of(records.load(CASCODE)) == CASCODE_BIAS
+
+
+def test_bias_of_a_record_without_pass_lengths(tmp_path):
+    # the body record gives MP7 and MP10 as 5/1 and 1.25/1 um; without their l the bench takes the sizing's
+    text = (CASES / "body_record.toml").read_text()
+    assert text.count("\nl = 1\n") == 2
+    path = tmp_path / "gm_cell.toml"
+    path.write_text(text.replace("\nl = 1\n", "\n"))
+    bias = attempt.bias_of(records.load(path))
+    assert (bias.mp7_w, bias.mp7_l, bias.mp10_w, bias.mp10_l) == (5.0, sizing.FOLLOWER_L, 1.25, sizing.PASS_L)
+
+
+def cascode_edited(tmp_path, old, new, source=CASCODE):
+    text = source.read_text()
+    assert old in text
+    path = tmp_path / "gm_cell.toml"
+    path.write_text(text.replace(old, new, 1))
+    return records.load(path)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("cascode_n_ut = 5.0", "cascode_n = 5.0", "missing key 'structure.cascode_n_ut'"),
+    ("cascode_p_ut = 4.0", "cascode_p_ut = 0.0", "positive number of UT"),
+    ("cascode_p_ut = 4.0", "cascode_p_ut = -4.0", "positive number of UT"),
+    ("cascode_n_ut = 5.0", 'cascode_n_ut = "5"', "structure.cascode_n_ut must be a number"),
+    ("cascodes = true", "cascodes = false", "transconductor.cascodes is false, but the cascode structure has "),
+    ("forward_125c_v = -0.4", "forward_hot_v = -0.4", "structure.forward_125c_v"),
+    ("[bias_generator.MP13]", "[bias_generator.MP14]", "bias_generator.MP13.model"),
+    ("w = 4\nl = 8\nunits = 2\nrole = \"MP9's", "w = 4\nl = 8\nunits = 0\nrole = \"MP9's",
+     "bias_generator.MP13.units"),
+    ("w = 4\nl = 8\nunits = 2\nrole = \"MP9's", "w = 4\nl = 0\nunits = 2\nrole = \"MP9's",
+     "bias_generator.MP13.l must be positive"),
+    ('[bias_generator.MP13]\nmodel = "pfet_01v8_lvt"', '[bias_generator.MP13]\nmodel = "nfet_01v8_lvt"',
+     "bias_generator.MP13.model"),
+    ("w = 4\nl = 2\n", "w = 4\nl = \"2\"\n", "bias_generator.MP7.l must be a number"),
+    ("w = 1\nl = 2\n", "w = 1\nl = -2\n", "bias_generator.MP10.l must be positive"),
+    ('name = "cascode"', 'name = "body"', "transconductor.cascodes is true, but the body structure has no "),
+])
+def test_bias_of_a_bad_cascode_record(tmp_path, old, new, message):
+    with pytest.raises(attempt.AttemptError, match=message):
+        attempt.bias_of(cascode_edited(tmp_path, old, new))
+
+
+def test_bias_of_a_well_that_the_structure_does_not_take(tmp_path):
+    with pytest.raises(attempt.AttemptError, match="transconductor.p_well is 'vpos'"):
+        attempt.bias_of(cascode_edited(tmp_path, '[transconductor]\nunits = 4\np_well = "vnw"',
+                                       '[transconductor]\nunits = 4\np_well = "vpos"',
+                                       CASES / "body_record.toml"))
+
+
+def test_attempt_decks_of_the_structures_before_are_unchanged():
+    from structure_decks import decks, held
+    now, before = decks(), held()
+    names = [name for name in before if " attempt " in name]
+    assert len(names) == 3
+    for name in names:
+        assert now[name] == before[name], name
+
+
+def test_cascode_deck():
+    record = records.load(CASCODE)
+    deck = attempt.bench_deck(record, CASCODE_BIAS, "ss", 1.2, "LIB")
+    lines = deck.splitlines()
+    devices_on = lambda prefix: [line.split(" sky130_fd_pr__")[0] for line in lines if line.startswith(prefix)]
+    # MP9 under its cascode MP13, two units each of 4/8 um, MP13's gate 0.25 V under MP8's
+    assert devices_on("XMP9_") == ["XMP9_0 c9 g8 vdd vdd", "XMP9_1 c9 g8 vdd vdd"]
+    assert devices_on("XMP13_") == ["XMP13_0 f9 g13 c9 vdd", "XMP13_1 f9 g13 c9 vdd"]
+    assert all("w=4.0 l=8.0 " in line for line in lines if line.startswith(("XMP9_", "XMP13_")))
+    assert "bg13 g13 0 v = v(g8) - 0.25" in lines
+    # the replica and the reference cascoded alike
+    assert devices_on("XMN4 ") == ["XMN4 yn vm xn 0"] and devices_on("XMN14 ") == ["XMN14 vm vcn yn 0"]
+    assert devices_on("XMP4 ") == ["XMP4 yp vm xp vnw"] and devices_on("XMP12 ") == ["XMP12 vm vcp yp vnw"]
+    assert devices_on("XMN12 ") == ["XMN12 yr vmref xr 0"] and devices_on("XMN15 ") == ["XMN15 vmref vcn yr 0"]
+    assert all("w=8.0 l=0.35 " in line for line in lines if line.startswith(("XMN14 ", "XMN15 ")))
+    assert all("w=8.0 l=1.0 " in line for line in lines if line.startswith("XMP12 "))
+    # MP7, MP10 and their probes at the record's L
+    for name, size in (("MP7", "w=4.0 l=2.0 "), ("ML7", "w=4.0 l=2.0 "), ("MP10", "w=1.0 l=2.0 "),
+                       ("ML10", "w=1.0 l=2.0 ")):
+        assert sum(line.startswith(f"X{name} ") and size in line for line in lines) == 1, name
+    # every core on the cascode gates
+    for core in ("x1 in1 out1 vbn vbp vpos vnw vcn vcp s1 transconductor",
+                 "x2 in2 out2 vbn vbp vpos2 vnw vcn vcp 0 transconductor",
+                 "x3 in3 out3 vbn vbp vpos3 vnw vcn vcp 0 transconductor"):
+        assert core in lines
+    assert deck.count("alter vcasn dc =") == deck.count("alter vcasp dc =") == len(devices.TEMPERATURES)
+    assert " m=" not in deck
+
+
+def test_supply_counts_every_budget():
+    points = attempt.parse_log(log_lines(), CORNER, VDD)
+    figure = next(item for item in attempt.figures(points, CASCODE_BIAS) if item["temperature"] == 27)
+    # 1.2 uA simulated, and per uA of Ibias the follower's 2/8, the regulator's 1/16, the well driver's 1/32, the
+    # cascode gates' 1/16 and MP9's cascode bias 1/32
+    assert figure["supply_ua"] == pytest.approx(1.2 + 0.25 + 0.0625 + 0.03125 + 0.0625 + 0.03125)
+
+
+def test_supply_counts_a_new_budget(monkeypatch):
+    branches = sizing.supply_branches
+    monkeypatch.setattr(sizing, "supply_branches", lambda structure: {**branches(structure), "start-up": 0.5})
+    points = attempt.parse_log(log_lines(), CORNER, VDD)
+    figure = next(item for item in attempt.figures(points, BIAS) if item["temperature"] == 27)
+    assert figure["supply_ua"] == pytest.approx(1.2 + 0.25 + 0.0625 + 0.5)
+    assert "start-up" in attempt.budget_branches(BIAS.structure)
+
+
+def test_cascode_summary_names_the_gates_and_budgets():
+    points = {}
+    for vdd, mp9 in zip(attempt.SUPPLIES, (0.25e-6, 0.255e-6, 0.26e-6)):
+        points.update(attempt.parse_log(log_lines(vdd=vdd, mp9=mp9), CORNER, vdd))
+    lines = list(attempt.summary(attempt.figures(points, CASCODE_BIAS), CASCODE_BIAS))
+    assert lines[0].startswith("structure cascode")
+    # 5 and 4 UT at -40, 27 and 125 C: 100/129/172 and 80/103/137 mV
+    assert lines[1] == ("cascode gates: vcn = vm + 5 UT, vcp = vm - 4 UT from ideal sources (100/129/172 and "
+                        "80/103/137 mV at -40/27/125 C); MP9's cascode gate 0.25 V under MP8's")
+    assert any(line.startswith("supply_current: 1.64 uA") and
+               "(follower, regulator, well driver, cascode bias, MP9 cascode bias)" in line for line in lines)
+
+
+def test_simulate_the_cascode_record(tmp_path):
+    # ss, 1.2 V is where the forward-biased well and the least room meet
+    record = records.load(CASCODE)
+    points = attempt.simulate(record, CASCODE_BIAS, tmp_path, corners=("ss",), supplies=(1.2,),
+                              ibias=(attempt.GAIN_POINT, attempt.IBIAS[-1]), say=lambda line: None)
+    assert set(points) == {("ss", 1.2, temperature, current) for temperature in devices.TEMPERATURES
+                           for current in (attempt.GAIN_POINT, attempt.IBIAS[-1])}
+    for (_, _, _, current), figures in points.items():
+        assert figures["i_mp7"] == pytest.approx(4 * figures["i_replica"], rel=0.02)
+        own = figures["i_mp7"] + figures["i_replica"] + figures["i_mp9"] + current / 8
+        assert figures["i_vdd"] == pytest.approx(own, rel=0.02)
+        assert figures["vpos"] == pytest.approx(figures["vrep"], abs=attempt.FOLLOWER_TOLERANCE)
+        if current == attempt.GAIN_POINT:
+            assert -100 < figures["phase_deg"] < -80

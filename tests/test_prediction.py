@@ -194,7 +194,8 @@ def test_committed_pending_rows_read():
 
 
 def test_bench_deck_holds_the_record(record):
-    deck = prediction.bench_deck(record, "ss", "LIB")
+    from altogm import attempt
+    deck = prediction.bench_deck(record, "ss", "LIB", structure=attempt.bias_of(record).structure)
     assert deck.startswith("* altogm prediction bench, corner ss")
     assert ".lib LIB ss" in deck
     assert f"w={record['MP2'].w} l={record['MP2'].l}" in deck
@@ -309,3 +310,81 @@ def test_summary_names_each_figure_and_its_state():
                      "gain: worst -4.4 dB at ff, 125 C, 0.1 uA; 1 misses, listed on pending (3 points)"]
     assert str(found[0]) == "gain at ff, 125 C, 0.1 uA: predicted 30, ngspice 34.4, error -4.4 against 3"
     assert list(prediction.summary(errors, found, {}))[1].endswith("1 misses, NOT on pending")
+
+
+# CASCODES
+
+CASCODE = CASES / "cascode_record.toml"
+BOLTZMANN_Q = 1.380649e-23 / 1.602176634e-19     # V/K
+
+
+def cascode_structure():
+    from altogm import sizing
+    return sizing.Structure("cascode", (0.5, 0.2, -0.4), (5.0, 4.0))
+
+
+def test_decks_of_the_structures_before_are_unchanged():
+    from structure_decks import decks, held
+    now, before = decks(), held()
+    names = [name for name in before if name.endswith((" prediction ss", " laws"))]
+    assert len(names) == 6
+    for name in names:
+        assert now[name] == before[name], name
+
+
+@pytest.mark.parametrize("temperature", [-40, 27, 125])
+def test_cascode_gates_by_hand(temperature):
+    # vcn = vm + 5 UT and vcp = vm - 4 UT, UT = kT/q
+    ut = BOLTZMANN_Q * (temperature + 273.15)
+    lines = prediction.law_lines(cascode_structure(), temperature)
+    assert len(lines) == 3 and lines[0] == f"alter vfw dc = {dict(zip((-40, 27, 125), (0.5, 0.2, -0.4)))[temperature]}"
+    for line, offset in zip(lines[1:], (5 * ut, 4 * ut)):
+        name, value = line.removeprefix("alter ").split(" dc = ")
+        assert name in ("vcasn", "vcasp")
+        assert float(value) == pytest.approx(offset, rel=1e-5)
+
+
+def test_cascode_prediction_deck():
+    from altogm import record as records
+    record = records.load(CASCODE)
+    deck = prediction.bench_deck(record, "ff", "LIB", structure=cascode_structure())
+    lines = deck.splitlines()
+    assert lines.index("XMN14 vm vcn yn 0 sky130_fd_pr__nfet_01v8_lvt w=8.0 l=0.35 nf=1 ad=1.36 as=1.36 pd=8.34 "
+                       "ps=8.34") > lines.index(next(line for line in lines if line.startswith("XMN4 yn vm xn 0 ")))
+    assert any(line.startswith("XMP12 vm vcp yp vnw sky130_fd_pr__pfet_01v8_lvt w=8.0 l=1.0 ") for line in lines)
+    assert any(line.startswith("XMP4 yp vm xp vnw ") for line in lines)
+    # the gates follow vm through ideal sources, set apart by the alter lines
+    for source in ("ecn vcnx 0 vm 0 1", "vcasn vcn vcnx dc 0", "ecp vcpx 0 vm 0 1", "vcasp vcpx vcp dc 0"):
+        assert source in lines
+    assert "x1 in1 out1 vbn vbp vpos1 vnw vcn vcp s1 transconductor" in lines
+    assert "x2 in2 out2 vbn vbp vpos2 vnw vcn vcp 0 transconductor" in lines
+    assert deck.count("alter vcasn dc =") == deck.count("alter vcasp dc =") == 3
+    assert " m=" not in deck
+
+
+def test_laws_deck_of_a_cascode_record():
+    from altogm import letter_laws, record as records
+    deck = letter_laws.sweep_deck(records.load(CASCODE), "LIB", cascode_structure())
+    assert "x1 in1 out1 vbn vbp vpos vnw vcn vcp s1 transconductor" in deck.splitlines()
+    assert deck.count("alter vcasn dc =") == 1
+
+
+def test_replica_refuses_a_structure_the_record_does_not_take(record):
+    from altogm import record as records, sizing
+    with pytest.raises(prediction.PredictionError, match="transconductor.cascodes is true"):
+        prediction.replica_lines(records.load(CASCODE), sizing.Structure("body", (0.5, 0.2, -0.4)))
+    with pytest.raises(prediction.PredictionError, match="transconductor.cascodes is false"):
+        prediction.replica_lines(records.load(CASES / "body_record.toml"), cascode_structure())
+    with pytest.raises(prediction.PredictionError, match="transconductor.p_well is 'vnw'"):
+        prediction.bench_deck(records.load(CASES / "body_record.toml"), "ss", "LIB")
+
+
+def test_cascode_record_on_the_prediction_bench(tmp_path):
+    from altogm import record as records
+    record = records.load(CASCODE)
+    simulated = prediction.simulate(record, tmp_path, corners=("ff",), ibias=SHORT, structure=cascode_structure())
+    assert set(simulated) == {("ff", temperature, current) for temperature in (-40, 27, 125) for current in SHORT}
+    for run in simulated.values():
+        assert run["i_p"] / run["i_replica"] == pytest.approx(4, rel=prediction.RATIO_LIMIT)
+        assert run["i_n"] == pytest.approx(run["i_p"], rel=0.01)
+        assert run["gm"] > 0 and run["g_out"] > 0
