@@ -137,7 +137,7 @@ def bench_deck(record, bias, corner, vdd, library, ibias=IBIAS, temperatures=dev
         lines += [
             # MP9's cascode, its gate bias ideal
             *_units("MP13", mirror_model, "f9", "g13", "c9", "vdd", mp13_w, mp13_l, mp13_units),
-            f"bg13 g13 0 v = v(g8) - {sizing.MP9_CASCODE_DROP}",
+            f"bg13 g13 0 v = max(0, v(g8) - {sizing.MP9_CASCODE_DROP})",
         ]
     lines += [
         f"v9 f9 {feed} 0",

@@ -230,11 +230,12 @@ def predict(record, tables, corners=devices.CORNERS, ibias=IBIAS, structure=None
     for corner in corners:
         for temperature in devices.TEMPERATURES:
             fits = {}
+            cascode = lambda name, side: ([(*size(name), structure.gate[side])] if structure.cascoded else None)
             n_stack = sizing.stack_figures(tables["nfet_01v8_lvt", corner, temperature], [(size("MN1"), size("MN2"))],
-                                           ibias, units, fits, every_current=True)
+                                           ibias, units, fits, every_current=True, cascodes=cascode("MN13", 0))
             p_stack = sizing.stack_figures(tables["pfet_01v8_lvt", corner, temperature], [(size("MP1"), size("MP2"))],
                                            ibias, units, fits, every_current=True,
-                                           forward=structure.forward(temperature))
+                                           forward=structure.forward(temperature), cascodes=cascode("MP11", 1))
             table = tables["nfet_01v8_lvt", corner, temperature]
             stack = laws.diode(laws.fit(table, wl, ll, span), laws.fit(table, wu, lu, span), per_unit)
             for index, current in enumerate(ibias):

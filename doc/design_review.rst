@@ -94,3 +94,71 @@ The bias generator is part 4 and is not built yet, so each case stands as a rule
      - Blocks ``phase_at_ugf``.
      - vpos carries a decoupling capacitor that makes it the loop's dominant pole, sized from the phase budget at the final P share of gm, with MP7 at L of 1 um or more and a driver that swings close to vss.
      - No run was made, because the follower is not built. The tool's vpos loop budget (gm, capacitance, second pole, crossover and |Z_vpos(f_u)|) comes with part 3, and the |Z_vpos| injection and the integrator against an ideal vpos with part 4. None is built yet.
+
+The window after three attempts and the review of attempt 4's plan raised W1 to W11 (*Design review of the gm_cell plan*, sections The window after three attempts and Review of attempt 4's plan).
+W1 to W5, W7 and W8 belong to attempt 4 of the window (doc/window.md), and W6 and W9 to W11 to the bias generator, part 4, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 16 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - The uncascoded stacks reach 34.3 dB at best with a spread of 13% or less, and 40 dB with 18% at best.
+     - gm_flatness can't be met by resizing the plain stacks.
+     - Attempt 4 with cascoded stacks.
+     - ``make attempts`` runs attempt 4 (``cascode``) on the attempt bench over all 27 conditions, recorded in doc/window.md. tests/test_cascode.py holds the cascoded stack's gain above three times the plain stack's at tt/27 C, ss/-40 C and ff/125 C.
+   * - W2
+     - At ff, 125 C the P stack of the study had 0.25 V for three devices with the well law held at -0.2 V, and 35.2 dB.
+     - Blocks ``dc_gain`` at ff/125 C for the cascoded stacks.
+     - The search tries the cascode of each stack (L of 0.35 and 1 um, W of its saturated device, gate 3 to 6 UT from vm) under the nine well laws, reverse bias at 125 C up to 0.6 V, with widths to 256 um a unit.
+     - ``altogm size --structure cascode`` in ``make attempts``. tests/test_cascode.py holds the cascode's choice (gain and pole ratio, both orders, just past the ratio), the gate law's effect on the saturated device's VDS and the reverse well's added P stack voltage. The gain at ff, 1.2 V, 125 C on the attempt bench is in doc/window.md.
+   * - W3
+     - Two flat sizings that the tool put near 12% measured 21.3 and 23.6% on the attempt bench.
+     - The search ranks by a wrong spread.
+     - MP9 is cascoded, and the tool's spread and phase are compared with the bench at the chosen sizing and at two sizings that differ from it in the N stack's L.
+     - ``make agree`` (altogm/agreement.py, tests/test_agreement.py) prints each difference. Misses stand as ``design:prediction`` rows in signoff/pending.
+   * - W4
+     - MP10 at attempt 3's size leaks 17 to 24 nA against the replica's 25 nA at ff, 125 C, 0.1 uA, and MP7 30 to 37 nA against the core's 110 nA.
+     - The loops would have to hold the gates within millivolts of vdd, and the replica would carry up to 1.75 times its share.
+     - In the cascode structure MP7 and MP10 are chosen from L of 1 to 4 um for the least drop among those whose table leakage at ff, 125 C, VDS 1.6 V stays under a tenth of their least current. The record's leakage is an ngspice run at the replica's vrep.
+     - tests/test_cascode.py holds the choice just past its limit and the case that no device meets. ``altogm size`` prints each device's ngspice leakage against its limit, and the attempt bench prints the probes' current at ff, 125 C, 0.1 uA. The generator's loop amplifier and its replica current at 0.1 uA come with part 4.
+   * - W5
+     - A cascode in the replica alone moved the replica-to-reference ratio to 0.913 at ff, 125 C, 0.1 uA.
+     - 4.6 points of spread that an ideal bias does not show.
+     - The reference is a complete N unit, MN11, MN12 and the cascode MN15 with its gate on vcn.
+     - The attempt bench holds the reference as built (tests/test_attempt.py checks its connections), and its spread is in doc/window.md.
+   * - W6
+     - A complementary follower input hands over between 1.2 and 1.8 V at ss, -40 C, 1 uA.
+     - The loop's gm doubles and the follower's offset steps, about 5% of the P current per millivolt.
+     - A constant-gm rail-to-rail input or a level-shifted single pair, margins at both supplies, and the drift share on the mismatch samples.
+     - Part 4, the bias generator. Not built yet.
+   * - W7
+     - The cascode gate bias and MP9's cascode bias take the supply to the 2.2 uA limit.
+     - No margin on ``supply_current``.
+     - Budget lines of Ibias/16 for the cascode gate bias and Ibias/32 for MP9's cascode and MN10's gate, and a half-width N reference at Ibias/8 where the total passes 2.2 uA.
+     - ``sizing.supply_branches`` carries both lines (tests/test_cascode.py holds the total of 2.0625 uA at 1 uA), and the attempt bench adds every budget line it does not simulate (tests/test_attempt.py). The supply figure of attempt 4 is in doc/window.md.
+   * - W8
+     - The forward well bias at ss, -40 C must stay between about 0.2 and 0.6 V over the whole Ibias range, and a source built from Ibias moves it by +0.12 and -0.25 V.
+     - vrep passes the supply, or the wells conduct.
+     - The well law's forward bias at -40 C is one of 0.3, 0.4 and 0.5 V, held at every Ibias on the bench. F(T, Ibias) of a real source comes with the n-well driver.
+     - The attempt bench prints the greatest well current at each temperature (doc/window.md). The n-well driver's F at the three temperatures and at 0.1 and 3 uA, and bias_settle, come with part 4. Not built yet.
+   * - W9
+     - Closing the settle bypasses moves the replica loop's lower pole from about 200 kHz to 30 kHz at ss, -40 C, 0.1 uA.
+     - A ringing loop while settle is high leaves an error the filters keep for minutes.
+     - The replica loop has the vpos loop's margin rule in both states of settle.
+     - Part 4, the loop-break of the replica loop and vpos_step in both states. Not built yet.
+   * - W10
+     - The input P device's gate-body capacitance drives vnw to about a third of vin above the n-well driver's corner.
+     - gm at f_u about 12% high and a lead doublet of about 1.5 degrees at a P share of 0.25.
+     - vnw is decoupled to vpos by about 1.5 pF, outside the area row.
+     - Part 4, the integrator bench with the real n-well driver against an ideal vnw. Not built yet.
+   * - W11
+     - Without vnw the vpos-path step's vrep at ss, -40 C, 3 uA is 1.228 V, and its supply figure lacks 0.094 uA of unbuilt branches.
+     - The step can't run or under-reads the supply.
+     - The step's bench drives vnw, vcn and vcp from sources that follow the plan's laws and adds the budgets of the unbuilt branches.
+     - The attempt bench already drives vnw, vcn and vcp from law sources and adds the budgets. The vpos-path bench comes with part 4, issue 17.
