@@ -403,7 +403,7 @@ def test_cascode_deck():
     assert devices_on("XMP9_") == ["XMP9_0 c9 g8 vdd vdd", "XMP9_1 c9 g8 vdd vdd"]
     assert devices_on("XMP13_") == ["XMP13_0 f9 g13 c9 vdd", "XMP13_1 f9 g13 c9 vdd"]
     assert all("w=4.0 l=8.0 " in line for line in lines if line.startswith(("XMP9_", "XMP13_")))
-    assert "bg13 g13 0 v = v(g8) - 0.25" in lines
+    assert "bg13 g13 0 v = max(0, v(g8) - 0.35)" in lines
     # the replica and the reference cascoded alike
     assert devices_on("XMN4 ") == ["XMN4 yn vm xn 0"] and devices_on("XMN14 ") == ["XMN14 vm vcn yn 0"]
     assert devices_on("XMP4 ") == ["XMP4 yp vm xp vnw"] and devices_on("XMP12 ") == ["XMP12 vm vcp yp vnw"]
@@ -448,7 +448,7 @@ def test_cascode_summary_names_the_gates_and_budgets():
     assert lines[0].startswith("structure cascode")
     # 5 and 4 UT at -40, 27 and 125 C: 100/129/172 and 80/103/137 mV
     assert lines[1] == ("cascode gates: vcn = vm + 5 UT, vcp = vm - 4 UT from ideal sources (100/129/172 and "
-                        "80/103/137 mV at -40/27/125 C); MP9's cascode gate 0.25 V under MP8's")
+                        "80/103/137 mV at -40/27/125 C); MP9's cascode gate 0.35 V under MP8's")
     assert any(line.startswith("supply_current: 1.64 uA") and
                "(follower, regulator, well driver, cascode bias, MP9 cascode bias)" in line for line in lines)
 

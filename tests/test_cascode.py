@@ -204,3 +204,8 @@ def test_output_range_lies_inside_the_stacks(all_tables, record):
     for figure in ranges:
         assert 0 < figure["width_v"] < figure["vrep"]
         assert figure["range_pct_1.8v"] < figure["range_pct_1.2v"]
+
+
+def test_the_command_offers_every_structure():
+    from altogm import cli
+    assert set(cli.STRUCTURES) == set(sizing.STRUCTURES)

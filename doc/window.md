@@ -86,6 +86,35 @@ Sized MN1 32/0.35, MN2 4/4, MP1 8/4 and MP2 64/4 um. The well bias takes the P s
 
 The other lever of this attempt, a negative conductance at out tuned from a replica as the VHF letter tunes its transconductor's output resistance ("CMOS VHF transconductance-C lowpass filter", section Q tuning), was not tried. It acts on the gain, which the body bias already meets, and does nothing for the fall of gm/ID with current, which is what holds the spread. It would also add a tuning loop and a gain that depends on the mismatch between the cancelling conductance and the output conductance.
 
+## Attempt 4: cascoded stacks
+
+The structure of attempt 3 with a cascode in each stack between the saturated device and out (MN13 under out in the N stack, MP11 over it in the P stack). Their gates sit on new ports, vcn at vm plus a UT and vcp at vm less b UT, a law in proportion to absolute temperature that a weak-inversion pair at a fixed density ratio can make. The replica carries the same cascodes (MN14, MP12), and the reference is a complete N unit, MN11, MN12 and MN15 with its gate on vcn (W5). MP9 feeds the reference through its cascode MP13, whose gate the bench holds 0.35 V under MP8's gate and never below vss. MP7 and MP10 are chosen for the least drop among devices of L from 1 to 4 um whose table leakage at ff, 125 C stays under a tenth of their least current (W4). The search tries each stack candidate, now with widths to 256 um a unit (1215 a stack), with a cascode of its saturated device's width at L of 0.35 or 1 um and a gate law of 3 to 6 UT. It keeps for each stack the cascode with the greatest least gain whose source pole lies at least 100 times above the stack's own gm over the load, and then searches the pairs under the nine well laws by the same priority. The tool's cascode takes the saturated device's VDS from its source node, which the law solves in turn with the diode's top, since the saturated device loses DIBL as the cascode takes its VDS.
+
+| figure | tool | schematic | worst at (schematic) |
+|---|---|---|---|
+| vrep at 3 uA, and the room under vdd | 1.146 V + 0.036 V of room, 18 mV to spare | 1.149 V; 54 mV of room, MP7's gate at 0.172 V and MP10's at 0.158 V | ss, 1.2 V, -40 C |
+| works | | 22 of 27 conditions | fails at ss and tt, 1.2 V, where the replica is 2.2 to 3.2% short at 3 uA |
+| dc_gain | 45.9 dB | 50.8 dB | ff, 1.2 V, 125 C |
+| gm_flatness | 22.8% | 19.2% | ff, 1.8 V, -40 C |
+| P share of gm | 0.05 | 0.05 | ff, 1.8 V, 125 C |
+| supply_current | 2.06 uA | 2.10 uA (1.66 simulated) | ff, 1.8 V, 125 C |
+| phase_at_ugf | -92.6 deg | -92.68 deg: finite gain +0.03, stacks -3.71, vpos +1.00 | ff, 1.8 V, -40 C |
+| ugf_supply_drift | 1.51% | 1.96% from MP9 and the core | ss, -40 C |
+| offset_3sigma | 7.99 mV | not simulated | |
+| output_range (stretch) | 27.3% (0.492 V wide) | not simulated | ff, 1.8 V, 125 C (tool) |
+
+Sized MN1 128/0.5, MN2 16/1, MP1 8/4 and MP2 128/4 um with the cascodes MN13 16/0.35 um at vcn = vm + 6 UT and MP11 128/1 um at vcp = vm - 3 UT (121 and 60 mV at -40 C, 155 and 78 mV at 27 C, 206 and 103 mV at 125 C). The well law is +0.4, +0.1 and -0.4 V at -40, 27 and 125 C, and the well current is at most 20 pA out of the wells at -40 C and 304 pA of reverse leakage at 125 C. MP7 is 8/4 um and MP10 2/4 um. Off at ff, 125 C, 1.8 V MP7 leaks 6.5 nA against its 10 nA limit, and MP10 2.63 nA against 2.5 nA, which misses by 5% (the table put it at 1.88 nA at VDS 1.6 V). The bench gives 6.1 to 6.5 nA and 2.5 to 2.6 nA.
+
+The cascodes lift the gain at ff, 125 C from 41.6 to 50.8 dB and take the sizings that hold the headroom to 1420218 of 13286025. With 40 dB and the phase within 3 degrees, the tool's least spread is 8.7%. The priority still holds the offset at its 8 mV target before flatness, and the flattest sizings with the gain and the phase lie between 8 and 10 mV, so the chosen sizing spreads 22.8% by the tool and 19.2% on the bench. The bench spread is the best of the four attempts, but it misses the 15% limit.
+
+Two faults of the bias path are seen here first. MP9's cascode holds MP9's VSD near 0.35 V while MP8's diode has its VSG, 0.13 to 0.82 V, so at ss and tt, 1.2 V, 3 uA MP9 gives the reference 2 to 3% too little, and the bench's rule (the replica within 2% of its share) fails there although the room is 54 mV. A fixed offset under MP8's gate can't serve both ends, because MP8's VSG is 0.13 V at ff, 125 C, 0.1 uA and MP9's gate less 0.35 V is near vss at ss, -40 C, 1.2 V, 3 uA. The cascode bias of MP9 is the bias generator's to design, with MP8 cascoded alike or a longer MP8 and MP9. MP10 misses its leakage rule by 5%, because the table's leakage extrapolated past VDS 0.9 V lies 29% under ngspice at 1.47 V.
+
+The negative conductance of the VHF letter ("CMOS VHF transconductance-C lowpass filter", section Q tuning) was not tried, because the cascodes reach 40 dB at ff, 125 C with 10.8 dB to spare on the bench.
+
+With the offset held at its 10 mV limit in place of the 8 mV target, the same search (a study run of `altogm size --structure cascode` with that one constant changed, build/window/cascode_offset) chooses MN1 32/0.5, MN2 32/0.5, MP1 8/4 and MP2 64/4 um with MN13 32/0.35 and MP11 64/1 um, at 12.2% by the tool, 40.8 dB and 9.98 mV. Its bench figures are below.
+
+OFFSET_STUDY
+
 ## The chosen point
 
 The design record is attempt 3, written by `make record` (`altogm size --structure body`). On the schematic every binding row that the bench can show holds but one:
