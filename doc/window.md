@@ -1,8 +1,8 @@
 # The design window
 
-The review's schematic map found no sizing of the letter's core that holds the headroom at ss, -40 C, 1.2 V, 3 uA, 40 dB of DC gain at ff, 125 C and a gm/Ibias spread of 15% at once (design_review.rst, D4 revisited). We made three attempts at closing that window, each a change of structure and not a resizing alone. Each was sized by `altogm size --structure NAME` and then checked on the schematic by `altogm attempt` at tt, ss and ff, -40, 27 and 125 C, 1.2, 1.5 and 1.8 V, with nine values of Ibias from 0.1 to 3 uA. `make attempts` runs all three into build/window/, with a plot of gm/Ibias at every condition in build/window/NAME.png.
+The review's schematic map found no sizing of the letter's core that holds the headroom at ss, -40 C, 1.2 V, 3 uA, 40 dB of DC gain at ff, 125 C and a gm/Ibias spread of 15% at once (design_review.rst, D4 revisited). We made four attempts at closing that window, each a change of structure and not a resizing alone. Each was sized by `altogm size --structure NAME` and then checked on the schematic by `altogm attempt` at tt, ss and ff, -40, 27 and 125 C, 1.2, 1.5 and 1.8 V, with nine values of Ibias from 0.1 to 3 uA. `make attempts` runs all four into build/window/, with a plot of gm/Ibias at every condition in build/window/NAME.png.
 
-Every figure in this note is from `make attempts` at 3cb2bbf on 2026-12-23, and the chosen point's from `make attempt` and `make predict` at the same commit, except the supply current and MP9's current. Those are from `make attempts` and `make attempt` at 0783c59, where the bench's leakage probes left vdd and MP9's current was first printed, and every other figure of that run is the same as at 3cb2bbf. The design record, the netlist, the schematic and the transconductor layout are built from the chosen point, the body-biased structure of attempt 3.
+Every figure in this note is from `make attempts` at 3cb2bbf on 2026-12-23, and the chosen point's from `make attempt` and `make predict` at the same commit, except the supply current and MP9's current. Those are from `make attempts` and `make attempt` at 0783c59, where the bench's leakage probes left vdd and MP9's current was first printed, and every other figure of that run is the same as at 3cb2bbf. Attempt 4 was sized by `altogm size --structure cascode` at 0334a6e and checked by `altogm attempt` and `altogm predict` at 3f7ddb5, with the code that `make attempts` runs at 3f7ddb5 (the sizing did not change between the two), and its study with the offset at its limit was made the same way in build/window/cascode_offset. The design record, the netlist, the schematic and the transconductor layout are built from the chosen point, the body-biased structure of attempt 3.
 
 ## The attempt bench
 
@@ -113,7 +113,18 @@ The negative conductance of the VHF letter ("CMOS VHF transconductance-C lowpass
 
 With the offset held at its 10 mV limit in place of the 8 mV target, the same search (a study run of `altogm size --structure cascode` with that one constant changed, build/window/cascode_offset) chooses MN1 32/0.5, MN2 32/0.5, MP1 8/4 and MP2 64/4 um with MN13 32/0.35 and MP11 64/1 um, at 12.2% by the tool, 40.8 dB and 9.98 mV. Its bench figures are below.
 
-OFFSET_STUDY
+| figure | tool | schematic | worst at (schematic) |
+|---|---|---|---|
+| vrep at 3 uA, and the room under vdd | 1.157 V + 0.036 V of room, 7 mV to spare | 1.157 V; 46 mV of room | ss, 1.2 V, -40 C |
+| works | | 22 of 27 conditions | fails at ss and tt, 1.2 V, the replica up to 3.4% short at 3 uA |
+| dc_gain | 40.8 dB | 41.9 dB | ff, 1.2 V, 125 C |
+| gm_flatness | 12.2% | 10.5% | ff, 1.8 V, 125 C |
+| supply_current | 2.06 uA | 2.10 uA | ff, 1.8 V, 125 C |
+| phase_at_ugf | -91.4 deg | -93.24 deg: stacks -4.27 | ff, 1.8 V, -40 C |
+| ugf_supply_drift | 1.51% | 2.05% | ss, -40 C |
+| offset_3sigma | 9.98 mV | not simulated | |
+
+The well law there is +0.4, 0.0 and -0.6 V. This sizing meets gm_flatness on the schematic with 4.5 points to spare, so the row is no longer out of reach. It is not the chosen point, because it misses phase_at_ugf by 0.24 degree and the works rule at 1.2 V, and its offset of 9.98 mV by the tool leaves no margin. The tool put its phase at -91.4 degrees, 1.8 degrees short of the bench, which is where the tool's phase is least trusted (the stacks' part with the cascodes' poles).
 
 ## The chosen point
 
@@ -126,7 +137,7 @@ The design record is attempt 3, written by `make record` (`altogm size --structu
 | phase_at_ugf | -91.0 deg, with the vpos capacitor's +1.00 | -93 to -87 deg | met on the schematic, layout not counted |
 | ugf_supply_drift | 3.33% from MP9 and the core, 4.83% with the budgets of MN9 and the follower | 5% | met with 0.17% to spare |
 | offset_3sigma | 7.72 mV predicted | 10 mV | not simulated |
-| gm_flatness | 46.5% | 15% | out of reach |
+| gm_flatness | 46.5% | 15% | missed; attempt 4's study reaches 10.5% |
 
 bias_settle and vpos_step wait for the bias generator. The chosen point changes the transconductor by one port, vnw, which carries the bulks of MP1 and MP2 and the P stack's n-well and guard ring (README, P well). It changes the bias generator in these parts, which its design step takes up:
 
@@ -138,27 +149,28 @@ bias_settle and vpos_step wait for the bias generator. The chosen point changes 
 
 MP9 still moves the unity-gain frequency by 3.3% over the supply range at ss, -40 C. Its budget in the plan is 3%, and the regulated structure leaves it 0.6 V of room for a cascode, which the bias generator step can use.
 
-## Out of reach: gm_flatness
+## gm_flatness after four attempts
 
-No attempt meets gm_flatness together with the rows of higher priority. On the schematic the best figure is attempt 2's 40.6% at ff, 1.8 V, 125 C, and the chosen point has 46.5% at ff, 1.8 V, 27 C. The three records in the form of signoff's out_of_reach key, which `signoff validate` reads on a copy of the locked table:
+Attempts 1 to 3 miss gm_flatness with the rows of higher priority, and attempt 4 misses it by the priority too (19.2%). The study of attempt 4 with the offset held at its limit reaches 10.5% on the schematic with 41.9 dB, so the row is not recorded as out of reach. The four records in the form of signoff's out_of_reach key are kept here for the specification's table, and none is added to it while a sizing meets the row:
 
     out_of_reach = [
       "attempt 1, letter (make attempts at 3cb2bbf): 192% at ff, 1.8 V, 125 C; MP8's 80/8 um diode in triode at 0.1 uA; 9.6 dB, -109.0 deg",
       "attempt 2, replica-regulated vpos (make attempts at 3cb2bbf): 40.6% at ff, 1.8 V, 125 C, with 35.5 dB and -113.2 deg",
       "attempt 3, P-well body bias (make attempts at 3cb2bbf): 46.5% at ff, 1.8 V, 27 C, with 41.6 dB and -91.0 deg",
+      "attempt 4, cascoded stacks (make attempts at 3f7ddb5): 19.2% at ff, 1.8 V, -40 C, with 50.8 dB and -92.68 deg; 10.5% with the offset at its 10 mV limit",
     ]
 
-dc_gain and phase_at_ugf, which attempts 1 and 2 miss, are met by attempt 3. gm_flatness stays on signoff/pending with its best figure.
+What is left before the row can be met is the phase of the flat sizings (the stacks' lag with the cascodes' poles, 4.3 degrees on the bench), MP9's cascode bias and the offset margin, then the bias generator and extraction.
 
 ## The tool against the schematic
 
-| figure | attempt 1 | attempt 2 | attempt 3 |
-|---|---|---|---|
-| vrep at ss, -40 C, 3 uA | 1.052 against 1.055 V | 1.183 against 1.179 V | 1.179 against 1.188 V |
-| DC gain | 7.0 against 9.6 dB | 32.1 against 35.5 dB | 40.5 against 41.6 dB |
-| phase error | -19 against -19.0 deg | -24 against -23.2 deg | -1.3 against -1.0 deg |
-| spread | 33.0 against 192% | 33.2 against 40.6% | 44.9 against 46.5% |
-| MP9's current from 1.2 to 1.8 V at ss, -40 C | +4.53 against +4.69% | +1.85 against +1.83% | +1.85 against +1.86% |
-| the unity-gain frequency's drift over supply, MP9 and the core, schematic only | 4.98% | 4.08% | 3.33% |
+| figure | attempt 1 | attempt 2 | attempt 3 | attempt 4 |
+|---|---|---|---|---|
+| vrep at ss, -40 C, 3 uA | 1.052 against 1.055 V | 1.183 against 1.179 V | 1.179 against 1.188 V | 1.146 against 1.149 V |
+| DC gain | 7.0 against 9.6 dB | 32.1 against 35.5 dB | 40.5 against 41.6 dB | 45.9 against 50.8 dB |
+| phase error | -19 against -19.0 deg | -24 against -23.2 deg | -1.3 against -1.0 deg | -2.6 against -2.68 deg |
+| spread | 33.0 against 192% | 33.2 against 40.6% | 44.9 against 46.5% | 22.8 against 19.2% |
+| MP9's current from 1.2 to 1.8 V at ss, -40 C | +4.53 against +4.69% | +1.85 against +1.83% | +1.85 against +1.86% | +0.00 against +0.01% at most, cascoded |
+| the unity-gain frequency's drift over supply, MP9 and the core, schematic only | 4.98% | 4.08% | 3.33% | 1.96% |
 
-The tool's gain lies below the schematic's, so it carries no margin. Its spread misses attempt 1's mirror fault, which it does not model, and falls up to 7 points short elsewhere. Its MP9 drift, read from the tables with the Early effect taken straight beyond VDS 0.9 V, is MP9's current at the two supply ends, and the bench's own reading of MP9's current agrees with it within 0.2 points. Until 0783c59 this note set it against the bench's drift of the unity-gain frequency, which also holds the core's own drift, and called it half the bench's. The tool's drift row adds the budgets of MN9 and the follower to MP9's share, and the schematic's figure holds MP9 and the core with those two ideal, so that row compares a prediction with a part of what it predicts. The stacks' phase counts each saturated device's drain and source charge, from the tables' cdg and csg columns, and the table above shows it within 1 degree of the bench for all three attempts. The earlier count of the middle node's drain capacitance alone had given attempt 1's stacks a small lead where the bench shows 22 degrees of lag.
+The tool's gain lies below the schematic's, so it carries no margin. Its spread misses attempt 1's mirror fault, which it does not model, and falls up to 7 points short elsewhere. Its MP9 drift, read from the tables with the Early effect taken straight beyond VDS 0.9 V, is MP9's current at the two supply ends, and the bench's own reading of MP9's current agrees with it within 0.2 points. Until 0783c59 this note set it against the bench's drift of the unity-gain frequency, which also holds the core's own drift, and called it half the bench's. The tool's drift row adds the budgets of MN9 and the follower to MP9's share, and the schematic's figure holds MP9 and the core with those two ideal, so that row compares a prediction with a part of what it predicts. The stacks' phase counts each saturated device's drain and source charge, from the tables' cdg and csg columns, and the table above shows it within 1 degree of the bench for all four attempts. With the cascodes the tool's gain lies 4.9 dB under the bench at attempt 4, and the prediction bench puts it up to 5.7 dB under ngspice over the Ibias range. The earlier count of the middle node's drain capacitance alone had given attempt 1's stacks a small lead where the bench shows 22 degrees of lag.
