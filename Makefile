@@ -7,9 +7,10 @@ BUILT_RECORD := build/design/gm_cell.toml
 RUN := PYTHONPATH=$(CURDIR) $(BIN)/python -m altogm.cli
 STRUCTURE := body          # the chosen design point (doc/window.md)
 ATTEMPTS := letter regulated body
+JOBS :=                        # ngspice runs side by side in `make agree` (empty: every core)
 SOURCES := $(wildcard altogm/*.py altogm/layout/*.py altogm/templates/*.j2)
 
-.PHONY: all venv tables plots record netlist schematic layout predict attempt attempts test signoff check clean
+.PHONY: all venv tables plots record netlist schematic layout predict attempt attempts agree test signoff check clean
 
 all: build/tables/.built $(BUILT_RECORD) build/netlist/transconductor.spice build/xschem/transconductor.sch \
 	build/gds/transconductor.gds
@@ -76,6 +77,11 @@ predict: | build/tables/.built venv
 # The chosen record on the schematic at every corner, temperature and supply.
 attempt: | build/tables/.built venv
 	$(RUN) attempt --record $(RECORD) --out build/attempt --png build/plots/attempt.png
+
+# The tool's spread and phase against the attempt bench, at the record and at two other
+# lengths of its N stack.
+agree: | build/tables/.built venv
+	$(RUN) agree --record $(RECORD) --tables build/tables --out build/agreement $(if $(strip $(JOBS)),--jobs $(strip $(JOBS)))
 
 # The three attempts at the window (doc/window.md), each sized and then checked.
 attempts: build/tables/.built | venv

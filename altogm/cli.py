@@ -210,6 +210,39 @@ def attempt(arguments):
         print(f"altogm: wrote {bench.plot(points, bias, arguments.png)}")
 
 
+def agree(arguments):
+    import time
+    from altogm import agreement, attempt as bench, devices, sizing
+    start = time.monotonic()
+    design = records.load(arguments.record)
+    out = Path(arguments.out)
+    sizings = [agreement.chosen(arguments.record)] + agreement.variants(arguments.record, out)
+    for variant in sizings[1:]:
+        changes = ", ".join(f"{device} L {old:g} to {new:g} um" for device, (old, new) in variant.changes.items())
+        print(f"altogm: wrote {variant.path} ({changes})")
+    tables = devices.load_tables(arguments.tables)
+    avt = {model: sizing.mismatch_sigma(arguments.tables, model) for model in devices.DEVICES}
+    runs = len(devices.CORNERS) * len(bench.SUPPLIES)
+    say = agreement.counted(runs * len(sizings), lambda line: print(f"altogm: {line}", flush=True))
+    outcomes = []
+    for variant in sizings:
+        folder = out / variant.name
+        print(f"altogm: {variant.name}: attempt bench of {variant.path} in {folder}, {runs} ngspice runs", flush=True)
+        found = agreement.bench_figures(variant.path, folder, arguments.jobs or None,
+                                        say=lambda line, name=variant.name: say(f"{name}: {line}"))
+        figures, rows = agreement.tool_figures(variant.path, tables, avt)
+        outcomes.append(agreement.Outcome(variant, *agreement.compare(rows, found, figures)))
+    for line in agreement.summary(outcomes):
+        print(f"altogm: {line}")
+    table = out / "agreement.tsv"
+    _write_text(table, agreement.table_text(outcomes, design))
+    rows = agreement.read_table(table, design)
+    for figure, listed in agreement.misses(rows).items():
+        print(f"altogm: {figure} misses at {listed.count} of {len(rows)} sizings; its pending row: "
+              f"{agreement.pending_line(figure, listed)}")
+    print(f"altogm: wrote {table} in {time.monotonic() - start:.0f} s")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="altogm", description="gm_cell sizing tool")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -275,6 +308,14 @@ def main(argv=None):
     command.add_argument("--corners", default="tt,ss,ff")
     command.add_argument("--png", help="also plot gm/Ibias against Ibias here")
     command.set_defaults(run=attempt)
+
+    command = commands.add_parser("agree", help="the tool's spread and phase against the attempt bench at the record "
+                                                "and at two other lengths of the N stack")
+    command.add_argument("--record", default=DEFAULT_RECORD)
+    command.add_argument("--tables", default="build/tables")
+    command.add_argument("--out", default="build/agreement")
+    command.add_argument("--jobs", type=int, default=0, help="bench runs side by side (default: every core)")
+    command.set_defaults(run=agree)
 
     arguments = parser.parse_args(argv)
     try:
