@@ -11,6 +11,7 @@ from altogm.prediction import Listed, read_run_table
 
 LIMITS = {"gm_flatness": 3.0, "phase_at_ugf": 0.5}      # points of spread, degrees of phase
 UNITS = {"gm_flatness": "%", "phase_at_ugf": "deg"}
+DIFFERENCE_UNITS = {"gm_flatness": "points", "phase_at_ugf": "deg"}
 DECIMALS = {"gm_flatness": 1, "phase_at_ugf": 2}        # as the misses are printed and held
 N_STACK = ("MN1", "MN2")
 STEPS = {"one_step": 1, "two_steps": 2}
@@ -243,15 +244,15 @@ def summary(outcomes):
         lengths = ", ".join(f"{device} L {length:g} um" for device, length in outcome.sizing.lengths.items())
         label = f"{outcome.sizing.name} ({lengths})"
         for agreement in outcome.found.values():
-            unit = UNITS[agreement.figure]
+            unit, apart = UNITS[agreement.figure], DIFFERENCE_UNITS[agreement.figure]
             state = "holds" if agreement.holds else "MISSES"
             yield (f"{label}: {agreement.figure} tool {agreement.tool:.2f} {unit} ({agreement.tool_at}), bench "
                    f"{agreement.bench:.2f} {unit} ({agreement.bench_at}), difference {agreement.difference:+.2f} "
-                   f"{unit} against {agreement.limit:g} {unit}; {state}")
+                   f"{apart} against {agreement.limit:g} {apart}; {state}")
         corner = outcome.corner
-        yield (f"{label}: greatest gm_flatness difference at one corner and temperature {corner.difference:+.2f} % "
-               f"at {corner.corner}, {corner.temperature} C (tool {corner.tool:.2f} %, bench {corner.bench:.2f} % at "
-               f"its worst supply)")
+        yield (f"{label}: greatest gm_flatness difference at one corner and temperature {corner.difference:+.2f} "
+               f"points at {corner.corner}, {corner.temperature} C (tool {corner.tool:.2f} %, bench "
+               f"{corner.bench:.2f} % at its worst supply)")
 
 
 # TABLE

@@ -220,6 +220,10 @@ def agree(arguments):
     for variant in sizings[1:]:
         changes = ", ".join(f"{device} L {old:g} to {new:g} um" for device, (old, new) in variant.changes.items())
         print(f"altogm: wrote {variant.path} ({changes})")
+    for variant in sizings:
+        # what the bench and the tool read from each record, before the long part starts
+        bench.bias_of(records.load(variant.path))
+        sizing.result_of(variant.path)
     tables = devices.load_tables(arguments.tables)
     avt = {model: sizing.mismatch_sigma(arguments.tables, model) for model in devices.DEVICES}
     runs = len(devices.CORNERS) * len(bench.SUPPLIES)
@@ -230,6 +234,8 @@ def agree(arguments):
         print(f"altogm: {variant.name}: attempt bench of {variant.path} in {folder}, {runs} ngspice runs", flush=True)
         found = agreement.bench_figures(variant.path, folder, arguments.jobs or None,
                                         say=lambda line, name=variant.name: say(f"{name}: {line}"))
+        measured = records.load(variant.path)
+        _write_text(folder / "attempt.tsv", bench.table_text(found, bench.bias_of(measured).structure, measured))
         figures, rows = agreement.tool_figures(variant.path, tables, avt)
         outcomes.append(agreement.Outcome(variant, *agreement.compare(rows, found, figures)))
     for line in agreement.summary(outcomes):
