@@ -133,3 +133,17 @@ dc_gain and phase_at_ugf, which attempts 1 and 2 miss, are met by attempt 3. gm_
 | the unity-gain frequency's drift over supply, MP9 and the core, schematic only | 4.98% | 4.08% | 3.33% |
 
 The tool's gain lies below the schematic's, so it carries no margin. Its spread misses attempt 1's mirror fault, which it does not model, and falls up to 7 points short elsewhere. Its MP9 drift, read from the tables with the Early effect taken straight beyond VDS 0.9 V, is MP9's current at the two supply ends, and the bench's own reading of MP9's current agrees with it within 0.2 points. Until 0783c59 this note set it against the bench's drift of the unity-gain frequency, which also holds the core's own drift, and called it half the bench's. The tool's drift row adds the budgets of MN9 and the follower to MP9's share, and the schematic's figure holds MP9 and the core with those two ideal, so that row compares a prediction with a part of what it predicts. The stacks' phase counts each saturated device's drain and source charge, from the tables' cdg and csg columns, and the table above shows it within 1 degree of the bench for all three attempts. The earlier count of the middle node's drain capacitance alone had given attempt 1's stacks a small lead where the bench shows 22 degrees of lag.
+
+## The tool at three sizings
+
+The table above compares each attempt at its own sizing. Before the search is trusted on flatness, the tool's spread must land within 3 points of the attempt bench and its phase within 0.5 degree, at the chosen sizing and at two others (W3). `make agree` (`altogm agree`) makes that comparison. The two other sizings differ from the record only in the N stack's L. MN1 and MN2 each move one and two steps along the search's lengths (0.35, 0.5, 1, 2 and 4 um), upward where two steps up stay on that list and downward otherwise, and a cascode keeps its L. Their records are written to build/agreement/one_step and build/agreement/two_steps with every other key of the source, [predicted] included, and each names the change in its first line. Each of the three records is run on the attempt bench at all 27 conditions in its own folder, and the tool's rows come from the same evaluation that `altogm size` writes into the record.
+
+The row figures are compared, the tool's worst corner against the bench's worst condition. The phase holds the vpos capacitor's 1 degree on both sides. The greatest difference of the spread at one corner and temperature, against the bench's worst supply there, is printed beside them and is not held.
+
+| sizing | MN1, MN2 L | gm_flatness, tool against bench | phase_at_ugf, tool against bench | spread at one corner, greatest |
+|---|---|---|---|---|
+| the record | 0.35, 4 um | 44.90 against 46.51% (ff, 1.8 V, 27 C), -1.61 points | -91.30 against -90.99 deg (ff, 1.8 V, 125 C), -0.31 deg | -5.99 points at ss, -40 C |
+| one step | 0.5, 2 um | 33.17 against 35.93% (ff, 1.8 V, -40 C), -2.77 points | -89.14 against -87.72 deg (ss, 1.2 V, -40 C), -1.42 deg | -5.56 points at ff, 125 C |
+| two steps | 1, 1 um | 34.54 against 35.51% (ff, 1.8 V, -40 C), -0.97 points | -88.13 against -86.73 deg (ss, 1.2 V, -40 C), -1.40 deg | -4.57 points at ff, 125 C |
+
+These are from `altogm agree --jobs 2` at 9ee6365 on 2026-12-23, two ngspice runs side by side (155 s), and 976b70f gave the same table. The spread holds at all three sizings, but only as a worst figure. At single corners the tool lies up to 6.0 points below the bench, at -40 C for the record (5.5 to 6.0 points at all three corners) and at ff, 125 C for the other two. The phase misses at both other sizings. Taken corner by corner, the tool's phase lags the bench's at every corner and temperature of all three sizings, by 1.2 to 1.5 degrees at -40 C and 0.2 to 0.3 degree at ff, 125 C, and the finite-gain parts agree within 0.05 degree at ss, -40 C, so the difference lies in the stacks. The record holds only because its two worst corners differ (tt, 125 C for the tool, ff, 1.8 V, 125 C for the bench). The tool's phase is therefore not yet a guide within 0.5 degree at cold.
