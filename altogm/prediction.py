@@ -19,6 +19,9 @@ STACK = {"lower": (4.0, 0.5), "upper": (4.0, 1.0)}   # w, l in um: the saturated
 SUPPLY = 3.0               # V behind the ideal replica current
 
 
+AGREEMENT_FIGURES = ("gm_flatness", "phase_at_ugf")   # design:prediction rows that altogm.agreement holds
+
+
 class PredictionError(RuntimeError):
     """A comparison that can't be made: a missing, garbled or short ngspice result."""
 
@@ -345,6 +348,8 @@ def listed_figures(pending):
         if not key.startswith("design:prediction:"):
             continue
         figure = key.split(":", 2)[2]
+        if figure in AGREEMENT_FIGURES:
+            continue
         if "*" in figure:
             raise PredictionError(f"{path}: {key} would cover every figure; name each one that misses")
         if figure not in UNITS:

@@ -406,9 +406,6 @@ def test_committed_table_misses(committed, tmp_path):
     assert agreement.held_to_rows(committed, agreement.listed_figures(pending_with(tmp_path, *lines))) == []
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the tool's phase_at_ugf lies up to 1.42 deg from the attempt "
-                                       "bench at 2 of 3 sizings; signoff/pending has no design:prediction row for it "
-                                       "yet, and prediction.listed_figures does not read that figure or deg")
 def test_signoff_pending_holds_the_committed_table(committed):
     from altogm import prediction
     prediction.listed_figures(ROOT / "signoff" / "pending")
