@@ -188,3 +188,13 @@ The row figures are compared, the tool's worst corner against the bench's worst 
 | two steps | 1, 1 um | 34.54 against 35.51% (ff, 1.8 V, -40 C), -0.97 points | -88.13 against -86.73 deg (ss, 1.2 V, -40 C), -1.40 deg | -4.57 points at ff, 125 C |
 
 These are from `altogm agree --jobs 2` at 9ee6365 on 2026-12-23, two ngspice runs side by side (155 s), and 976b70f gave the same table. The spread holds at all three sizings, but only as a worst figure. At single corners the tool lies up to 6.0 points below the bench, at -40 C for the record (5.5 to 6.0 points at all three corners) and at ff, 125 C for the other two. The phase misses at both other sizings. Taken corner by corner, the tool's phase lags the bench's at every corner and temperature of all three sizings, by 1.2 to 1.5 degrees at -40 C and 0.2 to 0.3 degree at ff, 125 C, and the finite-gain parts agree within 0.05 degree at ss, -40 C, so the difference lies in the stacks. The record holds only because its two worst corners differ (tt, 125 C for the tool, ff, 1.8 V, 125 C for the bench). The tool's phase is therefore not yet a guide within 0.5 degree at cold.
+
+The same comparison on attempt 4's record (`altogm agree --record build/window/cascode/gm_cell.toml --jobs 6` at 6319f56, into build/window/cascode_agree), whose N stack is MN1 0.5 um under MN2 1 um:
+
+| sizing | MN1, MN2 L | gm_flatness, tool against bench | phase_at_ugf, tool against bench | spread at one corner, greatest |
+|---|---|---|---|---|
+| attempt 4 | 0.5, 1 um | 22.79 against 19.19% (ff, 1.8 V, -40 C), +3.60 points | -92.60 against -92.68 deg (ff, 1.8 V, -40 C), +0.08 deg | +4.57 points at ss, -40 C |
+| one step | 1, 2 um | 29.21 against 25.58% (ff, 1.8 V, -40 C), +3.64 points | -96.98 against -96.10 deg (ff, 1.8 V, -40 C), -0.88 deg | -5.38 points at ff, 125 C |
+| two steps | 2, 4 um | 32.71 against 29.99% (ff, 1.8 V, -40 C), +2.72 points | -105.36 against -104.62 deg (ss, 1.8 V, -40 C), -0.74 deg | +5.57 points at ss, 27 C |
+
+With the cascodes the tool's spread lies above the bench's, where without them it lay below, and misses by up to 3.64 points at two sizings. The phase misses by up to 0.88 degree at the two other sizings. These misses stand on the design:sizing row of signoff/pending while attempt 3 is the record, since the design:prediction rows are held to the record's own table.
