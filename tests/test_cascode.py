@@ -135,6 +135,8 @@ def test_pass_device_leaks_under_its_limit(all_tables):
     cold, hot = all_tables["pfet_01v8_lvt", "ss", -40], all_tables["pfet_01v8_lvt", "ff", 125]
     w, l, drop, leak = sizing.pass_device(cold, hot, 3.3e-6, 1e-8)
     assert leak <= 1e-8
+    # a limit exactly at the chosen device's leakage keeps it
+    assert sizing.pass_device(cold, hot, 3.3e-6, leak)[:2] == (w, l)
     # the limit just under the chosen device's leakage takes another, with more drop
     w2, l2, drop2, leak2 = sizing.pass_device(cold, hot, 3.3e-6, leak * 0.999)
     assert (w2, l2) != (w, l) and leak2 < leak and drop2 >= drop
