@@ -7,7 +7,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from altogm import attempt, devices, record as records, sizing
-from altogm.prediction import Listed, read_run_table
+from altogm import prediction
+from altogm.prediction import Listed, read_listed, read_run_table
 
 LIMITS = {"gm_flatness": 3.0, "phase_at_ugf": 0.5}      # points of spread, degrees of phase
 UNITS = {"gm_flatness": "%", "phase_at_ugf": "deg"}
@@ -318,30 +319,10 @@ def pending_line(figure, listed):
             f"`make agree`)")
 
 
-LISTED = re.compile(r"\bup to (?P<value>\d+(?:\.\d+)?) ?(?P<unit>dB|%|mV|deg)(?![A-Za-z]).*?\b(?P<count>\d+) points?\b")
-
-
 def listed_figures(pending):
-    """{figure: Listed} of the design:prediction rows of gm_flatness and phase_at_ugf. prediction.listed_figures
-    reads the same form but knows neither figure nor the unit deg, so this reader takes these two and leaves the
-    other design:prediction rows to it."""
-    path = Path(pending)
-    if not path.is_file():
-        raise AgreementError(f"no pending list {path}")
-    listed = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        key = line.split()[0] if line.strip() and not line.startswith("#") else ""
-        figure = key.removeprefix("design:prediction:")
-        if figure == key or figure not in LIMITS:
-            continue
-        found = LISTED.search(line[len(key):])
-        if not found or found["unit"] != UNITS[figure]:
-            raise AgreementError(f"{path}:{number}: {key} must give how far and at how many sizings it misses, "
-                                 f"such as 'up to 4.2 {UNITS[figure]} ... at 2 points'")
-        if figure in listed:
-            raise AgreementError(f"{path}:{number}: {key} is listed twice")
-        listed[figure] = Listed(float(found["value"]), len(found["value"].partition(".")[2]), int(found["count"]))
-    return listed
+    """{figure: Listed} of the design:prediction rows of gm_flatness and phase_at_ugf, in the form that
+    prediction.listed_figures reads for its own figures."""
+    return read_listed(pending, UNITS, tuple(prediction.UNITS), AgreementError, "sizings")
 
 
 def held_to_rows(table_rows, listed):

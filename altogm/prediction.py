@@ -320,7 +320,7 @@ def compare(predicted, simulated, units):
 # REPORT
 
 UNITS = {"gm": "%", "gain": "dB", "gm_stack": "%", "vrep": "mV", "ratio": "%", "balance": "%"}
-LISTED = re.compile(r"\bup to (?P<value>\d+(?:\.\d+)?) ?(?P<unit>dB|%|mV)(?![A-Za-z]).*?\b(?P<count>\d+) points?\b")
+LISTED = re.compile(r"\bup to (?P<value>\d+(?:\.\d+)?) ?(?P<unit>dB|%|mV|deg)(?![A-Za-z]).*?\b(?P<count>\d+) points?\b")
 
 
 @dataclass(frozen=True)
@@ -336,34 +336,40 @@ def in_unit(figure, error):
     return {"%": 100 * error, "mV": 1000 * error, "dB": error}[UNITS[figure]]
 
 
-def listed_figures(pending):
-    """Figures whose misses signoff/pending names as design:prediction:FIGURE rows, each with the most it may miss
-    by and at how many points, read from the row's "up to 4.4 dB ... 3 points"."""
+def read_listed(pending, units, others, error, counted="points"):
+    """{figure: Listed} of the design:prediction rows that name a figure of `units`, each read from its "up to 4.4
+    dB ... 3 points"; rows of the figures in `others` belong to another comparison and are left out, and any other
+    figure fails."""
     path = Path(pending)
     if not path.is_file():
-        raise PredictionError(f"no pending list {path}")
+        raise error(f"no pending list {path}")
     listed = {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         key = line.split()[0] if line.strip() and not line.startswith("#") else ""
         if not key.startswith("design:prediction:"):
             continue
         figure = key.split(":", 2)[2]
-        if figure in AGREEMENT_FIGURES:
-            continue
         if "*" in figure:
-            raise PredictionError(f"{path}: {key} would cover every figure; name each one that misses")
-        if figure not in UNITS:
-            raise PredictionError(f"{path}:{number}: {key} names no figure of the comparison "
-                                  f"({', '.join(UNITS)})")
+            raise error(f"{path}: {key} would cover every figure; name each one that misses")
+        if figure in others:
+            continue
+        if figure not in units:
+            raise error(f"{path}:{number}: {key} names no figure of the comparison ({', '.join(units)})")
         found = LISTED.search(line[len(key):])
-        if not found or found["unit"] != UNITS[figure]:
-            raise PredictionError(f"{path}:{number}: {key} must give how far and at how many points it misses, "
-                                  f"such as 'up to 4.4 {UNITS[figure]} ... 3 points'")
+        if not found or found["unit"] != units[figure]:
+            raise error(f"{path}:{number}: {key} must give how far and at how many {counted} it misses, "
+                        f"such as 'up to 4.4 {units[figure]} ... 3 points'")
         if figure in listed:
-            raise PredictionError(f"{path}:{number}: {key} is listed twice")
+            raise error(f"{path}:{number}: {key} is listed twice")
         decimals = len(found["value"].partition(".")[2])
         listed[figure] = Listed(float(found["value"]), decimals, int(found["count"]))
     return listed
+
+
+def listed_figures(pending):
+    """Figures whose misses signoff/pending names as design:prediction:FIGURE rows, each with the most it may miss
+    by and at how many points."""
+    return read_listed(pending, UNITS, AGREEMENT_FIGURES, PredictionError)
 
 
 def held_to_rows(errors, misses, listed):

@@ -306,12 +306,7 @@ def _cascoded_figures(table, candidates, per_unit, columns, lower, upper, fits, 
     cascode = _law_array(table, [(w, l) for w, l, _ in cascodes], span, fits, forward)
     offset = np.array([[gate] for *_, gate in cascodes]) * upper.ut
     target = np.broadcast_to(per_unit[None, :], (len(candidates), len(per_unit)))
-    drop = 0.0
-    for _ in range(CASCODE_PASSES):
-        point = laws.diode(lower, upper, target, drop)
-        source = np.clip(laws.source_for(cascode, point.voltage + offset, point.voltage, target),
-                         point.middle, point.voltage)
-        drop = point.voltage - source
+    point, source = cascoded_diode(lower, upper, cascode, target, offset)
 
     columns = list(columns)
     take = lambda values: np.asarray(values)[:, columns]
@@ -350,6 +345,18 @@ def _cascoded_figures(table, candidates, per_unit, columns, lower, upper, fits, 
                  g_below=spread(below), gs_cascode=spread(gs_cascode),
                  c_cascode=spread(drain + laws.curve_values(table, w_cascode, l_cascode, swept_cascode, current, "cdd")),
                  cascode_source=source)
+
+
+def cascoded_diode(lower, upper, cascode, target, offset):
+    """The replica's stack with a cascode whose gate sits `offset` above the top: the diode's point and the
+    cascode's source, solved in turn."""
+    drop = 0.0
+    for _ in range(CASCODE_PASSES):
+        point = laws.diode(lower, upper, target, drop)
+        source = np.clip(laws.source_for(cascode, point.voltage + offset, point.voltage, target),
+                         point.middle, point.voltage)
+        drop = point.voltage - source
+    return point, source
 
 
 def _in_columns(values, columns, shape):
@@ -830,12 +837,10 @@ def output_range(tables, result, supplies=(1.2, 1.5, 1.8), corners=devices.CORNE
             cascode = _law_array(table, [pair[2]], span, fits, forward) if result.structure.cascoded else None
             offset = (result.structure.cascode_offsets(temperature)[0 if kind == "n" else 1]
                       if result.structure.cascoded else 0.0)
-            drop = 0.0
-            for _ in range(CASCODE_PASSES if cascode is not None else 1):
-                point = laws.diode(lower, upper, np.array([[current]]), drop)
-                if cascode is not None:
-                    source = laws.source_for(cascode, point.voltage + offset, point.voltage, np.array([[current]]))
-                    drop = point.voltage - np.clip(source, point.middle, point.voltage)
+            if cascode is None:
+                point = laws.diode(lower, upper, np.array([[current]]))
+            else:
+                point, _ = cascoded_diode(lower, upper, cascode, np.array([[current]]), offset)
             stacks[kind] = (lower, upper, cascode, float(point.voltage[0, 0]), offset)
         vm = stacks["n"][3]
         vrep = vm + stacks["p"][3]
