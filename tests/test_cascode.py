@@ -211,3 +211,44 @@ def test_output_range_lies_inside_the_stacks(all_tables, record):
 def test_the_command_offers_every_structure():
     from altogm import cli
     assert set(cli.STRUCTURES) == set(sizing.STRUCTURES)
+
+
+def test_output_range_against_an_ngspice_sweep(all_tables, record, tmp_path):
+    # the record's core at tt, 27 C, Ibias 1 uA: gm read by an AC run at each output voltage, the replica on an
+    # ideal current and vpos on an ideal copy of vrep, a second reading of the tool's range
+    from altogm import attempt, kit, netlists, prediction
+    structure = attempt.bias_of(record).structure
+    outs = [round(0.01 * step, 3) for step in range(1, 121)]
+    lines = [f"* output range of {record.path}", f".lib {kit.model_library()} tt", ".include transconductor.spice",
+             devices.ITERATION_LIMITS, "vsup sup 0 3", f"ir sup vrep dc {sizing.GAIN_IBIAS * sizing.REPLICA_SHARE:.6g}",
+             *prediction.replica_lines(record, structure), "evpos vpos 0 vrep 0 1",
+             "evbn vbn 0 vm 0 1", "evbp vbp 0 vm 0 1", "ein ind 0 vm 0 1", "vin in ind dc 0 ac 1",
+             "vout out 0 dc 0.5 ac 0", prediction.instance("x1", record, "in", "out", "vpos", "0"),
+             ".control", "set num_threads=1", "option temp=27", *prediction.law_lines(structure, 27), "op",
+             "echo altogm bias $&v(vm) $&v(vrep)"]
+    for out in outs:
+        lines += [f"alter vout dc = {out}", "ac lin 1 1 1", "let gm = real(i(vout))", f"echo altogm gm {out} $&gm",
+                  "destroy all"]
+    lines += ["echo altogm range finished", ".endc", ".end"]
+    devices.run_ngspice("\n".join(lines) + "\n", tmp_path, [], "altogm range finished",
+                        files={"transconductor.spice": netlists.render_transconductor(record)})
+    text = (tmp_path / "run.log").read_text()
+    vm, vrep = (float(value) for value in next(line for line in text.splitlines()
+                                               if line.startswith("altogm bias")).split()[2:4])
+    gm = {float(line.split()[2]): abs(float(line.split()[3])) for line in text.splitlines()
+          if line.startswith("altogm gm")}
+    assert len(gm) == len(outs)
+    voltages = np.array(sorted(gm))
+    values = np.array([gm[out] for out in voltages])
+    inside = np.abs(values / np.interp(vm, voltages, values) - 1) <= sizing.RANGE_GM_SHARE
+    middle = int(np.argmin(np.abs(voltages - vm)))
+    first = last = middle
+    while first > 0 and inside[first - 1]:
+        first -= 1
+    while last < len(voltages) - 1 and inside[last + 1] and voltages[last + 1] < vrep:
+        last += 1
+    simulated = voltages[last] - voltages[first]
+    tool = next(figure for figure in sizing.output_range(all_tables, sizing.result_of(record.path), corners=("tt",))
+                if figure["temperature"] == 27)
+    assert tool["vm"] == pytest.approx(vm, abs=0.01)
+    assert tool["width_v"] == pytest.approx(simulated, rel=0.15)
