@@ -12,6 +12,7 @@ CI must end within 60 minutes on two cores. We time `make check` pinned to two c
 | clean clone of 10d9314, 2026-12-23 | 96.6 s | 172.9 s | 10 (12 model loads) | 12 |
 | clean clone of 00fa98e, 2026-12-23 | 205.6 s | 356.0 s | 19 (21 model loads) | 12 |
 | clean clone of 0a99f8f, 2026-12-23 | 452.3 s | 765.9 s | 24 (26 model loads) | 13 |
+| clean clone of 9822fec, 2026-12-23 | 333.7 s | 504.3 s | 27 (29 model loads) | 13 |
 
 At bc65ed1 pytest took 36 s, most of it in the four ngspice runs of tests/test_devices.py and tests/test_plots.py (the second simulation of the tables, the second simulation of the gm/ID fall, and two builds under a fake ngspice that runs the real one), and `signoff run` about 6 s (DRC 4 s, LVS and extraction 1 s each). `make` builds the device tables in six ngspice runs and times six bare model loads for the floor of doc/performance.md. No bench exists yet, so signoff started no ngspice run. The whole of .ci/run includes the virtual environment and the pip installs with an empty HOME, so nothing came from a cache, and it was pinned to the same two cores.
 
@@ -22,3 +23,5 @@ At 10d9314 `make` also sizes the cells (about 18 s) and `make check` runs the pr
 At 00fa98e `make` sizes the body structure, nine n-well laws over 735 candidates of each stack, and the tables sweep twelve values of VSB. `make check` adds the attempt bench, one ngspice process for each corner and supply (nine), before pytest. pytest took 109 s within the whole .ci/run. `make check` was timed on its own after the whole .ci/run, in the same clone.
 
 At 0a99f8f `make` also runs MP7 and MP10 off in one ngspice deck while it sizes, and `make predict` adds one run for the letter's laws, which signoff's fault slope_factor_one repeats in its copy (91 s). pytest adds three short runs: one stack's AC point, the prediction bench on tt and the attempt bench on tt at 1.5 V. pytest took 298 s within the whole .ci/run and 244 s within `make check` alone, which was timed after the whole .ci/run in the same clone.
+
+At 9822fec pytest holds 731 tests and adds three short ngspice runs to those of 0a99f8f: the attempt bench of a cascode record at ss, 1.2 V, the prediction bench of that record at ff, and a sweep of the record's output at tt, 27 C for the output range. The count is taken from the decks that those tests write. pytest took 183 s within the whole .ci/run and 189 s within `make check` alone, which was timed after the whole .ci/run in the same clone. `make` runs the same sizing as before, because the record stays the body structure, and the cascode search of `make attempts` (about 5 minutes) is not part of CI.
