@@ -125,10 +125,15 @@ def _sized(arguments):
 
 
 def size(arguments):
-    from altogm import leakage, sizing
+    from altogm import generator, leakage, sizing
     tables, result, low, high, avt = _sized(arguments)
     figures, rows = sizing.evaluate(tables, result, low, high, avt)
     filters = sizing.filter_corners(tables)
+    drawn = None
+    if result.structure.name == generator.STRUCTURE:
+        parts, sized = generator.size(tables, result, figures, high)
+        generator.adopt_pass_devices(result, parts, sized, low)
+        drawn = generator.record_tables(parts, sized)
     hot = [figure for figure in figures if (figure["corner"], figure["temperature"]) == (leakage.CORNER,
                                                                                          leakage.TEMPERATURE)]
     work = Path(arguments.work or Path("build") / "size" / result.structure.name)
@@ -138,7 +143,7 @@ def size(arguments):
     for line in sizing.report_lines(result, figures, rows, filters, leaks, ranges):
         print(f"altogm: {line}")
     text = sizing.record_text(result, figures, rows, filters, leaks, low, high, arguments.kit, arguments.tables,
-                              ranges)
+                              ranges, drawn)
     with tempfile.TemporaryDirectory() as folder:
         # the record must load before it replaces the earlier one
         trial = Path(folder) / "gm_cell.toml"

@@ -1047,7 +1047,9 @@ def leakage_rows(result, leaks):
     return rows
 
 
-def record_text(result, figures, rows, filters, leaks, low, high, kit, tables_name, ranges=None):
+def record_text(result, figures, rows, filters, leaks, low, high, kit, tables_name, ranges=None, generator=None):
+    """The design record; `generator` is the list of [bias_generator.*] tables that altogm.generator writes, which
+    take the place of the mirror and pass-device tables."""
     window = result.window
     worst_gain = worst_figure(figures, "gain_db", least=True)
     leaking = leakage_rows(result, leaks)
@@ -1096,7 +1098,13 @@ def record_text(result, figures, rows, filters, leaks, low, high, kit, tables_na
     parts.append(_table("replica", {"units": 1, "share_of_ibias": REPLICA_SHARE, "devices": (
         "MN3, MN4, MN14, MP3, MP4 and MP12, one unit of MN1, MN2, MN13, MP1, MP2 and MP11"
         if result.structure.cascoded else "MN3, MN4, MP3 and MP4, one unit of MN1, MN2, MP1 and MP2")}))
-    mirror = {"MN7": MIRROR_N, "MN8": MIRROR_N, "MN9": MIRROR_N, "MN10": MIRROR_N, "MP8": result.structure.mirror, "MP9": result.structure.mirror}
+    if generator is not None:
+        for title, entries in generator:
+            name = title.split(".")[-1]
+            parts.append(_table(title, {**entries, **leaking.get(name, {})}))
+        parts.append(_table("bias_generator.reference", {
+            "devices": "MN11 and MN12, one unit of MN1 and MN2 as a composite diode", "share_of_ibias": REPLICA_SHARE}))
+    mirror = {} if generator is not None else {"MN7": MIRROR_N, "MN8": MIRROR_N, "MN9": MIRROR_N, "MN10": MIRROR_N, "MP8": result.structure.mirror, "MP9": result.structure.mirror}
     roles = {"MN7": "diode, takes Ibias", "MN8": "the follower's tail", "MN9": "mirror into MP8",
              "MN10": "MN9's cascode", "MP8": "diode", "MP9": "feeds the replica"}
     if result.structure.regulated:
@@ -1107,12 +1115,12 @@ def record_text(result, figures, rows, filters, leaks, low, high, kit, tables_na
         if name == "MP8":
             entries.update({"vsg_ff_125c_least_v": window["mp8_vsg_hot"], "vsg_ss_m40c_greatest_v": window["mp8_vsg_cold"]})
         parts.append(_table(f"bias_generator.{name}", entries))
-    if result.structure.cascoded:
+    if result.structure.cascoded and generator is None:
         model, w, l = result.structure.mirror
         parts.append(_table("bias_generator.MP13", {
             "model": model, "w": w, "l": l, "units": MIRROR_UNITS["MP9"],
             "role": f"MP9's cascode, gate at the mirror's gate less {MP9_CASCODE_DROP:g} V"}))
-    if result.structure.regulated:
+    if result.structure.regulated and generator is None:
         parts.append(_table("bias_generator.reference", {
             "devices": ("MN11, MN12 and MN15, one unit of MN1, MN2 and MN13, MN15's gate on vcn"
                         if result.structure.cascoded else "MN11 and MN12, one unit of MN1 and MN2 as a composite diode"),
@@ -1121,9 +1129,10 @@ def record_text(result, figures, rows, filters, leaks, low, high, kit, tables_na
             "model": "pfet_01v8_lvt", "w": window["mp10_w"], "l": window.get("mp10_l", PASS_L), "units": 1,
             "role": "the replica's pass device, its gate driven so that the replica's vm equals the reference's",
             "drop_v": window["mp10_drop"], **leaking["MP10"]}))
-    parts.append(_table("bias_generator.MP7", {
-        "model": "pfet_01v8_lvt", "w": window["mp7_w"], "l": window.get("mp7_l", FOLLOWER_L), "units": 1,
-        "role": "follower output", "drop_v": window["mp7_drop"], **leaking["MP7"]}))
+    if generator is None:
+        parts.append(_table("bias_generator.MP7", {
+            "model": "pfet_01v8_lvt", "w": window["mp7_w"], "l": window.get("mp7_l", FOLLOWER_L), "units": 1,
+            "role": "follower output", "drop_v": window["mp7_drop"], **leaking["MP7"]}))
     model, w, l = FILTER
     cold = filters["ss", -40]
     hot = filters["ff", 125]
