@@ -257,3 +257,286 @@ def adopt_pass_devices(result, generator, sized, low=sizing.IBIAS_LIMITS[0]):
         result.window.update({f"{key}_w": generator[name].w, f"{key}_l": generator[name].l,
                               f"{key}_drop": sized["drops"][name],
                               f"{key}_leak_limit": sizing.PASS_LEAKAGE_SHARE * current})
+
+
+# LOOPS
+# The tool's small-signal model of both loops, from the tables at each device's operating point: a folded first
+# stage (gm1 into node z), a Miller-compensated second stage onto the pass device's gate, and the pass device into
+# its load (vpos with the core and CP, or the replica's two nodes). Devices longer than the tables' 8 um (the
+# current sources) are read at 8 um with their W/L kept, which overstates their drain conductance.
+
+FILTER_CAPACITORS = 2 * sizing.FILTER_C   # F on vm while settle is high (W9)
+TABLE_L_MAX = max(devices.LENGTHS)
+SHIFTER_GAIN = 0.85                        # a source follower with its bulk on vss; body effect at VSB 0.3 to 0.7 V
+FREQUENCIES = np.logspace(0, 9, 1801)      # Hz
+
+
+def sink_share():
+    """One SINK on ibias as a share of Ibias: its W/L against MN7's eight lower units at Ibias/8 each."""
+    lower = MIRROR_N_LOWER[0] / MIRROR_N_LOWER[1]
+    return SINK[0] / SINK[1] / lower / 8
+
+
+def source_share():
+    """One SOURCE on g8 as a share of Ibias: its W/L against MP8's lower unit at Ibias/8."""
+    lower = MIRROR_P_LOWER[0] / MIRROR_P_LOWER[1]
+    return SOURCE[0] / SOURCE[1] / lower / 8
+
+
+def _device(tables, model, corner, temperature, size, current, vds, units=1):
+    """gm, gds, cgg and cdd of `units` devices of one size sharing `current`, from the tables."""
+    w, l = size
+    if l > TABLE_L_MAX:
+        w, l = w * TABLE_L_MAX / l, TABLE_L_MAX
+    table = tables[model, corner, temperature]
+    each = current / units
+    values = {}
+    for column in ("gm", "gds", "cgg", "cdd"):
+        values[column] = units * float(laws.curve_values(table, w, l, abs(vds), each, column))
+    return values
+
+
+def _amplifier(tables, corner, temperature, first_tail, folding, second, second_size, gate_load, miller, pair,
+               mirror):
+    """Small-signal figures of a loop amplifier: gm1, node z (conductance, capacitance) and the second stage."""
+    pair_dev = _device(tables, N, corner, temperature, pair, first_tail / 2, 0.4)
+    folded = max(folding - first_tail / 2, 1e-3 * folding)
+    mirror_dev = _device(tables, N, corner, temperature, mirror, folded, 0.3)
+    stage = _device(tables, N, corner, temperature, second_size[0], second, 0.5, second_size[1])
+    load = _device(tables, P, corner, temperature, SOURCE, second, 0.5, max(1, round(second / (folding or 1))))
+    return {"gm1": pair_dev["gm"], "g_z": 2 * mirror_dev["gds"], "c_z": mirror_dev["cdd"] * 2 + stage["cgg"],
+            "gm2": stage["gm"], "g_2": stage["gds"] + load["gds"], "c_2": gate_load + stage["cdd"] + load["cdd"],
+            "c_c": miller}
+
+
+def _stage_response(amp, s):
+    """v(gate) / v(input) of the two stages at complex frequency s, with its sign at DC positive."""
+    a = amp["g_z"] + s * (amp["c_z"] + amp["c_c"])
+    b = -s * amp["c_c"]
+    c = amp["gm2"] - s * amp["c_c"]
+    d = amp["g_2"] + s * (amp["c_2"] + amp["c_c"])
+    return amp["gm1"] * c / (a * d - b * c)
+
+
+def _margin(transfer, at_dc):
+    """Crossover (Hz) and phase margin (deg) of a loop gain sampled on FREQUENCIES, with `at_dc` its real value at
+    s = 0, which sets the phase it starts from; a loop that never falls through 1 returns (nan, nan)."""
+    magnitude = np.abs(transfer)
+    phase = np.unwrap(np.angle(transfer * np.sign(at_dc)))
+    below = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    if magnitude[0] < 1 or not below.size:
+        return math.nan, math.nan
+    at = below[0]
+    share = math.log(magnitude[at]) / (math.log(magnitude[at]) - math.log(magnitude[at + 1]))
+    crossover = math.exp(math.log(FREQUENCIES[at]) + share * (math.log(FREQUENCIES[at + 1]) - math.log(FREQUENCIES[at])))
+    margin = 180 + math.degrees(phase[at] + share * (phase[at + 1] - phase[at]))
+    return crossover, margin
+
+
+def _diode_conductance(stack_at, currents, unit_current):
+    """dI/dV of a composite diode from its voltage at two currents."""
+    low, high = stack_at
+    return 2 * 0.02 * unit_current / (high - low)
+
+
+def loop_point(tables, result, drawn, corner, temperature, vdd, ibias, settle=False):
+    """Both loops at one condition: the pass devices' small-signal figures, the loop gains' DC value, poles,
+    crossover and margin, and the open-loop vpos pole."""
+    fits = {}
+    currents = np.array([ibias * 0.98, ibias, ibias * 1.02])
+    span = tuple(limit * sizing.REPLICA_SHARE for limit in sizing.IBIAS_LIMITS)
+    n = sizing.stack_figures(tables[N, corner, temperature], [(result.lower_n, result.upper_n)], currents,
+                             result.units, fits, every_current=True, span=span)
+    p = sizing.stack_figures(tables[P, corner, temperature], [(result.lower_p, result.upper_p)], currents,
+                             result.units, fits, every_current=True, forward=result.structure.forward(temperature),
+                             span=span)
+    replica = ibias * sizing.REPLICA_SHARE
+    vm, vrep = float(n.voltage[0, 1]), float(n.voltage[0, 1] + p.voltage[0, 1])
+    g_n = 0.04 * replica / float(n.voltage[0, 2] - n.voltage[0, 0])
+    g_p = 0.04 * replica / float(p.voltage[0, 2] - p.voltage[0, 0])
+    room = max(vdd - vrep, devices.VDS[0])
+    sink, source = sink_share() * ibias, source_share() * ibias
+
+    # replica loop
+    mp10 = _device(tables, P, corner, temperature, (drawn["MP10"].w, drawn["MP10"].l), replica, room)
+    replica_amp = _amplifier(tables, corner, temperature, sink, source, 2 * source,
+                             ((drawn["MN29"].w, drawn["MN29"].l), drawn["MN29"].units), mp10["cgg"],
+                             drawn["C10"].farads, PAIR, AMPLIFIER_MIRROR)
+    gates = sum(_device(tables, model, corner, temperature, core, replica, 0.3)["cgg"]
+                for model, core in ((N, result.lower_n), (N, result.upper_n), (P, result.lower_p), (P, result.upper_p)))
+    c_vm = gates + _device(tables, N, corner, temperature, PAIR, sink / 2, 0.4)["cgg"] + (FILTER_CAPACITORS if settle else 0.0)
+    c_vrep = mp10["cdd"] + _device(tables, N, corner, temperature, SHIFTER, 2 * sink, 0.4)["cgg"]
+    s = np.concatenate([[0.0], 2j * math.pi * FREQUENCIES])
+    top = g_p + mp10["gds"] + s * c_vrep
+    middle = g_p + g_n + s * c_vm
+    replica_gain = mp10["gm"] * g_p / (top * middle - g_p * g_p)
+    replica_loop = _stage_response(replica_amp, s) * replica_gain
+    replica_poles = np.roots([c_vrep * c_vm, (g_p + mp10["gds"]) * c_vm + (g_p + g_n) * c_vrep,
+                              (g_p + mp10["gds"]) * (g_p + g_n) - g_p * g_p]) / (2 * math.pi)
+
+    # vpos loop
+    core = ibias * sizing.REPLICA_SHARE * result.units
+    mp7 = _device(tables, P, corner, temperature, (drawn["MP7"].w, drawn["MP7"].l), core, room)
+    follower_amp = _amplifier(tables, corner, temperature, 2 * sink, 2 * source, 4 * source,
+                              ((drawn["MN30"].w, drawn["MN30"].l), drawn["MN30"].units), mp7["cgg"],
+                              drawn["C7"].farads, PAIR, AMPLIFIER_MIRROR)
+    # vpos moves the P stacks' sources against gates and wells that stay put, so the core's conductance there is
+    # its diode conductance times its triode device's n_body (1 + gmbs/gm)
+    slope = float(np.ravel(laws.fit(tables[P, corner, temperature], *result.lower_p, span,
+                                    vsb=-result.structure.forward(temperature)).n_body)[0])
+    g_vpos = result.units * slope * g_p + mp7["gds"]
+    c_vpos = drawn["CP"].farads + mp7["cdd"] + _device(tables, N, corner, temperature, SHIFTER, 2 * sink, 0.4)["cgg"]
+    vpos_node = 1 / (g_vpos + s * c_vpos)
+    vpos_loop = SHIFTER_GAIN * _stage_response(follower_amp, s) * mp7["gm"] * vpos_node
+
+    found = {"corner": corner, "temperature": temperature, "vdd": vdd, "ibias": ibias, "settle": settle,
+             "vrep": vrep, "vm": vm, "vpos_pole_hz": g_vpos / (2 * math.pi * c_vpos), "g_vpos": g_vpos,
+             "c_vpos": c_vpos}
+    for name, loop, amp in (("replica", replica_loop, replica_amp), ("vpos", vpos_loop, follower_amp)):
+        crossover, margin = _margin(loop[1:], loop[0].real)
+        found.update({
+            f"{name}_gain_db": 20 * math.log10(abs(loop[0])), f"{name}_crossover_hz": crossover,
+            f"{name}_margin_deg": margin,
+            f"{name}_dominant_hz": amp["g_z"] * amp["g_2"] / (amp["gm2"] * amp["c_c"]) / (2 * math.pi),
+            f"{name}_second_hz": amp["gm2"] / (amp["c_2"] + amp["c_z"]) / (2 * math.pi),
+            f"{name}_zero_hz": amp["gm2"] / amp["c_c"] / (2 * math.pi),
+        })
+    found["replica_poles_hz"] = tuple(sorted(float(abs(pole)) for pole in replica_poles))
+    found["g_p_units"] = result.units * g_p
+    found["gm7"], found["gm10"], found["gm1_follower"] = mp7["gm"], mp10["gm"], follower_amp["gm1"]
+    found["transfer"] = {"vpos": vpos_loop[1:], "replica": replica_loop[1:], "vpos_node": vpos_node[1:]}
+    return found
+
+
+def z_vpos(point, frequency):
+    """|Z_vpos| with the vpos loop closed at `frequency`, and its phase in degrees (negative: capacitive)."""
+    transfer = point["transfer"]
+    at = lambda values: complex(np.interp(math.log(frequency), np.log(FREQUENCIES), values.real)
+                                + 1j * np.interp(math.log(frequency), np.log(FREQUENCIES), values.imag))
+    impedance = at(transfer["vpos_node"]) / (1 + at(transfer["vpos"]))
+    return abs(impedance), math.degrees(np.angle(impedance))
+
+
+def vpos_lead(share_p, gs_p, impedance, phase_deg):
+    """The integrator's phase lead from vpos: the P share of gm turned by atan(gs |Z|), a lead when Z is
+    capacitive."""
+    angle = math.degrees(math.atan(gs_p * impedance))
+    return share_p * angle * (1 if phase_deg < 0 else -1)
+
+
+def needed_capacitor(share_p, gs_p, ugf_hz, lead_deg=sizing.PHASE_VPOS_DEG):
+    """The vpos capacitor that holds share_p * atan(gs |Z|) to `lead_deg` at the unity-gain frequency."""
+    if not 0 < share_p <= 1 or gs_p <= 0 or ugf_hz <= 0:
+        raise GeneratorError(f"the vpos capacitor can't be sized from a P share of {share_p!r}, gs {gs_p!r} S and "
+                             f"f_u {ugf_hz!r} Hz")
+    if lead_deg / share_p >= 90:
+        return 0.0
+    return gs_p / (2 * math.pi * ugf_hz * math.tan(math.radians(lead_deg / share_p)))
+
+
+# FIGURES
+
+LOOP_CORNERS = (("ss", -40), ("ff", 125))   # where the loop-break bench runs
+LOOP_SUPPLIES = (1.2, 1.8)
+LOOP_CURRENTS = (0.1e-6, 1e-6, 3e-6)
+MARGIN_DEG = 60.0
+BUDGETS = {                                 # the plan's supply budget at Ibias 1 uA, uA
+    "MP8 through MN9": 0.125,
+    "MP9 into the reference": 0.25,
+    "MP10 into the replica": 0.25,
+    "follower tail and driver": 0.25,
+    "replica loop amplifier": 0.0625,
+    "vcp bias (the plan's MP9 cascode and MN10 gate bias line)": 0.031,
+    "n-well driver (not built, at its budget)": 0.031,
+    "MP7 into the core": 1.1,
+}
+SUPPLY_LIMIT_UA = 2.2
+
+
+def supply_lines(drawn, units=sizing.UNITS):
+    """Each branch's current from vdd as a share of Ibias, from the unit ratios."""
+    sink, source = sink_share(), source_share()
+    count = lambda name: drawn[name].units
+    return {
+        "MP8 through MN9": 1 / 8,
+        "MP9 into the reference": sizing.REPLICA_SHARE,
+        "MP10 into the replica": sizing.REPLICA_SHARE,
+        "follower tail and driver": source * (count("MP5") + count("MP6") + count("MP23"))
+        + sink * (count("MN22") + count("MN24")),
+        "replica loop amplifier": source * (count("MP15") + count("MP16") + count("MP22")),
+        "vcp bias (the plan's MP9 cascode and MN10 gate bias line)": sink * count("MN28"),
+        "n-well driver (not built, at its budget)": sizing.WELL_DRIVER_SHARE,
+        "MP7 into the core": units * sizing.REPLICA_SHARE,
+    }
+
+
+def budget_misses(lines_ua, budgets=BUDGETS, limit=SUPPLY_LIMIT_UA):
+    """The budget lines that a set of branch currents (uA at Ibias 1 uA) passes, and the total against the limit;
+    a line missing from either side is a miss too."""
+    misses = []
+    for name in budgets:
+        if name not in lines_ua:
+            misses.append(f"{name}: no figure")
+        elif not math.isfinite(lines_ua[name]):
+            misses.append(f"{name}: {lines_ua[name]!r} is not a current")
+        elif lines_ua[name] > budgets[name]:
+            misses.append(f"{name}: {lines_ua[name]:.4g} uA against its {budgets[name]:g} uA budget")
+    unknown = sorted(set(lines_ua) - set(budgets))
+    misses += [f"{name}: not a budget line" for name in unknown]
+    total = sum(value for value in lines_ua.values() if math.isfinite(value))
+    if total > limit:
+        misses.append(f"total {total:.4g} uA against the {limit:g} uA of supply_current")
+    return misses
+
+
+def mp9_drift(tables, corner, temperature, vmref, ibias=sizing.GAIN_IBIAS):
+    """MP9's current from 1.2 to 1.8 V in percent, at its real drain voltage vmref. The composite's upper unit holds
+    the lower unit's drain at about n UT ln(1 + m), m the ratio of their W/L, and passes the supply step to it
+    through its own gain."""
+    current = ibias * sizing.REPLICA_SHARE / drawn_units("MP9")
+    ut = devices.thermal_voltage(temperature)
+    span = tuple(limit * sizing.REPLICA_SHARE / drawn_units("MP9") for limit in sizing.IBIAS_LIMITS)
+    slope = float(np.ravel(laws.fit(tables[P, corner, temperature], *MIRROR_P_LOWER, span).n)[0])
+    ratio = (MIRROR_P_UPPER[0] / MIRROR_P_UPPER[1]) / (MIRROR_P_LOWER[0] / MIRROR_P_LOWER[1])
+    inner = slope * ut * math.log(1 + ratio)
+    lower = current * math.exp(-inner / ut) / (ut * (1 - math.exp(-inner / ut)))
+    shifts = []
+    for vdd in (1.2, 1.8):
+        upper = _device(tables, P, corner, temperature, MIRROR_P_UPPER, current, vdd - vmref - inner)
+        shifts.append(upper["gds"] / (upper["gm"] + upper["gds"] + lower))
+    return 100 * lower / current * 0.6 * sum(shifts) / 2
+
+
+def drawn_units(name):
+    return TOPOLOGY[name][6]
+
+
+def loop_figures(tables, result, drawn, corners=LOOP_CORNERS, supplies=LOOP_SUPPLIES, currents=LOOP_CURRENTS,
+                 say=None):
+    """loop_point at every condition of the loop-break bench, settle low and high."""
+    found = []
+    for corner, temperature in corners:
+        for vdd in supplies:
+            for ibias in currents:
+                for settle in (False, True):
+                    found.append(loop_point(tables, result, drawn, corner, temperature, vdd, ibias, settle))
+        if say:
+            say(f"loops: {corner}, {temperature} C done")
+    return found
+
+
+def vpos_figures(tables, result, drawn, figures):
+    """|Z_vpos(f_u)| with the vpos loop closed and the lead it gives, at every corner and temperature at Ibias
+    1 uA and 1.2 V."""
+    found = []
+    for figure in figures:
+        point = loop_point(tables, result, drawn, figure["corner"], figure["temperature"], sizing.VDD_MIN,
+                           sizing.GAIN_IBIAS)
+        impedance, phase = z_vpos(point, figure["ugf_hz"])
+        gs_p = point["g_vpos"]
+        found.append({"corner": figure["corner"], "temperature": figure["temperature"], "ugf_hz": figure["ugf_hz"],
+                      "z_vpos_ohm": impedance, "z_phase_deg": phase, "share_p": figure["share_p"],
+                      "lead_deg": vpos_lead(figure["share_p"], gs_p, impedance, phase),
+                      "vpos_pole_hz": point["vpos_pole_hz"],
+                      "drift_mp9_pct": mp9_drift(tables, figure["corner"], figure["temperature"], figure["vm"])})
+    return found
