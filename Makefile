@@ -12,8 +12,11 @@ SOURCES := $(wildcard altogm/*.py altogm/layout/*.py altogm/templates/*.j2)
 
 .PHONY: all venv tables plots record netlist schematic layout predict attempt attempts agree test signoff check clean
 
-all: build/tables/.built $(BUILT_RECORD) build/netlist/transconductor.spice build/xschem/transconductor.sch \
-	build/gds/transconductor.gds
+CELLS := transconductor bias_generator
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+VIEWS := $(foreach cell,$(CELLS),build/xschem/$(cell).sch build/xschem/$(cell).sym)
+
+all: build/tables/.built $(BUILT_RECORD) $(NETLISTS) $(VIEWS) build/gds/transconductor.gds
 
 $(BIN)/.installed: requirements.txt pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -44,23 +47,23 @@ record: $(BUILT_RECORD)
 	cp $(BUILT_RECORD) $(RECORD)
 
 # NETLISTS
-# The build writes under build/; `make netlist` renews the committed copy,
-# which signoff's rebuilt check holds to the built one.
-build/netlist/transconductor.spice: $(RECORD) $(SOURCES) | venv
+# One run writes the netlist of every cell under build/; `make netlist` renews
+# the committed copies, which signoff's rebuilt check holds to the built ones.
+$(NETLISTS) &: $(RECORD) $(SOURCES) | venv
 	$(ALTOGM) netlist --record $(RECORD) --out build/netlist
 
-netlist: build/netlist/transconductor.spice
-	cp build/netlist/transconductor.spice netlist/transconductor.spice
+netlist: $(NETLISTS)
+	cp $(NETLISTS) netlist/
 
 # SCHEMATICS
-# One run writes the schematic and its symbol; `make schematic` renews the
+# One run writes every cell's schematic and symbol; `make schematic` renews the
 # committed copies in xschem/.
-build/xschem/transconductor.sch build/xschem/transconductor.sym &: $(RECORD) $(SOURCES) | venv
+$(VIEWS) &: $(RECORD) $(SOURCES) | venv
 	$(ALTOGM) schematic --record $(RECORD) --out build/xschem
 
-schematic: build/xschem/transconductor.sch build/xschem/transconductor.sym
+schematic: $(VIEWS)
 	mkdir -p xschem
-	cp build/xschem/transconductor.sch build/xschem/transconductor.sym xschem/
+	cp $(VIEWS) xschem/
 
 # LAYOUT
 build/gds/transconductor.gds: $(RECORD) $(SOURCES) | venv
@@ -94,7 +97,7 @@ attempts: build/tables/.built | venv
 
 test: all predict attempt
 	$(BIN)/pytest -q
-	$(ALTOGM) schematic --check --out build/xschem --netlist build/netlist/transconductor.spice
+	$(ALTOGM) schematic --check --out build/xschem $(NETLISTS:%=--netlist %)
 
 signoff: all
 	signoff run signoff/gm_cell.toml

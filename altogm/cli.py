@@ -8,6 +8,7 @@ from altogm import record as records
 
 DEFAULT_RECORD = "design/gm_cell.toml"
 STRUCTURES = ("letter", "regulated", "body", "cascode")     # as altogm.sizing.STRUCTURES, which loads numpy
+CELLS = ("transconductor", "bias_generator")
 
 
 def _write_text(path, text):
@@ -20,29 +21,58 @@ def _write_text(path, text):
     os.replace(temporary, path)
 
 
+def _netlists(record_path, cells):
+    """Each cell's netlist from the record, all rendered before any is written."""
+    from altogm import generator, netlists
+    texts = {}
+    if "transconductor" in cells:
+        texts["transconductor"] = netlists.render_transconductor(records.load(record_path), record_path)
+    if "bias_generator" in cells:
+        texts["bias_generator"] = netlists.render_bias_generator(generator.read(record_path), record_path)
+    return texts
+
+
+def _cells(arguments):
+    return [cell for cell in CELLS if cell in (arguments.cell or CELLS)]
+
+
 def netlist(arguments):
-    from altogm import netlists
-    design = records.load(arguments.record)
-    target = Path(arguments.out) / "transconductor.spice"
-    _write_text(target, netlists.render_transconductor(design, arguments.record))
-    print(f"altogm: wrote {target}")
+    out = Path(arguments.out)
+    for cell, text in _netlists(arguments.record, _cells(arguments)).items():
+        _write_text(out / f"{cell}.spice", text)
+        print(f"altogm: wrote {out / cell}.spice")
 
 
 def schematic(arguments):
-    from altogm import netlists, schematics
+    from altogm import schematics
     out = Path(arguments.out)
+    cells = _cells(arguments)
     if arguments.check:
         folder = Path(arguments.work) if arguments.work else out / "check"
-        netlist = arguments.netlist
-        if netlist is None:
-            design = records.load(arguments.record)
-            netlist = folder / "record" / "transconductor.spice"
-            _write_text(netlist, netlists.render_transconductor(design, arguments.record))
-        schematics.compare(out / "transconductor.sch", netlist, folder, say=lambda line: print(f"altogm: {line}"))
+        given = {}
+        for path in arguments.netlist or ():
+            if Path(path).stem not in cells:
+                raise schematics.SchematicError(f"--netlist {path} is named after no cell that is checked "
+                                                f"({', '.join(cells)})")
+            given[Path(path).stem] = Path(path)
+        for cell in cells:
+            if cell not in given:
+                given[cell] = folder / "record" / f"{cell}.spice"
+                _write_text(given[cell], _netlists(arguments.record, [cell])[cell])
+            schematics.compare(out / f"{cell}.sch", given[cell], folder / cell, cell=cell,
+                               say=lambda line: print(f"altogm: {line}"))
         return
-    design = records.load(arguments.record)
-    views = {"transconductor.sch": schematics.render_schematic(design, arguments.record),
-             "transconductor.sym": schematics.render_symbol(design, arguments.record)}
+
+    from altogm import generator
+    views = {}
+    if "transconductor" in cells:
+        design = records.load(arguments.record)
+        views["transconductor.sch"] = schematics.render_schematic(design, arguments.record)
+        views["transconductor.sym"] = schematics.render_symbol(design, arguments.record)
+    if "bias_generator" in cells:
+        parts = generator.read(arguments.record)
+        views["bias_generator.sch"] = schematics.render_generator_schematic(parts, arguments.record)
+        views["bias_generator.sym"] = schematics.render_generator_symbol(arguments.record)
     for name, text in views.items():
         _write_text(out / name, text)
         print(f"altogm: wrote {out / name}")
@@ -264,6 +294,7 @@ def main(argv=None):
     command = commands.add_parser("netlist", help="render the SPICE netlists from the design record")
     command.add_argument("--record", default=DEFAULT_RECORD)
     command.add_argument("--out", default="netlist")
+    command.add_argument("--cell", action="append", choices=CELLS, help="render this cell alone (default: every cell)")
     command.set_defaults(run=netlist)
 
     command = commands.add_parser("schematic", help="write the xschem schematic and symbol from the design record")
@@ -271,8 +302,11 @@ def main(argv=None):
     command.add_argument("--out", default="build/xschem")
     command.add_argument("--check", action="store_true",
                          help="netlist the schematic in --out with xschem and match it to the netlist in netgen")
-    command.add_argument("--netlist", help="netlist to match (default: rendered from --record)")
+    command.add_argument("--netlist", action="append",
+                         help="netlist to match, named after its cell (default: rendered from --record)")
     command.add_argument("--work", help="folder for the check's runs (default: --out/check)")
+    command.add_argument("--cell", action="append", choices=CELLS,
+                         help="write or check this cell alone (default: every cell)")
     command.set_defaults(run=schematic)
 
     command = commands.add_parser("layout", help="draw the layouts from the design record")

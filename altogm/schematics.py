@@ -8,9 +8,11 @@ from pathlib import Path
 from altogm import kit
 
 CELL = "transconductor"
+GENERATOR = "bias_generator"
 DIRECTIONS = {"in": "in", "out": "out", "vbn": "in", "vbp": "in", "vpos": "inout", "vnw": "inout", "vss": "inout"}
 PIN_SYMBOLS = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}
 FET_SYMBOLS = {"nfet_01v8_lvt": "sky130_fd_pr/nfet_01v8_lvt.sym", "pfet_01v8_lvt": "sky130_fd_pr/pfet_01v8_lvt.sym"}
+MIM_SYMBOL = "sky130_fd_pr/cap_mim_m3_1.sym"
 HEADER = ["v {xschem version=3.4.7 file_version=1.2}", "G {}"]
 BLOCKS = ["V {}", "S {}", "E {}"]
 
@@ -26,6 +28,10 @@ CONNECTIONS = {
 # leaves them to the model's 0, so every one of these is set on each unit.
 FET_DEFAULTS = {"nrd": 0, "nrs": 0, "sa": 0, "sb": 0, "sd": 0, "mult": 1}
 COMPARED = ("w", "l", "nf", "ad", "as", "pd", "ps")
+
+# The MIM symbol writes MF=@MF m=@MF, and the kit's capacitor takes w and l alone.
+MIM_DEFAULTS = {"mf": 1, "m": 1}
+MIM_COMPARED = ("w", "l")
 
 # SCHEMATIC PLACEMENT
 # xschem's y grows downwards. Unit columns are PITCH apart with their drain
@@ -52,6 +58,29 @@ SYMBOL_PINS = {
 }
 BOX = 60
 
+# BIAS GENERATOR
+# Each section of the netlist is a column and each device a row of its units,
+# every unit's pins ending on labels of their nets. A FET's drain and source
+# are the symbol's top and bottom pins (the other way round for a pfet), and
+# a capacitor's plates c0 and c1 are its top and bottom pins.
+GENERATOR_DIRECTIONS = {"ibias": "in", "vpos": "out", "vm": "out", "vrep": "out", "vnw": "in",
+                        "vdd": "inout", "vss": "inout"}
+ROW = 160
+STUB = 20                   # from a drain, source or plate pin out to its label
+SECTION_GAP = 200
+PORT_COLUMN = -320
+PORT_PITCH = 60
+TITLE_ROW = -140
+GENERATOR_SYMBOL_PINS = {
+    "ibias": ((-80, -20), (-60, -20), (-55, -26, 0)),
+    "vpos": ((80, -40), (60, -40), (55, -46, 1)),
+    "vm": ((80, 0), (60, 0), (55, -6, 1)),
+    "vrep": ((80, 40), (60, 40), (55, 34, 1)),
+    "vnw": ((-80, 20), (-60, 20), (-55, 14, 0)),
+    "vdd": ((0, -80), (0, -60), (-10, -55, 0)),
+    "vss": ((0, 80), (0, 60), (-8, 43, 0)),
+}
+
 
 class SchematicError(RuntimeError):
     """A schematic that can't be netlisted or doesn't match its netlist, with the reason."""
@@ -66,8 +95,8 @@ def bulk(name, record):
     return "vss" if name.startswith("MN") else record.p_well
 
 
-def _note(record_name):
-    return f"{CELL}: written by `altogm schematic` from {record_name}, do not edit"
+def _note(record_name, cell=CELL):
+    return f"{cell}: written by `altogm schematic` from {record_name}, do not edit"
 
 
 def _text(text, x, y, size, flip=0, attributes=""):
@@ -90,6 +119,28 @@ def _fet(name, unit, device):
             f"model={device.model} spiceprefix=X")
 
 
+def _mim(name, unit, part):
+    return f"name={name}_{unit} W={part.w} L={part.l} MF={MIM_DEFAULTS['mf']} model={part.model} spiceprefix=X"
+
+
+class _Sheet:
+    """Wires and instances of a schematic, its labels numbered in the order they are placed."""
+
+    def __init__(self):
+        self.wires, self.instances = [], []
+        self.numbers = itertools.count(1)
+
+    def wire(self, x1, y1, x2, y2, net):
+        self.wires.append(_segment("N", x1, y1, x2, y2, f"lab={net}"))
+
+    def label(self, x, y, net, right=False):
+        attributes = f"name=l{next(self.numbers)} sig_type=std_logic lab={net}"
+        self.instances.append(_instance("lab_pin.sym", x, y, attributes, 2 if right else 0))
+
+    def text(self, texts):
+        return "\n".join(HEADER + ["K {}"] + BLOCKS + texts + self.wires + self.instances) + "\n"
+
+
 def render_schematic(record, record_name=None):
     """The xschem schematic of the transconductor: one kit FET per unit, each unit's stack a column."""
     record_name = record_name or record.path
@@ -97,15 +148,8 @@ def render_schematic(record, record_name=None):
     texts = [_text(_note(record_name), -160, -560, 0.4),
              _text(f"{units} identical units per core device; the input drives the saturated devices MN2 and MP2",
                    -160, -520, 0.3)]
-    wires, instances = [], []
-    numbers = itertools.count(1)
-
-    def wire(x1, y1, x2, y2, net):
-        wires.append(_segment("N", x1, y1, x2, y2, f"lab={net}"))
-
-    def label(x, y, net, right=False):
-        attributes = f"name=l{next(numbers)} sig_type=std_logic lab={net}"
-        instances.append(_instance("lab_pin.sym", x, y, attributes, 2 if right else 0))
+    sheet = _Sheet()
+    wire, label, instances = sheet.wire, sheet.label, sheet.instances
 
     # PORTS
     for number, (port, direction) in enumerate(ports(record).items(), 1):
@@ -157,24 +201,84 @@ def render_schematic(record, record_name=None):
             if unit + 1 < units:
                 wire(bus if tied else line, y, line + PITCH, y, net)
 
-    return "\n".join(HEADER + ["K {}"] + BLOCKS + texts + wires + instances) + "\n"
+    return sheet.text(texts)
 
 
-def render_symbol(record, record_name=None):
-    record_name = record_name or record.path
+def _symbol(cell, directions, placements, record_name):
     corners = [(-BOX, -BOX), (BOX, -BOX), (BOX, BOX), (-BOX, BOX)]
     lines = [_segment("L 4", *start, *end, "") for start, end in zip(corners, corners[1:] + corners[:1])]
     boxes, texts = [], []
-    for port, direction in ports(record).items():
-        (x, y), edge, (text_x, text_y, flip) = SYMBOL_PINS[port]
+    for port, direction in directions.items():
+        (x, y), edge, (text_x, text_y, flip) = placements[port]
         lines.append(_segment("L 4", x, y, *edge, ""))
         boxes.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={port} dir={direction}}}")
         texts.append(_text(port, text_x, text_y, 0.2, flip))
     texts += [_text("@symname", 0, 12, 0.2, attributes="hcenter=true"),
               _text("@name", 65, -80, 0.2),
-              _text(_note(record_name), -BOX, 95, 0.1, attributes="hide=instance")]
+              _text(_note(record_name, cell), -BOX, 95, 0.1, attributes="hide=instance")]
     symbol = 'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}'
     return "\n".join(HEADER + [symbol] + BLOCKS + lines + boxes + texts) + "\n"
+
+
+def render_symbol(record, record_name=None):
+    return _symbol(CELL, ports(record), SYMBOL_PINS, record_name or record.path)
+
+
+def render_generator_schematic(generator, record_name):
+    """The xschem schematic of the bias generator: one kit symbol per unit, a column per section of its netlist."""
+    from altogm import generator as design
+    texts = [_text(_note(record_name, GENERATOR), PORT_COLUMN, TITLE_ROW - 160, 0.4),
+             _text("one instance per unit, named as in the netlist, with nets joined by their labels",
+                   PORT_COLUMN, TITLE_ROW - 120, 0.3)]
+    sheet = _Sheet()
+    wire, label, instances = sheet.wire, sheet.label, sheet.instances
+
+    def stubs(x, y, top, bottom):
+        wire(x, y - 30 - STUB, x, y - 30, top)
+        label(x, y - 30 - STUB, top, right=True)
+        wire(x, y + 30, x, y + 30 + STUB, bottom)
+        label(x, y + 30 + STUB, bottom, right=True)
+
+    # PORTS
+    for number, port in enumerate(design.PORTS, 1):
+        direction = GENERATOR_DIRECTIONS[port]
+        attributes = f"name=p{number} lab={port}"
+        instances.append(_instance(PIN_SYMBOLS[direction], PORT_COLUMN, (number - 1) * PORT_PITCH, attributes,
+                                   0, 1 if direction == "inout" else 0))
+
+    # SECTIONS
+    names = list(design.TOPOLOGY)
+    left = 0
+    for title, first, last in design.SECTIONS:
+        members = names[names.index(first):names.index(last) + 1]
+        texts.append(_text(title, left - 40, TITLE_ROW, 0.3))
+        for row, name in enumerate(members):
+            part = generator[name]
+            y = row * ROW
+            texts.append(_text(f"{name}: {part.role}", left - 40, y - 80, 0.2))
+            nets = generator.nets(name)
+            for unit in range(part.units):
+                x = left + unit * PITCH
+                if part.capacitor:
+                    instances.append(_instance(MIM_SYMBOL, x, y, _mim(name, unit, part)))
+                    stubs(x, y, *nets)
+                    continue
+                drain, gate, source, body = nets
+                instances.append(_instance(FET_SYMBOLS[part.model], x, y, _fet(name, unit, part)))
+                label(x - 20, y, gate)
+                top, bottom = (drain, source) if part.model == design.N else (source, drain)
+                stubs(x + 20, y, top, bottom)
+                wire(x + 20, y, x + 20 + BULK_BUS, y, body)
+                label(x + 20 + BULK_BUS, y, body, right=True)
+        left += max(generator[name].units for name in members) * PITCH + SECTION_GAP
+
+    return sheet.text(texts)
+
+
+def render_generator_symbol(record_name):
+    from altogm import generator as design
+    directions = {port: GENERATOR_DIRECTIONS[port] for port in design.PORTS}
+    return _symbol(GENERATOR, directions, GENERATOR_SYMBOL_PINS, record_name)
 
 
 # CHECK
@@ -268,7 +372,7 @@ def netgen_verdict(report, cell=CELL):
     return counts
 
 
-def run_netgen(first, second, folder):
+def run_netgen(first, second, folder, cell=CELL):
     netgen = _tool("netgen")
     setup = _kit_file("netgen", f"{kit.KIT}_setup.tcl")
     folder = Path(folder).resolve()
@@ -278,12 +382,12 @@ def run_netgen(first, second, folder):
         if not Path(path).is_file():
             raise SchematicError(f"no {side} netlist at {path}")
         shutil.copyfile(path, folder / f"{side}.spice")
-        names.append(f"{side}.spice {CELL}")
+        names.append(f"{side}.spice {cell}")
     report = folder / "netgen.out"
     report.unlink(missing_ok=True)
     log = folder / "netgen.log"
     _run([netgen, "-batch", "lvs", *names, str(setup), report.name], folder, log, "netgen")
-    return netgen_verdict(report)
+    return netgen_verdict(report, cell)
 
 
 PARAMETER = re.compile(r"(\w+)\s*=\s*('[^']*'|\"[^\"]*\"|\S+)")
@@ -312,20 +416,32 @@ def _number(value):
         return None
 
 
-def compare_parameters(schematic_netlist, netlist):
-    """Port order and instance parameters that netgen does not compare; returns the number of instances."""
-    ports, instances = _subcircuit(Path(schematic_netlist).read_text())
-    wanted_ports, wanted = _subcircuit(Path(netlist).read_text())
-    defaults = {**FET_DEFAULTS, "m": FET_DEFAULTS["mult"]}      # the symbols write m=@mult
+def _is_mim(nodes):
+    return bool(nodes) and "cap_mim" in nodes[-1].lower()
+
+
+def compare_parameters(schematic_netlist, netlist, cell=CELL):
+    """Port order and instance parameters that netgen does not compare; returns the number of instances.
+
+    A FET is held to COMPARED and a MIM capacitor, the kit's subcircuit, to
+    MIM_COMPARED, each by the kind of device that the netlist gives it.
+    """
+    ports, instances = _subcircuit(Path(schematic_netlist).read_text(), cell)
+    wanted_ports, wanted = _subcircuit(Path(netlist).read_text(), cell)
+    fet_defaults = {**FET_DEFAULTS, "m": FET_DEFAULTS["mult"]}      # the symbols write m=@mult
     faults = []
     if ports != wanted_ports:
         faults.append(f"ports are '{' '.join(ports)}', the netlist has '{' '.join(wanted_ports)}'")
     if sorted(instances) != sorted(wanted):
         faults.append(f"instances {', '.join(sorted(set(instances) ^ set(wanted)))} are on one side only")
     for name in sorted(set(instances) & set(wanted)):
-        parameters, wanted_parameters = instances[name][1], wanted[name][1]
-        shared = [key for key in parameters if key in wanted_parameters and key not in COMPARED]
-        for key in COMPARED + tuple(sorted(shared)):
+        (nodes, parameters), (wanted_nodes, wanted_parameters) = instances[name], wanted[name]
+        model, wanted_model = (words[-1].lower() if words else None for words in (nodes, wanted_nodes))
+        if model != wanted_model:
+            faults.append(f"{name} is {model}, the netlist's {wanted_model}")
+        compared, defaults = (MIM_COMPARED, MIM_DEFAULTS) if _is_mim(wanted_nodes) else (COMPARED, fet_defaults)
+        shared = [key for key in parameters if key in wanted_parameters and key not in compared]
+        for key in compared + tuple(sorted(shared)):
             value, wanted_value = parameters.get(key), wanted_parameters.get(key)
             numbers = [_number(item) if item is not None else None for item in (value, wanted_value)]
             # an unparsed value on either side is a difference, not a match of two unknowns
@@ -341,7 +457,7 @@ def compare_parameters(schematic_netlist, netlist):
     return len(instances)
 
 
-def compare(schematic, netlist, folder, say=print):
+def compare(schematic, netlist, folder, say=print, cell=CELL):
     """Netlist the schematic with xschem and match it to the netlist in netgen, then by parameter.
 
     Each tool runs in its own folder under folder, and say() is given a line
@@ -350,16 +466,18 @@ def compare(schematic, netlist, folder, say=print):
     """
     folder = Path(folder)
     written = netlist_schematic(schematic, folder / "xschem")
-    if not re.search(rf"^\.subckt {CELL} ", written.read_text(), re.M):
+    if not re.search(rf"^\.subckt {cell} ", written.read_text(), re.M):
         # xschem leaves an empty netlist and exits with 0 when awk or gzip is not on PATH
         log = folder / "xschem" / "xschem.log"
         faults = [line.strip() for line in log.read_text().splitlines() if re.search(r"couldn't|failed|not found", line)]
-        raise SchematicError(f"xschem's netlist {written} has no .subckt {CELL}"
-                             + (f" ({'; '.join(faults)})" if faults else f"; the schematic must be named {CELL}.sch")
+        raise SchematicError(f"xschem's netlist {written} has no .subckt {cell}"
+                             + (f" ({'; '.join(faults)})" if faults else f"; the schematic must be named {cell}.sch")
                              + f"; see {log}")
     say(f"xschem netlisted {schematic} to {written}")
-    counts = run_netgen(written, netlist, folder / "netgen")
+    counts = run_netgen(written, netlist, folder / "netgen", cell)
     say("netgen matched it to {} in {}: {} and {} devices after parallel merging, {} and {} nets, "
-        "Circuits match uniquely".format(netlist, CELL, *counts["devices"], *counts["nets"]))
-    instances = compare_parameters(written, netlist)
-    say(f"ports in the same order, and {' '.join(COMPARED)} equal on all {instances} instances")
+        "Circuits match uniquely".format(netlist, cell, *counts["devices"], *counts["nets"]))
+    instances = compare_parameters(written, netlist, cell)
+    capacitors = sum(_is_mim(nodes) for nodes, _ in _subcircuit(Path(netlist).read_text(), cell)[1].values())
+    say(f"ports in the same order, and {' '.join(COMPARED)} equal on all {instances} instances"
+        + (f", {' '.join(MIM_COMPARED)} alone on the {capacitors} MIM capacitors among them" if capacitors else ""))

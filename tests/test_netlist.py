@@ -3,9 +3,9 @@ from dataclasses import replace
 
 import pytest
 
-from altogm import devices, netlists
+from altogm import cli, devices, generator, kit, netlists
 from altogm import record as records
-from conftest import CASES
+from conftest import CASES, RECORD, ROOT
 
 DIFFUSION = re.compile(r"\b(ad|as|pd|ps)=(\S+)")
 
@@ -88,3 +88,67 @@ def test_netlists_of_the_structures_before_are_unchanged():
     assert len(names) == 3
     for name in names:
         assert now[name] == before[name], name
+
+
+# BIAS GENERATOR
+
+def generator_record(tmp_path, edit):
+    path = tmp_path / "record.toml"
+    text = RECORD.read_text()
+    path.write_text(edit(text))
+    assert path.read_text() != text
+    return path
+
+
+def test_generator_has_every_device_with_its_count():
+    parts = generator.read(RECORD)
+    text = netlists.render_bias_generator(parts, str(RECORD))
+    assert re.search(r"^\.subckt bias_generator ibias vpos vm vrep vnw vdd vss$", text, re.M)
+    found = {}
+    for name, unit, rest in re.findall(r"^X(\w+)_(\d+) (.*)$", text, re.M):
+        found.setdefault(name, []).append((int(unit), rest))
+    assert list(found) == list(generator.TOPOLOGY)
+    for name, (model, *nets, size, count, role) in generator.TOPOLOGY.items():
+        part = parts[name]
+        if count is not None:
+            assert part.units == count, name
+        assert [unit for unit, _ in found[name]] == list(range(part.units)), name
+        wanted = " ".join(net for net in nets if net is not None) + f" sky130_fd_pr__{model} w={part.w} l={part.l}"
+        if model != generator.MIM:
+            wanted += f" nf=1 {kit.diffusion_text(part.w)}"
+        assert {rest for _, rest in found[name]} == {wanted}, name
+    assert parts["CP"].units >= 1
+    assert not re.search(r"\bm *=", text)
+
+
+def test_netlist_command_writes_both_cells(tmp_path, capsys):
+    assert cli.main(["netlist", "--record", str(RECORD), "--out", str(tmp_path)]) == 0
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["bias_generator.spice", "transconductor.spice"]
+    assert (tmp_path / "bias_generator.spice").read_text() == netlists.render_bias_generator(
+        generator.read(RECORD), str(RECORD))
+    assert capsys.readouterr().out.splitlines()[-1] == f"altogm: wrote {tmp_path / 'bias_generator.spice'}"
+
+
+def test_committed_generator_netlist_says_it_is_generated():
+    text = (ROOT / "netlist" / "bias_generator.spice").read_text()
+    assert text.startswith("* bias_generator: written by `altogm netlist` from design/gm_cell.toml, do not edit\n")
+
+
+@pytest.mark.parametrize("edit, field", [
+    (lambda text: re.sub(r"^\[bias_generator\.MP7\]\n(?:[^\[\n].*\n|\n)*", "", text, flags=re.M), "[bias_generator.MP7]"),
+    (lambda text: re.sub(r"^(\[bias_generator\.MN9\]\n(?:.*\n)*?)w = .*$", r'\1w = "4x"', text, count=1, flags=re.M),
+     "bias_generator.MN9.w"),
+    (lambda text: re.sub(r"^(\[bias_generator\.MN9\]\n(?:.*\n)*?)w = .*$", r"\1w = 0", text, count=1, flags=re.M),
+     "bias_generator.MN9.w"),
+    (lambda text: re.sub(r"^(\[bias_generator\.MN9\]\n(?:.*\n)*?)w = .*$", r"\1w = nan", text, count=1, flags=re.M),
+     "bias_generator.MN9.w"),
+], ids=["no_mp7", "w_text", "w_zero", "w_nan"])
+def test_bad_generator_record_keeps_old_outputs(tmp_path, capsys, edit, field):
+    out = tmp_path / "netlist"
+    assert cli.main(["netlist", "--record", str(RECORD), "--out", str(out)]) == 0
+    before = {path.name: path.read_text() for path in out.iterdir()}
+    assert sorted(before) == ["bias_generator.spice", "transconductor.spice"]
+    capsys.readouterr()
+    assert cli.main(["netlist", "--record", str(generator_record(tmp_path, edit)), "--out", str(out)]) == 2
+    assert field in capsys.readouterr().err
+    assert {path.name: path.read_text() for path in out.iterdir()} == before

@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-from altogm import cli, kit, netlists, schematics
+from altogm import cli, generator, kit, netlists, schematics
 from altogm import record as records
 from conftest import CASES, FIRST_CUT, RECORD
 
@@ -14,7 +14,8 @@ P_WELL_VNW = CASES / "p_well_vnw.toml"
 
 
 def write_views(record_path, folder):
-    assert cli.main(["schematic", "--record", str(record_path), "--out", str(folder)]) == 0
+    # the transconductor alone, because most of these records draw no bias generator
+    assert cli.main(["schematic", "--record", str(record_path), "--out", str(folder), "--cell", "transconductor"]) == 0
     netlist = folder / "netlist" / "transconductor.spice"
     netlist.parent.mkdir()
     netlist.write_text(netlists.render_transconductor(records.load(record_path)))
@@ -97,7 +98,7 @@ def test_p_well_vnw_pin_and_bulks(tmp_path):
 def test_command_prints_what_it_compared(written, tmp_path, capsys):
     schematic, netlist = written
     arguments = ["schematic", "--check", "--out", str(schematic.parent), "--netlist", str(netlist),
-                 "--work", str(tmp_path)]
+                 "--work", str(tmp_path), "--cell", "transconductor"]
     assert cli.main(arguments) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[0].startswith(f"altogm: xschem netlisted {schematic}")
@@ -181,20 +182,24 @@ def test_bulk_wires_carry_their_net(record_path, well, tmp_path):
     assert ((120, -390, 120, -330) in wires) == (well == "vpos")
 
 
-@pytest.mark.parametrize("record_path", [FIRST_CUT, P_WELL_VNW], ids=["vpos", "vnw"])
-def test_symbol_places_the_schematic(record_path, tmp_path):
-    # the symbol's pins, each labelled with its own name, must give the subcircuit's port order
-    schematic, _ = write_views(record_path, tmp_path / "views")
-    symbol = schematic.with_suffix(".sym")
+def place_symbol(symbol, folder):
+    """xschem's netlist of a wrapper that places the symbol with a pin of the same name on each of its pins."""
     pins = re.findall(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+) dir=(\w+)\}", symbol.read_text(), re.M)
     lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
              f"C {{{symbol}}} 0 0 0 0 {{name=x1}}"]
     for number, (x1, y1, x2, y2, name, direction) in enumerate(pins, 1):
         x, y = (float(x1) + float(x2)) / 2, (float(y1) + float(y2)) / 2
         lines.append(f"C {{{schematics.PIN_SYMBOLS[direction]}}} {x:g} {y:g} 0 0 {{name=p{number} lab={name}}}")
-    wrapper = tmp_path / "wrapper.sch"
+    wrapper = folder / "wrapper.sch"
     wrapper.write_text("\n".join(lines) + "\n")
-    text = schematics.netlist_schematic(wrapper, tmp_path / "run").read_text()
+    return schematics.netlist_schematic(wrapper, folder / "run").read_text()
+
+
+@pytest.mark.parametrize("record_path", [FIRST_CUT, P_WELL_VNW], ids=["vpos", "vnw"])
+def test_symbol_places_the_schematic(record_path, tmp_path):
+    # the symbol's pins, each labelled with its own name, must give the subcircuit's port order
+    schematic, _ = write_views(record_path, tmp_path / "views")
+    text = place_symbol(schematic.with_suffix(".sym"), tmp_path)
     ports = " ".join(records.load(record_path).ports)
     assert re.search(rf"^x1 {ports} transconductor$", text, re.M)
     assert re.search(rf"^\.subckt transconductor {ports}$", text, re.M)
@@ -418,7 +423,7 @@ def test_bad_record_keeps_old_outputs(tmp_path, capsys):
     out = tmp_path / "xschem"
     assert cli.main(["schematic", "--record", str(RECORD), "--out", str(out)]) == 0
     before = {path.name: path.read_text() for path in out.iterdir()}
-    assert sorted(before) == ["transconductor.sch", "transconductor.sym"]
+    assert sorted(before) == ["bias_generator.sch", "bias_generator.sym", "transconductor.sch", "transconductor.sym"]
     assert cli.main(["schematic", "--record", str(CASES / "short_l.toml"), "--out", str(out)]) == 2
     assert "transconductor.MP2.l" in capsys.readouterr().err
     assert {path.name: path.read_text() for path in out.iterdir()} == before
@@ -429,3 +434,259 @@ def test_other_shared_parameter_differs(tmp_path, key, schematic_value, netlist_
     # a key that both sides set beyond W, L, nf and the diffusions must agree as well
     paths = write_pair(tmp_path, {("XMN1_0", key): schematic_value}, {("XMN1_0", key): netlist_value})
     assert f"xmn1_0 has {key}={schematic_value}, the netlist {key}={netlist_value}" in comparison_fails(paths)
+
+
+# BIAS GENERATOR
+
+GENERATOR_PINS = [("ibias", "in"), ("vpos", "out"), ("vm", "out"), ("vrep", "out"), ("vnw", "in"),
+                  ("vdd", "inout"), ("vss", "inout")]
+
+
+def write_generator_views(folder):
+    assert cli.main(["schematic", "--record", str(RECORD), "--out", str(folder), "--cell", "bias_generator"]) == 0
+    assert cli.main(["netlist", "--record", str(RECORD), "--out", str(folder / "netlist"),
+                     "--cell", "bias_generator"]) == 0
+    return folder / "bias_generator.sch", folder / "netlist" / "bias_generator.spice"
+
+
+@pytest.fixture(scope="module")
+def generator_views(tmp_path_factory):
+    return write_generator_views(tmp_path_factory.mktemp("generator"))
+
+
+def planted_generator(schematic, folder, old, new):
+    text = schematic.read_text()
+    assert text.count(old) == 1, old
+    folder.mkdir()
+    copy = folder / "bias_generator.sch"
+    copy.write_text(text.replace(old, new))
+    return copy
+
+
+def check_generator_fails(schematic, netlist, folder):
+    with pytest.raises(schematics.SchematicError) as caught:
+        schematics.compare(schematic, netlist, folder, say=lambda line: None, cell="bias_generator")
+    return str(caught.value)
+
+
+def test_generator_schematic_matches_the_netlist(generator_views, tmp_path):
+    schematic, netlist = generator_views
+    parts = generator.read(RECORD)
+    said = []
+    schematics.compare(schematic, netlist, tmp_path, say=said.append, cell="bias_generator")
+    assert len(said) == 3
+    assert "in bias_generator: " in said[1] and "Circuits match uniquely" in said[1]
+    units = sum(parts[name].units for name in generator.TOPOLOGY)
+    capacitors = sum(parts[name].units for name in generator.TOPOLOGY if parts[name].capacitor)
+    assert capacitors == 2 + parts["CP"].units
+    assert said[2].endswith(f"equal on all {units} instances, w l alone on the {capacitors} MIM capacitors among them")
+
+
+def test_generator_schematic_has_every_unit_on_its_nets(generator_views, tmp_path):
+    # read from xschem's own netlist, apart from netgen
+    schematic, _ = generator_views
+    parts = generator.read(RECORD)
+    text = schematics.netlist_schematic(schematic, tmp_path).read_text().replace("\n+", " ")
+    assert re.search(r"^\.subckt bias_generator ibias vpos vm vrep vnw vdd vss$", text, re.M)
+    found = {}
+    for name, unit, rest in re.findall(r"^X(\w+)_(\d+) (.*)$", text, re.M):
+        words = rest.split()
+        model = next(word for word in words if word.startswith("sky130_fd_pr__"))
+        nets = tuple(words[:words.index(model)])
+        values = dict(re.findall(r"\b(W|L)=(\S+)", rest))
+        found.setdefault(name, []).append((int(unit), nets, model, float(values["W"]), float(values["L"])))
+    assert sorted(found) == sorted(generator.TOPOLOGY)
+    for name, units in found.items():
+        part = parts[name]
+        assert sorted(unit for unit, *_ in units) == list(range(part.units)), name
+        assert {tuple(rest) for _, *rest in units} == {(parts.nets(name), part.kit_model, part.w, part.l)}, name
+
+
+def test_generator_pins_and_symbol(generator_views):
+    schematic, _ = generator_views
+    pins = re.findall(r"^C \{(\w+)\.sym\} .*\{name=p\d+ lab=(\w+)\}$", schematic.read_text(), re.M)
+    assert [(port, kind) for kind, port in pins] == [(port, schematics.PIN_SYMBOLS[direction][:-4])
+                                                     for port, direction in GENERATOR_PINS]
+    symbol = schematic.with_suffix(".sym").read_text()
+    assert re.findall(r"\{name=(\w+) dir=(\w+)\}", symbol) == GENERATOR_PINS
+
+
+def test_generator_symbol_places_the_schematic(generator_views, tmp_path):
+    schematic, _ = generator_views
+    text = place_symbol(schematic.with_suffix(".sym"), tmp_path)
+    ports = " ".join(port for port, _ in GENERATOR_PINS)
+    assert re.search(rf"^x1 {ports} bias_generator$", text, re.M)
+    assert re.search(rf"^\.subckt bias_generator {ports}$", text, re.M)
+
+
+def test_generator_views_say_they_are_generated(generator_views):
+    schematic, netlist = generator_views
+    for path in (schematic, schematic.with_suffix(".sym")):
+        notes = [line for line in path.read_text().splitlines() if "written by" in line]
+        assert len(notes) == 1, path
+        assert notes[0].startswith(f"T {{bias_generator: written by `altogm schematic` from {RECORD}, do not edit}}")
+    assert netlist.read_text().startswith(f"* bias_generator: written by `altogm netlist` from {RECORD}, do not edit\n")
+
+
+def test_xschem_saves_the_generator_views_unchanged(generator_views, tmp_path):
+    schematic, _ = generator_views
+    for source in (schematic, schematic.with_suffix(".sym")):
+        saved = tmp_path / f"saved{source.suffix}"
+        run_xschem(source, tmp_path, f"xschem saveas {saved}")
+        assert saved.read_text() == source.read_text()
+
+
+def test_generator_wire_labels_are_the_nets_xschem_finds(generator_views, tmp_path):
+    schematic, _ = generator_views
+    saved = tmp_path / "saved.sch"
+    run_xschem(schematic, tmp_path, f"xschem netlist; xschem saveas {saved}")
+    assert (tmp_path / "run" / "bias_generator.spice").is_file()
+    assert saved.read_text().splitlines() == schematic.read_text().splitlines()
+
+
+def test_command_checks_both_cells(tmp_path, capsys):
+    # the netlists rendered from the record, and then the same netlists given
+    out = tmp_path / "xschem"
+    assert cli.main(["schematic", "--record", str(RECORD), "--out", str(out)]) == 0
+    assert cli.main(["netlist", "--record", str(RECORD), "--out", str(tmp_path / "netlist")]) == 0
+    capsys.readouterr()
+    given = [argument for cell in ("transconductor", "bias_generator")
+             for argument in ("--netlist", str(tmp_path / "netlist" / f"{cell}.spice"))]
+    for extra in ([], given):
+        arguments = ["schematic", "--check", "--record", str(RECORD), "--out", str(out), "--work", str(tmp_path / "work")]
+        assert cli.main(arguments + extra) == 0
+        lines = capsys.readouterr().out.splitlines()
+        assert len(lines) == 6
+        assert lines[0].startswith(f"altogm: xschem netlisted {out / 'transconductor.sch'}")
+        assert lines[3].startswith(f"altogm: xschem netlisted {out / 'bias_generator.sch'}")
+        assert " in bias_generator: " in lines[4] and lines[4].endswith("Circuits match uniquely")
+
+
+def test_command_refuses_a_netlist_of_no_cell(generator_views, tmp_path, capsys):
+    schematic, netlist = generator_views
+    other = tmp_path / "other.spice"
+    other.write_text(netlist.read_text())
+    arguments = ["schematic", "--check", "--out", str(schematic.parent), "--netlist", str(other),
+                 "--cell", "bias_generator"]
+    assert cli.main(arguments) == 2
+    assert "--netlist " + str(other) + " is named after no cell that is checked (bias_generator)" in capsys.readouterr().err
+
+
+def test_generator_command_without_schematic_fails(generator_views, tmp_path, capsys):
+    # the transconductor's views are there, the generator's are not
+    assert cli.main(["schematic", "--record", str(RECORD), "--out", str(tmp_path), "--cell", "transconductor"]) == 0
+    arguments = ["schematic", "--check", "--record", str(RECORD), "--out", str(tmp_path), "--work", str(tmp_path / "work")]
+    assert cli.main(arguments) == 2
+    captured = capsys.readouterr()
+    assert "Circuits match uniquely" in captured.out
+    assert f"no schematic at {(tmp_path / 'bias_generator.sch').resolve()}" in captured.err
+
+
+def test_generator_without_its_tables_writes_no_views(tmp_path, capsys):
+    out = tmp_path / "xschem"
+    assert cli.main(["schematic", "--record", str(RECORD), "--out", str(out)]) == 0
+    before = {path.name: path.read_text() for path in out.iterdir()}
+    assert cli.main(["schematic", "--record", str(FIRST_CUT), "--out", str(out)]) == 2
+    assert "no [bias_generator] tables" in capsys.readouterr().err
+    assert {path.name: path.read_text() for path in out.iterdir()} == before
+
+
+# planted in the generator: a MIM unit's w, one net, one unit gone
+
+def test_generator_mim_unit_wider_fails(generator_views, tmp_path):
+    schematic, netlist = generator_views
+    copy = planted_generator(schematic, tmp_path / "wide", "name=CP_2 W=40.0 L=40.0", "name=CP_2 W=41.0 L=40.0")
+    message = check_generator_fails(copy, netlist, tmp_path / "check")
+    assert message.startswith("netgen: Circuits match uniquely. Property errors were found.")
+    assert "W circuit1: 41 circuit2: 40" in message
+
+
+def test_generator_mim_unit_just_wider_fails(generator_views, tmp_path):
+    # inside netgen's 1% tolerance, so the parameter step must catch it
+    schematic, netlist = generator_views
+    copy = planted_generator(schematic, tmp_path / "wide", "name=CP_2 W=40.0 L=40.0", "name=CP_2 W=40.2 L=40.0")
+    assert check_generator_fails(copy, netlist, tmp_path / "check") == (
+        "the schematic's netlist differs from the netlist: xcp_2 has w=40.2, the netlist w=40.0")
+
+
+def test_generator_mim_unit_longer_fails(generator_views, tmp_path):
+    schematic, netlist = generator_views
+    copy = planted_generator(schematic, tmp_path / "long", "name=C7_0 W=50.0 L=50.0", "name=C7_0 W=50.0 L=50.1")
+    assert check_generator_fails(copy, netlist, tmp_path / "check") == (
+        "the schematic's netlist differs from the netlist: xc7_0 has l=50.1, the netlist l=50.0")
+
+
+def test_generator_swapped_net_fails(generator_views, tmp_path):
+    # MP23_3's gate from g8 to vcp
+    schematic, netlist = generator_views
+    text = schematic.read_text()
+    x, y = map(int, re.search(r"^C \{sky130_fd_pr/pfet_01v8_lvt\.sym\} (\S+) (\S+) 0 0 \{name=MP23_3 ", text, re.M).groups())
+    gate = re.search(rf"^C \{{lab_pin\.sym\}} {x - 20} {y} 0 0 \{{name=(l\d+) sig_type=std_logic lab=g8\}}$", text, re.M)
+    copy = planted_generator(schematic, tmp_path / "net", gate.group(0), gate.group(0).replace("lab=g8", "lab=vcp"))
+    message = check_generator_fails(copy, netlist, tmp_path / "check")
+    assert message.startswith("netgen: ") and "match uniquely" not in message
+
+
+def test_generator_missing_unit_fails(generator_views, tmp_path):
+    schematic, netlist = generator_views
+    line = re.search(r"^C \{sky130_fd_pr/nfet_01v8_lvt\.sym\} .*\{name=MN30_1 .*$", schematic.read_text(), re.M).group(0)
+    copy = planted_generator(schematic, tmp_path / "missing", line + "\n", "")
+    message = check_generator_fails(copy, netlist, tmp_path / "check")
+    # netgen merges the remaining unit in parallel, so it sees half of MN30's W
+    assert message.startswith("netgen: Circuits match uniquely. Property errors were found.")
+    assert "W circuit1: 1 circuit2: 2" in message
+
+
+def test_generator_missing_capacitor_fails(generator_views, tmp_path):
+    schematic, netlist = generator_views
+    line = re.search(r"^C \{sky130_fd_pr/cap_mim_m3_1\.sym\} .*\{name=C10_0 .*$", schematic.read_text(), re.M).group(0)
+    copy = planted_generator(schematic, tmp_path / "missing", line + "\n", "")
+    message = check_generator_fails(copy, netlist, tmp_path / "check")
+    assert message.startswith("netgen: ") and "match uniquely" not in message
+    schematic_devices, netlist_devices = map(int, re.search(r"devices (\d+) and (\d+)", message).groups())
+    assert schematic_devices == netlist_devices - 1
+
+
+# MIM PARAMETER COMPARISON
+
+MIM_LINE = "XC7_0 g7 wb sky130_fd_pr__cap_mim_m3_1"
+
+
+def write_mim_pair(folder, schematic_words="W=50.0 L=50.0 MF=1 m=1", netlist_words="w=50.0 l=50.0"):
+    paths = []
+    for side, words in (("schematic", schematic_words), ("netlist", netlist_words)):
+        paths.append(folder / f"{side}.spice")
+        paths[-1].write_text(f".subckt bias_generator vpos vss\n{MIM_LINE} {words}\n.ends bias_generator\n")
+    return paths
+
+
+def mim_comparison_fails(paths):
+    with pytest.raises(schematics.SchematicError) as caught:
+        schematics.compare_parameters(*paths, cell="bias_generator")
+    return str(caught.value).split(": ", 1)[1].split("; ")
+
+
+def test_equal_mim_parameters_pass(tmp_path):
+    assert schematics.compare_parameters(*write_mim_pair(tmp_path), cell="bias_generator") == 1
+
+
+@pytest.mark.parametrize("schematic_words, netlist_words, faults", [
+    ("W=50.0 L=50.0 MF=1 m=1", "w=50.0 l=50.000001", ["xc7_0 has l=50.0, the netlist l=50.000001"]),
+    ("W=50.000001 L=50.0 MF=1 m=1", "w=50.0 l=50.0", ["xc7_0 has w=50.000001, the netlist w=50.0"]),
+    ("L=50.0 MF=1 m=1", "w=50.0 l=50.0", ["xc7_0 has w=None, the netlist w=50.0"]),
+    ("W=50.0 L=50.0 MF=1 m=1", "w=50.0", ["xc7_0 has l=50.0, the netlist l=None",
+                                           "xc7_0 has l=50.0, which the netlist does not set"]),
+    ("W=50.0 L=50.0 MF=2 m=2", "w=50.0 l=50.0", ["xc7_0 has mf=2, the netlist leaves it at 1",
+                                                  "xc7_0 has m=2, the netlist leaves it at 1"]),
+    ("W=50.0 L=50.0 MF=1 m=1 nf=1", "w=50.0 l=50.0", ["xc7_0 has nf=1, which the netlist does not set"]),
+    ("W=50x L=50.0 MF=1 m=1", "w=50x l=50.0", ["xc7_0 has w=50x, the netlist w=50x"]),
+])
+def test_mim_parameter_differs(tmp_path, schematic_words, netlist_words, faults):
+    assert mim_comparison_fails(write_mim_pair(tmp_path, schematic_words, netlist_words)) == faults
+
+
+def test_other_mim_model_fails(tmp_path):
+    schematic, netlist = write_mim_pair(tmp_path)
+    netlist.write_text(netlist.read_text().replace("cap_mim_m3_1", "cap_mim_m3_2"))
+    assert mim_comparison_fails((schematic, netlist)) == [
+        "xc7_0 is sky130_fd_pr__cap_mim_m3_1, the netlist's sky130_fd_pr__cap_mim_m3_2"]

@@ -11,13 +11,25 @@ The specification is locked in signoff/gm_cell.limits.toml. Everything not met y
 
 `make tables` builds the device tables in build/tables (doc/devices.md), `make record` sizes the cells, runs MP7 and MP10 off at ff, 125 C in ngspice for their leakage, and renews the committed design/gm_cell.toml (doc/sizing.md), `make predict` compares the tool's gm, gain and vrep with ngspice at every corner and temperature and prints the letter's weak- and strong-inversion laws against ngspice at tt, 27 C (build/prediction/laws.tsv, build/plots/laws.png), `make attempt` runs the record's structure on the schematic at every corner, temperature and supply (build/attempt). The tables that `make predict` and `make attempt` write name the record and its SHA-256, and the tests refuse a table of another record.
 
-`make attempts` sizes and runs the four structures of doc/window.md into build/window (the cascode search takes about 5 minutes), `make agree` holds the tool's spread and phase to the attempt bench at the record and at two other lengths of its N stack (build/agreement, doc/window.md), `make plots` draws the tables' gm/ID curves in build/plots for the core devices of the design record, `make netlist` renews the committed netlist/transconductor.spice from the record, `make schematic` renews the committed xschem/transconductor.sch and .sym, and `make layout` writes build/gds/transconductor.gds with a picture of it in build/plots/transconductor.png. `bash .ci/run` is what CI runs: it installs the system packages that a fresh machine lacks and runs both commands with an empty HOME. PDK_ROOT must name the folder that holds sky130A, and .ci/run stops with a message when it is not set.
+`make attempts` sizes and runs the four structures of doc/window.md into build/window (the cascode search takes about 5 minutes), `make agree` holds the tool's spread and phase to the attempt bench at the record and at two other lengths of its N stack (build/agreement, doc/window.md), `make plots` draws the tables' gm/ID curves in build/plots for the core devices of the design record, `make netlist` renews the committed netlists of the transconductor and the bias generator in netlist/ from the record, `make schematic` renews the committed schematics and symbols of both cells in xschem/, and `make layout` writes build/gds/transconductor.gds with a picture of it in build/plots/transconductor.png. `bash .ci/run` is what CI runs: it installs the system packages that a fresh machine lacks and runs both commands with an empty HOME. PDK_ROOT must name the folder that holds sky130A, and .ci/run stops with a message when it is not set.
 
 ## Schematics
 
-`altogm schematic` writes the xschem schematic and symbol of the transconductor from the same design record as its netlist. Each unit of MN1, MN2, MP1 and MP2 is its own instance of the kit's nfet_01v8_lvt or pfet_01v8_lvt symbol with its device's W and L, nf=1 and the netlist's junction areas (ad, as, pd, ps). Each unit's stack is drawn as a column between the vpos and vss rails, with its bulk wired to the rail and the other nets joined by labels. The symbol's pins are in the order of the netlist's .subckt line (in, out, vbn, vbp, vpos, vss).
+`altogm schematic` writes the xschem schematics and symbols of the transconductor and the bias generator from the same design record as their netlists, and `altogm netlist` writes both netlists. Each cell can be written alone with `--cell`, which a record without [bias_generator] tables needs, because either command otherwise stops on it with the missing field and leaves the earlier files as they were. Each unit of MN1, MN2, MP1 and MP2 is its own instance of the kit's nfet_01v8_lvt or pfet_01v8_lvt symbol with its device's W and L, nf=1 and the netlist's junction areas (ad, as, pd, ps). Each unit's stack is drawn as a column between the vpos and vss rails, with its bulk wired to the rail and the other nets joined by labels. The symbol's pins are in the order of the netlist's .subckt line (in, out, vbn, vbp, vpos, vss).
 
-`altogm schematic --check`, run by `make test` after pytest, netlists the schematic with xschem under the kit's xschemrc and matches it to the Jinja2 netlist in netgen with the kit's set-up. Only netgen's unique match passes. netgen drops ad, as, pd and ps and pairs ports by name, so the check then compares the port order and every instance's parameters itself. A missing tool, netlist or report fails the check. xschem is run with top_is_subckt set, because its top level is otherwise written as a commented .subckt that netgen can't see.
+The bias generator's schematic has one column for each section of its netlist and one row for each device, with every unit an instance of its own named as in the netlist (XMN7_0 to XMN7_7). Each FET pin and each plate of a cap_mim_m3_1 unit ends on a label of its net. Its symbol's pins follow the .subckt line:
+
+| pin | direction |
+|---|---|
+| ibias | in |
+| vpos | out |
+| vm | out |
+| vrep | out |
+| vnw | in |
+| vdd | inout |
+| vss | inout |
+
+`altogm schematic --check`, run by `make test` after pytest, netlists the schematic with xschem under the kit's xschemrc and matches it to the Jinja2 netlist in netgen with the kit's set-up. Only netgen's unique match passes. The check runs for both cells. netgen drops ad, as, pd and ps and pairs ports by name, so the check then compares the port order and every instance's parameters itself. The kit's MIM capacitor is a subcircuit, which netgen takes as a black box with its w and l, and its units are held to w and l alone, with MF and m at 1. A missing tool, netlist or report fails the check. xschem is run with top_is_subckt set, because its top level is otherwise written as a commented .subckt that netgen can't see.
 
 ## Sign-off
 
