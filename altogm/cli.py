@@ -163,7 +163,10 @@ def size(arguments):
     if result.structure.name == generator.STRUCTURE:
         parts, sized = generator.size(tables, result, figures, high)
         generator.adopt_pass_devices(result, parts, sized, low)
-        drawn = generator.record_tables(parts, sized)
+        print("altogm: the bias generator's loops from the tables")
+        loops = generator.loop_figures(tables, result, parts)
+        vpos = generator.vpos_figures(tables, result, parts, figures)
+        drawn = generator.record_tables(parts, sized) + generator.figure_tables(loops, vpos, parts)
     hot = [figure for figure in figures if (figure["corner"], figure["temperature"]) == (leakage.CORNER,
                                                                                          leakage.TEMPERATURE)]
     work = Path(arguments.work or Path("build") / "size" / result.structure.name)
@@ -172,6 +175,9 @@ def size(arguments):
     ranges = sizing.output_range(tables, result)
     for line in sizing.report_lines(result, figures, rows, filters, leaks, ranges):
         print(f"altogm: {line}")
+    if drawn is not None:
+        for line in generator.report_lines(loops, vpos, parts):
+            print(f"altogm: {line}")
     text = sizing.record_text(result, figures, rows, filters, leaks, low, high, arguments.kit, arguments.tables,
                               ranges, drawn)
     with tempfile.TemporaryDirectory() as folder:

@@ -1,4 +1,5 @@
 import math
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -145,7 +146,8 @@ class Generator:
 def mim_units(farads, side=MIM_MAX_SIDE):
     """Square units of `side` um that make at least `farads`."""
     if not math.isfinite(farads) or farads <= 0:
-        raise GeneratorError(f"the vpos capacitor can't be drawn from {farads!r} F")
+        raise GeneratorError(f"bias_generator.CP: the vpos capacitor can't be drawn from {farads!r} F (the phase "
+                             f"budget's vpos_capacitor)")
     return math.ceil(farads / (MIM_DENSITY * side * side) - 1e-9)
 
 
@@ -333,12 +335,6 @@ def _margin(transfer, at_dc):
     return crossover, margin
 
 
-def _diode_conductance(stack_at, currents, unit_current):
-    """dI/dV of a composite diode from its voltage at two currents."""
-    low, high = stack_at
-    return 2 * 0.02 * unit_current / (high - low)
-
-
 def loop_point(tables, result, drawn, corner, temperature, vdd, ibias, settle=False):
     """Both loops at one condition: the pass devices' small-signal figures, the loop gains' DC value, poles,
     crossover and margin, and the open-loop vpos pole."""
@@ -391,6 +387,7 @@ def loop_point(tables, result, drawn, corner, temperature, vdd, ibias, settle=Fa
 
     found = {"corner": corner, "temperature": temperature, "vdd": vdd, "ibias": ibias, "settle": settle,
              "vrep": vrep, "vm": vm, "vpos_pole_hz": g_vpos / (2 * math.pi * c_vpos), "g_vpos": g_vpos,
+             "g_core": g_vpos - mp7["gds"],
              "c_vpos": c_vpos}
     for name, loop, amp in (("replica", replica_loop, replica_amp), ("vpos", vpos_loop, follower_amp)):
         crossover, margin = _margin(loop[1:], loop[0].real)
@@ -427,8 +424,8 @@ def vpos_lead(share_p, gs_p, impedance, phase_deg):
 def needed_capacitor(share_p, gs_p, ugf_hz, lead_deg=sizing.PHASE_VPOS_DEG):
     """The vpos capacitor that holds share_p * atan(gs |Z|) to `lead_deg` at the unity-gain frequency."""
     if not 0 < share_p <= 1 or gs_p <= 0 or ugf_hz <= 0:
-        raise GeneratorError(f"the vpos capacitor can't be sized from a P share of {share_p!r}, gs {gs_p!r} S and "
-                             f"f_u {ugf_hz!r} Hz")
+        raise GeneratorError(f"bias_generator.CP: the vpos capacitor can't be sized from a P share of {share_p!r}, "
+                             f"gs {gs_p!r} S and f_u {ugf_hz!r} Hz")
     if lead_deg / share_p >= 90:
         return 0.0
     return gs_p / (2 * math.pi * ugf_hz * math.tan(math.radians(lead_deg / share_p)))
@@ -446,8 +443,8 @@ BUDGETS = {                                 # the plan's supply budget at Ibias 
     "MP10 into the replica": 0.25,
     "follower tail and driver": 0.25,
     "replica loop amplifier": 0.0625,
-    "vcp bias (the plan's MP9 cascode and MN10 gate bias line)": 0.031,
-    "n-well driver (not built, at its budget)": 0.031,
+    "vcp bias (the plan's MP9 cascode and MN10 gate bias line)": 1 / 32,
+    "n-well driver (not built, at its budget)": 1 / 32,
     "MP7 into the core": 1.1,
 }
 SUPPLY_LIMIT_UA = 2.2
@@ -533,10 +530,93 @@ def vpos_figures(tables, result, drawn, figures):
         point = loop_point(tables, result, drawn, figure["corner"], figure["temperature"], sizing.VDD_MIN,
                            sizing.GAIN_IBIAS)
         impedance, phase = z_vpos(point, figure["ugf_hz"])
-        gs_p = point["g_vpos"]
+        gs_p = point["g_core"]
         found.append({"corner": figure["corner"], "temperature": figure["temperature"], "ugf_hz": figure["ugf_hz"],
                       "z_vpos_ohm": impedance, "z_phase_deg": phase, "share_p": figure["share_p"],
                       "lead_deg": vpos_lead(figure["share_p"], gs_p, impedance, phase),
-                      "vpos_pole_hz": point["vpos_pole_hz"],
+                      "vpos_pole_hz": point["vpos_pole_hz"], "needed_f": figure["vpos_capacitor"],
                       "drift_mp9_pct": mp9_drift(tables, figure["corner"], figure["temperature"], figure["vm"])})
     return found
+
+
+def _where(point):
+    return (f"{point['corner']}, {point['vdd']:g} V, {point['temperature']} C, {point['ibias'] * 1e6:g} uA, settle "
+            f"{'high' if point['settle'] else 'low'}")
+
+
+def least(points, key):
+    """The point of least `key`; a nan (no crossover) counts as least, and the first of a tie wins."""
+    if not points:
+        raise GeneratorError("no loop figures to rank")
+    chosen = points[0]
+    for point in points[1:]:
+        value, best = point[key], chosen[key]
+        if (math.isnan(value) and not math.isnan(best)) or value < best:
+            chosen = point
+    return chosen
+
+
+def figure_tables(loops, vpos, drawn):
+    """The record's tables of the tool's loop, vpos and supply figures."""
+    tables = []
+    for name, title in (("vpos", "vpos_loop"), ("replica", "replica_loop")):
+        worst = least(loops, f"{name}_margin_deg")
+        crossovers = [point[f"{name}_crossover_hz"] for point in loops]
+        tables.append((f"bias_generator.{title}", {
+            "margin_least_deg": worst[f"{name}_margin_deg"], "margin_least_at": _where(worst),
+            "margin_limit_deg": MARGIN_DEG, "meets": bool(worst[f"{name}_margin_deg"] >= MARGIN_DEG),
+            "crossover_least_hz": min(crossovers), "crossover_greatest_hz": max(crossovers),
+            "gain_least_db": min(point[f"{name}_gain_db"] for point in loops),
+            "note": "the tool's small-signal model from the tables; `make generator` gives the loop-break figures"}))
+    widest = max(vpos, key=lambda row: row["z_vpos_ohm"])
+    leads = [row["lead_deg"] for row in vpos]
+    tables.append(("bias_generator.vpos", {
+        "capacitor_needed_f": max(row["needed_f"] for row in vpos),
+        "capacitor_drawn_f": drawn["CP"].farads,
+        "z_vpos_greatest_ohm": widest["z_vpos_ohm"], "z_phase_deg": widest["z_phase_deg"],
+        "z_at": f"{widest['corner']}, {widest['temperature']} C, 1.2 V, Ibias 1 uA, at f_u",
+        "lead_least_deg": min(leads), "lead_greatest_deg": max(leads), "lead_assumed_deg": sizing.PHASE_VPOS_DEG,
+        "pole_open_least_hz": min(row["vpos_pole_hz"] for row in vpos),
+        "drift_mp9_greatest_pct": max(row["drift_mp9_pct"] for row in vpos)}))
+    lines = supply_lines(drawn)
+    tables.append(("bias_generator.supply", {
+        **{_key(name): share * sizing.GAIN_IBIAS * 1e6 for name, share in lines.items()},
+        "total_ua": sum(lines.values()) * sizing.GAIN_IBIAS * 1e6, "limit_ua": SUPPLY_LIMIT_UA,
+        "note": "uA at Ibias 1 uA from the unit ratios; the n-well driver is not built and stands at its budget"}))
+    return tables
+
+
+def _key(name):
+    return re.sub(r"[^a-z0-9]+", "_", name.split(" (")[0].lower()).strip("_") + "_ua"
+
+
+def report_lines(loops, vpos, drawn):
+    for name, title in (("vpos", "vpos loop (MP7)"), ("replica", "replica loop (MP10)")):
+        worst = least(loops, f"{name}_margin_deg")
+        state = "meets" if worst[f"{name}_margin_deg"] >= MARGIN_DEG else "CAN'T MEET"
+        yield (f"{title}: least margin {worst[f'{name}_margin_deg']:.1f} deg at {_where(worst)} against "
+               f"{MARGIN_DEG:g} deg: {state}")
+        for point in loops:
+            if point["settle"] and name == "vpos":
+                continue
+            yield (f"  {_where(point)}: gain {point[f'{name}_gain_db']:.1f} dB, poles "
+                   f"{point[f'{name}_dominant_hz']:.3g} and {point[f'{name}_second_hz']:.3g} Hz, zero "
+                   f"{point[f'{name}_zero_hz']:.3g} Hz (right half-plane), "
+                   + (f"vpos pole {point['vpos_pole_hz']:.3g} Hz, " if name == "vpos" else
+                      "replica poles " + " and ".join(f"{pole:.3g}" for pole in point["replica_poles_hz"]) + " Hz, ")
+                   + f"crossover {point[f'{name}_crossover_hz']:.3g} Hz, margin {point[f'{name}_margin_deg']:.1f} deg")
+    for row in vpos:
+        sign = "capacitive, a lead" if row["z_phase_deg"] < 0 else "inductive, a lag"
+        yield (f"vpos at {row['corner']}, {row['temperature']} C, 1.2 V, 1 uA: open-loop pole "
+               f"{row['vpos_pole_hz']:.3g} Hz, |Z_vpos(f_u)| {row['z_vpos_ohm']:.0f} ohm at {row['z_phase_deg']:+.1f} deg "
+               f"({sign}) gives {row['lead_deg']:+.2f} deg against the {sizing.PHASE_VPOS_DEG:+g} deg assumed; MP9's "
+               f"drift from 1.2 to 1.8 V {row['drift_mp9_pct']:.2f} %")
+    yield (f"vpos capacitor: {drawn['CP'].units} units of {drawn['CP'].w:g} x {drawn['CP'].l:g} um "
+           f"({drawn['CP'].farads * 1e12:.1f} pF)")
+    lines = supply_lines(drawn)
+    yield "supply at Ibias 1 uA, line by line against the plan's budget:"
+    for name, share in lines.items():
+        value = share * sizing.GAIN_IBIAS * 1e6
+        yield f"  {name:58} {value:7.4f} uA  budget {BUDGETS[name]:6.4g} uA  {'meets' if value <= BUDGETS[name] else 'OVER'}"
+    total = sum(lines.values()) * sizing.GAIN_IBIAS * 1e6
+    yield f"  {'total from vdd':58} {total:7.4f} uA  limit  {SUPPLY_LIMIT_UA:g} uA"

@@ -1140,7 +1140,8 @@ def record_text(result, figures, rows, filters, leaks, low, high, kit, tables_na
         "model": model, "w": w, "l": l, "devices": 4, "capacitor_f": FILTER_C,
         "corner_ss_m40c_hz": cold, "corner_ff_125c_hz": hot}))
     capacitor = max(figure["vpos_capacitor"] for figure in figures)
-    parts.append(_table("bias_generator.vpos", {"capacitor_f": capacitor, "lead_deg": PHASE_VPOS_DEG,
+    if generator is None:
+        parts.append(_table("bias_generator.vpos", {"capacitor_f": capacitor, "lead_deg": PHASE_VPOS_DEG,
                                                 "note": "the greatest over the corners at Ibias 1 uA",
                                                 "loop": "not computed until the follower's driver is chosen"}))
     for name, row in rows.items():
@@ -1205,7 +1206,9 @@ def report_lines(result, figures, rows, filters, leaks=None, ranges=None):
         state = "meets" if row["meets"] else "CAN'T MEET"
         yield (f"output_range (stretch) {row['value']:9.3g} %   min {row['min']:g}   {row['corner']:20}"
                f"{state}, {row['width_v']:.3f} V wide")
-    yield "bias_settle, vpos_step: not predicted until the bias generator is designed"
+    yield ("bias_settle: not predicted until the bias filters are drawn; vpos_step: "
+           + ("the loops' least margins below stand for it (60 deg or more for under 25% overshoot)"
+              if structure.name == "body" else "not predicted for this structure"))
     yield (f"budget at each corner, Ibias 1 uA: vrep, gain, P share of gm, phase error's parts (finite gain, N and P "
            f"stacks, vpos; a lead is positive), 3 sigma offset, supply drift")
     for figure in figures:
