@@ -7,10 +7,10 @@ BUILT_RECORD := build/design/gm_cell.toml
 RUN := PYTHONPATH=$(CURDIR) $(BIN)/python -m altogm.cli
 STRUCTURE := body          # the chosen design point (doc/window.md)
 ATTEMPTS := letter regulated body cascode
-JOBS :=                        # ngspice runs side by side in `make agree` (empty: every core)
+JOBS :=                        # ngspice runs side by side in `make agree` (empty: every core) and `make generator` (empty: 1)
 SOURCES := $(wildcard altogm/*.py altogm/layout/*.py altogm/templates/*.j2)
 
-.PHONY: all venv tables plots record netlist schematic layout predict attempt attempts agree test signoff check clean
+.PHONY: all venv tables plots record netlist schematic layout predict attempt attempts agree generator test signoff check clean
 
 all: build/tables/.built $(BUILT_RECORD) build/netlist/transconductor.spice build/xschem/transconductor.sch \
 	build/gds/transconductor.gds
@@ -82,6 +82,10 @@ attempt: | build/tables/.built venv
 # lengths of its N stack.
 agree: | build/tables/.built venv
 	$(RUN) agree --record $(RECORD) --tables build/tables --out build/agreement $(if $(strip $(JOBS)),--jobs $(strip $(JOBS)))
+
+# The bias generator's benches at every condition, held to their limits.
+generator: | venv
+	$(RUN) generator --record $(RECORD) --out build/generator --jobs $(or $(strip $(JOBS)),1)
 
 # The three attempts at the window (doc/window.md), each sized and then checked.
 attempts: build/tables/.built | venv

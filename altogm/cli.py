@@ -257,6 +257,29 @@ def agree(arguments):
     print(f"altogm: wrote {table} in {time.monotonic() - start:.0f} s")
 
 
+def generator(arguments):
+    import time
+    from altogm import generator_benches
+    start = time.monotonic()
+    benches = [name for name in arguments.benches.split(",") if name]
+    known = generator_benches.BENCH_NAMES + generator_benches.LOOP_BENCHES
+    unknown = [name for name in benches if name not in known]
+    if unknown or not benches:
+        raise ValueError(f"no bench {', '.join(unknown) or 'named'} (known: {', '.join(known)})")
+    if arguments.jobs < 1:
+        raise ValueError(f"--jobs must be 1 or more, not {arguments.jobs}")
+    print(f"altogm: bias generator benches {', '.join(benches)} of {arguments.record} in {arguments.out}, "
+          f"{arguments.jobs} side by side", flush=True)
+    _, lines, faults = generator_benches.run(arguments.record, arguments.out, benches, arguments.jobs,
+                                             say=lambda line: print(f"altogm: {line}", flush=True))
+    for line in lines:
+        print(f"altogm: {line}")
+    for fault in faults:
+        print(f"generator: {fault}", file=sys.stderr)
+    print(f"altogm: {len(faults)} faults in {time.monotonic() - start:.0f} s")
+    return 1 if faults else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="altogm", description="gm_cell sizing tool")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -332,6 +355,16 @@ def main(argv=None):
     command.add_argument("--out", default="build/agreement")
     command.add_argument("--jobs", type=int, default=0, help="bench runs side by side (default: every core)")
     command.set_defaults(run=agree)
+
+    command = commands.add_parser("generator", help="run the bias generator's benches at every condition and hold "
+                                                    "their figures to the limits")
+    command.add_argument("--record", default=DEFAULT_RECORD)
+    command.add_argument("--out", default="build/generator")
+    command.add_argument("--jobs", type=int, default=1, help="ngspice runs side by side (default 1)")
+    command.add_argument("--benches", default="supply,vpos_step,power_up",
+                         help="comma-separated: supply, vpos_step, power_up, and loop_break, integrator and "
+                              "follower_drift from altogm.loop_bench")
+    command.set_defaults(run=generator)
 
     arguments = parser.parse_args(argv)
     try:
