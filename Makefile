@@ -7,7 +7,7 @@ BUILT_RECORD := build/design/gm_cell.toml
 RUN := PYTHONPATH=$(CURDIR) $(BIN)/python -m altogm.cli
 STRUCTURE := body          # the chosen design point (doc/window.md)
 ATTEMPTS := letter regulated body cascode
-JOBS :=                        # ngspice runs side by side in `make agree` (empty: every core) and `make generator` (empty: 1)
+JOBS :=                        # ngspice runs side by side in `make agree` and `make generator` (empty: every core)
 SOURCES := $(wildcard altogm/*.py altogm/layout/*.py altogm/templates/*.j2)
 
 .PHONY: all venv tables plots record netlist schematic layout predict attempt attempts agree generator test signoff check clean
@@ -88,7 +88,7 @@ agree: | build/tables/.built venv
 
 # The bias generator's benches at every condition, held to their limits.
 generator: | venv
-	$(RUN) generator --record $(RECORD) --out build/generator --jobs $(or $(strip $(JOBS)),1)
+	$(RUN) generator --record $(RECORD) --out build/generator $(if $(strip $(JOBS)),--jobs $(strip $(JOBS)))
 
 # The three attempts at the window (doc/window.md), each sized and then checked.
 attempts: build/tables/.built | venv
@@ -99,7 +99,7 @@ attempts: build/tables/.built | venv
 			--png build/window/$$structure.png || exit 1; \
 	done
 
-test: all predict attempt
+test: all predict attempt generator
 	$(BIN)/pytest -q
 	$(ALTOGM) schematic --check --out build/xschem $(NETLISTS:%=--netlist %)
 

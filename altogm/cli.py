@@ -302,8 +302,11 @@ def generator(arguments):
     unknown = [name for name in benches if name not in known]
     if unknown or not benches:
         raise ValueError(f"no bench {', '.join(unknown) or 'named'} (known: {', '.join(known)})")
-    if arguments.jobs < 1:
-        raise ValueError(f"--jobs must be 1 or more, not {arguments.jobs}")
+    if arguments.jobs < 0:
+        raise ValueError(f"--jobs must be 1 or more, or 0 for every core, not {arguments.jobs}")
+    if arguments.jobs == 0:
+        from altogm import devices
+        arguments.jobs = devices.default_jobs()
     print(f"altogm: bias generator benches {', '.join(benches)} of {arguments.record} in {arguments.out}, "
           f"{arguments.jobs} side by side", flush=True)
     _, lines, faults = generator_benches.run(arguments.record, arguments.out, benches, arguments.jobs,
@@ -400,8 +403,8 @@ def main(argv=None):
                                                     "their figures to the limits")
     command.add_argument("--record", default=DEFAULT_RECORD)
     command.add_argument("--out", default="build/generator")
-    command.add_argument("--jobs", type=int, default=1, help="ngspice runs side by side (default 1)")
-    command.add_argument("--benches", default="supply,vpos_step,power_up",
+    command.add_argument("--jobs", type=int, default=0, help="ngspice runs side by side (default: every core)")
+    command.add_argument("--benches", default="supply,vpos_step,power_up,loop_break,integrator,follower_drift",
                          help="comma-separated: supply, vpos_step, power_up, and loop_break, integrator and "
                               "follower_drift from altogm.loop_bench")
     command.set_defaults(run=generator)

@@ -47,18 +47,18 @@ XMP15_0 xa g8 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20.0 nf=1 ad=0.0714 a
 XMP16_0 xb g8 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20.0 nf=1 ad=0.0714 as=0.0714 pd=0.76 ps=0.76
 XMP17_0 za vcp xa vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=4.0 nf=1 ad=0.17 as=0.17 pd=1.34 ps=1.34
 XMP20_0 zb vcp xb vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=4.0 nf=1 ad=0.17 as=0.17 pd=1.34 ps=1.34
-XMN20_0 zb zb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=8.0 nf=1 ad=0.17 as=0.17 pd=1.34 ps=1.34
-XMN26_0 za zb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=8.0 nf=1 ad=0.17 as=0.17 pd=1.34 ps=1.34
-XMN29_0 g10 za vss vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=8.0 nf=1 ad=0.17 as=0.17 pd=1.34 ps=1.34
-XMN29_1 g10 za vss vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=8.0 nf=1 ad=0.17 as=0.17 pd=1.34 ps=1.34
+XMN20_0 zb zb vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=16.0 nf=1 ad=0.34 as=0.34 pd=2.34 ps=2.34
+XMN26_0 za zb vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=16.0 nf=1 ad=0.34 as=0.34 pd=2.34 ps=2.34
+XMN29_0 g10 za vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=16.0 nf=1 ad=0.34 as=0.34 pd=2.34 ps=2.34
+XMN29_1 g10 za vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=16.0 nf=1 ad=0.34 as=0.34 pd=2.34 ps=2.34
 XMP22_0 g10 g8 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20.0 nf=1 ad=0.0714 as=0.0714 pd=0.76 ps=0.76
 XMP22_1 g10 g8 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20.0 nf=1 ad=0.0714 as=0.0714 pd=0.76 ps=0.76
 XC10_0 g10 za sky130_fd_pr__cap_mim_m3_1 w=40.0 l=40.0
 * FOLLOWER: LEVEL SHIFTERS, FOLDED CASCODE, A COMMON-SOURCE STAGE AND MP7
-XMN21_0 vdd vrep sa vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=4.0 nf=1 ad=0.68 as=0.68 pd=4.34 ps=4.34
+XMN21_0 vdd vrep sa vss sky130_fd_pr__nfet_01v8_lvt w=8.0 l=8.0 nf=1 ad=1.36 as=1.36 pd=8.34 ps=8.34
 XMN22_0 sa ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=20.0 nf=1 ad=0.425 as=0.425 pd=2.84 ps=2.84
 XMN22_1 sa ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=20.0 nf=1 ad=0.425 as=0.425 pd=2.84 ps=2.84
-XMN23_0 vdd vpos sb vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=4.0 nf=1 ad=0.68 as=0.68 pd=4.34 ps=4.34
+XMN23_0 vdd vpos sb vss sky130_fd_pr__nfet_01v8_lvt w=8.0 l=8.0 nf=1 ad=1.36 as=1.36 pd=8.34 ps=8.34
 XMN24_0 sb ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=20.0 nf=1 ad=0.425 as=0.425 pd=2.84 ps=2.84
 XMN24_1 sb ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=20.0 nf=1 ad=0.425 as=0.425 pd=2.84 ps=2.84
 XMN8_0 t5 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=20.0 nf=1 ad=0.425 as=0.425 pd=2.84 ps=2.84
@@ -71,10 +71,10 @@ XMP6_0 yb g8 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20.0 nf=1 ad=0.0714 as
 XMP6_1 yb g8 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20.0 nf=1 ad=0.0714 as=0.0714 pd=0.76 ps=0.76
 XMP18_0 wa vcp ya vdd sky130_fd_pr__pfet_01v8_lvt w=4.0 l=4.0 nf=1 ad=0.68 as=0.68 pd=4.34 ps=4.34
 XMP19_0 wb vcp yb vdd sky130_fd_pr__pfet_01v8_lvt w=4.0 l=4.0 nf=1 ad=0.68 as=0.68 pd=4.34 ps=4.34
-XMN27_0 wa wa vss vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=8.0 nf=1 ad=0.17 as=0.17 pd=1.34 ps=1.34
-XMN25_0 wb wa vss vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=8.0 nf=1 ad=0.17 as=0.17 pd=1.34 ps=1.34
-XMN30_0 g7 wb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=8.0 nf=1 ad=0.17 as=0.17 pd=1.34 ps=1.34
-XMN30_1 g7 wb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=8.0 nf=1 ad=0.17 as=0.17 pd=1.34 ps=1.34
+XMN27_0 wa wa vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=16.0 nf=1 ad=0.34 as=0.34 pd=2.34 ps=2.34
+XMN25_0 wb wa vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=16.0 nf=1 ad=0.34 as=0.34 pd=2.34 ps=2.34
+XMN30_0 g7 wb vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=16.0 nf=1 ad=0.34 as=0.34 pd=2.34 ps=2.34
+XMN30_1 g7 wb vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=16.0 nf=1 ad=0.34 as=0.34 pd=2.34 ps=2.34
 XMP23_0 g7 g8 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20.0 nf=1 ad=0.0714 as=0.0714 pd=0.76 ps=0.76
 XMP23_1 g7 g8 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20.0 nf=1 ad=0.0714 as=0.0714 pd=0.76 ps=0.76
 XMP23_2 g7 g8 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20.0 nf=1 ad=0.0714 as=0.0714 pd=0.76 ps=0.76

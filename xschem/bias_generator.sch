@@ -493,22 +493,22 @@ C {lab_pin.sym} 3180 960 0 0 {name=l157 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 3220 910 2 0 {name=l158 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 3220 1010 2 0 {name=l159 sig_type=std_logic lab=zb}
 C {lab_pin.sym} 3320 960 2 0 {name=l160 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 1120 0 0 {name=MN20_0 W=1.0 L=8.0 nf=1 ad=0.17 as=0.17 pd=1.34 ps=1.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 1120 0 0 {name=MN20_0 W=2.0 L=16.0 nf=1 ad=0.34 as=0.34 pd=2.34 ps=2.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3180 1120 0 0 {name=l161 sig_type=std_logic lab=zb}
 C {lab_pin.sym} 3220 1070 2 0 {name=l162 sig_type=std_logic lab=zb}
 C {lab_pin.sym} 3220 1170 2 0 {name=l163 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3320 1120 2 0 {name=l164 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 1280 0 0 {name=MN26_0 W=1.0 L=8.0 nf=1 ad=0.17 as=0.17 pd=1.34 ps=1.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 1280 0 0 {name=MN26_0 W=2.0 L=16.0 nf=1 ad=0.34 as=0.34 pd=2.34 ps=2.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3180 1280 0 0 {name=l165 sig_type=std_logic lab=zb}
 C {lab_pin.sym} 3220 1230 2 0 {name=l166 sig_type=std_logic lab=za}
 C {lab_pin.sym} 3220 1330 2 0 {name=l167 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3320 1280 2 0 {name=l168 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 1440 0 0 {name=MN29_0 W=1.0 L=8.0 nf=1 ad=0.17 as=0.17 pd=1.34 ps=1.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 1440 0 0 {name=MN29_0 W=2.0 L=16.0 nf=1 ad=0.34 as=0.34 pd=2.34 ps=2.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3180 1440 0 0 {name=l169 sig_type=std_logic lab=za}
 C {lab_pin.sym} 3220 1390 2 0 {name=l170 sig_type=std_logic lab=g10}
 C {lab_pin.sym} 3220 1490 2 0 {name=l171 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3320 1440 2 0 {name=l172 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3460 1440 0 0 {name=MN29_1 W=1.0 L=8.0 nf=1 ad=0.17 as=0.17 pd=1.34 ps=1.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3460 1440 0 0 {name=MN29_1 W=2.0 L=16.0 nf=1 ad=0.34 as=0.34 pd=2.34 ps=2.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3440 1440 0 0 {name=l173 sig_type=std_logic lab=za}
 C {lab_pin.sym} 3480 1390 2 0 {name=l174 sig_type=std_logic lab=g10}
 C {lab_pin.sym} 3480 1490 2 0 {name=l175 sig_type=std_logic lab=vss}
@@ -526,7 +526,7 @@ C {lab_pin.sym} 3580 1600 2 0 {name=l184 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 1760 0 0 {name=C10_0 W=40.0 L=40.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 3200 1710 2 0 {name=l185 sig_type=std_logic lab=g10}
 C {lab_pin.sym} 3200 1810 2 0 {name=l186 sig_type=std_logic lab=za}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3920 0 0 0 {name=MN21_0 W=4.0 L=4.0 nf=1 ad=0.68 as=0.68 pd=4.34 ps=4.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3920 0 0 0 {name=MN21_0 W=8.0 L=8.0 nf=1 ad=1.36 as=1.36 pd=8.34 ps=8.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3900 0 0 0 {name=l187 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 3940 -50 2 0 {name=l188 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3940 50 2 0 {name=l189 sig_type=std_logic lab=sa}
@@ -541,7 +541,7 @@ C {lab_pin.sym} 4160 160 0 0 {name=l195 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 4200 110 2 0 {name=l196 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 4200 210 2 0 {name=l197 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4300 160 2 0 {name=l198 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3920 320 0 0 {name=MN23_0 W=4.0 L=4.0 nf=1 ad=0.68 as=0.68 pd=4.34 ps=4.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3920 320 0 0 {name=MN23_0 W=8.0 L=8.0 nf=1 ad=1.36 as=1.36 pd=8.34 ps=8.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3900 320 0 0 {name=l199 sig_type=std_logic lab=vpos}
 C {lab_pin.sym} 3940 270 2 0 {name=l200 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3940 370 2 0 {name=l201 sig_type=std_logic lab=sb}
@@ -606,22 +606,22 @@ C {lab_pin.sym} 3900 1600 0 0 {name=l247 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 3940 1550 2 0 {name=l248 sig_type=std_logic lab=yb}
 C {lab_pin.sym} 3940 1650 2 0 {name=l249 sig_type=std_logic lab=wb}
 C {lab_pin.sym} 4040 1600 2 0 {name=l250 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3920 1760 0 0 {name=MN27_0 W=1.0 L=8.0 nf=1 ad=0.17 as=0.17 pd=1.34 ps=1.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3920 1760 0 0 {name=MN27_0 W=2.0 L=16.0 nf=1 ad=0.34 as=0.34 pd=2.34 ps=2.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3900 1760 0 0 {name=l251 sig_type=std_logic lab=wa}
 C {lab_pin.sym} 3940 1710 2 0 {name=l252 sig_type=std_logic lab=wa}
 C {lab_pin.sym} 3940 1810 2 0 {name=l253 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4040 1760 2 0 {name=l254 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3920 1920 0 0 {name=MN25_0 W=1.0 L=8.0 nf=1 ad=0.17 as=0.17 pd=1.34 ps=1.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3920 1920 0 0 {name=MN25_0 W=2.0 L=16.0 nf=1 ad=0.34 as=0.34 pd=2.34 ps=2.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3900 1920 0 0 {name=l255 sig_type=std_logic lab=wa}
 C {lab_pin.sym} 3940 1870 2 0 {name=l256 sig_type=std_logic lab=wb}
 C {lab_pin.sym} 3940 1970 2 0 {name=l257 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4040 1920 2 0 {name=l258 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3920 2080 0 0 {name=MN30_0 W=1.0 L=8.0 nf=1 ad=0.17 as=0.17 pd=1.34 ps=1.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3920 2080 0 0 {name=MN30_0 W=2.0 L=16.0 nf=1 ad=0.34 as=0.34 pd=2.34 ps=2.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3900 2080 0 0 {name=l259 sig_type=std_logic lab=wb}
 C {lab_pin.sym} 3940 2030 2 0 {name=l260 sig_type=std_logic lab=g7}
 C {lab_pin.sym} 3940 2130 2 0 {name=l261 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4040 2080 2 0 {name=l262 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4180 2080 0 0 {name=MN30_1 W=1.0 L=8.0 nf=1 ad=0.17 as=0.17 pd=1.34 ps=1.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4180 2080 0 0 {name=MN30_1 W=2.0 L=16.0 nf=1 ad=0.34 as=0.34 pd=2.34 ps=2.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 4160 2080 0 0 {name=l263 sig_type=std_logic lab=wb}
 C {lab_pin.sym} 4200 2030 2 0 {name=l264 sig_type=std_logic lab=g7}
 C {lab_pin.sym} 4200 2130 2 0 {name=l265 sig_type=std_logic lab=vss}
