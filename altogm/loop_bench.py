@@ -80,7 +80,7 @@ def read_record(path):
     if low >= high:
         raise BenchError(f"{path}: predicted.phase_at_ugf has min {low:g} over max {high:g}")
     return {"forward": forward, "phase_corner": parse_corner(corner, path), "phase_limits": (low, high),
-            "lead_assumed_deg": number("bias_generator", "vpos", "lead_deg"), "share_p": share_p}
+            "lead_assumed_deg": number("bias_generator", "vpos", "lead_assumed_deg"), "share_p": share_p}
 
 
 def parse_corner(text, where="record"):
