@@ -633,8 +633,10 @@ def test_generator_missing_unit_fails(generator_views, tmp_path):
     copy = planted_generator(schematic, tmp_path / "missing", line + "\n", "")
     message = check_generator_fails(copy, netlist, tmp_path / "check")
     # netgen merges the remaining unit in parallel, so it sees half of MN30's W
+    from altogm import generator
+    w = generator.read(RECORD)["MN30"].w
     assert message.startswith("netgen: Circuits match uniquely. Property errors were found.")
-    assert "W circuit1: 1 circuit2: 2" in message
+    assert f"W circuit1: {w:g} circuit2: {2 * w:g}" in message
 
 
 def test_generator_missing_capacitor_fails(generator_views, tmp_path):
