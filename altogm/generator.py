@@ -169,6 +169,11 @@ def size(tables, result, figures, high=sizing.IBIAS_LIMITS[1]):
     """Every part of the generator: the fixed units above, the pass devices from the tables and the capacitors."""
     if result.structure.name != STRUCTURE:
         raise GeneratorError(f"the bias generator is drawn for the {STRUCTURE} structure, not {result.structure.name}")
+    for figure in figures:
+        value = figure.get("vpos_capacitor")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise GeneratorError(f"bias_generator.CP: the phase budget's vpos_capacitor at {figure.get('corner')}, "
+                                 f"{figure.get('temperature')} C is {value!r}, so the vpos capacitor can't be sized")
     cold = tables[P, "ss", -40]
     room = result.window["room"]
     replica = high * sizing.REPLICA_SHARE

@@ -249,3 +249,63 @@ def test_z_vpos_is_capacitive_at_the_unity_gain_frequency(all_tables, drawn, res
     # above the loop's crossover the capacitor alone sets it: 1 / (2 pi f C)
     assert impedance == pytest.approx(1 / (2 * math.pi * 1.8e6 * point["c_vpos"]), rel=0.1)
     assert phase < -80
+
+
+# BAD INPUT TO THE SIZING
+
+def test_a_capacitor_the_budget_cannot_size_stops_size_and_keeps_the_record(all_tables, avt, monkeypatch, tmp_path,
+                                                                           capsys):
+    from altogm import cli
+    result = sizing.result_of(RECORD)
+    result.window = {"room": 0.0147}
+    real = sizing.evaluate
+
+    def evaluate(*arguments, **options):
+        figures, rows = real(*arguments, **options)
+        figures[4]["vpos_capacitor"] = math.nan
+        return figures, rows
+
+    monkeypatch.setattr(cli, "_sized", lambda arguments: (all_tables, result, 0.1e-6, 3e-6, avt))
+    monkeypatch.setattr(sizing, "evaluate", evaluate)
+    earlier = tmp_path / "gm_cell.toml"
+    earlier.write_text("# the earlier record\n")
+    status = cli.main(["size", "--structure", "body", "--out", str(earlier), "--work", str(tmp_path / "work")])
+    assert status == 2
+    assert "bias_generator.CP" in capsys.readouterr().err
+    assert earlier.read_text() == "# the earlier record\n"
+
+
+def test_size_refuses_another_structure(all_tables, figures_of_record):
+    result = sizing.result_of(CASES / "cascode_record.toml")
+    with pytest.raises(generator.GeneratorError, match="body"):
+        generator.size(all_tables, result, figures_of_record)
+
+
+@pytest.fixture(scope="module")
+def figures_of_record(all_tables, avt):
+    result = sizing.result_of(RECORD)
+    return sizing.evaluate(all_tables, result, 0.1e-6, 3e-6, avt)[0]
+
+
+def test_pass_device_that_cannot_carry_its_current_stops(all_tables):
+    with pytest.raises(generator.GeneratorError, match="no pass device"):
+        generator.pass_width(all_tables["pfet_01v8_lvt", "ss", -40], 8.0, 3.3e-6, 0.001)
+
+
+def test_amplifier_lines_by_hand_count(drawn):
+    # four sources (MP15, MP16 and two of MP22) for the replica loop, eight sources (two each of MP5 and MP6, four of
+    # MP23) and four sinks (MN22, MN24) for the follower, one sink for vcp
+    lines = generator.supply_lines(drawn)
+    source, sink = generator.source_share(), generator.sink_share()
+    assert lines["replica loop amplifier"] == pytest.approx(4 * source)
+    assert lines["follower tail and driver"] == pytest.approx(8 * source + 4 * sink)
+    assert lines["vcp bias (the plan's MP9 cascode and MN10 gate bias line)"] == pytest.approx(sink)
+
+
+def test_vpos_crossover_against_the_miller_hand_formula(all_tables, drawn, result):
+    # well under the vpos pole the loop is gm1 / (s C7) times gm7 / g_vpos times the shifter's gain
+    point = generator.loop_point(all_tables, result, drawn, "tt", 27, 1.8, 1e-6)
+    assert point["vpos_crossover_hz"] < point["vpos_pole_hz"] / 10
+    hand = (generator.SHIFTER_GAIN * point["gm1_follower"] * point["gm7"]
+            / (2 * math.pi * drawn["C7"].farads * point["g_vpos"]))
+    assert point["vpos_crossover_hz"] == pytest.approx(hand, rel=0.1)
