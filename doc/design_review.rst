@@ -9,7 +9,7 @@ D2 and D3 were rerun independently before the plan was fixed, and no requirement
 
 The findings are given in full in *Design review of the gm_cell plan*.
 Parts are numbered and titled as in *gm_cell architecture*, section Order of work.
-The work so far is part 1, the transconductor cell through layout and signoff in CI, part 2, the device tables, and the first half of part 3, laws and sizing (doc/sizing.md).
+The work so far is part 1, the transconductor cell through layout and signoff in CI, part 2, the device tables, part 3, laws, sizing and the four attempts at the window (doc/sizing.md, doc/window.md), and the first step of part 4, the bias generator's vpos path on the schematic (doc/bias_generator.md).
 A test that belongs to a later part is marked as not built yet.
 
 .. list-table::
@@ -68,7 +68,7 @@ A test that belongs to a later part is marked as not built yet.
      - Part 1 times ``make check`` pinned to two cores (``taskset -c 0,1``) and keeps the record in doc/ci_time.md. The timing is repeated whenever the run count grows.
 
 A second review raised three cases about the bias generator, which the plan took in as R1 to R3 (*Design review of the gm_cell plan*, section Second review).
-The bias generator is part 4 and is not built yet, so each case stands as a rule of the plan, as a row of signoff/gm_cell.toml where it has one, and as a row of signoff/pending.
+The bias generator is part 4. Its first step, the vpos path, is built on the schematic (doc/bias_generator.md), and each case stands as a rule of the plan, as a row of signoff/gm_cell.toml where it has one, and as a row of signoff/pending until gm_cell is built.
 
 .. list-table::
    :header-rows: 1
@@ -88,15 +88,40 @@ The bias generator is part 4 and is not built yet, so each case stands as a rule
      - The supply, gm_sweep and offset benches are DC and the integrator bench is AC, so a vpos loop that rings or oscillates passes every row.
      - The cell can oscillate on vpos with every binding row met.
      - The tool computes the vpos loop before layout and prints a loop-break figure of the schematic beside it. The own row ``vpos_step`` holds the overshoot of vpos after 10% Ibias steps toward the middle of the range to 25% at every corner, on the extracted cell.
-     - No run was made, because there is no vpos loop to simulate before part 4. The vpos_step bench and the loop-break figure come with part 4 and are not built yet.
+     - ``make generator`` (benches/bias_generator/vpos_step.sp at every condition, settle low and high, and loop_break.sp at both loops' gates) gives an overshoot of at most 0.0013% and least margins of 63.7 deg (vpos loop) and 68.7 deg (replica loop), and ``altogm size`` prints the tool's loop figures beside them (doc/bias_generator.md, at b8f242b). The own row is judged on the extracted cell, which comes with gm_cell.
    * - R3
      - A follower on 0.35 uA can't hold |Z_vpos| at 0.035/gs at the unity-gain frequency, because the core's own pole on vpos limits the crossover.
      - Blocks ``phase_at_ugf``.
      - vpos carries a decoupling capacitor that makes it the loop's dominant pole, sized from the phase budget at the final P share of gm, with MP7 at L of 1 um or more and a driver that swings close to vss.
-     - No run was made, because the follower is not built. The tool's vpos loop budget (gm, capacitance, second pole, crossover and |Z_vpos(f_u)|) comes with part 3, and the |Z_vpos| injection and the integrator against an ideal vpos with part 4. None is built yet.
+     - vpos carries five 40 x 40 um cap_mim_m3_1 units (16 pF against the 12.8 pF the phase budget asks). benches/bias_generator/integrator.sp gives abs(Z_vpos(f_u)) of 5.1 to 6.5 kohm, capacitive, and a lead of +0.41 to +0.47 deg against an ideal vpos, and tests/test_generator.py holds the tool's open-loop vpos pole and crossover to an AC run of the schematic (doc/bias_generator.md).
+   * - R4
+     - A 10 us settle pulse leaves 2.4 mV on vbn at ss, -40 C after a step to 0.1 uA.
+     - The error stays for minutes.
+     - A 300 us pulse, a bypass of about 10 um, and bias_settle also holds vpos within 1 mV.
+     - Step 2 (the filters and their bypass). Not built yet.
+   * - R5
+     - A driver gain of 10 takes the 100 pF loop's margin from 75 to about 34 deg.
+     - vpos rings, and the overshoot passes 25%.
+     - Both loop amplifiers are Miller-compensated two-stage amplifiers that cross over below the vpos node's own pole, so the capacitor alone sets abs(Z_vpos(f_u)).
+     - loop_break.sp at 0.1, 1 and 3 uA, ss, -40 C and ff, 125 C, 1.2 and 1.8 V: least margins 63.7 and 68.7 deg, beside the tool's 73.8 and 75.7 deg (doc/bias_generator.md, at b8f242b).
+   * - R6
+     - Two integrators on one vpos couple at -37 dB at f_u.
+     - Caps the next release's elliptic stopband.
+     - In a filter each transconductor gets its own vpos, capacitor and MP7.
+     - The next release.
+   * - R7
+     - A step at an end of the range puts the follower out of its range and shows no overshoot.
+     - vpos_step would measure nothing.
+     - The steps go toward the middle (0.1 to 0.11, 1 to 1.1, 3 to 2.7 uA).
+     - vpos_step.sp runs those three steps at every condition (doc/bias_generator.md).
+   * - R8
+     - MP9 with 0.1 V across it at ss, -40 C, 1.2 V gave 5.7 to 6.5% less current than at 0.6 V.
+     - MP9 alone takes the drift budget.
+     - MP9 sits at the reference's vm, 0.6 V or more under vdd, and is cascoded by a composite upper unit. The tool prints its drift at its real drain voltage.
+     - The supply bench at all 27 conditions (the D1 sweep): MP9's current rises 0.67 to 0.91% from 1.2 to 1.8 V, of which 0.17 to 0.29% is MP8's own, against its 3% budget. The tool's MP9 figure (0.05 to 0.14%) lies 4 to 10 times under the bench's, a listed miss (doc/bias_generator.md).
 
 The window after three attempts and the review of attempt 4's plan raised W1 to W11 (*Design review of the gm_cell plan*, sections The window after three attempts and Review of attempt 4's plan).
-W1 to W5, W7 and W8 belong to attempt 4 of the window (doc/window.md), and W6 and W9 to W11 to the bias generator, part 4, which is not built yet.
+W1 to W5, W7 and W8 belong to attempt 4 of the window (doc/window.md), and W6 and W9 to W11 to the bias generator, part 4, whose first step is built on the schematic (doc/bias_generator.md).
 
 .. list-table::
    :header-rows: 1
@@ -126,7 +151,7 @@ W1 to W5, W7 and W8 belong to attempt 4 of the window (doc/window.md), and W6 an
      - MP10 at attempt 3's size leaks 17 to 24 nA against the replica's 25 nA at ff, 125 C, 0.1 uA, and MP7 30 to 37 nA against the core's 110 nA.
      - The loops would have to hold the gates within millivolts of vdd, and the replica would carry up to 1.75 times its share.
      - In the cascode structure MP7 and MP10 are chosen from L of 1 to 4 um for the least drop among those whose table leakage at ff, 125 C, VDS 1.6 V stays under a tenth of their least current. The record's leakage is an ngspice run at the replica's vrep.
-     - tests/test_cascode.py holds the choice just past its limit and the case that no device meets. ``altogm size`` prints each device's ngspice leakage against its limit, and the attempt bench prints the probes' current at ff, 125 C, 0.1 uA. The generator's loop amplifier and its replica current at 0.1 uA come with part 4.
+     - In the chosen structure's 14 mV of room MP7 (20/4 um) leaks 16.2 nA and MP10 (10/8 um) 3.15 nA off at ff, 125 C, 1.8 V against 10 and 2.5 nA, a listed miss: no L of 1 to 8 um gives the on-to-off ratio of 300 that the rule needs there. The loop amplifiers have a gain stage ahead of the pass devices' gates, and the power-up runs end with vm within 0.35 mV of vmref at ff, 125 C (doc/bias_generator.md).
    * - W5
      - A cascode in the replica alone moved the replica-to-reference ratio to 0.913 at ff, 125 C, 0.1 uA.
      - 4.6 points of spread that an ideal bias does not show.
@@ -136,7 +161,7 @@ W1 to W5, W7 and W8 belong to attempt 4 of the window (doc/window.md), and W6 an
      - A complementary follower input hands over between 1.2 and 1.8 V at ss, -40 C, 1 uA.
      - The loop's gm doubles and the follower's offset steps, about 5% of the P current per millivolt.
      - A constant-gm rail-to-rail input or a level-shifted single pair, margins at both supplies, and the drift share on the mismatch samples.
-     - Part 4, the bias generator. Not built yet.
+     - The follower's input is one NMOS pair behind two NMOS level shifters, with no handover. The loop-break margin is held at 1.2 and 1.8 V, and follower_drift.sp gives the follower's drift share on 30 fixed-seed samples at ss and tt, -40 C: at most 0.053% against 1% (doc/bias_generator.md, at b8f242b).
    * - W7
      - The cascode gate bias and MP9's cascode bias take the supply to the 2.2 uA limit.
      - No margin on ``supply_current``.
@@ -151,7 +176,7 @@ W1 to W5, W7 and W8 belong to attempt 4 of the window (doc/window.md), and W6 an
      - Closing the settle bypasses moves the replica loop's lower pole from about 200 kHz to 30 kHz at ss, -40 C, 0.1 uA.
      - A ringing loop while settle is high leaves an error the filters keep for minutes.
      - The replica loop has the vpos loop's margin rule in both states of settle.
-     - Part 4, the loop-break of the replica loop and vpos_step in both states. Not built yet.
+     - loop_break.sp runs the replica loop with the two 2 pF filter capacitors on vm (settle high) and without: least margin 68.7 deg with settle high, and vpos_step.sp runs every step in both states (doc/bias_generator.md, at b8f242b).
    * - W10
      - The input P device's gate-body capacitance drives vnw to about a third of vin above the n-well driver's corner.
      - gm at f_u about 12% high and a lead doublet of about 1.5 degrees at a P share of 0.25.
@@ -161,4 +186,4 @@ W1 to W5, W7 and W8 belong to attempt 4 of the window (doc/window.md), and W6 an
      - Without vnw the vpos-path step's vrep at ss, -40 C, 3 uA is 1.228 V, and its supply figure lacks 0.094 uA of unbuilt branches.
      - The step can't run or under-reads the supply.
      - The step's bench drives vnw, vcn and vcp from sources that follow the plan's laws and adds the budgets of the unbuilt branches.
-     - The attempt bench already drives vnw, vcn and vcp from law sources and adds the budgets. The vpos-path bench comes with part 4, issue 17.
+     - benches/bias_generator/circuit.spice drives vnw from a law source at vrep less the record's forward bias and vbn, vbp at vm, and draws the n-well driver's Ibias/32 from vdd. The supply bench prints that budget line beside the simulated branches (doc/bias_generator.md).

@@ -231,6 +231,9 @@ def test_loop_model_against_the_schematic_at_one_point(all_tables, record, drawn
     pole, vpos_crossover, replica_crossover = (float(value) for value in found.split()[2:5])
 
     point = generator.loop_point(all_tables, result, drawn, corner, temperature, vdd, ibias)
+    print(f"open-loop vpos pole {pole:.4g} Hz (tool {point['vpos_pole_hz']:.4g}), vpos loop crossover "
+          f"{vpos_crossover:.4g} Hz (tool {point['vpos_crossover_hz']:.4g}), replica loop crossover "
+          f"{replica_crossover:.4g} Hz (tool {point['replica_crossover_hz']:.4g})")
     assert point["vpos_pole_hz"] == pytest.approx(pole, rel=0.20)
     assert point["vpos_crossover_hz"] == pytest.approx(vpos_crossover, rel=0.30)
     assert point["replica_crossover_hz"] == pytest.approx(replica_crossover, rel=0.30)

@@ -7,11 +7,11 @@ The specification is locked in signoff/gm_cell.limits.toml. Everything not met y
 ## On a fresh machine
 
     make            # virtual environment in .venv, then the device tables, the design record, the netlist, the schematic and the layout under build/
-    make check      # the prediction check, the attempt bench, pytest and the schematic check, then `signoff run signoff/gm_cell.toml`, then signoff/pending
+    make check      # the prediction check, the attempt bench, the bias generator's benches, pytest and the schematic check, then `signoff run signoff/gm_cell.toml`, then signoff/pending
 
 `make tables` builds the device tables in build/tables (doc/devices.md), `make record` sizes the cells, runs MP7 and MP10 off at ff, 125 C in ngspice for their leakage, and renews the committed design/gm_cell.toml (doc/sizing.md), `make predict` compares the tool's gm, gain and vrep with ngspice at every corner and temperature and prints the letter's weak- and strong-inversion laws against ngspice at tt, 27 C (build/prediction/laws.tsv, build/plots/laws.png), `make attempt` runs the record's structure on the schematic at every corner, temperature and supply (build/attempt). The tables that `make predict` and `make attempt` write name the record and its SHA-256, and the tests refuse a table of another record.
 
-`make attempts` sizes and runs the four structures of doc/window.md into build/window (the cascode search takes about 5 minutes), `make agree` holds the tool's spread and phase to the attempt bench at the record and at two other lengths of its N stack (build/agreement, doc/window.md), `make generator` runs the bias generator's benches in benches/bias_generator (the supply current at every corner, supply and temperature, vpos after 10% Ibias steps with settle low and high, and power-up at ss, -40 C and ff, 125 C) with one ngspice run at a time, or JOBS side by side, and writes one table for each bench in build/generator. It fails when the supply current passes 2.2 uA, an overshoot passes 25%, vpos or vm ends a power-up more than 1 mV from its operating point, or a run fails. `make plots` draws the tables' gm/ID curves in build/plots for the core devices of the design record, `make netlist` renews the committed netlists of the transconductor and the bias generator in netlist/ from the record, `make schematic` renews the committed schematics and symbols of both cells in xschem/, and `make layout` writes build/gds/transconductor.gds with a picture of it in build/plots/transconductor.png. `bash .ci/run` is what CI runs: it installs the system packages that a fresh machine lacks and runs both commands with an empty HOME. PDK_ROOT must name the folder that holds sky130A, and .ci/run stops with a message when it is not set.
+`make attempts` sizes and runs the four structures of doc/window.md into build/window (the cascode search takes about 5 minutes), `make agree` holds the tool's spread and phase to the attempt bench at the record and at two other lengths of its N stack (build/agreement, doc/window.md), `make generator` runs the bias generator's benches in benches/bias_generator (the supply current at every corner, supply and temperature, vpos after 10% Ibias steps with settle low and high, power-up at ss, -40 C and ff, 125 C, the loop-break margins of both loops, the integrator on the real vpos and the follower's drift on 30 mismatch samples) with JOBS runs side by side, every core when JOBS is empty, and writes their tables in build/generator (doc/bias_generator.md). It fails when the supply current passes 2.2 uA, an overshoot passes 25%, a loop's margin falls under 60 deg, the integrator's phase leaves -90 +- 3 deg, the follower's drift share passes 1%, vpos or vm ends a power-up more than 1 mV from its operating point, or a run fails. `make plots` draws the tables' gm/ID curves in build/plots for the core devices of the design record, `make netlist` renews the committed netlists of the transconductor and the bias generator in netlist/ from the record, `make schematic` renews the committed schematics and symbols of both cells in xschem/, and `make layout` writes build/gds/transconductor.gds with a picture of it in build/plots/transconductor.png. `bash .ci/run` is what CI runs: it installs the system packages that a fresh machine lacks and runs both commands with an empty HOME. PDK_ROOT must name the folder that holds sky130A, and .ci/run stops with a message when it is not set.
 
 ## Schematics
 
