@@ -1,12 +1,12 @@
 import math
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from altogm import devices, laws, sizing
+from altogm import record as records
 
 N, P, MIM = "nfet_01v8_lvt", "pfet_01v8_lvt", "cap_mim_m3_1"
 STRUCTURE = "body"                   # the structure the generator is drawn for (doc/window.md)
@@ -219,12 +219,7 @@ def record_tables(generator, sized):
 def read(path):
     """The generator's parts from a design record; a missing or garbled field stops with its name."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise GeneratorError(f"{path}: can't read the design record ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise GeneratorError(f"{path}: garbled design record ({error})") from None
+    data = records.read_toml(path, GeneratorError)
     section = data.get("bias_generator")
     if not isinstance(section, dict):
         raise GeneratorError(f"{path}: no [bias_generator] tables")

@@ -1,11 +1,11 @@
 import math
 import statistics
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from altogm import devices, generator, generator_bench, sizing
+from altogm import record as records
 from altogm.generator_bench import BenchError
 
 BENCHES = ("loop_break", "integrator", "follower_drift")
@@ -45,26 +45,9 @@ DRIFT_FIGURES = ("offset_1v2_mv", "offset_1v8_mv", "vrep_1v2_v", "vrep_1v8_v")
 def read_record(path):
     """What the benches take from the design record beyond the netlists. A missing or garbled field raises."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise BenchError(f"{path}: can't read the design record ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise BenchError(f"{path}: garbled design record ({error})") from None
-
-    def field(*keys):
-        value = data
-        for key in keys:
-            if not isinstance(value, dict) or key not in value:
-                raise BenchError(f"{path}: missing key '{'.'.join(keys)}'")
-            value = value[key]
-        return value
-
-    def number(*keys):
-        value = field(*keys)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise BenchError(f"{path}: {'.'.join(keys)} must be a number, not {value!r}")
-        return float(value)
+    data = records.read_toml(path, BenchError)
+    field = lambda *keys: records.field(data, keys, path, BenchError)
+    number = lambda *keys: records.number(data, keys, path, BenchError)
 
     forward = {temperature: number("structure", f"forward_{sizing.temperature_key(temperature)}_v")
                for temperature in devices.TEMPERATURES}

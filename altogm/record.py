@@ -118,3 +118,32 @@ def load(path):
         devices[name] = Device(name, model, w, l, units)
 
     return Record(path, kit, devices, p_well, cascodes)
+
+
+def read_toml(path, error):
+    """The parsed text of a design record; a file that can't be read or parsed raises `error`, naming it."""
+    path = Path(path)
+    try:
+        return tomllib.loads(path.read_text())
+    except OSError as failure:
+        raise error(f"{path}: can't read the design record ({failure.strerror})") from None
+    except tomllib.TOMLDecodeError as failure:
+        raise error(f"{path}: garbled design record ({failure})") from None
+
+
+def field(data, keys, path, error):
+    """data[keys[0]][keys[1]]...; a missing key raises `error` with its dotted name."""
+    value = data
+    for key in keys:
+        if not isinstance(value, dict) or key not in value:
+            raise error(f"{path}: missing key '{'.'.join(keys)}'")
+        value = value[key]
+    return value
+
+
+def number(data, keys, path, error):
+    """A finite number at `keys`; anything else raises `error` with its dotted name."""
+    value = field(data, keys, path, error)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise error(f"{path}: {'.'.join(keys)} must be a number, not {value!r}")
+    return float(value)
