@@ -185,7 +185,7 @@ def size(tables, result, figures, high=sizing.IBIAS_LIMITS[1]):
     for name, (model, *_, fixed, count, role) in TOPOLOGY.items():
         if fixed == "pass":
             w, drops[name] = pass_width(cold, PASS_L[name], currents[name], room)
-            w, l = w, PASS_L[name]
+            l = PASS_L[name]
         elif fixed == "mim":
             side = MILLER_SIDES.get(name, MIM_MAX_SIDE)
             w = l = float(side)
@@ -246,6 +246,13 @@ def read(path):
             raise GeneratorError(f"{path}: {where}.units must be a whole number of 1 or more, not {units!r}")
         if model != MIM and (values["l"] < 0.35 or values["w"] < 0.42):
             raise GeneratorError(f"{path}: {where} is {values['w']:g}/{values['l']:g} um, under the kit's 0.42/0.35 um")
+        if isinstance(fixed, str) and fixed in records.CORE_DEVICES:
+            # the reference and the replica are units of the core, or the loops hold the wrong current
+            core = (records.number(data, ("transconductor", fixed, "w"), path, GeneratorError),
+                    records.number(data, ("transconductor", fixed, "l"), path, GeneratorError))
+            if (values["w"], values["l"]) != core:
+                raise GeneratorError(f"{path}: {where} is {values['w']:g}/{values['l']:g} um, but it is a unit of "
+                                     f"transconductor.{fixed}, {core[0]:g}/{core[1]:g} um")
         parts[name] = Part(name, model, values["w"], values["l"], units, str(entry.get("role", role)))
     return Generator(parts)
 

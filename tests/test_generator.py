@@ -44,6 +44,8 @@ def test_vpos_capacitor_holds_the_phase_budget(drawn):
     ("[bias_generator.MN8]\nmodel = \"nfet_01v8_lvt\"", "[bias_generator.MN8]\nmodel = \"pfet_01v8_lvt\"",
      "bias_generator.MN8.model"),
     ("name = \"body\"", "name = \"cascode\"", "structure.name"),
+    ("[bias_generator.MN3]\nmodel = \"nfet_01v8_lvt\"\nw = 32", "[bias_generator.MN3]\nmodel = \"nfet_01v8_lvt\"\nw = 16",
+     "bias_generator.MN3"),
 ])
 def test_bad_record_names_the_field(tmp_path, old, new, field):
     text = RECORD.read_text()
