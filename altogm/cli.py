@@ -313,6 +313,9 @@ def generator(arguments):
                                              say=lambda line: print(f"altogm: {line}", flush=True))
     for line in lines:
         print(f"altogm: {line}")
+    from altogm import generator as drawn
+    for line in drawn.recorded_lines(arguments.record):
+        print(f"altogm: {line}")
     for fault in faults:
         print(f"generator: {fault}", file=sys.stderr)
     print(f"altogm: {len(faults)} faults in {time.monotonic() - start:.0f} s")

@@ -627,3 +627,20 @@ def report_lines(loops, vpos, drawn):
         yield f"  {name:58} {value:7.4f} uA  budget {BUDGETS[name]:6.4g} uA  {'meets' if value <= BUDGETS[name] else 'OVER'}"
     total = sum(lines.values()) * sizing.GAIN_IBIAS * 1e6
     yield f"  {'total from vdd':58} {total:7.4f} uA  limit  {SUPPLY_LIMIT_UA:g} uA"
+
+
+def recorded_lines(path):
+    """The tool's figures that `altogm size` wrote into the record, to print beside the benches' figures."""
+    data = records.read_toml(path, GeneratorError)
+    value = lambda *keys: records.field(data, ("bias_generator",) + keys, path, GeneratorError)
+    for title, name in (("vpos loop", "vpos_loop"), ("replica loop", "replica_loop")):
+        yield (f"tool: {title} least margin {value(name, 'margin_least_deg'):.1f} deg at "
+               f"{value(name, 'margin_least_at')}, crossovers {value(name, 'crossover_least_hz'):.3g} to "
+               f"{value(name, 'crossover_greatest_hz'):.3g} Hz")
+    yield (f"tool: abs(Z_vpos(f_u)) at most {value('vpos', 'z_vpos_greatest_ohm'):.0f} ohm at "
+           f"{value('vpos', 'z_phase_deg'):+.1f} deg ({value('vpos', 'z_at')}), lead from vpos "
+           f"{value('vpos', 'lead_least_deg'):+.2f} to {value('vpos', 'lead_greatest_deg'):+.2f} deg, open-loop vpos "
+           f"pole at least {value('vpos', 'pole_open_least_hz'):.3g} Hz, MP9's drift at most "
+           f"{value('vpos', 'drift_mp9_greatest_pct'):.2f} %")
+    yield (f"tool: supply at Ibias 1 uA {value('supply', 'total_ua'):.3f} uA from the unit ratios, "
+           f"limit {value('supply', 'limit_ua'):g} uA")

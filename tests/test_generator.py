@@ -314,3 +314,13 @@ def test_vpos_crossover_against_the_miller_hand_formula(all_tables, drawn, resul
     hand = (generator.SHIFTER_GAIN * point["gm1_follower"] * point["gm7"]
             / (2 * math.pi * drawn["C7"].farads * point["g_vpos"]))
     assert point["vpos_crossover_hz"] == pytest.approx(hand, rel=0.1)
+
+
+def test_recorded_lines_name_the_tool_figures_and_a_missing_one_stops(tmp_path):
+    lines = list(generator.recorded_lines(RECORD))
+    assert lines[0].startswith("tool: vpos loop least margin") and lines[1].startswith("tool: replica loop")
+    text = RECORD.read_text()
+    path = tmp_path / "gm_cell.toml"
+    path.write_text(text.replace("[bias_generator.replica_loop]", "[bias_generator.replica_loops]"))
+    with pytest.raises(generator.GeneratorError, match="bias_generator.replica_loop.margin_least_deg"):
+        list(generator.recorded_lines(path))
