@@ -267,3 +267,23 @@ def test_supply_branches_against_a_hand_calculation(tmp_path):
     assert values["idd_ua"] == pytest.approx(lines, abs=benches.REST_LIMIT_UA)
     assert values["idd_ua"] < benches.SUPPLY_LIMIT_UA
     assert math.isclose(values["rest_ua"], values["idd_ua"] - lines, abs_tol=1e-5)
+
+
+def test_vpos_step_deck_against_a_second_order_step(tmp_path):
+    # the real vpos_step.sp on a made-up vpos: 1 V per uA of Ibias through a series R-L into C, damping 0.5, whose
+    # step overshoots by exp(-pi 0.5 / sqrt(0.75)) = 16.30% up and down alike
+    from altogm import devices
+    resistance, inductance, capacitance = 2 * 0.5 * math.sqrt(1.0 / 1e-9), 1.0, 1e-9
+    circuit = "\n".join([
+        "* a second-order stand-in for the generator", "vdd vdd 0 1.2", "vib vib 0 1.2", "vsense ibs 0 0",
+        "hx x 0 vsense 1e6", f"rs x y {resistance:.6g}", f"ls y vpos {inductance}", f"cs vpos 0 {capacitance}", ""])
+    deck = (bench.BENCHES / "vpos_step.sp").read_text()
+    names = [f"{kind}_{n}{unit}" for n in (1, 2, 3) for kind, unit in (("overshoot", "_pct"), ("change", "_mv"),
+                                                                        ("settled", ""))]
+    devices.run_ngspice(deck, tmp_path, [], bench.MARKER, files={"conditions.spice": "* none\n", "circuit.spice": circuit})
+    found = bench.parse_figures((tmp_path / "run.log").read_text(), names)
+    expected = 100 * math.exp(-math.pi * 0.5 / math.sqrt(0.75))
+    for n, change in ((1, 10.0), (2, 100.0), (3, -300.0)):
+        assert found[f"overshoot_{n}_pct"] == pytest.approx(expected, abs=0.3)
+        assert found[f"change_{n}_mv"] == pytest.approx(change, rel=1e-3)
+        assert found[f"settled_{n}"] == 1
