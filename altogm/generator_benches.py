@@ -1,18 +1,16 @@
-import importlib
-import importlib.util
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from altogm import attempt, prediction
+from altogm import attempt, generator, loop_bench, prediction
 from altogm import generator_bench as bench
 from altogm import record as records
 
 BENCH_NAMES = ("supply", "vpos_step", "power_up")
 LOOP_BENCHES = ("loop_break", "integrator", "follower_drift")     # altogm.loop_bench
-SUPPLY_LIMIT_UA = 2.2            # supply_current, signoff/gm_cell.limits.toml
+SUPPLY_LIMIT_UA = generator.SUPPLY_LIMIT_UA
 OVERSHOOT_LIMIT_PCT = 25.0       # vpos_step, signoff/gm_cell.toml
 ARRIVAL_LIMIT_MV = 1.0           # power-up: vpos from its operating point, vm from vmref
 REST_LIMIT_UA = 0.005            # idd not covered by the supply bench's branch lines
@@ -22,12 +20,17 @@ POWER_UP_CONDITIONS = (("ss", -40), ("ff", 125))
 POWER_UP_SUPPLIES = (1.2, 1.8)
 POWER_UP_IBIAS_UA = (0.1, 1.0, 3.0)
 
-# budget lines of the plan beside each branch, uA at Ibias 1 uA
-BRANCHES = {"mp8_ua": ("MP8 with MN9", 0.125), "mp9_ua": ("MP9 into the reference", 0.25),
-            "mp10_ua": ("MP10 into the replica", 0.25), "mp7_ua": ("MP7 into the core", 1.1),
-            "replica_loop_ua": ("replica loop amplifier", 0.0625),
-            "follower_ua": ("follower and its shifters", 0.25), "vcp_bias_ua": ("vcp bias", None),
-            "well_ua": ("n-well driver (budget source)", 0.03125)}
+# each simulated branch with the tool's name of its budget line (altogm.generator.BUDGETS)
+BRANCHES = {
+    "mp8_ua": ("MP8 with MN9", "MP8 through MN9"),
+    "mp9_ua": ("MP9 into the reference", "MP9 into the reference"),
+    "mp10_ua": ("MP10 into the replica", "MP10 into the replica"),
+    "mp7_ua": ("MP7 into the core", "MP7 into the core"),
+    "replica_loop_ua": ("replica loop amplifier", "replica loop amplifier"),
+    "follower_ua": ("follower and its shifters", "follower tail and driver"),
+    "vcp_bias_ua": ("vcp bias", "vcp bias (the plan's MP9 cascode and MN10 gate bias line)"),
+    "well_ua": ("n-well driver (budget source)", "n-well driver (not built, at its budget)"),
+}
 FIGURES = {
     "supply": ("idd_ua", *BRANCHES, "rest_ua"),
     "vpos_step": tuple(f"{name}_{step}{unit}" for step in STEPS
@@ -238,10 +241,11 @@ def summary(name, rows):
         least, low = worst((-row["idd_ua"], row) for row in rows)
         lines.append(f"supply: idd {-least:.4g} to {value:.4g} uA, worst at {condition_label(row)} "
                      f"(limit {SUPPLY_LIMIT_UA:g} uA), least at {condition_label(low)}")
-        for figure, (branch, budget) in BRANCHES.items():
+        for figure, (branch, line) in BRANCHES.items():
             value, row = worst((row[figure], row) for row in rows)
             least = -worst((-row[figure], row) for row in rows)[0]
-            beside = f"budget {budget:g} uA" if budget is not None else "no budget line"
+            budget = generator.BUDGETS[line]
+            beside = f"budget {budget:.4g} uA" + (", over it" if value > budget else "")
             lines.append(f"supply: {branch} {least:.4g} to {value:.4g} uA, greatest at {condition_label(row)} "
                          f"({beside})")
         lines.append("supply: cascode gate bias 0 uA, the body structure has no stack cascodes")
@@ -296,12 +300,8 @@ def run(record_path, out, benches=BENCH_NAMES, jobs=1, say=print):
         faults += check(name, rows)
         lines.append(f"{name}: wrote {path}")
     if loops:
-        if importlib.util.find_spec("altogm.loop_bench") is None:
-            faults.append(f"{', '.join(loops)}: altogm.loop_bench is not there to run them")
-        else:
-            loop_bench = importlib.import_module("altogm.loop_bench")
-            rows, more, missed = loop_bench.run(record_path, out, jobs, say)
-            every["loops"] = rows
-            lines += list(more)
-            faults += list(missed)
+        rows, more, missed = loop_bench.run(record_path, out, jobs, say, benches=tuple(loops))
+        every["loops"] = rows
+        lines += list(more)
+        faults += list(missed)
     return every, lines, faults

@@ -15,7 +15,7 @@ SUPPLY_ENDS = (1.2, 1.8)                 # V
 LOOPS = {"MP7": "vpos loop", "MP10": "replica loop"}
 LOOP_IBIAS_UA = (0.1, 1.0, 3.0)
 LOOP_CORNERS = (("ss", -40), ("ff", 125))
-MARGIN_LIMIT_DEG = 60.0
+MARGIN_LIMIT_DEG = generator.MARGIN_DEG
 # A negative-feedback loop starts near 0 deg at the sweep's first point (1 Hz) and one with the wrong sign near
 # 180 deg, where the margin read at the crossover means nothing.
 LOW_PHASE_LIMIT_DEG = 120.0

@@ -1,8 +1,4 @@
-import importlib.machinery
-import importlib.util
 import math
-import sys
-import types
 
 import pytest
 
@@ -224,27 +220,16 @@ def test_command_refuses_an_unknown_bench(tmp_path, capsys, benches_named):
     assert status == 2 and "no bench" in capsys.readouterr().err
 
 
-def test_loop_benches_without_their_module_fail(tmp_path, monkeypatch):
-    real = importlib.util.find_spec
-    monkeypatch.setattr(importlib.util, "find_spec",
-                        lambda name, *rest: None if name == "altogm.loop_bench" else real(name, *rest))
-    _, _, faults = benches.run(RECORD, tmp_path, ["loop_break"])
-    assert faults == ["loop_break: altogm.loop_bench is not there to run them"]
-
-
-def test_loop_benches_join_through_their_module(tmp_path, monkeypatch):
-    module = types.ModuleType("altogm.loop_bench")
-    module.__spec__ = importlib.machinery.ModuleSpec("altogm.loop_bench", None)
+def test_named_loop_benches_go_through_loop_bench(tmp_path, monkeypatch):
     calls = []
 
-    def run(record_path, out, jobs, say):
-        calls.append((record_path, out, jobs))
+    def run(record_path, out, jobs, say, benches):
+        calls.append((record_path, out, jobs, benches))
         return [{"margin_deg": 64.0}], ["loop_break: margin at least 64 deg"], ["loop_break: margin 64 deg, under 65"]
 
-    module.run = run
-    monkeypatch.setitem(sys.modules, "altogm.loop_bench", module)
-    every, lines, faults = benches.run(RECORD, tmp_path, ["integrator"], jobs=2)
-    assert calls == [(RECORD, tmp_path, 2)]
+    monkeypatch.setattr(benches.loop_bench, "run", run)
+    every, lines, faults = benches.run(RECORD, tmp_path, ["integrator", "loop_break"], jobs=2)
+    assert calls == [(RECORD, tmp_path, 2, ("integrator", "loop_break"))]
     assert lines == ["loop_break: margin at least 64 deg"] and faults == ["loop_break: margin 64 deg, under 65"]
 
 
