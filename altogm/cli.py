@@ -7,7 +7,7 @@ from pathlib import Path
 from altogm import record as records
 
 DEFAULT_RECORD = "design/gm_cell.toml"
-STRUCTURES = ("letter", "regulated", "body", "cascode")     # as altogm.sizing.STRUCTURES, which loads numpy
+STRUCTURES = ("letter", "regulated", "body", "cascode", "lead")   # as altogm.sizing.STRUCTURES, which loads numpy
 CELLS = ("transconductor", "bias_generator")
 
 
@@ -140,23 +140,48 @@ def _ibias(text):
     return low, high
 
 
+def _work(arguments):
+    return Path(getattr(arguments, "work", None) or Path("build") / "size" / arguments.structure)
+
+
+def _leakage_screen(folder):
+    """MP10's candidates off at ff, 125 C, 1.8 V in one ngspice run, for the sizing of a shared vpos."""
+    from altogm import leakage, sizing
+
+    def leak(sizes):
+        print(f"altogm: {len(sizes)} candidates of MP10 off in {folder}")
+        found = leakage.measure(sizes, 1.8 - sizing.SHARED_LEAKAGE_VDS, folder, supplies=(1.8,))
+        return {name: current for name, (current, _, _) in found.items()}
+    return leak
+
+
 def _sized(arguments):
     from altogm import devices, sizing
     if arguments.kit not in records.KITS:
         raise records.RecordError(f"kit '{arguments.kit}' is not a kit this tool knows (known: {', '.join(records.KITS)})")
     low, high = arguments.ibias
     sizing.check_request(low, high)
+    rank = getattr(arguments, "rank", 1)
+    if rank != 1 and arguments.structure != "lead":
+        raise ValueError(f"--rank {rank}: only the lead structure's search ranks more than one sizing")
     tables = devices.load_tables(arguments.tables)
     print(f"altogm: sizing for Ibias {low * 1e6:g} to {high * 1e6:g} uA from the tables in {arguments.tables}")
     avt = {model: sizing.mismatch_sigma(arguments.tables, model) for model in devices.DEVICES}
+    leak = _leakage_screen(_work(arguments) / "screen") if arguments.structure == "lead" else None
     result = sizing.search(tables, low, high, avt, report=lambda line: print(f"altogm: {line}"),
-                           structure=arguments.structure)
+                           structure=arguments.structure, leak=leak, rank=rank)
     return tables, result, low, high, avt
 
 
 def size(arguments):
-    from altogm import generator, leakage, sizing
     tables, result, low, high, avt = _sized(arguments)
+    _write_record(arguments, tables, result, low, high, avt, arguments.out, _work(arguments))
+
+
+def _write_record(arguments, tables, result, low, high, avt, out, work):
+    """Evaluate a sizing, run its pass devices off, and write its record, which must load before it replaces the
+    one at `out`."""
+    from altogm import generator, leakage, sizing
     figures, rows = sizing.evaluate(tables, result, low, high, avt)
     filters = sizing.filter_corners(tables)
     drawn = None
@@ -169,7 +194,6 @@ def size(arguments):
         drawn = generator.record_tables(parts, sized) + generator.figure_tables(loops, vpos, parts)
     hot = [figure for figure in figures if (figure["corner"], figure["temperature"]) == (leakage.CORNER,
                                                                                          leakage.TEMPERATURE)]
-    work = Path(arguments.work or Path("build") / "size" / result.structure.name)
     print(f"altogm: off-state leakage of {', '.join(sizing.pass_devices(result))} in {work / 'leakage'}")
     leaks = leakage.measure(sizing.pass_devices(result), hot[0]["vrep_bottom"], work / "leakage")
     ranges = sizing.output_range(tables, result)
@@ -185,8 +209,8 @@ def size(arguments):
         trial = Path(folder) / "gm_cell.toml"
         trial.write_text(text)
         records.load(trial)
-    _write_text(arguments.out, text)
-    print(f"altogm: wrote {arguments.out}")
+    _write_text(out, text)
+    print(f"altogm: wrote {out}")
 
 
 def window(arguments):
@@ -372,7 +396,9 @@ def main(argv=None):
                              help="bias structure around the core (doc/window.md)")
         command.add_argument("--out", default=DEFAULT_RECORD)
         if name == "size":
-            command.add_argument("--work", help="folder for the leakage run (default: build/size/STRUCTURE)")
+            command.add_argument("--work", help="folder for the leakage runs (default: build/size/STRUCTURE)")
+            command.add_argument("--rank", type=int, default=1,
+                                 help="write the sizing of this place in the priority's order (lead structure only)")
         command.set_defaults(run=run)
 
     command = commands.add_parser("predict", help="compare the laws' gm with ngspice at every corner")

@@ -12,6 +12,13 @@ LICON_TO_GATE = 85          # rule 55, kept wider so both sides of a column matc
 SD_WIDTH_NM = LICON + 2 * LICON_TO_GATE   # source or drain between two gates
 SD_WIDTH = SD_WIDTH_NM / 1000             # um
 
+# cap_mim_m3_1 at the typical corner, from libs.tech/combined/rescap/res_typical__cap_typical__lin.spice
+# (camimc, cpmimc) and the model's drawn-width bias m3_dw
+MIM_AREA = 2.0e-15          # F/um2
+MIM_PERIMETER = 0.19e-15    # F/um
+MIM_BIAS = -0.025           # um, on each of w and l
+MIM_MIN_SIDE = 1.0          # um, rule capm.1
+
 
 class KitError(RuntimeError):
     """A kit file that can't be found, with the path looked at."""
@@ -54,6 +61,14 @@ def portable(path):
         except ValueError:
             pass
     return str(path)
+
+
+def mim_capacitance(w, l):
+    """F of one cap_mim_m3_1 of w by l um at the typical corner, as the kit's model computes it."""
+    if not (w >= MIM_MIN_SIDE and l >= MIM_MIN_SIDE):
+        raise ValueError(f"a cap_mim_m3_1 of {w} by {l} um is under the kit's {MIM_MIN_SIDE} um side")
+    wc, lc = w + MIM_BIAS, l + MIM_BIAS
+    return MIM_AREA * wc * lc + MIM_PERIMETER * 2 * (wc + lc)
 
 
 def diffusion(w):

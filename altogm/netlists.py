@@ -44,6 +44,6 @@ def render_transconductor(record, record_name=None):
         units=record["MN1"].units,
         ports=record.ports, p_well=record.p_well, cascodes=record.cascodes,
         mn1=record["MN1"], mn2=record["MN2"], mp1=record["MP1"], mp2=record["MP2"],
-        mn13=record.devices.get("MN13"), mp11=record.devices.get("MP11"),
+        mn13=record.devices.get("MN13"), mp11=record.devices.get("MP11"), lead=record.lead,
         diffusion=kit.diffusion_text,
     )

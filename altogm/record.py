@@ -18,6 +18,10 @@ CASCODE_DEVICES = {
     "MP11": "pfet_01v8_lvt",   # cascode of MP2, gate vcp
 }
 P_WELLS = ("vpos", "vnw")   # net of the bulks of MP1, MP2 and MP11
+LEAD_NODES = {"na": "nn", "pa": "np"}   # the lead capacitor's node in the record, and its net in the netlist
+LEAD_RAILS = {"na": "vss", "pa": "vpos"}
+LEAD_MODEL = "cap_mim_m3_1"
+MIM_MIN_UM = 1.0
 
 
 class RecordError(ValueError):
@@ -38,12 +42,34 @@ class Device:
 
 
 @dataclass(frozen=True)
+class Lead:
+    """The lead capacitor of each core unit: a cap_mim_m3_1 from a degeneration node to its stack's rail."""
+    node: str     # na or pa
+    w: float      # um
+    l: float
+    units: int
+
+    @property
+    def kit_model(self):
+        return f"sky130_fd_pr__{LEAD_MODEL}"
+
+    @property
+    def net(self):
+        return LEAD_NODES[self.node]
+
+    @property
+    def rail(self):
+        return LEAD_RAILS[self.node]
+
+
+@dataclass(frozen=True)
 class Record:
     path: Path
     kit: str
     devices: dict
     p_well: str = "vpos"
     cascodes: bool = False
+    lead: Lead = None
 
     def __getitem__(self, name):
         return self.devices[name]
@@ -117,7 +143,28 @@ def load(path):
         l = _size(_field(entry, "l", where, source), where + "l", source, MIN_L_UM)
         devices[name] = Device(name, model, w, l, units)
 
-    return Record(path, kit, devices, p_well, cascodes)
+    lead = None
+    node = cell.get("lead")
+    if node is not None:
+        if node not in LEAD_NODES:
+            raise RecordError(f"{source}: transconductor.lead must be one of {', '.join(map(repr, LEAD_NODES))}, "
+                              f"not {node!r}")
+        if not cascodes:
+            raise RecordError(f"{source}: transconductor.lead is '{node}', but a lead capacitor needs the cascodes")
+        where = "transconductor.CL."
+        entry = _field(cell, "CL", "transconductor.", source)
+        given = _field(entry, "model", where, source)
+        if given != LEAD_MODEL:
+            raise RecordError(f"{source}: {where}model is '{given}', the lead capacitor needs '{LEAD_MODEL}'")
+        placed = _field(entry, "node", where, source)
+        if placed != node:
+            raise RecordError(f"{source}: {where}node is {placed!r}, but transconductor.lead is '{node}'")
+        lead = Lead(node, _size(_field(entry, "w", where, source), where + "w", source, MIM_MIN_UM),
+                    _size(_field(entry, "l", where, source), where + "l", source, MIM_MIN_UM), units)
+    elif "CL" in cell:
+        raise RecordError(f"{source}: transconductor.CL is given, but transconductor.lead does not name its node")
+
+    return Record(path, kit, devices, p_well, cascodes, lead)
 
 
 def read_toml(path, error):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from altogm import devices, laws
+from altogm import devices, kit, laws
 
 IBIAS_LIMITS = (0.1e-6, 3e-6)        # A, what the bias generator serves
 GAIN_IBIAS = 1e-6                    # A, where dc_gain, phase, offset, drift and supply are held
@@ -48,6 +48,7 @@ REGULATOR_SHARE = 1 / 16             # of Ibias, budget of the replica loop's am
 WELL_DRIVER_SHARE = 1 / 32           # of Ibias, budget of the n-well bias driver
 CASCODE_BIAS_SHARE = 1 / 16          # of Ibias, budget of the branch that makes vcn and vcp
 MP9_CASCODE_SHARE = 1 / 32           # of Ibias, budget of the gate bias of MP9's cascode and of MN10
+FOLDING_BIAS_SHARE = 1 / 32          # of Ibias, budget of the loop amplifier's folding-cascode bias
 MP9_CASCODE_DROP = 0.35              # V, MP9's cascode gate below the mirror's gate g8, which leaves MP9 about that VSD
 WELL_COLD = (0.3, 0.4, 0.5)          # V, forward bias of the P stacks' n-well at -40 C
 WELL_HOT = (-0.2, -0.4, -0.6)        # V at 125 C, reverse
@@ -59,6 +60,20 @@ CASCODE_PASSES = 3                   # between the cascode's source and the diod
 MIRROR_SATURATION = 0.05             # MP9's current may fall this far below its value on the saturated curve
 FILTER = ("pfet_01v8_lvt", 1.0, 4.0)        # one filter device (D3, R1)
 FILTER_C = 2e-12
+
+# ATTEMPT 5: LEAD CAPACITORS ON THE REPLICA'S OWN VPOS
+LEAD_NODES = {"na": "vss", "pa": "vpos"}   # degeneration node of each core unit, and the rail its capacitor returns to
+LEAD_SIDES = (4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0, 11.0, 12.0, 13.0, 14.0)   # um, one square cap_mim_m3_1 a unit
+VPOS_CP = (40.0, 40.0, 5)            # w, l in um and units of the vpos capacitor, as the first generator step drew it
+SHARED_PASS_LENGTHS = (2.0, 4.0, 8.0)   # um, MP10 where it feeds the replica and the core
+SHARED_PASS_WIDTHS = (2.0, 3.0, 4.0, 6.0, 8.0, 12.0, 16.0, 24.0, 32.0, 48.0, 64.0)
+SHARED_LEAKAGE_VDS = 1.6             # V, MP10 off at ff, 125 C, 1.8 V with vpos near 0.2 V, in the sizing's screen
+# composite (self-cascoded) mirrors: a narrow lower unit under a wide upper unit, both gates on the diode node (X1)
+COMPOSITE_N = ((4.0, 4.0), (64.0, 4.0))   # MN7/MN16 and MN9/MN10, lower and upper unit
+COMPOSITE_P = ((1.0, 8.0), (4.0, 2.0))    # MP8/MP14 and MP9/MP13
+RANK_COUNT = 8                       # sizings that the tool puts forward for the attempt bench
+INSIDE_OFFSET_MV = 10.0              # offset_3sigma's limit, where the pool for the lead search is cut
+DRIFT_LOOP_PCT = 1.0                 # the replica loop's own error over supply, where no follower is left
 
 # BUDGETS OF THE PLAN
 PHASE_VPOS_DEG = 1.0                 # lead of vpos with its capacitor
@@ -81,6 +96,8 @@ STRUCTURES = {
     "body": "the regulated structure with the P stacks' n-well (vnw) at vrep less a bias that falls with temperature",
     "cascode": "the body structure with a cascode in each stack between the saturated device and out, its gate at vm "
                "plus (vcn) or less (vcp) a multiple of UT, the replica and the reference cascoded alike, MP9 cascoded",
+    "lead": "the cascode structure with a lead capacitor on a degeneration node of every core unit, the core on the "
+            "replica's own vpos fed by MP10 alone, with no follower and no MP7, and composite MP8 and MP9",
 }
 
 
@@ -89,6 +106,7 @@ class Structure:
     name: str = "letter"
     well: tuple = (0.0, 0.0, 0.0)     # V of forward bias of the P stacks' n-well at each of devices.TEMPERATURES
     gate: tuple = (0.0, 0.0)          # the cascode gates' offsets from vm in UT: vcn = vm + a UT, vcp = vm - b UT
+    lead: tuple = ("", 0.0)           # node (na or pa) and side in um of the lead capacitor of each core unit
 
     def __post_init__(self):
         if self.name not in STRUCTURES:
@@ -97,6 +115,10 @@ class Structure:
             raise SizingError(f"the well law {self.well} needs one value at each of {devices.TEMPERATURES} C")
         if len(self.gate) != 2 or (self.cascoded and not all(value > 0 for value in self.gate)):
             raise SizingError(f"the cascode gate law {self.gate} needs a positive number of UT for vcn and for vcp")
+        if self.shared and (len(self.lead) != 2 or self.lead[0] not in LEAD_NODES
+                            or not self.lead[1] >= kit.MIM_MIN_SIDE):
+            raise SizingError(f"the lead capacitor {self.lead} needs a node of {', '.join(LEAD_NODES)} and a side of "
+                              f"{kit.MIM_MIN_SIDE:g} um or more")
 
     @property
     def regulated(self):
@@ -114,11 +136,21 @@ class Structure:
 
     @property
     def p_well(self):
-        return "vnw" if self.name in ("body", "cascode") else "vpos"
+        return "vnw" if self.name in ("body", "cascode", "lead") else "vpos"
 
     @property
     def cascoded(self):
-        return self.name == "cascode"
+        return self.name in ("cascode", "lead")
+
+    @property
+    def shared(self):
+        """The core sits on the replica's own top, vpos, which MP10 alone feeds."""
+        return self.name == "lead"
+
+    @property
+    def lead_farads(self):
+        """The lead capacitor of one core unit, or 0 where the structure has none."""
+        return kit.mim_capacitance(self.lead[1], self.lead[1]) if self.shared else 0.0
 
     def cascode_offsets(self, temperature):
         """vcn less vm and vm less vcp, in V, at `temperature`."""
@@ -135,16 +167,18 @@ class Structure:
 def well_laws(name):
     """The laws the search tries: each forward bias at -40 C with each reverse bias at 125 C, and at 27 C the
     straight line between them on the tables' VSB step."""
-    if name not in ("body", "cascode"):
+    if name not in ("body", "cascode", "lead"):
         return [Structure(name)]
-    # a cascoded structure's gate law is chosen stack by stack after the well's, so it starts at the least tried
-    gate = (CASCODE_GATES[0],) * 2 if name == "cascode" else (0.0, 0.0)
+    # a cascoded structure's gate law is chosen stack by stack after the well's, so it starts at the least tried,
+    # and the lead capacitor likewise after the stacks
+    gate = (CASCODE_GATES[0],) * 2 if name in ("cascode", "lead") else (0.0, 0.0)
+    lead = ("na", LEAD_SIDES[0]) if name == "lead" else ("", 0.0)
     least, room, most = devices.TEMPERATURES
     found = []
     for cold in WELL_COLD:
         for hot in WELL_HOT:
             middle = cold + (hot - cold) * (room - least) / (most - least)
-            found.append(Structure(name, (cold, round(round(middle / WELL_STEP) * WELL_STEP, 6), hot), gate))
+            found.append(Structure(name, (cold, round(round(middle / WELL_STEP) * WELL_STEP, 6), hot), gate, lead))
     return found
 
 
@@ -218,22 +252,27 @@ class Stack:
     c_cascode: np.ndarray = None    # F per unit, on the cascode's source node
     cascode_source: np.ndarray = None   # V, at every current
 
-    def admittance(self, omega, column, axis=0):
-        """Y(j omega) of one unit with the input on the saturated device, the candidates along `axis` of omega.
+    def admittance(self, omega, column, axis=0, lead=0.0, cascode=True, rows=None):
+        """Y(j omega) of one unit with the input on the saturated device, the candidates along `axis` of omega, or
+        those of `rows` (an index for each entry of omega); `lead` is more capacitance on the middle node, and
+        without `cascode` the cascode's source pole is left out.
 
         The input moves the middle node through the saturated device's source charge, against the triode
         device's drain conductance and the source conductance, and reaches the output through its drain charge.
         """
-        shape = [1] * max(np.ndim(omega), 1)
-        shape[axis] = -1
-        take = lambda values: values[:, column].reshape(shape)
+        if rows is None:
+            shape = [1] * max(np.ndim(omega), 1)
+            shape[axis] = -1
+            take = lambda values: values[:, column].reshape(shape)
+        else:
+            take = lambda values: values[rows, column]
         gm, gd, gs, cx, cs, cd = (take(values) for values in (self.gm_upper, self.gd, self.gs, self.c_middle,
                                                                self.c_source, self.c_drain))
         # the saturated device's channel charge, like its current, follows the gate less gs/gm times the source
         coupling = gs / gm
-        middle = (gm + 1j * omega * cs) / (gd + gs + 1j * omega * (cx + coupling * cs))
+        middle = (gm + 1j * omega * cs) / (gd + gs + 1j * omega * (cx + lead + coupling * cs))
         admittance = gm - gs * middle - 1j * omega * cd * (1 - coupling * middle)
-        if self.gs_cascode is None:
+        if self.gs_cascode is None or not cascode:
             return admittance
         # the cascode passes the saturated device's drain current against its own source node
         below, gsc, cc = (take(values) for values in (self.g_below, self.gs_cascode, self.c_cascode))
@@ -389,8 +428,11 @@ def _mp9_room(tables, corners, high, structure):
     return room_mp9
 
 
-def follower_and_mirror(tables, corners, low, high, units, structure=Structure()):
-    """MP7's width and drop, its leakage, MP9's room and, in a regulated structure, the replica's pass device MP10."""
+def follower_and_mirror(tables, corners, low, high, units, structure=Structure(), leak=None):
+    """MP7's width and drop, its leakage, MP9's room and, in a regulated structure, the replica's pass device MP10;
+    where the core shares the replica's vpos, MP10 alone (shared_pass)."""
+    if structure.shared:
+        return shared_pass(tables, corners, low, high, units, structure, leak)
     cold = tables["pfet_01v8_lvt", "ss", -40]
     hot = tables["pfet_01v8_lvt", "ff", 125]
     core = high * REPLICA_SHARE * units * 1.1     # the core, with 10% to spare
@@ -434,24 +476,48 @@ def follower_and_mirror(tables, corners, low, high, units, structure=Structure()
     return found
 
 
-def pass_device(cold, hot, current, limit):
-    """The pass device of least drop at ss, -40 C with its gate at vss whose table leakage at ff, 125 C with its gate
-    at vdd stays within `limit`: (w, l, drop, leakage)."""
+def pass_device(cold, hot, current, limit, lengths=PASS_LENGTHS, widths=PASS_WIDTHS, leak=None):
+    """The pass device of least drop at ss, -40 C with its gate at vss whose leakage at ff, 125 C with its gate at
+    vdd stays within `limit`: (w, l, drop, leakage). The leakage is the table's at LEAKAGE_VDS, or where `leak` is
+    given, what it returns for {name: (w, l)} as {name: A}, an ngspice run at the device's own size."""
+    sizes = [(w, l) for l in lengths for w in widths]
+    if leak is None:
+        leaks = [_current_at_vds(hot, w, l, 0.0, LEAKAGE_VDS) for w, l in sizes]
+    else:
+        names = [f"MP10_{index}" for index in range(len(sizes))]
+        measured = leak(dict(zip(names, sizes)))
+        missing = [name for name in names if name not in measured]
+        if missing:
+            raise SizingError(f"the leakage run gave no figure for {', '.join(missing)}")
+        leaks = [measured[name] for name in names]
     found = []
-    for l in PASS_LENGTHS:
-        for w in PASS_WIDTHS:
-            leak = _current_at_vds(hot, w, l, 0.0, LEAKAGE_VDS)
-            if leak > limit:
-                continue
-            try:
-                found.append((laws.triode_drop(cold, w, l, VDD_MIN, current), w, l, leak))
-            except laws.LawError:
-                continue
+    for (w, l), current_off in zip(sizes, leaks):
+        if not current_off <= limit:
+            continue
+        try:
+            found.append((laws.triode_drop(cold, w, l, VDD_MIN, current), w, l, current_off))
+        except laws.LawError:
+            continue
     if not found:
-        raise SizingError(f"no pass device of L {PASS_LENGTHS} um and W {PASS_WIDTHS} um leaks under "
+        raise SizingError(f"no pass device of L {lengths} um and W {widths} um leaks under "
                           f"{limit * 1e9:.3g} nA and passes {current * 1e6:.3g} uA at ss, -40 C")
-    drop, w, l, leak = min(found)
-    return w, l, drop, leak
+    drop, w, l, current_off = min(found)
+    return w, l, drop, current_off
+
+
+def shared_pass(tables, corners, low, high, units, structure, leak=None):
+    """MP10 where it feeds the replica and the core together at vpos: the least drop at ss, -40 C, 1.2 V with its
+    gate at vss, carrying both at the greatest Ibias with 10% to spare, among the devices that leak under a tenth of
+    their least current at ff, 125 C (W4); and MP9's room under the reference."""
+    cold = tables["pfet_01v8_lvt", "ss", -40]
+    hot = tables["pfet_01v8_lvt", "ff", 125]
+    share = REPLICA_SHARE * (units + 1)
+    limit = PASS_LEAKAGE_SHARE * low * share
+    w, l, drop, current_off = pass_device(cold, hot, high * share * 1.1, limit, SHARED_PASS_LENGTHS,
+                                          SHARED_PASS_WIDTHS, leak)
+    return {"mp10_w": w, "mp10_l": l, "mp10_drop": drop, "mp10_leak_limit": limit, "mp10_leak_screen": current_off,
+            "mp10_screen": "ngspice" if leak is not None else "table", "room": drop,
+            "mp9_room": _mp9_room(tables, corners, high, structure)}
 
 
 # CASCODES
@@ -509,6 +575,7 @@ class Result:
     window: dict = field(default_factory=dict)
     cascode_n: tuple = None      # (w, l) in um, where the structure is cascoded
     cascode_p: tuple = None
+    ranked: list = field(default_factory=list)   # the search's sizings in the priority's order, this one among them
 
 
 def _corner_points(corners):
@@ -537,9 +604,11 @@ def choose(works, chain, spread):
 
 
 def search(tables, low, high, avt, corners=devices.CORNERS, units=UNITS, report=print, structure="letter",
-           options=None):
+           options=None, leak=None, rank=1):
     """Every stack candidate (`options`, by default candidates()) at every corner, then the pair of N and P stacks,
-    and in the body structure the n-well's law, by the plan's priority."""
+    and in the body structure the n-well's law, by the plan's priority. The result is the sizing of `rank` in the
+    priority's order, with the ranked ones in its `ranked` (RANK_COUNT of them where the core shares vpos);
+    `leak` measures the shared MP10's candidates off (pass_device)."""
     check_request(low, high)
     currents = ibias_points(low, high)
     top = int(np.argmax(currents))
@@ -552,8 +621,11 @@ def search(tables, low, high, avt, corners=devices.CORNERS, units=UNITS, report=
     if not options:
         raise SizingError("no stack candidates to search")
     count = len(options)
-    bias = follower_and_mirror(tables, corners, low, high, units, laws_of_well[0])
+    if not isinstance(rank, int) or isinstance(rank, bool) or rank < 1:
+        raise SizingError(f"rank {rank!r} is not a whole number of 1 or more")
+    bias = follower_and_mirror(tables, corners, low, high, units, laws_of_well[0], leak)
     room = bias["room"]
+    shared = laws_of_well[0].shared
     points = _corner_points(corners)
     fits = {}
     stacks = {}
@@ -607,13 +679,16 @@ def search(tables, low, high, avt, corners=devices.CORNERS, units=UNITS, report=
             gain_low[index] = np.minimum(gain_low[index], 20 * np.log10(gain))
             per_ibias = (n.gm[:, None, :] + p.gm[None, :, :]) / currents
             spread_high[index] = np.maximum(spread_high[index], flat_spread(per_ibias, currents, low, high, axis=2))
-            omega = units * gm_unit / LOAD_F
-            admittance = n.admittance(omega, at, axis=0) + p.admittance(omega, at, axis=1)
-            error = np.degrees(np.angle(admittance)) + finite_gain_lead(gain) + PHASE_VPOS_DEG
-            phase_high[index] = np.maximum(phase_high[index], np.abs(error))
+            if not shared:
+                # the lead search takes the phase later, on the sizings inside the other rows only
+                omega = units * gm_unit / LOAD_F
+                admittance = n.admittance(omega, at, axis=0) + p.admittance(omega, at, axis=1)
+                error = np.degrees(np.angle(admittance)) + finite_gain_lead(gain) + PHASE_VPOS_DEG
+                phase_high[index] = np.maximum(phase_high[index], np.abs(error))
             variance = (mismatch("n", n.gm_triode[:, at], n.gm[:, at])[:, None]
                         + mismatch("p", p.gm_triode[:, at], p.gm[:, at])[None, :]) / gm_unit ** 2
-            offset = 3 * np.sqrt(variance + FOLLOWER_SIGMA_MV ** 2) + FILTER_ERROR_MV
+            # with the core on the replica's own top no follower's offset is left
+            offset = 3 * np.sqrt(variance + (0.0 if shared else FOLLOWER_SIGMA_MV ** 2)) + FILTER_ERROR_MV
             offset_high[index] = np.maximum(offset_high[index], offset)
 
     headroom = VDD_MIN - room - vrep_high
@@ -632,6 +707,14 @@ def search(tables, low, high, avt, corners=devices.CORNERS, units=UNITS, report=
     if laws_of_well[0].regulated:
         # MP9 feeds the reference N diode, whose top is vm, and its cascode needs as much room again
         works &= (vm_high + bias["mp9_room"] * (2 if cascoded else 1) <= VDD_MIN)[None, :, None]
+    choice = None
+    if shared:
+        pool = works.copy()
+        for badness, limit in ((-gain_low, -GAIN_DB), (offset_high, INSIDE_OFFSET_MV), (spread_high, SPREAD_PCT)):
+            if (pool & (badness <= limit)).any():
+                pool &= badness <= limit
+        report(f"sizing: the phase of {int(pool.sum())} sizings with each of {len(lead_options())} lead capacitors")
+        phase_high, choice = lead_phase(stacks, laws_of_well, points, pool, at, units)
     # the plan's priority: works everywhere, then dc_gain, then gm_flatness. The phase joins the gain, since both
     # set the filter's Q, and the offset comes before flatness, since the tuning loop absorbs a gm/Ibias that is
     # not flat but nothing absorbs an offset
@@ -639,41 +722,119 @@ def search(tables, low, high, avt, corners=devices.CORNERS, units=UNITS, report=
              ("phase_at_ugf", phase_high, (PHASE_BUDGET_DEG, 3.0), 0.2),
              ("offset_3sigma", offset_high, (OFFSET_BUDGET_MV, 10.0), 0.2),
              ("gm_flatness", spread_high, (SPREAD_PCT - SPREAD_MARGIN_PCT, SPREAD_PCT), 0.5))
+    picks = []
     if works.any():
-        pick, short = choose(works, chain, spread_high)
+        remaining = works.copy()
+        while remaining.any() and len(picks) < max(rank, RANK_COUNT if shared else 1):
+            pick, short = choose(remaining, chain, spread_high)
+            picks.append((pick, short))
+            remaining[pick] = False
     else:
         short = ["headroom"] + [name for name, *_ in chain]
-        pick = tuple(int(index) for index in np.unravel_index(np.argmax(headroom), headroom.shape))
-    law, row, column = pick
-    (lower_n, upper_n), (lower_p, upper_p) = options[row], options[column]
-    result = Result(lower_n, upper_n, lower_p, upper_p, units, structure=laws_of_well[law])
-    if cascoded:
-        *cascode_n, gate_n = cascodes["n"][row]
-        *cascode_p, gate_p = cascodes["p", laws_of_well[law].well][column]
-        result.cascode_n, result.cascode_p = tuple(cascode_n), tuple(cascode_p)
-        result.structure = replace(result.structure, gate=(gate_n, gate_p))
+        picks.append((tuple(int(index) for index in np.unravel_index(np.argmax(headroom), headroom.shape)), short))
+    if rank > len(picks):
+        raise SizingError(f"the search ranks {len(picks)} sizings, so it has none at rank {rank}")
     with_gain = works & (gain_low >= GAIN_DB)
     in_phase = works & (phase_high <= 3.0)
+    inside = with_gain & in_phase & (offset_high <= INSIDE_OFFSET_MV) & (spread_high <= SPREAD_PCT)
 
     def least(values, mask):
         return float(np.where(mask, values, np.inf).min()) if mask.any() else None
-    high_corner, high_temperature = points[vrep_where[pick]]
-    result.window = {
-        "vrep_high": float(vrep_high[pick]), "vrep_high_at": f"{high_corner}, {high_temperature} C",
-        "room": room, "headroom": float(headroom[pick]),
-        "gain_low_db": float(gain_low[pick]), "spread_pct": float(spread_high[pick]),
-        "candidates": int(works.size), "working": int(works.sum()),
-        "best_gain_working_db": float(np.where(works, gain_low, -np.inf).max()) if works.any() else None,
-        "best_spread_working_pct": float(np.where(works, spread_high, np.inf).min()) if works.any() else None,
-        "best_spread_with_gain_pct": least(spread_high, with_gain),
-        "best_phase_with_gain_deg": least(phase_high, with_gain),
-        "best_gain_in_phase_db": -least(-gain_low, in_phase) if in_phase.any() else None,
-        "best_spread_with_gain_in_phase_pct": least(spread_high, with_gain & in_phase),
-        "well_laws": len(laws_of_well), "phase_error_deg": float(phase_high[pick]),
-        "offset_3sigma_mv": float(offset_high[pick]), "short_of": short,
-    }
-    result.window.update(bias)
-    return result
+
+    def result_at(number, pick, short):
+        law, row, column = pick
+        (lower_n, upper_n), (lower_p, upper_p) = options[row], options[column]
+        result = Result(lower_n, upper_n, lower_p, upper_p, units, structure=laws_of_well[law])
+        if cascoded:
+            *cascode_n, gate_n = cascodes["n"][row]
+            *cascode_p, gate_p = cascodes["p", laws_of_well[law].well][column]
+            result.cascode_n, result.cascode_p = tuple(cascode_n), tuple(cascode_p)
+            result.structure = replace(result.structure, gate=(gate_n, gate_p))
+        if shared:
+            result.structure = replace(result.structure, lead=lead_options()[int(choice[pick])])
+        high_corner, high_temperature = points[vrep_where[pick]]
+        result.window = {
+            "vrep_high": float(vrep_high[pick]), "vrep_high_at": f"{high_corner}, {high_temperature} C",
+            "room": room, "headroom": float(headroom[pick]),
+            "gain_low_db": float(gain_low[pick]), "spread_pct": float(spread_high[pick]),
+            "candidates": int(works.size), "working": int(works.sum()),
+            "best_gain_working_db": float(np.where(works, gain_low, -np.inf).max()) if works.any() else None,
+            "best_spread_working_pct": float(np.where(works, spread_high, np.inf).min()) if works.any() else None,
+            "best_spread_with_gain_pct": least(spread_high, with_gain),
+            "best_phase_with_gain_deg": least(phase_high, with_gain),
+            "best_gain_in_phase_db": -least(-gain_low, in_phase) if in_phase.any() else None,
+            "best_spread_with_gain_in_phase_pct": least(spread_high, with_gain & in_phase),
+            "well_laws": len(laws_of_well), "phase_error_deg": float(phase_high[pick]),
+            "offset_3sigma_mv": float(offset_high[pick]), "short_of": short,
+        }
+        if shared:
+            result.window.update({"rank": number, "ranked": len(picks), "inside": int(inside.sum())})
+        result.window.update(bias)
+        return result
+
+    results = [result_at(number, pick, short) for number, (pick, short) in enumerate(picks, 1)]
+    chosen = results[rank - 1]
+    chosen.ranked = results
+    return chosen
+
+
+def lead_options():
+    """(node, side in um) of every lead capacitor that the search tries on a core unit."""
+    return [(node, side) for node in LEAD_NODES for side in LEAD_SIDES]
+
+
+def vpos_capacitance():
+    w, l, units = VPOS_CP
+    return units * kit.mim_capacitance(w, l)
+
+
+def vpos_turn(n, p, rows, columns, column, units, omega):
+    """1 / (1 + g_core Z_vpos): what vpos leaves of the P stacks' signal current at omega. The core's P stack sees
+    vpos through its diode conductance (its well follows vpos), and Z_vpos is CP beside the replica, with the loop
+    crossed over far below f_u."""
+    gp = p.gm[columns, column] + p.gm_triode[columns, column]
+    gn = n.gm[rows, column] + n.gm_triode[rows, column]
+    replica = gp * gn / (gp + gn)
+    impedance = 1 / (replica + 1j * omega * vpos_capacitance())
+    return 1 / (1 + units * gp * impedance)
+
+
+def lead_errors(n, p, rows, columns, column, units, options=None):
+    """The integrator's phase error in degrees at f_u, [option, sizing], for the N candidates `rows` beside the P
+    candidates `columns` at Ibias column `column`, each lead capacitor of `options` in turn."""
+    options = lead_options() if options is None else options
+    gm_unit = n.gm[rows, column] + p.gm[columns, column]
+    gain = gm_unit / (n.g_out[rows, column] + p.g_out[columns, column])
+    omega = units * gm_unit / LOAD_F
+    turn = vpos_turn(n, p, rows, columns, column, units, omega)
+    plain = {"na": n.admittance(omega, column, rows=rows), "pa": p.admittance(omega, column, rows=columns)}
+    found = []
+    for node, side in options:
+        farads = kit.mim_capacitance(side, side)
+        yn = n.admittance(omega, column, lead=farads, rows=rows) if node == "na" else plain["na"]
+        yp = p.admittance(omega, column, lead=farads, rows=columns) if node == "pa" else plain["pa"]
+        found.append(np.degrees(np.angle(yn + yp * turn)) + finite_gain_lead(gain))
+    return np.array(found)
+
+
+def lead_phase(stacks, laws_of_well, points, pool, column, units):
+    """The least worst phase error over the corners of each sizing in `pool` ([law, N, P]) and the lead capacitor
+    that gives it, as an index of lead_options(); inf and -1 outside the pool."""
+    phase = np.full(pool.shape, np.inf)
+    choice = np.full(pool.shape, -1, dtype=int)
+    for index, law in enumerate(laws_of_well):
+        rows, columns = np.nonzero(pool[index])
+        if not rows.size:
+            continue
+        worst = np.zeros((len(lead_options()), rows.size))
+        for corner, temperature in points:
+            errors = lead_errors(stacks["n", corner, temperature], stacks["p", law.well, corner, temperature], rows,
+                                 columns, column, units)
+            worst = np.maximum(worst, np.abs(errors))
+        best = np.argmin(worst, axis=0)
+        phase[index, rows, columns] = worst[best, np.arange(rows.size)]
+        choice[index, rows, columns] = best
+    return phase, choice
 
 
 # THE CHOSEN DESIGN
@@ -692,6 +853,12 @@ def _stack_at(tables, kind, corner, temperature, result, currents, fits):
 
 def supply_branches(structure, units=UNITS):
     """Each branch's current from vdd as a share of Ibias; MN7 takes Ibias from its own source."""
+    if structure.shared:
+        # MP10 feeds the replica and the core; the plan's budget lines for the parts not designed yet
+        return {"MP8": MIRROR_UNITS["MN9"] / MIRROR_UNITS["MN7"], "MP9": REPLICA_SHARE,
+                "MP10": (units + 1) * REPLICA_SHARE, "regulator": REGULATOR_SHARE,
+                "folding bias": FOLDING_BIAS_SHARE, "cascode bias": CASCODE_BIAS_SHARE,
+                "well driver": WELL_DRIVER_SHARE}
     branches = {"MP8": MIRROR_UNITS["MN9"] / MIRROR_UNITS["MN7"], "MP9": REPLICA_SHARE,
                 "follower": structure.mn8_units / MIRROR_UNITS["MN7"], "core": units * REPLICA_SHARE}
     if structure.regulated:
@@ -713,6 +880,52 @@ def mismatch_sigma(folder, model, corner="tt"):
     return devices.pelgrom(rows)
 
 
+def phase_parts(n, p, column, units, structure):
+    """The parts of the integrator's phase error at f_u, each a lead where positive, for one sizing (row 0 of n and
+    p) at Ibias column `column`: the finite gain, the stacks' own middle nodes and gates, the cascode nodes' poles,
+    the lead capacitor, and vpos with CP. They add up to the whole error."""
+    rows = np.array([0])
+    gm_unit = n.gm[0, column] + p.gm[0, column]
+    gain = gm_unit / (n.g_out[0, column] + p.g_out[0, column])
+    omega = np.array([units * gm_unit / LOAD_F])
+    node, _ = structure.lead
+    farads = structure.lead_farads
+    angle = lambda admittance: float(np.degrees(np.angle(admittance))[0])
+    plain = n.admittance(omega, column, cascode=False, rows=rows) + p.admittance(omega, column, cascode=False,
+                                                                                   rows=rows)
+    cascoded = n.admittance(omega, column, rows=rows) + p.admittance(omega, column, rows=rows)
+    yn = n.admittance(omega, column, lead=farads if node == "na" else 0.0, rows=rows)
+    yp = p.admittance(omega, column, lead=farads if node == "pa" else 0.0, rows=rows)
+    turn = vpos_turn(n, p, rows, rows, column, units, omega)
+    return {"finite_gain": float(finite_gain_lead(gain)), "stacks": angle(plain),
+            "cascode": angle(cascoded) - angle(plain), "lead": angle(yn + yp) - angle(cascoded),
+            "vpos": angle(yn + yp * turn) - angle(yn + yp)}
+
+
+def composite_drift(table, temperature, vmref, ibias=GAIN_IBIAS):
+    """MP9's current from 1.2 to 1.8 V in percent where it is a composite, at its real drain voltage vmref. The
+    upper unit holds the lower unit's drain at about n UT ln(1 + m), m the ratio of their W/L, and passes the supply
+    step to it through its own gain."""
+    (lower_w, lower_l), (upper_w, upper_l) = COMPOSITE_P
+    units = MIRROR_UNITS["MP9"]
+    current = ibias * REPLICA_SHARE / units
+    ut = devices.thermal_voltage(temperature)
+    span = tuple(limit * REPLICA_SHARE / units for limit in IBIAS_LIMITS)
+    slope = float(np.ravel(laws.fit(table, lower_w, lower_l, span).n)[0])
+    ratio = (upper_w / upper_l) / (lower_w / lower_l)
+    inner = slope * ut * math.log(1 + ratio)
+    lower = current * math.exp(-inner / ut) / (ut * (1 - math.exp(-inner / ut)))
+    shifts = []
+    for vdd in (VDD_MIN, 1.8):
+        w, l = upper_w, upper_l
+        if l > max(devices.LENGTHS):
+            w, l = w * max(devices.LENGTHS) / l, max(devices.LENGTHS)
+        values = {column: float(laws.curve_values(table, w, l, abs(vdd - vmref - inner), current, column))
+                  for column in ("gm", "gds")}
+        shifts.append(values["gds"] / (values["gm"] + values["gds"] + lower))
+    return 100 * lower / current * 0.6 * sum(shifts) / 2
+
+
 def evaluate(tables, result, low, high, avt, corners=devices.CORNERS):
     """Every predicted figure of the chosen sizing, with its corner, and the budget lines."""
     currents = ibias_points(low, high)
@@ -732,16 +945,25 @@ def evaluate(tables, result, low, high, avt, corners=devices.CORNERS):
         gain = gm_unit[at] / (n.g_out[0, at] + p.g_out[0, at])
         share_p = p.gm[0, at] / gm_unit[at]
         omega = omega_of(gm[at])
-        yn, yp = n.admittance(omega, at)[0], p.admittance(omega, at)[0]
-        leads = {
-            "finite_gain": float(finite_gain_lead(gain)),
-            "stack_n": (1 - share_p) * math.degrees(np.angle(yn)),
-            "stack_p": share_p * math.degrees(np.angle(yp)),
-            "vpos": PHASE_VPOS_DEG if share_p > 0 else 0.0,
-        }
+        if result.structure.shared:
+            leads = phase_parts(n, p, at, result.units, result.structure)
+            ends = {f"phase_error_{name}_deg": float(sum(phase_parts(n, p, column, result.units,
+                                                                        result.structure).values()))
+                    for name, column in (("low", bottom), ("high", top))}
+        else:
+            yn, yp = n.admittance(omega, at)[0], p.admittance(omega, at)[0]
+            leads = {
+                "finite_gain": float(finite_gain_lead(gain)),
+                "stack_n": (1 - share_p) * math.degrees(np.angle(yn)),
+                "stack_p": share_p * math.degrees(np.angle(yp)),
+                "vpos": PHASE_VPOS_DEG if share_p > 0 else 0.0,
+            }
+            ends = {}
         # the vpos capacitor that holds the P share times atan(gs |Z_vpos|) to its budget
         gs_p = result.units * p.gs[0, at]
         capacitor = gs_p / (omega * math.tan(math.radians(PHASE_VPOS_DEG) / share_p)) if share_p > 0 else 0.0
+        if result.structure.shared:
+            capacitor = vpos_capacitance()
 
         # offset: each core device's units average, a replica unit counts whole
         sigma = {}
@@ -754,7 +976,8 @@ def evaluate(tables, result, low, high, avt, corners=devices.CORNERS):
             unit_sigma = avt[model] / math.sqrt(w * l)
             sigma["core_" + name] = float(unit_sigma / math.sqrt(result.units) * weight / gm_unit[at])
             sigma["replica_" + name] = float(unit_sigma * weight / gm_unit[at])
-        sigma["follower"] = FOLLOWER_SIGMA_MV
+        if not result.structure.shared:
+            sigma["follower"] = FOLLOWER_SIGMA_MV
         offset = 3 * math.sqrt(sum(value ** 2 for value in sigma.values())) + FILTER_ERROR_MV
 
         # supply drift: MP9 at its real drain voltage at both supply ends, vrep or the reference diode's vm
@@ -764,14 +987,16 @@ def evaluate(tables, result, low, high, avt, corners=devices.CORNERS):
         mp9 = [_current_at_vds(tables[mp9_model, corner, temperature], mp9_w, mp9_l, vgs, vdd - mp9_drain)
                for vdd in (VDD_MIN, 1.8)]
         drift_mp9 = 100 * (mp9[1] / mp9[0] - 1)
-        if result.structure.cascoded:
+        if result.structure.shared:
+            drift_mp9 = composite_drift(tables["pfet_01v8_lvt", corner, temperature], temperature, n.voltage[0, at])
+        elif result.structure.cascoded:
             # the cascode MP13 holds MP9's drain, so the supply reaches MP9 through the cascode's own gain
             table = tables[mp9_model, corner, temperature]
             current = np.array([currents[at] * REPLICA_SHARE])
             gain_mp13 = (laws.curve_values(table, mp9_w, mp9_l, 0.4, current, "gm")
                          / laws.curve_values(table, mp9_w, mp9_l, 0.4, current, "gds"))[0]
             drift_mp9 /= 1 + gain_mp13
-        drift = abs(drift_mp9) + DRIFT_MN9_PCT + DRIFT_FOLLOWER_PCT
+        drift = abs(drift_mp9) + DRIFT_MN9_PCT + (DRIFT_LOOP_PCT if result.structure.shared else DRIFT_FOLLOWER_PCT)
 
         figures.append({
             "corner": corner, "temperature": temperature,
@@ -785,7 +1010,7 @@ def evaluate(tables, result, low, high, avt, corners=devices.CORNERS):
             "phase_error_deg": float(sum(leads.values())), "vpos_capacitor": float(capacitor),
             "offset_sigma_mv": sigma, "offset_3sigma_mv": float(offset),
             "drift_mp9_pct": float(drift_mp9), "drift_pct": float(drift),
-            "ugf_hz": float(gm[at] / (2 * math.pi * LOAD_F)),
+            "ugf_hz": float(gm[at] / (2 * math.pi * LOAD_F)), **ends,
         })
 
     return figures, rows_of(figures, result.structure, result.units)
@@ -903,11 +1128,21 @@ def result_of(path):
     name = field("structure", "name")
     well = (0.0,) * len(devices.TEMPERATURES)
     gate = (0.0, 0.0)
-    if name in ("body", "cascode"):
+    lead = ("", 0.0)
+    if name in ("body", "cascode", "lead"):
         well = tuple(float(field("structure", f"forward_{temperature_key(t)}_v")) for t in devices.TEMPERATURES)
-    if name == "cascode":
+    if name in ("cascode", "lead"):
         gate = (float(field("structure", "cascode_n_ut")), float(field("structure", "cascode_p_ut")))
-    structure = Structure(name, well, gate)
+    if name == "lead":
+        side = float(field("transconductor", "CL", "w"))
+        if float(field("transconductor", "CL", "l")) != side:
+            raise SizingError(f"{source}: transconductor.CL is {side:g} um wide but not as long; the search draws "
+                              f"square lead capacitors")
+        lead = (field("transconductor", "lead"), side)
+    try:
+        structure = Structure(name, well, gate, lead)
+    except SizingError as error:
+        raise SizingError(f"{source}: {error}") from None
     size = lambda device: (float(field("transconductor", device, "w")), float(field("transconductor", device, "l")))
     result = Result(size("MN1"), size("MN2"), size("MP1"), size("MP2"), int(field("transconductor", "units")),
                     structure)
@@ -943,13 +1178,19 @@ def rows_of(figures, structure, units=UNITS):
     rows["dc_gain"] = {"value": value, "unit": "dB", "corner": where, "min": GAIN_DB}
     signed, where = worst("phase_error_deg", value=lambda figure: abs(figure["phase_error_deg"]))
     rows["phase_at_ugf"] = {"value": -90 + signed, "unit": "deg", "corner": where, "min": -93, "max": -87,
-                            "note": "finite gain, the stacks' middle nodes and gates, and the vpos budget; layout not counted"}
+                            "note": ("finite gain, the stacks' middle nodes and gates, the cascode nodes, the lead "
+                                     "capacitor and vpos with CP; layout not counted" if structure.shared else
+                                     "finite gain, the stacks' middle nodes and gates, and the vpos budget; layout not counted")}
     value, where = worst("drift_pct")
     rows["ugf_supply_drift"] = {"value": value, "unit": "%", "corner": where, "max": 5,
-                                "note": f"MN9 {DRIFT_MN9_PCT} % and follower {DRIFT_FOLLOWER_PCT} % are budgets"}
+                                "note": (f"MN9 {DRIFT_MN9_PCT} % and the replica loop {DRIFT_LOOP_PCT} % are budgets"
+                                         if structure.shared else
+                                         f"MN9 {DRIFT_MN9_PCT} % and follower {DRIFT_FOLLOWER_PCT} % are budgets")}
     value, where = worst("offset_3sigma_mv")
     rows["offset_3sigma"] = {"value": value, "unit": "mV", "corner": where, "max": 10,
-                             "note": f"follower {FOLLOWER_SIGMA_MV} mV sigma and filters {FILTER_ERROR_MV} mV are budgets"}
+                             "note": (f"the core and the replica, with the filters' {FILTER_ERROR_MV} mV as a budget"
+                                      if structure.shared else
+                                      f"follower {FOLLOWER_SIGMA_MV} mV sigma and filters {FILTER_ERROR_MV} mV are budgets")}
     for row in rows.values():
         row["meets"] = bool(row.get("min", -math.inf) <= row["value"] <= row.get("max", math.inf))
     return rows
@@ -1027,6 +1268,8 @@ def temperature_key(temperature):
 
 def pass_devices(result):
     """The supply devices that must stay off at ff, 125 C, with their W and L in um."""
+    if result.structure.shared:
+        return {"MP10": (result.window["mp10_w"], result.window["mp10_l"])}
     sizes = {"MP7": (result.window["mp7_w"], result.window.get("mp7_l", FOLLOWER_L))}
     if result.structure.regulated:
         sizes["MP10"] = (result.window["mp10_w"], result.window.get("mp10_l", PASS_L))
@@ -1060,7 +1303,8 @@ def record_text(result, figures, rows, filters, leaks, low, high, kit, tables_na
         _table("request", {"ibias_ua": [low * 1e6, high * 1e6]}),
         _table("window", {
             "vrep_high_v": window["vrep_high"], "vrep_high_at": f"{window['vrep_high_at']}, Ibias {high * 1e6:g} uA",
-            "room_v": window["room"], "mp7_drop_v": window["mp7_drop"], "mp9_room_v": window["mp9_room"],
+            "room_v": window["room"], **({} if result.structure.shared else {"mp7_drop_v": window["mp7_drop"]}),
+            "mp9_room_v": window["mp9_room"],
             **({"mp10_drop_v": window["mp10_drop"]} if result.structure.regulated else {}),
             "headroom_v": window["headroom"], "vdd_v": VDD_MIN,
             "gain_low_db": window["gain_low_db"],
@@ -1082,10 +1326,17 @@ def record_text(result, figures, rows, filters, leaks, low, high, kit, tables_na
                              "p_well": result.structure.p_well,
                              **({f"forward_{temperature_key(t)}_v": result.structure.forward(t)
                                  for t in devices.TEMPERATURES} if result.structure.p_well == "vnw" else {}),
-                             **(_gate_law(result.structure) if result.structure.cascoded else {})}),
+                             **(_gate_law(result.structure) if result.structure.cascoded else {}),
+                             **({"lead_node": result.structure.lead[0]} if result.structure.shared else {})}),
         _table("transconductor", {"units": result.units, "p_well": result.structure.p_well,
-                                  **({"cascodes": True} if result.structure.cascoded else {})}),
+                                  **({"cascodes": True} if result.structure.cascoded else {}),
+                                  **({"lead": result.structure.lead[0]} if result.structure.shared else {})}),
     ]
+    if result.structure.shared:
+        parts.insert(1, _table("ranking", {
+            "rank": window["rank"], "ranked": window["ranked"], "inside": window["inside"],
+            "note": "this sizing's place in the search's order by the priority, among the sizings it ranks; inside "
+                    "counts those it puts inside dc_gain, phase_at_ugf, offset_3sigma and gm_flatness"}))
     core = [("MN1", "nfet_01v8_lvt", result.lower_n, "triode, gate vbn"),
             ("MN2", "nfet_01v8_lvt", result.upper_n, "saturated, gate in"),
             ("MP1", "pfet_01v8_lvt", result.lower_p, "triode, gate vbp"),
@@ -1095,16 +1346,24 @@ def record_text(result, figures, rows, filters, leaks, low, high, kit, tables_na
                  ("MP11", "pfet_01v8_lvt", result.cascode_p, "cascode of MP2, gate vcp")]
     for name, model, (w, l), role in core:
         parts.append(_table(f"transconductor.{name}", {"model": model, "w": w, "l": l, "role": role}))
+    if result.structure.shared:
+        node, side = result.structure.lead
+        parts.append(_table("transconductor.CL", {
+            "model": "cap_mim_m3_1", "w": side, "l": side, "node": node,
+            "capacitance_f": result.structure.lead_farads,
+            "role": f"lead capacitor from {node} to {LEAD_NODES[node]}, one a unit"}))
     parts.append(_table("replica", {"units": 1, "share_of_ibias": REPLICA_SHARE, "devices": (
         "MN3, MN4, MN14, MP3, MP4 and MP12, one unit of MN1, MN2, MN13, MP1, MP2 and MP11"
         if result.structure.cascoded else "MN3, MN4, MP3 and MP4, one unit of MN1, MN2, MP1 and MP2")}))
-    if generator is not None:
+    if result.structure.shared:
+        parts += shared_tables(result, leaking)
+    elif generator is not None:
         for title, entries in generator:
             name = title.split(".")[-1]
             parts.append(_table(title, {**entries, **leaking.get(name, {})}))
         parts.append(_table("bias_generator.reference", {
             "devices": "MN11 and MN12, one unit of MN1 and MN2 as a composite diode", "share_of_ibias": REPLICA_SHARE}))
-    mirror = {} if generator is not None else {"MN7": MIRROR_N, "MN8": MIRROR_N, "MN9": MIRROR_N, "MN10": MIRROR_N, "MP8": result.structure.mirror, "MP9": result.structure.mirror}
+    mirror = {} if generator is not None or result.structure.shared else {"MN7": MIRROR_N, "MN8": MIRROR_N, "MN9": MIRROR_N, "MN10": MIRROR_N, "MP8": result.structure.mirror, "MP9": result.structure.mirror}
     roles = {"MN7": "diode, takes Ibias", "MN8": "the follower's tail", "MN9": "mirror into MP8",
              "MN10": "MN9's cascode", "MP8": "diode", "MP9": "feeds the replica"}
     if result.structure.regulated:
@@ -1115,12 +1374,12 @@ def record_text(result, figures, rows, filters, leaks, low, high, kit, tables_na
         if name == "MP8":
             entries.update({"vsg_ff_125c_least_v": window["mp8_vsg_hot"], "vsg_ss_m40c_greatest_v": window["mp8_vsg_cold"]})
         parts.append(_table(f"bias_generator.{name}", entries))
-    if result.structure.cascoded and generator is None:
+    if result.structure.cascoded and generator is None and not result.structure.shared:
         model, w, l = result.structure.mirror
         parts.append(_table("bias_generator.MP13", {
             "model": model, "w": w, "l": l, "units": MIRROR_UNITS["MP9"],
             "role": f"MP9's cascode, gate at the mirror's gate less {MP9_CASCODE_DROP:g} V"}))
-    if result.structure.regulated and generator is None:
+    if result.structure.regulated and generator is None and not result.structure.shared:
         parts.append(_table("bias_generator.reference", {
             "devices": ("MN11, MN12 and MN15, one unit of MN1, MN2 and MN13, MN15's gate on vcn"
                         if result.structure.cascoded else "MN11 and MN12, one unit of MN1 and MN2 as a composite diode"),
@@ -1129,7 +1388,7 @@ def record_text(result, figures, rows, filters, leaks, low, high, kit, tables_na
             "model": "pfet_01v8_lvt", "w": window["mp10_w"], "l": window.get("mp10_l", PASS_L), "units": 1,
             "role": "the replica's pass device, its gate driven so that the replica's vm equals the reference's",
             "drop_v": window["mp10_drop"], **leaking["MP10"]}))
-    if generator is None:
+    if generator is None and not result.structure.shared:
         parts.append(_table("bias_generator.MP7", {
             "model": "pfet_01v8_lvt", "w": window["mp7_w"], "l": window.get("mp7_l", FOLLOWER_L), "units": 1,
             "role": "follower output", "drop_v": window["mp7_drop"], **leaking["MP7"]}))
@@ -1140,7 +1399,7 @@ def record_text(result, figures, rows, filters, leaks, low, high, kit, tables_na
         "model": model, "w": w, "l": l, "devices": 4, "capacitor_f": FILTER_C,
         "corner_ss_m40c_hz": cold, "corner_ff_125c_hz": hot}))
     capacitor = max(figure["vpos_capacitor"] for figure in figures)
-    if generator is None:
+    if generator is None and not result.structure.shared:
         parts.append(_table("bias_generator.vpos", {"capacitor_f": capacitor, "lead_deg": PHASE_VPOS_DEG,
                                                 "note": "the greatest over the corners at Ibias 1 uA",
                                                 "loop": "not computed until the follower's driver is chosen"}))
@@ -1158,10 +1417,45 @@ def record_text(result, figures, rows, filters, leaks, low, high, kit, tables_na
     return "\n".join(parts)
 
 
+SHARED_PARTS = {   # name: model, unit size, units, role
+    "MN7": ("nfet_01v8_lvt", COMPOSITE_N[0], 8, "diode, takes Ibias, lower unit"),
+    "MN16": ("nfet_01v8_lvt", COMPOSITE_N[1], 8, "upper unit of MN7's composite diode"),
+    "MN9": ("nfet_01v8_lvt", COMPOSITE_N[0], 1, "mirrors Ibias/8 into MP8, lower unit"),
+    "MN10": ("nfet_01v8_lvt", COMPOSITE_N[1], 1, "MN9's cascode, the upper unit of its composite"),
+    "MP8": ("pfet_01v8_lvt", COMPOSITE_P[0], 1, "diode, lower unit"),
+    "MP14": ("pfet_01v8_lvt", COMPOSITE_P[1], 1, "MP8's cascode, the upper unit of its composite"),
+    "MP9": ("pfet_01v8_lvt", COMPOSITE_P[0], 2, "feeds the reference, lower unit"),
+    "MP13": ("pfet_01v8_lvt", COMPOSITE_P[1], 2, "MP9's cascode, the upper unit of its composite"),
+}
+
+
+def shared_tables(result, leaking):
+    """The bias generator's tables where the core shares the replica's vpos: the composite mirrors, the reference,
+    MP10 and the vpos capacitor."""
+    window = result.window
+    tables = [_table(f"bias_generator.{name}", {"model": model, "w": w, "l": l, "units": units, "role": role})
+              for name, (model, (w, l), units, role) in SHARED_PARTS.items()]
+    tables.append(_table("bias_generator.reference", {
+        "devices": "MN11, MN12 and MN15, one unit of MN1, MN2 and MN13, MN15's gate on vcn",
+        "share_of_ibias": REPLICA_SHARE}))
+    tables.append(_table("bias_generator.MP10", {
+        "model": "pfet_01v8_lvt", "w": window["mp10_w"], "l": window["mp10_l"], "units": 1,
+        "role": "feeds vpos, the replica's and the core's top, its gate driven so that the replica's vm equals the "
+                "reference's", "drop_v": window["mp10_drop"], "leakage_screen_a": window["mp10_leak_screen"],
+        "leakage_screen": f"{window['mp10_screen']} at VDS {SHARED_LEAKAGE_VDS:g} V", **leaking["MP10"]}))
+    w, l, units = VPOS_CP
+    tables.append(_table("bias_generator.CP", {
+        "model": "cap_mim_m3_1", "w": w, "l": l, "units": units, "capacitance_f": vpos_capacitance(),
+        "role": "vpos decoupling, as the first generator step drew it"}))
+    return tables
+
+
 def report_lines(result, figures, rows, filters, leaks=None, ranges=None):
     window = result.window
     structure = result.structure
-    if structure.regulated:
+    if structure.shared:
+        rooms = f"MP10 at full gate drive ({window['mp10_drop']:.3f})"
+    elif structure.regulated:
         rooms = f"MP7 and MP10 at full gate drive (MP7 {window['mp7_drop']:.3f}, MP10 {window['mp10_drop']:.3f})"
     else:
         rooms = f"MP9 and MP7 (MP9 {window['mp9_room']:.3f}, MP7 {window['mp7_drop']:.3f})"
@@ -1196,6 +1490,13 @@ def report_lines(result, figures, rows, filters, leaks=None, ranges=None):
                f"{structure.gate[1]:g} UT (" + ", ".join(
                    f"{1e3 * structure.cascode_offsets(t)[0]:.0f} and {1e3 * structure.cascode_offsets(t)[1]:.0f} mV at "
                    f"{t} C" for t in devices.TEMPERATURES) + ")")
+    if structure.shared:
+        node, side = structure.lead
+        yield (f"lead capacitor: a {side:g} x {side:g} um cap_mim_m3_1 ({1e15 * structure.lead_farads:.0f} fF) from "
+               f"{node} to {LEAD_NODES[node]} in each unit; vpos: {VPOS_CP[2]} units of {VPOS_CP[0]:g} x "
+               f"{VPOS_CP[1]:g} um ({1e12 * vpos_capacitance():.1f} pF)")
+        yield (f"rank {window['rank']} of the {window['ranked']} sizings ranked; {window['inside']} sizings lie inside "
+               f"dc_gain, phase_at_ugf, offset_3sigma and gm_flatness by the tool")
     yield "row                 predicted     limit        worst at            "
     for name, row in rows.items():
         limit = " to ".join(f"{row[key]:g}" for key in ("min", "max") if key in row)
@@ -1209,9 +1510,23 @@ def report_lines(result, figures, rows, filters, leaks=None, ranges=None):
     yield ("bias_settle: not predicted until the bias filters are drawn; vpos_step: "
            + ("the loops' least margins below stand for it (60 deg or more for under 25% overshoot)"
               if structure.name == "body" else "not predicted for this structure"))
-    yield (f"budget at each corner, Ibias 1 uA: vrep, gain, P share of gm, phase error's parts (finite gain, N and P "
-           f"stacks, vpos; a lead is positive), 3 sigma offset, supply drift")
-    for figure in figures:
+    if structure.shared:
+        yield (f"budget at each corner, Ibias 1 uA: vrep, gain, P share of gm, phase error's parts (finite gain, "
+               f"stacks, cascode nodes, lead capacitor, vpos; a lead is positive) and the error at 0.1 and 3 uA, "
+               f"3 sigma offset, supply drift")
+        for figure in figures:
+            leads = figure["phase_leads"]
+            yield (f"  {figure['corner']} {figure['temperature']:4} C  vrep {figure['vrep']:.3f} V  gain "
+                   f"{figure['gain_db']:5.1f} dB  spread {figure['spread_pct']:5.1f} %  P share {figure['share_p']:.2f}"
+                   f"  phase {leads['finite_gain']:+.2f} {leads['stacks']:+.2f} {leads['cascode']:+.2f} "
+                   f"{leads['lead']:+.2f} {leads['vpos']:+.2f} = {figure['phase_error_deg']:+.2f} deg (0.1 uA "
+                   f"{figure['phase_error_low_deg']:+.2f}, 3 uA {figure['phase_error_high_deg']:+.2f})  offset "
+                   f"{figure['offset_3sigma_mv']:.2f} mV  drift {figure['drift_pct']:.2f} % (MP9 "
+                   f"{figure['drift_mp9_pct']:+.2f} %)")
+    else:
+        yield (f"budget at each corner, Ibias 1 uA: vrep, gain, P share of gm, phase error's parts (finite gain, N and "
+               f"P stacks, vpos; a lead is positive), 3 sigma offset, supply drift")
+    for figure in (figures if not structure.shared else []):
         leads = figure["phase_leads"]
         yield (f"  {figure['corner']} {figure['temperature']:4} C  vrep {figure['vrep']:.3f} V  gain "
                f"{figure['gain_db']:5.1f} dB  spread {figure['spread_pct']:5.1f} %  P share {figure['share_p']:.2f}  "

@@ -3,6 +3,9 @@
 {%- if cascodes %}
 * MN13 and MP11 cascode MN2 and MP2 to out, their gates on vcn and vcp
 {%- endif %}
+{%- if lead %}
+* each unit's lead capacitor CL bypasses the degeneration at {{ lead.net }} to {{ lead.rail }}
+{%- endif %}
 
 .subckt transconductor {{ ports | join(' ') }}
 {%- for unit in range(units) %}
@@ -25,6 +28,11 @@ X{{ 'MP2_%d' % unit }} {{ 'cp' if cascodes else 'out' }} in np {{ p_well }} {{ m
 {%- if cascodes %}
 {%- for unit in range(units) %}
 X{{ 'MP11_%d' % unit }} out vcp cp {{ p_well }} {{ mp11.kit_model }} w={{ mp11.w }} l={{ mp11.l }} nf=1 {{ diffusion(mp11.w) }}
+{%- endfor %}
+{%- endif %}
+{%- if lead %}
+{%- for unit in range(units) %}
+X{{ 'CL_%d' % unit }} {{ lead.net }} {{ lead.rail }} {{ lead.kit_model }} w={{ lead.w }} l={{ lead.l }}
 {%- endfor %}
 {%- endif %}
 .ends transconductor
