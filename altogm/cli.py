@@ -213,6 +213,50 @@ def _write_record(arguments, tables, result, low, high, avt, out, work):
     print(f"altogm: wrote {out}")
 
 
+def rank(arguments):
+    """The lead structure's search once, and a record for each sizing it ranks."""
+    if arguments.count < 1:
+        raise ValueError(f"--count must be 1 or more, not {arguments.count}")
+    arguments.structure, arguments.rank = "lead", arguments.count
+    tables, result, low, high, avt = _sized(arguments)
+    out = Path(arguments.out)
+    for ranked in result.ranked[:arguments.count]:
+        number = ranked.window["rank"]
+        print(f"altogm: rank {number} of {len(result.ranked)}")
+        _write_record(arguments, tables, ranked, low, high, avt, out / f"rank_{number}" / "gm_cell.toml",
+                      out / f"rank_{number}")
+
+
+def pick(arguments):
+    """Each ranked record on the attempt bench at every condition, and the one that meets every row with the greatest
+    least margin."""
+    from altogm import attempt as bench, pick as picking
+    folder = Path(arguments.out)
+    paths = [Path(path) for path in arguments.records] or sorted(
+        folder.glob("rank_*/gm_cell.toml"), key=lambda path: int(path.parent.name.removeprefix("rank_")))
+    if not paths:
+        raise ValueError(f"no records to pick from: none named and none at {folder}/rank_*/gm_cell.toml")
+    designs = [records.load(path) for path in paths]
+    biases = [bench.bias_of(design) for design in designs]
+    outcomes = []
+    for number, (path, design, bias) in enumerate(zip(paths, designs, biases), 1):
+        rank_of = records.read_toml(path, records.RecordError).get("ranking", {}).get("rank", number)
+        where = path.parent / "attempt"
+        print(f"altogm: rank {rank_of}: attempt bench of {path} in {where} ({number} of {len(paths)})", flush=True)
+        points = bench.simulate(design, bias, where, jobs=arguments.jobs or None,
+                                say=lambda line: print(f"altogm: {line}", flush=True))
+        found = bench.figures(points, bias)
+        _write_text(where / "attempt.tsv", bench.table_text(found, bias.structure, design))
+        outcomes.append(picking.outcome(rank_of, path, found, bias.structure))
+    chosen = picking.choose(outcomes)
+    lines = list(picking.summary(outcomes, chosen))
+    _write_text(folder / "pick.tsv", picking.table_text(outcomes, chosen))
+    _write_text(folder / "summary.txt", "".join(line + "\n" for line in lines))
+    for line in lines:
+        print(f"altogm: {line}")
+    print(f"altogm: wrote {folder / 'pick.tsv'}")
+
+
 def window(arguments):
     from altogm import devices, sizing
     tables, result, low, high, avt = _sized(arguments)
@@ -400,6 +444,23 @@ def main(argv=None):
             command.add_argument("--rank", type=int, default=1,
                                  help="write the sizing of this place in the priority's order (lead structure only)")
         command.set_defaults(run=run)
+
+    command = commands.add_parser("rank", help="search the lead structure once and write a record for each sizing "
+                                               "it ranks, in the priority's order")
+    command.add_argument("--tables", default="build/tables")
+    command.add_argument("--ibias", type=_ibias, default=(0.1e-6, 3e-6), help="least,greatest in uA")
+    command.add_argument("--kit", default="sky130A")
+    command.add_argument("--count", type=int, default=8, help="records to write, the best first")
+    command.add_argument("--out", default="build/pick", help="folder of rank_N/gm_cell.toml")
+    command.add_argument("--work", help="folder for the leakage screen (default: build/size/lead)")
+    command.set_defaults(run=rank)
+
+    command = commands.add_parser("pick", help="run ranked records on the attempt bench and pick the one that meets "
+                                               "every row with the greatest least margin")
+    command.add_argument("records", nargs="*", help="records to run (default: OUT/rank_*/gm_cell.toml)")
+    command.add_argument("--out", default="build/pick")
+    command.add_argument("--jobs", type=int, default=0, help="bench runs side by side (default: every core)")
+    command.set_defaults(run=pick)
 
     command = commands.add_parser("predict", help="compare the laws' gm with ngspice at every corner")
     command.add_argument("--record", default=DEFAULT_RECORD)

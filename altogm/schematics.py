@@ -144,6 +144,9 @@ class _Sheet:
 def render_schematic(record, record_name=None):
     """The xschem schematic of the transconductor: one kit FET per unit, each unit's stack a column."""
     record_name = record_name or record.path
+    if record.cascodes or record.lead is not None:
+        raise SchematicError(f"{record_name}: the transconductor's schematic is drawn without cascodes and lead "
+                             f"capacitors so far, and this record has them (transconductor.cascodes)")
     units = record["MN1"].units
     texts = [_text(_note(record_name), -160, -560, 0.4),
              _text(f"{units} identical units per core device; the input drives the saturated devices MN2 and MP2",

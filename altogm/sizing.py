@@ -70,7 +70,10 @@ SHARED_PASS_WIDTHS = (2.0, 3.0, 4.0, 6.0, 8.0, 12.0, 16.0, 24.0, 32.0, 48.0, 64.
 SHARED_LEAKAGE_VDS = 1.6             # V, MP10 off at ff, 125 C, 1.8 V with vpos near 0.2 V, in the sizing's screen
 # composite (self-cascoded) mirrors: a narrow lower unit under a wide upper unit, both gates on the diode node (X1)
 COMPOSITE_N = ((4.0, 4.0), (64.0, 4.0))   # MN7/MN16 and MN9/MN10, lower and upper unit
-COMPOSITE_P = ((1.0, 8.0), (4.0, 2.0))    # MP8/MP14 and MP9/MP13
+# MP8/MP14 and MP9/MP13. At ff, 125 C, 0.1 uA the diode's upper unit sits at its own VSG, two UT, while MP9's is
+# saturated, so the upper unit's DIBL and the lower unit's four UT set MP9's error: 1/8 under 4/2 um gave +2.5 and
+# +3.0% at 1.2 and 1.8 V, 1/12 under 16/8 um gives +0.9 and +1.2% with 1.05 V of VSG at ss, -40 C, 3 uA (X7)
+COMPOSITE_P = ((1.0, 12.0), (16.0, 8.0))
 RANK_COUNT = 8                       # sizings that the tool puts forward for the attempt bench
 INSIDE_OFFSET_MV = 10.0              # offset_3sigma's limit, where the pool for the lead search is cut
 DRIFT_LOOP_PCT = 1.0                 # the replica loop's own error over supply, where no follower is left
@@ -911,7 +914,10 @@ def composite_drift(table, temperature, vmref, ibias=GAIN_IBIAS):
     current = ibias * REPLICA_SHARE / units
     ut = devices.thermal_voltage(temperature)
     span = tuple(limit * REPLICA_SHARE / units for limit in IBIAS_LIMITS)
-    slope = float(np.ravel(laws.fit(table, lower_w, lower_l, span).n)[0])
+    longest = max(devices.LENGTHS)
+    # past the tables' longest L the slope factor is read at that L with W/L kept
+    fitted_w, fitted_l = (lower_w * longest / lower_l, longest) if lower_l > longest else (lower_w, lower_l)
+    slope = float(np.ravel(laws.fit(table, fitted_w, fitted_l, span).n)[0])
     ratio = (upper_w / upper_l) / (lower_w / lower_l)
     inner = slope * ut * math.log(1 + ratio)
     lower = current * math.exp(-inner / ut) / (ut * (1 - math.exp(-inner / ut)))

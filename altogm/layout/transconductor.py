@@ -268,6 +268,9 @@ def _in_wire(design, nstrap, pstrap, gap):
 
 def build(record):
     """Place, route and label the transconductor; returns the laygo2 library and the row plans of each stack."""
+    if record.cascodes or record.lead is not None:
+        raise LayoutError(f"{record.path}: the transconductor's layout is drawn without cascodes and lead capacitors "
+                          f"so far, and this record has them (transconductor.cascodes)")
     design = Design(name="transconductor", libname="altogm")
 
     # N STACK AND ITS P+ RING
