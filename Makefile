@@ -99,6 +99,21 @@ attempts: build/tables/.built | venv
 			--png build/window/$$structure.png || exit 1; \
 	done
 
+# The half_integrator_cap fault on the attempt bench. A copy of the committed tree is
+# patched and runs its bench at the phase row's worst condition in ATTEMPT_TABLE, an
+# unpatched run of RECORD (a lead record); nothing outside the copy changes.
+ATTEMPT_TABLE := build/attempt/attempt.tsv
+HALF_CAP_COPY := build/faults/half_integrator_cap
+
+.PHONY: half-cap
+half-cap: | venv
+	rm -rf $(HALF_CAP_COPY)
+	mkdir -p $(HALF_CAP_COPY)
+	git ls-files -z | tar --null -T - -cf - | tar -xf - -C $(HALF_CAP_COPY)
+	patch -p1 --batch --forward --fuzz=0 --no-backup-if-mismatch -d $(HALF_CAP_COPY) \
+		-i $(CURDIR)/tests/faults/half_integrator_cap.patch
+	$(RUN) half-cap --record $(RECORD) --table $(ATTEMPT_TABLE) --copy $(HALF_CAP_COPY)
+
 test: all predict attempt generator
 	$(BIN)/pytest -q
 	$(ALTOGM) schematic --check --out build/xschem $(NETLISTS:%=--netlist %)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from altogm import devices, kit, netlists, sizing
+from altogm import devices, kit, netlists, record as records, sizing
 from altogm.prediction import (IBIAS, _device, driven_cores, instance, law_lines, read_echoes, read_run_table,
                                replica_lines)
 
@@ -19,6 +19,20 @@ SWEEP = (1e3, 1e9, 20)          # Hz, from, to, points a decade
 GAIN_POINT = min(IBIAS, key=lambda value: abs(value - sizing.GAIN_IBIAS))
 FLAT_POINTS = [IBIAS[column] for column in sizing.flat_columns(IBIAS, *sizing.IBIAS_LIMITS)]
 SIMULATED = ("MP8", "MP9", "MP10", "core")   # supply branches the bench runs; every other branch is a budget
+LOOP_TOLERANCE = 0.005          # V, the replica's vm against vmref where the core shares vpos
+QUIET_POLE_HZ = 1e-3            # of the low-pass behind the loop amplifier and the AC-quiet copies
+QUIET_OHM = 1e6
+LEAD_INTEGRATOR_POINTS = (IBIAS[0], GAIN_POINT, IBIAS[-1])
+COMPOSITE_PINS = {   # drain, gate, source, bulk of each unit of the composite mirrors
+    "MN7": ("x7", "ibias", "0", "0"),
+    "MN16": ("ibias", "ibias", "x7", "0"),
+    "MN9": ("x9", "ibias", "0", "0"),
+    "MN10": ("g8", "ibias", "x9", "0"),
+    "MP8": ("x8", "g8", "vdd", "vdd"),
+    "MP14": ("g8", "g8", "x8", "vdd"),
+    "MP9": ("x13", "g8", "vdd", "vdd"),
+    "MP13": ("f9", "g8", "x13", "vdd"),
+}
 
 
 class AttemptError(RuntimeError):
@@ -37,6 +51,8 @@ class Bias:
     mp7_l: float = sizing.FOLLOWER_L
     mp10_l: float = sizing.PASS_L
     mp13: tuple = None                # w, l in um and units of MP9's cascode
+    composites: tuple = ()            # (name, model, w, l, units) of each composite mirror unit, lead only
+    vpos_cp: tuple = None             # w, l in um and units of the vpos capacitor, lead only
 
 
 def bias_of(record):
@@ -71,9 +87,19 @@ def bias_of(record):
     name = field("structure", "name")
     if name not in sizing.STRUCTURES:
         raise AttemptError(f"{path}: structure.name '{name}' is not one of {', '.join(sizing.STRUCTURES)}")
-    if record.cascodes != (name == "cascode"):
+    cascoded = name in ("cascode", "lead")
+    if record.cascodes != cascoded:
         raise AttemptError(f"{path}: transconductor.cascodes is {str(record.cascodes).lower()}, but the {name} "
-                           f"structure {'has' if name == 'cascode' else 'has no'} cascodes")
+                           f"structure {'has' if cascoded else 'has no'} cascodes")
+    lead = ("", 0.0)
+    if name == "lead":
+        if record.lead is None:
+            raise AttemptError(f"{path}: the lead structure needs transconductor.lead and [transconductor.CL]")
+        node = field("structure", "lead_node")
+        if node != record.lead.node:
+            raise AttemptError(f"{path}: structure.lead_node is {node!r}, but transconductor.lead is "
+                               f"'{record.lead.node}'")
+        lead = (record.lead.node, record.lead.w)
     well = (0.0,) * len(devices.TEMPERATURES)
     if record.p_well == "vnw":
         well = tuple(number("structure", f"forward_{sizing.temperature_key(t)}_v") for t in devices.TEMPERATURES)
@@ -81,12 +107,38 @@ def bias_of(record):
     if record.cascodes:
         gate = (number("structure", "cascode_n_ut"), number("structure", "cascode_p_ut"))
     try:
-        structure = sizing.Structure(name, well, gate)
+        structure = sizing.Structure(name, well, gate, lead)
     except sizing.SizingError as error:
         raise AttemptError(f"{path}: {error}") from None
     if structure.p_well != record.p_well:
         raise AttemptError(f"{path}: transconductor.p_well is '{record.p_well}', but the {name} structure puts the "
                            f"P bulks on {structure.p_well}")
+
+    def count(*keys):
+        value = field(*keys)
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise AttemptError(f"{path}: {'.'.join(keys)} must be a whole number of 1 or more, not {value!r}")
+        return value
+
+    if structure.shared:
+        mp10 = (size("bias_generator", "MP10", "w"), size("bias_generator", "MP10", "l"))
+        composites = []
+        for part, (model, _, _, _) in sizing.SHARED_PARTS.items():
+            given = field("bias_generator", part, "model")
+            if given != model:
+                raise AttemptError(f"{path}: bias_generator.{part}.model is {given!r}, the bench needs '{model}'")
+            composites.append((part, model, size("bias_generator", part, "w"), size("bias_generator", part, "l"),
+                               count("bias_generator", part, "units")))
+        model = field("bias_generator", "CP", "model")
+        if model != records.LEAD_MODEL:
+            raise AttemptError(f"{path}: bias_generator.CP.model is {model!r}, the vpos capacitor needs "
+                               f"'{records.LEAD_MODEL}'")
+        cp = (size("bias_generator", "CP", "w"), size("bias_generator", "CP", "l"),
+              count("bias_generator", "CP", "units"))
+        if min(cp[:2]) < kit.MIM_MIN_SIDE:
+            raise AttemptError(f"{path}: bias_generator.CP is {cp[0]:g} by {cp[1]:g} um, under the kit's "
+                               f"{kit.MIM_MIN_SIDE:g} um side")
+        return Bias(structure, 0.0, mp10[0], 0.0, 0.0, mp10[1], None, tuple(composites), cp)
 
     mp10_w = mp10_l = 0.0
     if structure.regulated:
@@ -218,22 +270,160 @@ def bench_deck(record, bias, corner, vdd, library, ibias=IBIAS, temperatures=dev
     return "\n".join(lines) + "\n"
 
 
+def _quiet(net, source):
+    """`net`, a copy of `source` behind an ideal low-pass at QUIET_POLE_HZ, buffered so that its load draws nothing
+    through the resistor."""
+    farads = 1 / (2 * math.pi * QUIET_OHM * QUIET_POLE_HZ)
+    return [f"e{net}_in {net}_in 0 {source} 0 1", f"r{net} {net}_in {net}_lp {QUIET_OHM:g}",
+            f"c{net} {net}_lp 0 {farads:.6g}", f"e{net} {net} 0 {net}_lp 0 1"]
+
+
+def _core(name, record, nets):
+    """A transconductor instance with every port on the net that `nets` names for it."""
+    return f"{name} {' '.join(nets[port] for port in record.ports)} transconductor"
+
+
+def lead_deck(record, bias, corner, vdd, library, ibias=IBIAS, temperatures=devices.TEMPERATURES):
+    """One deck for one corner and supply of the lead structure: the composite mirrors from an ideal Ibias, the
+    reference, the replica under MP10 with an ideal loop amplifier, the integrator's core on the real vpos with CP,
+    a second integrator on an ideal vpos, and the cores driven at their input and output on AC-quiet bias."""
+    structure = bias.structure
+    mn1, mn2, mn13 = record["MN1"], record["MN2"], record["MN13"]
+    cp_w, cp_l, cp_units = bias.vpos_cp
+    load = sizing.LOAD_F
+    hold = 1 / (2 * math.pi * QUIET_OHM * QUIET_POLE_HZ)
+    quiet = {"vbn": "vmq", "vbp": "vmq", "vcn": "vcnq", "vcp": "vcpq", "vss": "0"}
+    lines = [
+        f"* altogm attempt bench, structure {structure.name}, corner {corner}, vdd {vdd} V, from {record.path}",
+        f".lib {library} {corner}",
+        ".include transconductor.spice",
+        devices.ITERATION_LIMITS,
+        f"vdd vdd 0 {vdd}",
+        "",
+        "* MIRRORS",
+        f"iin 0 ibias dc {ibias[0]:.6g}",
+    ]
+    for part, model, w, l, units in bias.composites:
+        lines += _units(part, model, *COMPOSITE_PINS[part], w, l, units)
+    lines += [
+        "v9 f9 vmref 0",
+        "",
+        "* REFERENCE AND REPLICA",
+        _device("MN11", mn1.model, "xr", "vmref", "0", "0", mn1.w, mn1.l),
+        _device("MN12", mn2.model, "yr", "vmref", "xr", "0", mn2.w, mn2.l),
+        _device("MN15", mn13.model, "vmref", "vcn", "yr", "0", mn13.w, mn13.l),
+        *replica_lines(record, structure),
+        "",
+        "* MP10 AND THE LOOP",
+        # The real loop crosses over at 10 to 40 kHz, far below f_u (0.17 to 5 MHz), so the ideal amplifier sits
+        # behind a low-pass at 1 mHz: the operating point is the loop's, and at f_u vpos sees CP alone.
+        _device("MP10", "pfet_01v8_lvt", "vrep", "g10", "vdd", "vdd", bias.mp10_w, bias.mp10_l),
+        f"bg10 g10_in 0 v = max(0, min(v(vdd), 0.6 + {HOLD_GAIN} * (v(vm) - v(vmref))))",
+        f"r10 g10_in g10 {QUIET_OHM:g}",
+        f"c10 g10 0 {hold:.6g}",
+        *[f"XCP_{unit} vrep 0 sky130_fd_pr__{records.LEAD_MODEL} w={cp_w} l={cp_l}" for unit in range(cp_units)],
+        "",
+        "* MP10 OFF, ON A SUPPLY OF ITS OWN",
+        f"vddl vddl 0 {vdd}",
+        "eleak lk 0 vrep 0 1",
+        _device("ML10", "pfet_01v8_lvt", "lk10", "vddl", "vddl", "vddl", bias.mp10_w, bias.mp10_l),
+        "vl10 lk10 lk 0",
+        "",
+        # The replica's vm moves at f_u when the integrator's P stack moves vpos, while the cell's filters hold vbn
+        # and vbp still there, so every core takes its bias from copies of vm and vrep that are quiet at AC.
+        "* AC-QUIET BIAS",
+        *_quiet("vmq", "vm"),
+        *_quiet("vposq", "vrep"),
+        "ecnq vcnq vmq vcn vm 1", "ecpq vcpq vmq vcp vm 1", "enwq vnwq vposq vnw vrep 1",
+        "",
+        "* INTEGRATOR ON VPOS",
+        "vcore vrep vpos 0",
+        "vin3 in3 vmq dc 0 ac 0",
+        _core("x3", record, {**quiet, "in": "in3", "out": "out3", "vpos": "vpos", "vnw": "vnw"}),
+        f"cload out3 0 {load}",
+        f"lhold out3 vmq {INDUCTOR_H:g}",
+        "",
+        "* INTEGRATOR ON AN IDEAL VPOS",
+        _core("x4", record, {**quiet, "in": "in3", "out": "out4", "vpos": "vposq", "vnw": "vnwq"}),
+        f"cideal out4 0 {load}",
+        f"lideal out4 vmq {INDUCTOR_H:g}",
+        "",
+        "* CORES DRIVEN AT THE INPUT AND THE OUTPUT",
+        "vin in1 vmq dc 0 ac 1",
+        "vout out1 vmq dc 0 ac 0",
+        _core("x1", record, {**quiet, "in": "in1", "out": "out1", "vpos": "vposq", "vnw": "vnwq", "vss": "s1"}),
+        "vs1 s1 0 0",
+        "vout2 out2 vmq dc 0 ac 1",
+        _core("x2", record, {**quiet, "in": "vmq", "out": "out2", "vpos": "vposq", "vnw": "vnwq"}),
+        "",
+        ".control", "set num_threads=1", "set noaskquit",
+    ]
+    for temperature in temperatures:
+        lines.append(f"option temp={temperature}")
+        lines += law_lines(structure, temperature)
+        for current in ibias:
+            point = f"{corner} {vdd} {temperature} {current:.4g}"
+            lines += [
+                f"alter iin = {current:.6g}",
+                "op",
+                f"echo altogm op {point} $&v(vrep) $&v(vm) $&v(vmref) $&v(g10) $&i(vdd) $&i(vrb) $&i(vcore) "
+                "$&i(vs1) $&i(vl10) $&i(vfw) $&i(v9)",
+                "alter vin3 ac = 0", "alter vin ac = 1", "alter vout2 ac = 1",
+                "ac lin 1 1 1",
+                "let gm_all = -real(i(vout))",
+                "let gm_n = real(i(vs1))",
+                "let g_out = -real(i(vout2))",
+                f"echo altogm ac {point} $&gm_all $&gm_n $&g_out",
+                "destroy all",
+            ]
+            if current in LEAD_INTEGRATOR_POINTS:
+                lines += [
+                    "alter vin ac = 0", "alter vout2 ac = 0", "alter vin3 ac = 1",
+                    f"ac dec {SWEEP[2]} {SWEEP[0]:g} {SWEEP[1]:g}",
+                    "meas ac ugf when vdb(out3)=0 fall=1",
+                    "meas ac ugf_ideal when vdb(out4)=0 fall=1",
+                    "let phase = 180 / pi * cph(-v(out3))",
+                    "let phase_ideal = 180 / pi * cph(-v(out4))",
+                    "meas ac phase_deg find phase at=ugf",
+                    "meas ac phase_ideal_deg find phase_ideal at=ugf_ideal",
+                    "set ugf_value = $&ugf",
+                    "set phase_value = $&phase_deg",
+                    "set ugf_ideal_value = $&ugf_ideal",
+                    "set phase_ideal_value = $&phase_ideal_deg",
+                    # the held core at the ideal integrator's f_u, a second reading of the stacks' phase
+                    "alter vin3 ac = 0", "alter vin ac = 1",
+                    "ac lin 1 $ugf_ideal_value $ugf_ideal_value",
+                    "let core_deg = 180 / pi * ph(-i(vout))",
+                    f"echo altogm integrator {point} $ugf_value $phase_value $&core_deg $ugf_ideal_value "
+                    "$phase_ideal_value",
+                    "destroy all",
+                ]
+    lines += ["echo altogm attempt finished", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 OP_FIELDS = ("vrep", "vm", "vpos", "g7", "g10", "i_vdd", "i_replica", "i_mp7", "i_n", "leak_mp7", "leak_mp10",
              "i_well", "i_mp9")
 AC_FIELDS = ("gm", "gm_n", "g_out")
 INTEGRATOR_FIELDS = ("ugf", "phase_deg", "core_deg")
 KINDS = {"op": OP_FIELDS, "ac": AC_FIELDS, "integrator": INTEGRATOR_FIELDS}
+LEAD_OP_FIELDS = ("vrep", "vm", "vmref", "g10", "i_vdd", "i_replica", "i_core", "i_n", "leak_mp10", "i_well", "i_mp9")
+LEAD_INTEGRATOR_FIELDS = INTEGRATOR_FIELDS + ("ugf_ideal", "phase_ideal_deg")
+LEAD_KINDS = {"op": LEAD_OP_FIELDS, "ac": AC_FIELDS, "integrator": LEAD_INTEGRATOR_FIELDS}
 
 
-def parse_log(text, corner, vdd, ibias=IBIAS, temperatures=devices.TEMPERATURES):
-    """Figures of every bench point from an ngspice log; a missing, doubled or garbled point raises."""
-    found = read_echoes(text, KINDS, (str, float, int, float), AttemptError)
+def parse_log(text, corner, vdd, ibias=IBIAS, temperatures=devices.TEMPERATURES, shared=False):
+    """Figures of every bench point from an ngspice log (of lead_deck where `shared`); a missing, doubled or garbled
+    point raises."""
+    kinds = LEAD_KINDS if shared else KINDS
+    integrated = LEAD_INTEGRATOR_POINTS if shared else (GAIN_POINT,)
+    found = read_echoes(text, kinds, (str, float, int, float), AttemptError)
     points = {}
     for temperature in temperatures:
         for current in ibias:
             key = (corner, float(vdd), temperature, float(f"{current:.4g}"))
             point = found.get(key, {})
-            wanted = {"op", "ac"} | ({"integrator"} if current == GAIN_POINT else set())
+            wanted = {"op", "ac"} | ({"integrator"} if current in integrated else set())
             if set(point) != wanted:
                 raise AttemptError(f"no {' and '.join(sorted(wanted - set(point)))} figures for {corner}, {vdd} V, "
                                    f"{temperature} C, {current:.4g} A")
@@ -250,20 +440,22 @@ def parse_log(text, corner, vdd, ibias=IBIAS, temperatures=devices.TEMPERATURES)
 
 
 def simulate(record, bias, folder, library=None, corners=devices.CORNERS, supplies=SUPPLIES, ibias=IBIAS, jobs=None,
-             say=print):
+             say=print, temperatures=devices.TEMPERATURES):
     """Run the bench, one ngspice process for each corner and supply side by side."""
     library = library or kit.model_library()
     folder = Path(folder)
     netlist = netlists.render_transconductor(record)
     runs = [(corner, vdd) for corner in corners for vdd in supplies]
+    shared = bias.structure.shared
+    write = lead_deck if shared else bench_deck
 
     def one(run):
         corner, vdd = run
         where = folder / f"{corner}_{vdd:g}v"
-        deck = bench_deck(record, bias, corner, vdd, library, ibias)
+        deck = write(record, bias, corner, vdd, library, ibias, temperatures)
         devices.run_ngspice(deck, where, [], "altogm attempt finished", files={"transconductor.spice": netlist})
         say(f"attempt bench: {corner}, {vdd:g} V done")
-        return parse_log((where / "run.log").read_text(), corner, vdd, ibias)
+        return parse_log((where / "run.log").read_text(), corner, vdd, ibias, temperatures, shared)
 
     points = {}
     with ThreadPoolExecutor(max_workers=jobs or min(len(runs), devices.default_jobs())) as pool:
@@ -277,6 +469,8 @@ def simulate(record, bias, folder, library=None, corners=devices.CORNERS, suppli
 def figures(points, bias, ibias=IBIAS):
     """The attempt's figures at each corner, supply and temperature."""
     structure = bias.structure
+    if structure.shared:
+        return lead_figures(points, bias, ibias)
     top, bottom = max(ibias), min(ibias)
     share = sizing.REPLICA_SHARE
     budgets = sum(budget_branches(structure).values())
@@ -309,14 +503,58 @@ def figures(points, bias, ibias=IBIAS):
     return found
 
 
+def lead_figures(points, bias, ibias=IBIAS):
+    """The lead structure's figures at each corner, supply and temperature: its phase is the integrator's on the
+    real vpos, with the vpos part measured and not budgeted."""
+    top, bottom = max(ibias), min(ibias)
+    share = sizing.REPLICA_SHARE
+    budgets = sum(budget_branches(bias.structure).values())
+    found = []
+    for corner, vdd, temperature in sorted({key[:3] for key in points}):
+        at = lambda current: points[corner, vdd, temperature, float(f"{current:.4g}")]
+        high, low, middle = at(top), at(bottom), at(GAIN_POINT)
+        per_ibias = [at(current)["gm"] / current for current in FLAT_POINTS]
+        gain = middle["gm"] / middle["g_out"]
+        finite_gain = math.degrees(math.atan(1 / gain))
+        found.append({
+            "corner": corner, "vdd": vdd, "temperature": temperature,
+            "vrep_top": high["vrep"], "room_top": vdd - high["vrep"],
+            "replica_error_top": high["i_replica"] / (top * share) - 1,
+            "loop_error_top": high["vm"] - high["vmref"], "vmref_top": high["vmref"],
+            "gate_mp10_top": high["g10"],
+            "vrep_bottom": low["vrep"], "gate_mp10_bottom": low["g10"],
+            "leak_mp10": low["leak_mp10"], "carried_bottom": low["i_replica"] + low["i_core"],
+            "reference_error_bottom": low["i_mp9"] / (bottom * share) - 1,
+            "replica_error_bottom": low["i_replica"] / (bottom * share) - 1,
+            "loop_error_bottom": low["vm"] - low["vmref"],
+            "spread_pct": float(sizing.spread_pct(per_ibias)),
+            "gain_db": 20 * math.log10(gain), "share_p": 1 - middle["gm_n"] / middle["gm"],
+            "supply_ua": (middle["i_vdd"] + budgets * GAIN_POINT) * 1e6,
+            "supply_measured_ua": middle["i_vdd"] * 1e6, "mp9_ua": middle["i_mp9"] * 1e6,
+            "core_ua": middle["i_core"] * 1e6, "probes_ua": middle["leak_mp10"] * 1e6,
+            "ugf_hz": middle["ugf"], "phase_deg": middle["phase_deg"],
+            "lead_finite_gain": finite_gain, "lead_core": middle["phase_ideal_deg"] + 90 - finite_gain,
+            "lead_vpos": middle["phase_deg"] - middle["phase_ideal_deg"], "core_deg": middle["core_deg"],
+            "ugf_ideal_hz": middle["ugf_ideal"],
+            "phase_bottom_deg": low["phase_deg"], "phase_top_deg": high["phase_deg"],
+            "well_current": max(at(current)["i_well"] for current in ibias),
+        })
+    return found
+
+
 def budget_branches(structure):
     """The supply branches that the bench does not run, each as a share of Ibias."""
     return {name: share for name, share in sizing.supply_branches(structure).items() if name not in SIMULATED}
 
 
 def works(figure):
-    return (figure["replica_error_top"] >= -REPLICA_TOLERANCE
-            and abs(figure["follower_error_top"]) <= FOLLOWER_TOLERANCE)
+    """At Ibias 3 uA the replica carries at least 98% of its share, and vpos lies within 5 mV of vrep (the follower)
+    or the replica's vm within 5 mV of vmref (the lead structure's loop)."""
+    if "loop_error_top" in figure:
+        held = abs(figure["loop_error_top"]) <= LOOP_TOLERANCE
+    else:
+        held = abs(figure["follower_error_top"]) <= FOLLOWER_TOLERANCE
+    return figure["replica_error_top"] >= -REPLICA_TOLERANCE and held
 
 
 def worst(found, key, least=False, value=None):
@@ -363,6 +601,9 @@ def mp9_drift(found):
 def summary(found, bias):
     """The attempt's lines at each figure's worst condition."""
     structure = bias.structure
+    if structure.shared:
+        yield from lead_summary(found, bias)
+        return
     for figure in found:
         figure["phase_total_deg"] = figure["phase_deg"] + sizing.PHASE_VPOS_DEG
     high = worst(found, "vrep_top")
@@ -372,10 +613,6 @@ def summary(found, bias):
     share = worst(found, "share_p")
     supply = worst(found, "supply_ua")
     phase = worst(found, "phase_total_deg", value=lambda figure: abs(figure["phase_total_deg"] + 90))
-    drift = ugf_drift(found)
-    drift_at = max(drift, key=drift.get)
-    mirror = mp9_drift(found)
-    mirror_at = max(mirror, key=lambda key: abs(mirror[key]))
     failing = [figure for figure in found if not works(figure)]
     hot = [figure for figure in found if figure["corner"] == "ff" and figure["temperature"] == max(devices.TEMPERATURES)]
     yield f"structure {structure.name}: {sizing.STRUCTURES[structure.name]}"
@@ -401,10 +638,7 @@ def summary(found, bias):
     yield (f"phase_at_ugf: {phase['phase_total_deg']:.2f} deg at {where(phase)} ({phase['ugf_hz'] / 1e6:.3g} MHz), of "
            f"which finite gain {phase['lead_finite_gain']:+.2f}, the stacks {phase['lead_core']:+.2f}, vpos "
            f"{sizing.PHASE_VPOS_DEG:+.2f} (the capacitor's budget, vpos ideal here); layout not counted until extraction")
-    yield (f"ugf_supply_drift: {drift[drift_at]:.2f} % at {drift_at[0]}, {drift_at[1]} C, over 1.2, 1.5 and 1.8 V "
-           f"(MP9 and the core; MN9, the follower and the replica loop ideal)")
-    yield (f"MP9's current from 1.2 to 1.8 V at Ibias 1 uA: {mirror[mirror_at]:+.2f} % at {mirror_at[0]}, "
-           f"{mirror_at[1]} C, the figure the tool gives as MP9's share of the drift")
+    yield from drift_lines(found, "MP9 and the core; MN9, the follower and the replica loop ideal")
     for figure in sorted(hot, key=lambda figure: figure["vdd"]):
         yield (f"ff, {figure['vdd']:g} V, 125 C, Ibias 0.1 uA: vrep {figure['vrep_bottom']:.3f} V, MP7 gate "
                f"{figure['gate_mp7_bottom']:.3f} V, MP7 off leaks {figure['leak_mp7'] * 1e9:.1f} nA against the core's "
@@ -412,11 +646,98 @@ def summary(found, bias):
                + (f", MP10 gate {figure['gate_mp10_bottom']:.3f} V, MP10 off leaks {figure['leak_mp10'] * 1e9:.1f} nA"
                   if structure.regulated else ""))
     if structure.p_well == "vnw":
-        for temperature in devices.TEMPERATURES:
-            rows = [figure for figure in found if figure["temperature"] == temperature]
-            most = worst(rows, "well_current", value=lambda figure: abs(figure["well_current"]))
-            yield (f"n-well at {temperature} C: forward {structure.forward(temperature):+.3f} V, well current at most "
-                   f"{most['well_current'] * 1e12:+.3g} pA at {where(most)} (positive out of the wells)")
+        yield from well_lines(found, structure)
+
+
+def spoken(values):
+    """1.2, 1.5 and 1.8 for (1.2, 1.5, 1.8)."""
+    words = [f"{value:g}" for value in values]
+    return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
+
+
+def drift_lines(found, parts):
+    """The unity-gain frequency's drift over the supplies that were run, and MP9's current from the lowest to the
+    highest supply; a figure the run can't give is said to be missing, never printed as zero."""
+    supplies = sorted({figure["vdd"] for figure in found})
+    if len(supplies) < 2:
+        yield f"ugf_supply_drift: not computed, the bench ran at {spoken(supplies)} V only"
+    else:
+        drift = ugf_drift(found)
+        drift_at = max(drift, key=drift.get)
+        yield (f"ugf_supply_drift: {drift[drift_at]:.2f} % at {drift_at[0]}, {drift_at[1]} C, over {spoken(supplies)} "
+               f"V ({parts})")
+    low, high = min(SUPPLIES), max(SUPPLIES)
+    if low in supplies and high in supplies:
+        mirror = mp9_drift(found)
+        mirror_at = max(mirror, key=lambda key: abs(mirror[key]))
+        yield (f"MP9's current from {low:g} to {high:g} V at Ibias 1 uA: {mirror[mirror_at]:+.2f} % at {mirror_at[0]}, "
+               f"{mirror_at[1]} C, the figure the tool gives as MP9's share of the drift")
+    else:
+        yield (f"MP9's current from {low:g} to {high:g} V at Ibias 1 uA: not computed, the bench ran at "
+               f"{spoken(supplies)} V")
+
+
+def well_lines(found, structure):
+    for temperature in sorted({figure["temperature"] for figure in found}):
+        rows = [figure for figure in found if figure["temperature"] == temperature]
+        most = worst(rows, "well_current", value=lambda figure: abs(figure["well_current"]))
+        yield (f"n-well at {temperature} C: forward {structure.forward(temperature):+.3f} V, well current at most "
+               f"{most['well_current'] * 1e12:+.3g} pA at {where(most)} (positive out of the wells)")
+
+
+def lead_summary(found, bias):
+    """The lead structure's lines at each figure's worst condition."""
+    structure = bias.structure
+    high = worst(found, "vrep_top")
+    tight = worst(found, "room_top", least=True)
+    gain = worst(found, "gain_db", least=True)
+    spread = worst(found, "spread_pct")
+    share = worst(found, "share_p")
+    supply = worst(found, "supply_ua")
+    phase = worst(found, "phase_deg", value=lambda figure: abs(figure["phase_deg"] + 90))
+    phase_bottom = worst(found, "phase_bottom_deg", value=lambda figure: abs(figure["phase_bottom_deg"] + 90))
+    phase_top = worst(found, "phase_top_deg", value=lambda figure: abs(figure["phase_top_deg"] + 90))
+    reference = worst(found, "reference_error_bottom", value=lambda figure: abs(figure["reference_error_bottom"]))
+    replica = worst(found, "replica_error_bottom", value=lambda figure: abs(figure["replica_error_bottom"]))
+    failing = [figure for figure in found if not works(figure)]
+    hot = [figure for figure in found if figure["corner"] == "ff" and figure["temperature"] == max(devices.TEMPERATURES)]
+    offsets = [structure.cascode_offsets(temperature) for temperature in devices.TEMPERATURES]
+    n_mv, p_mv = ("/".join(f"{1e3 * pair[side]:.0f}" for pair in offsets) for side in (0, 1))
+    yield f"structure {structure.name}: {sizing.STRUCTURES[structure.name]}"
+    yield (f"bias: Ibias from an ideal source into the composite mirrors MN7/MN16, MN9/MN10, MP8/MP14 and MP9/MP13; "
+           f"vcn = vm + {structure.gate[0]:g} UT and vcp = vm - {structure.gate[1]:g} UT from ideal sources ({n_mv} and "
+           f"{p_mv} mV at {'/'.join(map(str, devices.TEMPERATURES))} C); MP10's gate from an ideal amplifier behind a "
+           f"{QUIET_POLE_HZ * 1e3:g} mHz low-pass")
+    yield (f"headroom: vrep {high['vrep_top']:.3f} V at {where(high)}, Ibias 3 uA; least room under vdd "
+           f"{tight['room_top'] * 1e3:.0f} mV at {where(tight)} (replica current {100 * tight['replica_error_top']:+.1f} %,"
+           f" vm less vmref {tight['loop_error_top'] * 1e3:+.2f} mV, MP10 gate {tight['gate_mp10_top']:.3f} V)")
+    yield (f"works at {len(found) - len(failing)} of {len(found)} conditions"
+           + (": fails at " + "; ".join(where(figure) for figure in failing) if failing else ""))
+    yield f"dc_gain: {gain['gain_db']:.1f} dB at {where(gain)}, Ibias 1 uA"
+    yield f"gm_flatness: {spread['spread_pct']:.1f} % at {where(spread)}"
+    yield f"P share of gm: {share['share_p']:.2f} at {where(share)}, Ibias 1 uA"
+    yield (f"supply_current: {supply['supply_ua']:.2f} uA at {where(supply)}, of which {supply['supply_measured_ua']:.2f}"
+           f" uA simulated (MP8, MP9, and MP10 with the replica and the core's {supply['core_ua']:.3f} uA) and the rest "
+           f"the plan's budgets ({', '.join(budget_branches(structure))}); the leakage probe ML10 draws "
+           f"{supply['probes_ua'] * 1e3:.1f} nA there from a supply of its own, which is not counted")
+    yield (f"phase_at_ugf: {phase['phase_deg']:.2f} deg at {where(phase)} ({phase['ugf_hz'] / 1e6:.3g} MHz) on the real "
+           f"vpos, of which finite gain {phase['lead_finite_gain']:+.2f}, the stacks with cascodes and lead capacitor "
+           f"{phase['lead_core']:+.2f}, vpos with CP {phase['lead_vpos']:+.2f} (measured, no budget added); layout not "
+           "counted until extraction")
+    yield (f"phase at Ibias 0.1 and 3 uA (not a row): {phase['phase_bottom_deg']:.2f} and {phase['phase_top_deg']:.2f} "
+           f"deg at {where(phase)}; farthest from -90, {phase_bottom['phase_bottom_deg']:.2f} deg at "
+           f"{where(phase_bottom)} (0.1 uA) and {phase_top['phase_top_deg']:.2f} deg at {where(phase_top)} (3 uA)")
+    yield (f"X7, MP9's current against Ibias/4 at Ibias 0.1 uA: {100 * reference['reference_error_bottom']:+.2f} % at "
+           f"{where(reference)}, the farthest of {len(found)} conditions (the replica there "
+           f"{100 * reference['replica_error_bottom']:+.2f} % of its share); the replica's share at 0.1 uA at most "
+           f"{100 * replica['replica_error_bottom']:+.2f} % at {where(replica)}, with vm "
+           f"{replica['loop_error_bottom'] * 1e3:+.2f} mV off vmref")
+    yield from drift_lines(found, "the mirrors, MP10 and the core; the loop amplifier ideal")
+    for figure in sorted(hot, key=lambda figure: figure["vdd"]):
+        yield (f"ff, {figure['vdd']:g} V, 125 C, Ibias 0.1 uA: vrep {figure['vrep_bottom']:.3f} V, MP10 gate "
+               f"{figure['gate_mp10_bottom']:.3f} V, MP10 off leaks {figure['leak_mp10'] * 1e9:.1f} nA against the "
+               f"{figure['carried_bottom'] * 1e9:.1f} nA it carries")
+    yield from well_lines(found, structure)
 
 
 def plot(points, bias, path):
@@ -460,10 +781,10 @@ def table_text(found, structure, record):
     return "\n".join(lines) + "\n"
 
 
-def read_table(path, record, corners=devices.CORNERS, supplies=SUPPLIES):
+def read_table(path, record, corners=devices.CORNERS, supplies=SUPPLIES, temperatures=devices.TEMPERATURES):
     """The rows of an attempt.tsv written from `record`, one for each corner, supply and temperature, in order."""
     wanted = {(corner, float(vdd), temperature) for corner in corners for vdd in supplies
-              for temperature in devices.TEMPERATURES}
+              for temperature in temperatures}
     rows = read_run_table(path, record, lambda row: (row["corner"], row["vdd_v"], int(row["temp_c"])), wanted,
                           "conditions", "make attempt", AttemptError)
     return [rows[key] for key in sorted(rows)]

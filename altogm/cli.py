@@ -257,17 +257,29 @@ def predict(arguments):
 
 def attempt(arguments):
     from altogm import attempt as bench, devices
-    corners = tuple(arguments.corners.split(","))
-    unknown = [corner for corner in corners if corner not in devices.CORNERS]
-    if unknown:
-        raise bench.AttemptError(f"unknown corner {', '.join(unknown)} (known: {', '.join(devices.CORNERS)})")
+
+    def chosen(text, known, noun, convert):
+        try:
+            values = tuple(convert(value) for value in text.split(","))
+        except ValueError:
+            raise bench.AttemptError(f"unparsed {noun} list '{text}' (known: {', '.join(map(str, known))})") from None
+        unknown = [str(value) for value in values if value not in known]
+        if unknown:
+            raise bench.AttemptError(f"unknown {noun} {', '.join(unknown)} (known: {', '.join(map(str, known))})")
+        if len(set(values)) != len(values):
+            raise bench.AttemptError(f"{noun} list '{text}' names one twice")
+        return values
+
+    corners = chosen(arguments.corners, devices.CORNERS, "corner", str)
+    supplies = chosen(arguments.supplies, bench.SUPPLIES, "supply", float)
+    temperatures = chosen(arguments.temperatures, devices.TEMPERATURES, "temperature", int)
     design = records.load(arguments.record)
     bias = bench.bias_of(design)
     out = Path(arguments.out)
     print(f"altogm: attempt bench of {arguments.record} ({bias.structure.name}) in {out}, one ngspice run for each "
           f"corner and supply")
-    points = bench.simulate(design, bias, out, corners=corners, jobs=arguments.jobs or None,
-                            say=lambda line: print(f"altogm: {line}"))
+    points = bench.simulate(design, bias, out, corners=corners, supplies=supplies, temperatures=temperatures,
+                            jobs=arguments.jobs or None, say=lambda line: print(f"altogm: {line}"))
     found = bench.figures(points, bias)
     lines = list(bench.summary(found, bias))
     _write_text(out / "attempt.tsv", bench.table_text(found, bias.structure, design))
@@ -276,6 +288,52 @@ def attempt(arguments):
         print(f"altogm: {line}")
     if arguments.png:
         print(f"altogm: wrote {bench.plot(points, bias, arguments.png)}")
+
+
+def half_cap(arguments):
+    import subprocess
+    import tomllib
+    from altogm import attempt as bench, kit
+    design = records.load(arguments.record)
+    bias = bench.bias_of(design)
+    if not bias.structure.shared:
+        raise bench.AttemptError(f"{arguments.record} is the {bias.structure.name} structure, and the "
+                                 "half_integrator_cap patch halves the load of the lead structure's bench only")
+    rows = bench.read_table(arguments.table, design)
+    before = bench.worst(rows, "phase_deg", value=lambda row: abs(row["phase_deg"] + 90))
+    corner, vdd, temperature = before["corner"], before["vdd_v"], int(before["temp_c"])
+    copy = Path(arguments.copy).resolve()
+    patched = copy / "altogm" / "attempt.py"
+    if not patched.is_file():
+        raise bench.AttemptError(f"no {patched}; `make half-cap` copies the tree and patches it there")
+    if patched.read_text() == Path(bench.__file__).read_text():
+        raise bench.AttemptError(f"{patched} is the product's own; the patch did not take")
+    limits = [row for row in tomllib.loads(Path(arguments.limits).read_text())["spec"] if row["name"] == "phase_at_ugf"]
+    if len(limits) != 1:
+        raise bench.AttemptError(f"{arguments.limits} holds {len(limits)} phase_at_ugf rows, not one")
+    low, high = limits[0]["min"], limits[0]["max"]
+
+    # the copy's own altogm runs the bench, on the product's record so that the table names it
+    record = Path(arguments.record).resolve()
+    out = copy / "build" / "attempt"
+    print(f"altogm: half_integrator_cap: the patched bench in {copy} at {corner}, {vdd:g} V, {temperature} C, the phase "
+          f"row's worst condition in {arguments.table}", flush=True)
+    command = [sys.executable, "-m", "altogm.cli", "attempt", "--record", str(record), "--out", str(out),
+               "--corners", corner, "--supplies", f"{vdd:g}", "--temperatures", str(temperature)]
+    result = subprocess.run(command, cwd=copy, env=dict(os.environ, PYTHONPATH=str(copy)))
+    if result.returncode != 0:
+        raise bench.AttemptError(f"the patched bench in {copy} exited with {result.returncode}")
+    product = bench.lead_deck(records.load(record), bias, corner, vdd, kit.model_library(),
+                              temperatures=(temperature,))
+    if (out / f"{corner}_{vdd:g}v" / "deck.sp").read_text() == product:
+        raise bench.AttemptError(f"the patched bench in {copy} wrote the product's own deck")
+    after = bench.read_table(out / "attempt.tsv", design, (corner,), (vdd,), (temperature,))[0]
+    shift = after["phase_deg"] - before["phase_deg"]
+    caught = not low <= after["phase_deg"] <= high
+    print(f"altogm: half_integrator_cap at {corner}, {vdd:g} V, {temperature} C: phase_at_ugf "
+          f"{before['phase_deg']:.2f} deg before, {after['phase_deg']:.2f} deg after, a shift of {shift:+.2f} deg; "
+          f"f_u {before['ugf_hz'] / 1e6:.3g} to {after['ugf_hz'] / 1e6:.3g} MHz; the row ({low:g} to {high:g} deg) "
+          + ("catches it" if caught else "does not catch it"))
 
 
 def agree(arguments):
@@ -415,10 +473,20 @@ def main(argv=None):
     command.add_argument("--record", default=DEFAULT_RECORD)
     command.add_argument("--out", default="build/attempt")
     command.add_argument("--corners", default="tt,ss,ff")
+    command.add_argument("--supplies", default="1.2,1.5,1.8", help="comma-separated, in V")
+    command.add_argument("--temperatures", default="-40,27,125", help="comma-separated, in C")
     command.add_argument("--png", help="also plot gm/Ibias against Ibias here")
     command.add_argument("--jobs", type=int, default=0, help="runs side by side (default: one per core, at most one "
                                                               "per corner and supply)")
     command.set_defaults(run=attempt)
+
+    command = commands.add_parser("half-cap", help="the half_integrator_cap fault: run a patched copy's attempt bench "
+                                                   "at the phase row's worst condition of an unpatched run")
+    command.add_argument("--record", default=DEFAULT_RECORD)
+    command.add_argument("--table", default="build/attempt/attempt.tsv", help="the unpatched run's attempt.tsv")
+    command.add_argument("--copy", default="build/faults/half_integrator_cap", help="the patched copy of the tree")
+    command.add_argument("--limits", default="signoff/gm_cell.limits.toml")
+    command.set_defaults(run=half_cap)
 
     command = commands.add_parser("agree", help="the tool's spread and phase against the attempt bench at the record "
                                                 "and at two other lengths of the N stack")

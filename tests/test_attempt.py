@@ -1,8 +1,9 @@
 import math
 
+import numpy as np
 import pytest
 
-from altogm import attempt, devices, record as records, sizing
+from altogm import attempt, devices, kit, netlists, record as records, sizing
 from conftest import CASES, RECORD, ROOT
 
 CORNER, VDD = "tt", 1.5
@@ -470,3 +471,394 @@ def test_simulate_the_cascode_record(tmp_path):
         assert figures["vpos"] == pytest.approx(figures["vrep"], abs=attempt.FOLLOWER_TOLERANCE)
         if current == attempt.GAIN_POINT:
             assert -100 < figures["phase_deg"] < -80
+
+
+# THE LEAD STRUCTURE: RECORD
+
+LEAD = CASES / "lead_record.toml"
+LEAD_BIAS = attempt.Bias(
+    sizing.Structure("lead", (0.4, 0.1, -0.4), (6.0, 3.0), ("na", 7.0)), 0.0, 32.0, 0.0, 0.0, 8.0, None,
+    (("MN7", "nfet_01v8_lvt", 4.0, 4.0, 8), ("MN16", "nfet_01v8_lvt", 64.0, 4.0, 8),
+     ("MN9", "nfet_01v8_lvt", 4.0, 4.0, 1), ("MN10", "nfet_01v8_lvt", 64.0, 4.0, 1),
+     ("MP8", "pfet_01v8_lvt", 1.0, 8.0, 1), ("MP14", "pfet_01v8_lvt", 4.0, 2.0, 1),
+     ("MP9", "pfet_01v8_lvt", 1.0, 8.0, 2), ("MP13", "pfet_01v8_lvt", 4.0, 2.0, 2)),
+    (40.0, 40.0, 5))
+MP10_TABLE = '[bias_generator.MP10]\nmodel = "pfet_01v8_lvt"\nw = 32\nl = 8\n'
+CP_TABLE = '[bias_generator.CP]\nmodel = "cap_mim_m3_1"\nw = 40\nl = 40\nunits = 5\n'
+
+
+def test_bias_of_the_lead_record():
+    bias = attempt.bias_of(records.load(LEAD))
+    assert bias == LEAD_BIAS
+    assert bias.structure.shared and bias.structure.cascoded
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (MP10_TABLE, MP10_TABLE.replace("w = 32\n", ""), "missing key 'bias_generator.MP10.w'"),
+    (MP10_TABLE, MP10_TABLE.replace("l = 8\n", ""), "missing key 'bias_generator.MP10.l'"),
+    (MP10_TABLE, MP10_TABLE.replace("w = 32", "w = -32"), "bias_generator.MP10.w must be positive"),
+    (CP_TABLE, CP_TABLE.replace("cap_mim_m3_1", "cap_mim_m3_2"), "bias_generator.CP.model is 'cap_mim_m3_2'"),
+    (CP_TABLE, CP_TABLE.replace("units = 5", "units = 0"), "bias_generator.CP.units must be a whole number"),
+    (CP_TABLE, CP_TABLE.replace("units = 5", "units = 2.5"), "bias_generator.CP.units must be a whole number"),
+    (CP_TABLE, CP_TABLE.replace("w = 40", "w = 0.5"), "under the kit's 1 um side"),
+    (CP_TABLE, CP_TABLE.replace("l = 40\n", ""), "missing key 'bias_generator.CP.l'"),
+    ("[bias_generator.MN16]\nmodel = \"nfet_01v8_lvt\"", "[bias_generator.MN16]\nmodel = \"pfet_01v8_lvt\"",
+     "bias_generator.MN16.model is 'pfet_01v8_lvt'"),
+    ("w = 4\nl = 2\nunits = 2\n", "w = 4\nl = 2\nunits = 0\n", "bias_generator.MP13.units must be a whole number"),
+    ("[bias_generator.MP14]\nmodel = \"pfet_01v8_lvt\"\nw = 4\nl = 2\n",
+     "[bias_generator.MP14]\nmodel = \"pfet_01v8_lvt\"\nw = 4\n", "missing key 'bias_generator.MP14.l'"),
+    ("[bias_generator.MN9]", "[bias_generator.MN9x]", "missing key 'bias_generator.MN9.model'"),
+    ('lead_node = "na"', 'lead_node = "pa"', "structure.lead_node is 'pa', but transconductor.lead is 'na'"),
+    ('lead_node = "na"\n', "\n", "missing key 'structure.lead_node'"),
+    ("cascode_p_ut = 3", "cascode_p_ut = 0", "positive number of UT"),
+])
+def test_bias_of_a_bad_lead_record(tmp_path, old, new, message):
+    with pytest.raises(attempt.AttemptError, match=message):
+        attempt.bias_of(cascode_edited(tmp_path, old, new, LEAD))
+
+
+def without_lead(text):
+    text = text.replace('\nlead = "na"\n', "\n", 1)
+    return text[:text.index("[transconductor.CL]")] + text[text.index("[replica]"):]
+
+
+def test_bias_of_a_lead_record_without_its_lead_capacitor(tmp_path):
+    path = tmp_path / "gm_cell.toml"
+    path.write_text(without_lead(LEAD.read_text()))
+    loaded = records.load(path)
+    assert loaded.lead is None
+    with pytest.raises(attempt.AttemptError, match="the lead structure needs transconductor.lead"):
+        attempt.bias_of(loaded)
+
+
+def test_bias_of_a_lead_record_without_cascodes(tmp_path):
+    text = without_lead(LEAD.read_text()).replace("cascodes = true", "cascodes = false", 1)
+    path = tmp_path / "gm_cell.toml"
+    path.write_text(text)
+    with pytest.raises(attempt.AttemptError, match="cascodes is false, but the lead structure has cascodes"):
+        attempt.bias_of(records.load(path))
+
+
+# THE LEAD STRUCTURE: DECK
+
+def lead_lines(corner="ss", vdd=1.2, **options):
+    return attempt.lead_deck(records.load(LEAD), LEAD_BIAS, corner, vdd, "LIB", **options).splitlines()
+
+
+def nets_of(lines, prefix):
+    return [line.split(" sky130_fd_pr__")[0] for line in lines if line.startswith(prefix)]
+
+
+def pole_hz(lines, resistor, capacitor):
+    value = lambda name: float(next(line.split()[3] for line in lines if line.startswith(name + " ")))
+    return 1 / (2 * math.pi * value(resistor) * value(capacitor))
+
+
+def test_lead_deck_feeds_vrep_from_mp10_alone():
+    lines = lead_lines()
+    assert nets_of(lines, "XMP10 ") == ["XMP10 vrep g10 vdd vdd"]
+    assert sum("w=32.0 l=8.0 " in line for line in lines if line.startswith(("XMP10 ", "XML10 "))) == 2
+    # no follower: nothing of MP7 and no net between vrep and the core but the current probe
+    assert not [line for line in lines if "MP7" in line or "ML7" in line or " g7" in line or " v7 " in line]
+    assert "vcore vrep vpos 0" in lines
+    assert [line for line in lines if " vpos " in f" {line} "] == [
+        "vcore vrep vpos 0", "x3 in3 out3 vmq vmq vpos vnw vcnq vcpq 0 transconductor"]
+    # the loop: gain 1000 between vss and vdd, behind a low-pass near 1 mHz
+    assert "bg10 g10_in 0 v = max(0, min(v(vdd), 0.6 + 1000 * (v(vm) - v(vmref))))" in lines
+    assert pole_hz(lines, "r10", "c10") == pytest.approx(1e-3, rel=1e-3)
+    # ML10 off on its own supply, its drain at vrep
+    assert "vddl vddl 0 1.2" in lines and "eleak lk 0 vrep 0 1" in lines
+    assert nets_of(lines, "XML10 ") == ["XML10 lk10 vddl vddl vddl"]
+
+
+def test_lead_deck_draws_cp_on_vpos():
+    lines = lead_lines()
+    cp = [line for line in lines if line.startswith("XCP_")]
+    assert cp == [f"XCP_{unit} vrep 0 sky130_fd_pr__cap_mim_m3_1 w=40.0 l=40.0" for unit in range(5)]
+
+
+def test_lead_deck_draws_the_composite_mirrors():
+    lines = lead_lines()
+    expected = {"XMN7_": ("x7 ibias 0 0", 8), "XMN16_": ("ibias ibias x7 0", 8), "XMN9_": ("x9 ibias 0 0", 1),
+                "XMN10_": ("g8 ibias x9 0", 1), "XMP8_": ("x8 g8 vdd vdd", 1), "XMP14_": ("g8 g8 x8 vdd", 1),
+                "XMP9_": ("x13 g8 vdd vdd", 2), "XMP13_": ("f9 g8 x13 vdd", 2)}
+    for prefix, (nets, count) in expected.items():
+        assert nets_of(lines, prefix) == [f"{prefix}{unit} {nets}" for unit in range(count)], prefix
+    sizes = {"XMN7_": "w=4.0 l=4.0 ", "XMN16_": "w=64.0 l=4.0 ", "XMP8_": "w=1.0 l=8.0 ", "XMP13_": "w=4.0 l=2.0 "}
+    for prefix, size in sizes.items():
+        assert all(size in line for line in lines if line.startswith(prefix)), prefix
+    # Ibias from an ideal source into the diode, none from vdd; MP9's current read on its way to the reference
+    assert "iin 0 ibias dc 1e-07" in lines and "v9 f9 vmref 0" in lines
+    assert not [line for line in lines if line.startswith(("i8 ", "bg13 ", "bg7 "))]
+    assert nets_of(lines, "XMN11 ") == ["XMN11 xr vmref 0 0"] and nets_of(lines, "XMN12 ") == ["XMN12 yr vmref xr 0"]
+    assert nets_of(lines, "XMN15 ") == ["XMN15 vmref vcn yr 0"]
+
+
+def test_lead_deck_biases_the_cores_from_quiet_copies():
+    lines = lead_lines()
+    assert pole_hz(lines, "rvmq", "cvmq") == pytest.approx(1e-3, rel=1e-3)
+    assert pole_hz(lines, "rvposq", "cvposq") == pytest.approx(1e-3, rel=1e-3)
+    assert {"evmq_in vmq_in 0 vm 0 1", "evmq vmq 0 vmq_lp 0 1", "evposq_in vposq_in 0 vrep 0 1",
+            "evposq vposq 0 vposq_lp 0 1"} <= set(lines)
+    # the cascode gates and the well follow the quiet copies by the laws' offsets
+    assert {"ecnq vcnq vmq vcn vm 1", "ecpq vcpq vmq vcp vm 1", "enwq vnwq vposq vnw vrep 1"} <= set(lines)
+    cores = [line for line in lines if line.endswith(" transconductor")]
+    assert cores == ["x3 in3 out3 vmq vmq vpos vnw vcnq vcpq 0 transconductor",
+                     "x4 in3 out4 vmq vmq vposq vnwq vcnq vcpq 0 transconductor",
+                     "x1 in1 out1 vmq vmq vposq vnwq vcnq vcpq s1 transconductor",
+                     "x2 vmq out2 vmq vmq vposq vnwq vcnq vcpq 0 transconductor"]
+    # the real vnw follows vrep, and the integrators' DC levels are the quiet vm
+    assert "evnw vnwx 0 vrep 0 1" in lines
+    assert {"vin3 in3 vmq dc 0 ac 0", "lhold out3 vmq 1e+09", "lideal out4 vmq 1e+09", "cload out3 0 2e-12",
+            "cideal out4 0 2e-12"} <= set(lines)
+
+
+def test_lead_deck_runs_the_integrators_at_three_currents():
+    text = "\n".join(lead_lines())
+    assert text.count("ac dec 20 1000 1e+09") == 3 * len(devices.TEMPERATURES)
+    assert text.count("ac lin 1 1 1") == text.count("alter iin =") == len(attempt.IBIAS) * len(devices.TEMPERATURES)
+    for current in attempt.LEAD_INTEGRATOR_POINTS:
+        assert f"echo altogm integrator ss 1.2 27 {current:.4g} " in text
+    # each analysis excites only its own source
+    assert text.count("alter vin3 ac = 0\nalter vin ac = 1\nalter vout2 ac = 1\nac lin 1 1 1") == text.count("ac lin 1 1 1")
+    assert text.count("alter vin ac = 0\nalter vout2 ac = 0\nalter vin3 ac = 1\nac dec") == text.count("ac dec")
+    assert " m=" not in text
+
+
+def test_cascode_deck_is_unchanged():
+    from dataclasses import replace
+    held = (CASES / "cascode_attempt_deck.txt").read_text().split("\n", 1)[1]
+    loaded = records.load(CASCODE)
+    record = replace(loaded, path="tests/cases/cascode_record.toml")
+    assert attempt.bench_deck(record, attempt.bias_of(loaded), "ss", 1.2, "LIB") == held
+
+
+# THE LEAD STRUCTURE: LOG AND FIGURES
+
+def lead_log_lines(corner=CORNER, vdd=VDD, replica_top=0.0, loop_top=0.0, mp9_bottom=0.0, ugf=1.6e6, skip=None,
+                   garble=None, extra=None):
+    """A lead bench log of one corner and supply: gm 20 Ibias (70% N), g_out 0.2 Ibias, 1.6 Ibias from vdd, and the
+    integrator at -91 deg on the real vpos against -92 deg on the ideal one."""
+    lines = []
+    for temperature in devices.TEMPERATURES:
+        for current in attempt.IBIAS:
+            point = f"{corner} {vdd} {temperature} {current:.4g}"
+            top, bottom = current == attempt.IBIAS[-1], current == attempt.IBIAS[0]
+            op = [0.8, 0.4 + (loop_top if top else 0.0), 0.4, 0.5, -1.6 * current,
+                  current / 4 * (1 + (replica_top if top else 0.0)), current, current, 1e-8, 0.0,
+                  current / 4 * (1 + (mp9_bottom if bottom else 0.0))]
+            kinds = [("op", op), ("ac", [20 * current, 14 * current, 0.2 * current])]
+            if current in attempt.LEAD_INTEGRATOR_POINTS:
+                kinds.append(("integrator", [ugf, -91.0, -2.6, ugf, -92.0]))
+            for kind, values in kinds:
+                if (kind, temperature, current) == skip:
+                    continue
+                text = " ".join(f"{value:.6g}" for value in values)
+                if (kind, temperature, current) == garble:
+                    text = text.replace(text.split()[2], "1.2.3", 1)
+                lines.append(f"altogm {kind} {point} {text}")
+    return "\n".join(lines + (extra or [])) + "\n"
+
+
+def lead_points(**options):
+    return attempt.parse_log(lead_log_lines(**options), CORNER, VDD, shared=True)
+
+
+def test_lead_parse_reads_every_point():
+    points = lead_points()
+    assert len(points) == len(devices.TEMPERATURES) * len(attempt.IBIAS)
+    figures = points[CORNER, VDD, 27, attempt.IBIAS[0]]
+    assert (figures["phase_deg"], figures["phase_ideal_deg"], figures["ugf_ideal"]) == (-91.0, -92.0, 1.6e6)
+    assert figures["i_vdd"] == pytest.approx(1.6 * attempt.IBIAS[0])
+    assert "phase_deg" not in points[CORNER, VDD, 27, attempt.FLAT_POINTS[1]]
+
+
+@pytest.mark.parametrize("kind, current", [("op", attempt.IBIAS[-1]), ("ac", attempt.GAIN_POINT),
+                                           ("integrator", attempt.IBIAS[0]), ("integrator", attempt.IBIAS[-1])])
+def test_lead_parse_refuses_a_missing_point(kind, current):
+    with pytest.raises(attempt.AttemptError, match=f"no {kind} figures for {CORNER}, {VDD} V, -40 C"):
+        lead_points(skip=(kind, -40, current))
+
+
+def test_lead_parse_refuses_a_doubled_point():
+    doubled = [line for line in lead_log_lines().splitlines() if line.startswith("altogm integrator")][-1]
+    with pytest.raises(attempt.AttemptError, match="printed twice"):
+        lead_points(extra=[doubled])
+
+
+def test_lead_parse_refuses_a_garbled_point():
+    with pytest.raises(attempt.AttemptError, match="unparsed figure"):
+        lead_points(garble=("integrator", 125, attempt.GAIN_POINT))
+
+
+def test_lead_parse_refuses_the_old_benchs_log():
+    with pytest.raises(attempt.AttemptError, match="13 figures where 11 were printed"):
+        attempt.parse_log(log_lines(), CORNER, VDD, shared=True)
+    with pytest.raises(attempt.AttemptError, match="11 figures where 13 were printed"):
+        attempt.parse_log(lead_log_lines(), CORNER, VDD)
+
+
+def lead_figure(**options):
+    found = attempt.figures(lead_points(**options), LEAD_BIAS)
+    return next(figure for figure in found if figure["temperature"] == 27)
+
+
+def test_lead_figures_against_hand_values():
+    figure = lead_figure(mp9_bottom=0.03)
+    # 1.6 uA simulated, plus per uA of Ibias the loop amplifier's 1/16, its folding bias 1/32, the cascode gates'
+    # 1/16 and the n-well driver's 1/32
+    assert attempt.budget_branches(LEAD_BIAS.structure) == {
+        "regulator": 1 / 16, "folding bias": 1 / 32, "cascode bias": 1 / 16, "well driver": 1 / 32}
+    assert figure["supply_ua"] == pytest.approx(1.6 + 0.0625 + 0.03125 + 0.0625 + 0.03125)
+    assert figure["supply_measured_ua"] == pytest.approx(1.6)
+    # the whole phase is the integrator's on the real vpos, with no budget added
+    assert figure["phase_deg"] == -91.0
+    finite = math.degrees(math.atan(0.01))
+    assert figure["lead_finite_gain"] == pytest.approx(finite)
+    assert figure["lead_core"] == pytest.approx(-2.0 - finite)
+    assert figure["lead_vpos"] == pytest.approx(1.0)
+    assert -90 + figure["lead_finite_gain"] + figure["lead_core"] + figure["lead_vpos"] == pytest.approx(-91.0)
+    assert (figure["phase_bottom_deg"], figure["phase_top_deg"]) == (-91.0, -91.0)
+    # X7: MP9 3% over Ibias/4 at 0.1 uA, and the replica at its share
+    assert figure["reference_error_bottom"] == pytest.approx(0.03)
+    assert figure["replica_error_bottom"] == pytest.approx(0.0, abs=1e-12)
+    assert figure["carried_bottom"] == pytest.approx(1.25 * attempt.IBIAS[0])
+    assert figure["gain_db"] == pytest.approx(40.0) and figure["share_p"] == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("replica, loop, holds", [
+    (-0.0199, 0.0, True), (-0.0201, 0.0, False), (0.03, 0.0, True),
+    (0.0, 0.0049, True), (0.0, 0.0051, False), (0.0, -0.0049, True), (0.0, -0.0051, False),
+])
+def test_lead_works_at_its_limits(replica, loop, holds):
+    figure = lead_figure(replica_top=replica, loop_top=loop)
+    assert figure["replica_error_top"] == pytest.approx(replica, abs=1e-9)
+    assert figure["loop_error_top"] == pytest.approx(loop, abs=1e-9)
+    assert attempt.works(figure) == holds
+
+
+def lead_summary(mp9_errors, supplies=(1.2, 1.8), ugfs=(1.6e6, 1.64e6)):
+    points = {}
+    for vdd, error, ugf in zip(supplies, mp9_errors, ugfs):
+        points.update(attempt.parse_log(lead_log_lines(vdd=vdd, mp9_bottom=error, ugf=ugf), CORNER, vdd, shared=True))
+    return list(attempt.summary(attempt.figures(points, LEAD_BIAS), LEAD_BIAS))
+
+
+def test_lead_summary_of_written_logs():
+    lines = lead_summary((0.03, -0.01))
+    assert lines[0].startswith("structure lead")
+    assert "works at 6 of 6 conditions" in lines
+    assert any(line.startswith("supply_current: 1.79 uA") and "1.60 uA simulated" in line
+               and "(regulator, folding bias, cascode bias, well driver)" in line for line in lines)
+    phase = next(line for line in lines if line.startswith("phase_at_ugf"))
+    assert phase.startswith("phase_at_ugf: -91.00 deg") and "finite gain +0.57" in phase
+    assert "lead capacitor -2.57, vpos with CP +1.00 (measured, no budget added)" in phase
+    assert any(line.startswith("phase at Ibias 0.1 and 3 uA (not a row): -91.00 and -91.00 deg") for line in lines)
+    assert any(line.startswith("ugf_supply_drift: 2.50 % at tt, -40 C, over 1.2 and 1.8 V") for line in lines)
+    # the structure's own line says that MP7 and the follower are gone; no other line names them
+    assert not any("MP7" in line or "follower" in line for line in lines[1:])
+
+
+@pytest.mark.parametrize("errors, text", [
+    ((0.03, -0.01), "+3.00 % at tt, 1.2 V, -40 C"),
+    ((-0.01, 0.03), "+3.00 % at tt, 1.8 V, -40 C"),
+    ((0.03, -0.04), "-4.00 % at tt, 1.8 V, -40 C"),
+    ((-0.04, 0.03), "-4.00 % at tt, 1.2 V, -40 C"),
+])
+def test_lead_summary_names_the_farthest_reference(errors, text):
+    line = next(line for line in lead_summary(errors) if line.startswith("X7"))
+    assert line.startswith(f"X7, MP9's current against Ibias/4 at Ibias 0.1 uA: {text}, the farthest of 6"), line
+
+
+def test_summaries_of_one_supply_leave_the_drift_out():
+    for lines in (lead_summary((0.0,), supplies=(1.5,)),
+                  list(attempt.summary(attempt.figures(attempt.parse_log(log_lines(), CORNER, VDD), BIAS), BIAS))):
+        drift = [line for line in lines if "drift" in line or line.startswith("MP9's current from")]
+        assert drift == ["ugf_supply_drift: not computed, the bench ran at 1.5 V only",
+                         "MP9's current from 1.2 to 1.8 V at Ibias 1 uA: not computed, the bench ran at 1.5 V"]
+
+
+def test_summary_of_two_supplies_without_an_end():
+    lines = lead_summary((0.0, 0.0), supplies=(1.2, 1.5))
+    assert any(line.startswith("ugf_supply_drift: 2.50 % at tt, -40 C, over 1.2 and 1.5 V") for line in lines)
+    assert ("MP9's current from 1.2 to 1.8 V at Ibias 1 uA: not computed, the bench ran at 1.2 and 1.5 V"
+            in lines)
+
+
+def test_table_of_one_condition_reads_back(tmp_path):
+    record = records.load(LEAD)
+    text = "".join(line + "\n" for line in lead_log_lines().splitlines() if f" {CORNER} {VDD} 27 " in line)
+    found = attempt.figures(attempt.parse_log(text, CORNER, VDD, temperatures=(27,), shared=True), LEAD_BIAS)
+    path = tmp_path / "attempt.tsv"
+    path.write_text(attempt.table_text(found, LEAD_BIAS.structure, record))
+    rows = attempt.read_table(path, record, (CORNER,), (VDD,), (27,))
+    assert len(rows) == 1 and rows[0]["phase_deg"] == -91.0 and rows[0]["lead_vpos"] == pytest.approx(1.0)
+    with pytest.raises(attempt.AttemptError, match="1 conditions, not the 3"):
+        attempt.read_table(path, record, (CORNER,), (VDD,))
+
+
+# THE LEAD STRUCTURE ON THE SCHEMATIC
+
+@pytest.fixture(scope="module")
+def lead_run(tmp_path_factory):
+    record = records.load(LEAD)
+    folder = tmp_path_factory.mktemp("lead")
+    points = attempt.simulate(record, LEAD_BIAS, folder, corners=("tt",), supplies=(1.5,), temperatures=(27,),
+                              say=lambda line: None)
+    return record, points, attempt.figures(points, LEAD_BIAS)[0]
+
+
+def test_simulate_the_lead_record(lead_run):
+    _, points, figure = lead_run
+    assert set(points) == {("tt", 1.5, 27, current) for current in attempt.IBIAS}
+    assert attempt.works(figure)
+    assert abs(figure["replica_error_top"]) <= 0.02
+    assert abs(figure["loop_error_top"]) <= attempt.LOOP_TOLERANCE
+    for (_, _, _, current), figures in points.items():
+        # the core carries four replicas' current, and vdd carries MP8's Ibias/8, MP9 and MP10's replica and core
+        assert figures["i_core"] == pytest.approx(4 * figures["i_replica"], rel=0.01)
+        own = figures["i_core"] + figures["i_replica"] + figures["i_mp9"] + current / 8
+        assert figures["i_vdd"] == pytest.approx(own, rel=0.03)
+        assert abs(figures["vm"] - figures["vmref"]) <= attempt.LOOP_TOLERANCE
+    # CP is capacitive, so vpos gives lead
+    assert figure["lead_vpos"] > 0
+    assert -95 < figure["phase_deg"] < -85
+    # the stacks' phase read twice: the ideal integrator less its finite-gain lead, and the held core
+    assert figure["lead_core"] == pytest.approx(figure["core_deg"], abs=0.1)
+
+
+def test_vpos_part_against_a_hand_calculation(lead_run, tables_27):
+    # the P share of gm turns by atan(g |Z|), with |Z| of CP alone at f_u and g the P stack's diode conductance: the
+    # four units of MP1 over MP2 as one device of W/L = 1 / (L1/W1 + L2/W2), its gm/ID from the table at its
+    # current density, the well forward-biased by the law at 27 C
+    record, _, figure = lead_run
+    mp1, mp2 = record["MP1"], record["MP2"]
+    assert mp1.l == mp2.l
+    width = 1 / (1 / mp1.w + 1 / mp2.w)
+    table = tables_27["pfet_01v8_lvt"]
+    curve = table.curve(mp2.l, 0.4, -LEAD_BIAS.structure.forward(27))
+    per_unit = figure["core_ua"] * 1e-6 / record["MP1"].units
+    gm_id = float(np.interp(per_unit * float(table.header["w_um"]) / width, curve["id"], curve["gm_id"]))
+    conductance = gm_id * figure["core_ua"] * 1e-6
+    cp = 5 * kit.mim_capacitance(40, 40)
+    impedance = 1 / (2 * math.pi * figure["ugf_hz"] * cp)
+    hand = figure["share_p"] * math.degrees(math.atan(conductance * impedance))
+    assert 1 / 1.5 < hand / figure["lead_vpos"] < 1.5, (hand, figure["lead_vpos"])
+
+
+def test_gm_ignores_the_integrators_source(tmp_path):
+    # the integrator's source left on through the 1 Hz analysis moves the real vpos, and the quiet copies keep it
+    # from the driven cores
+    record = records.load(LEAD)
+    netlist = {"transconductor.spice": netlists.render_transconductor(record)}
+    deck = attempt.lead_deck(record, LEAD_BIAS, "tt", 1.5, kit.model_library(), (attempt.GAIN_POINT,), (27,))
+    quiet = "alter vin3 ac = 0\nalter vin ac = 1\nalter vout2 ac = 1\nac lin 1 1 1"
+    assert deck.count(quiet) == 1
+    found = {}
+    for name, text in (("quiet", deck), ("driven", deck.replace(quiet, quiet.replace("vin3 ac = 0", "vin3 ac = 1")))):
+        devices.run_ngspice(text, tmp_path / name, [], "altogm attempt finished", files=netlist)
+        log = (tmp_path / name / "run.log").read_text()
+        found[name] = attempt.parse_log(log, "tt", 1.5, (attempt.GAIN_POINT,), (27,), shared=True)
+    quiet_point, driven_point = (found[name]["tt", 1.5, 27, attempt.GAIN_POINT] for name in ("quiet", "driven"))
+    for name in ("gm", "gm_n", "g_out"):
+        assert driven_point[name] == pytest.approx(quiet_point[name], rel=1e-4), name
