@@ -862,3 +862,116 @@ def test_gm_ignores_the_integrators_source(tmp_path):
     quiet_point, driven_point = (found[name]["tt", 1.5, 27, attempt.GAIN_POINT] for name in ("quiet", "driven"))
     for name in ("gm", "gm_n", "g_out"):
         assert driven_point[name] == pytest.approx(quiet_point[name], rel=1e-4), name
+
+
+# COMMAND LINE: CONDITIONS
+
+@pytest.mark.parametrize("extra, message", [
+    (["--supplies", "1.2,1.3"], "unknown supply 1.3"),
+    (["--temperatures", "27,85"], "unknown temperature 85"),
+    (["--temperatures", "27,hot"], "unparsed temperature list '27,hot'"),
+    (["--supplies", "1.5,1.5"], "supply list '1.5,1.5' names one twice"),
+    (["--corners", ""], "unknown corner "),
+])
+def test_cli_refuses_bad_conditions(tmp_path, capsys, extra, message):
+    from altogm import cli
+    assert cli.main(["attempt", "--record", str(LEAD), "--out", str(tmp_path / "run")] + extra) == 2
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "run").exists()
+
+
+# THE HALF_INTEGRATOR_CAP FAULT
+
+PATCH = ROOT / "tests" / "faults" / "half_integrator_cap.patch"
+WORST = ("tt", 1.5, 27)
+
+
+def tree_copy(folder, patched=True):
+    """The tracked files of the tree in `folder`, patched as `make half-cap` does."""
+    import subprocess
+    folder.mkdir(parents=True)
+    listed = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, check=True).stdout
+    subprocess.run(["tar", "--null", "-T", "-", "-cf", str(folder / "tree.tar")], cwd=ROOT, input=listed, check=True)
+    subprocess.run(["tar", "-xf", "tree.tar"], cwd=folder, check=True)
+    (folder / "tree.tar").unlink()
+    if patched:
+        subprocess.run(apply_patch(folder), check=True)
+    return folder
+
+
+def apply_patch(folder):
+    return ["patch", "-p1", "--batch", "--forward", "--fuzz=0", "--no-backup-if-mismatch", "-d", str(folder), "-i",
+            str(PATCH)]
+
+
+def unpatched_table(folder, phase=-92.5):
+    """A lead table of all 27 conditions from written logs, its phase farthest from -90 at WORST."""
+    record = records.load(LEAD)
+    found = []
+    for corner in devices.CORNERS:
+        points = {}
+        for vdd in attempt.SUPPLIES:
+            points.update(attempt.parse_log(lead_log_lines(corner=corner, vdd=vdd), corner, vdd, shared=True))
+        found += attempt.figures(points, LEAD_BIAS)
+    for figure in found:
+        if (figure["corner"], figure["vdd"], figure["temperature"]) == WORST:
+            figure["phase_deg"] = phase
+    path = folder / "attempt.tsv"
+    path.write_text(attempt.table_text(found, LEAD_BIAS.structure, record))
+    return path
+
+
+def test_half_cap_patch_halves_the_load_once(tmp_path):
+    import subprocess
+    copy = tree_copy(tmp_path / "copy")
+    before = (ROOT / "altogm" / "attempt.py").read_text().splitlines()
+    after = (copy / "altogm" / "attempt.py").read_text().splitlines()
+    assert [(old, new) for old, new in zip(before, after) if old != new] == [
+        ("    load = sizing.LOAD_F", "    load = sizing.LOAD_F / 2")]
+    assert PATCH.read_text().startswith("Deliberate test bug:")
+    # a second application does not apply, and make stops there
+    assert subprocess.run(apply_patch(copy), capture_output=True).returncode != 0
+
+
+def test_half_cap_refuses_another_structure(tmp_path, capsys):
+    from altogm import cli
+    assert cli.main(["half-cap", "--record", str(CASCODE), "--table", str(tmp_path / "attempt.tsv"),
+                     "--copy", str(tmp_path / "copy")]) == 2
+    assert "the half_integrator_cap patch halves the load of the lead structure's bench only" in capsys.readouterr().err
+
+
+def test_half_cap_refuses_an_unpatched_copy(tmp_path, capsys):
+    from altogm import cli
+    copy = tree_copy(tmp_path / "copy", patched=False)
+    table = unpatched_table(tmp_path)
+    assert cli.main(["half-cap", "--record", str(LEAD), "--table", str(table), "--copy", str(copy)]) == 2
+    assert "is the product's own; the patch did not take" in capsys.readouterr().err
+    assert cli.main(["half-cap", "--record", str(LEAD), "--table", str(table), "--copy", str(tmp_path / "none")]) == 2
+    assert "`make half-cap` copies the tree" in capsys.readouterr().err
+
+
+def test_half_cap_fails_with_its_run(tmp_path, capsys):
+    from altogm import cli
+    copy = tree_copy(tmp_path / "copy")
+    with open(copy / "altogm" / "attempt.py", "a") as stream:
+        stream.write("unparsed(\n")
+    table = unpatched_table(tmp_path)
+    assert cli.main(["half-cap", "--record", str(LEAD), "--table", str(table), "--copy", str(copy)]) == 2
+    assert "the patched bench in" in capsys.readouterr().err
+
+
+def test_half_cap_runs_the_worst_condition(tmp_path, capsys, lead_run):
+    from altogm import cli
+    copy = tree_copy(tmp_path / "copy")
+    table = unpatched_table(tmp_path)
+    assert cli.main(["half-cap", "--record", str(LEAD), "--table", str(table), "--copy", str(copy)]) == 0
+    said = capsys.readouterr().out.splitlines()[-1]
+    assert said.startswith("altogm: half_integrator_cap at tt, 1.5 V, 27 C: phase_at_ugf -92.50 deg before, ")
+    assert [folder.name for folder in (copy / "build" / "attempt").iterdir() if folder.is_dir()] == ["tt_1.5v"]
+    # half the load doubles f_u against the unpatched bench at the same condition
+    row = attempt.read_table(copy / "build" / "attempt" / "attempt.tsv", records.load(LEAD), ("tt",), (1.5,), (27,))[0]
+    assert row["ugf_hz"] / lead_run[2]["ugf_hz"] == pytest.approx(2, rel=0.1)
+    shift = row["phase_deg"] + 92.5
+    assert f"{row['phase_deg']:.2f} deg after, a shift of {shift:+.2f} deg" in said
+    # the product keeps its load
+    assert "\n    load = sizing.LOAD_F\n" in (ROOT / "altogm" / "attempt.py").read_text()
