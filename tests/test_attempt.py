@@ -636,9 +636,10 @@ def test_cascode_deck_is_unchanged():
 # THE LEAD STRUCTURE: LOG AND FIGURES
 
 def lead_log_lines(corner=CORNER, vdd=VDD, replica_top=0.0, loop_top=0.0, mp9_bottom=0.0, ugf=1.6e6, skip=None,
-                   garble=None, extra=None):
+                   garble=None, extra=None, phases=None):
     """A lead bench log of one corner and supply: gm 20 Ibias (70% N), g_out 0.2 Ibias, 1.6 Ibias from vdd, and the
-    integrator at -91 deg on the real vpos against -92 deg on the ideal one."""
+    integrator at -91 deg on the real vpos (or phases[current]) against 1 deg less on the ideal one."""
+    phases = phases or {}
     lines = []
     for temperature in devices.TEMPERATURES:
         for current in attempt.IBIAS:
@@ -649,7 +650,8 @@ def lead_log_lines(corner=CORNER, vdd=VDD, replica_top=0.0, loop_top=0.0, mp9_bo
                   current / 4 * (1 + (mp9_bottom if bottom else 0.0))]
             kinds = [("op", op), ("ac", [20 * current, 14 * current, 0.2 * current])]
             if current in attempt.LEAD_INTEGRATOR_POINTS:
-                kinds.append(("integrator", [ugf, -91.0, -2.6, ugf, -92.0]))
+                phase = phases.get(current, -91.0)
+                kinds.append(("integrator", [ugf, phase, -2.6, ugf, phase - 1]))
             for kind, values in kinds:
                 if (kind, temperature, current) == skip:
                     continue
@@ -768,6 +770,27 @@ def test_lead_summary_of_written_logs():
 def test_lead_summary_names_the_farthest_reference(errors, text):
     line = next(line for line in lead_summary(errors) if line.startswith("X7"))
     assert line.startswith(f"X7, MP9's current against Ibias/4 at Ibias 0.1 uA: {text}, the farthest of 6"), line
+
+
+@pytest.mark.parametrize("phases, row, other", [
+    ((-91.0, -88.5), "-88.50 deg at tt, 1.8 V, -40 C", "1.2 V"),
+    ((-88.5, -91.0), "-88.50 deg at tt, 1.2 V, -40 C", "1.8 V"),
+    ((-92.0, -88.5), "-92.00 deg at tt, 1.2 V, -40 C", "1.8 V"),
+])
+def test_lead_summary_names_the_farthest_phase(phases, row, other):
+    # at 1 uA the row's phase as given; at 0.1 uA -84 and -89 deg, at 3 uA -95 and -91 deg, the farther one on the
+    # other supply than the row's worst
+    points = {}
+    for vdd, phase in zip((1.2, 1.8), phases):
+        near = abs(phase + 90) < abs(sum(phases) - phase + 90)
+        given = {attempt.GAIN_POINT: phase, attempt.IBIAS[0]: -84.0 if near else -89.0,
+                 attempt.IBIAS[-1]: -95.0 if near else -91.0}
+        points.update(attempt.parse_log(lead_log_lines(vdd=vdd, phases=given), CORNER, vdd, shared=True))
+    lines = list(attempt.summary(attempt.figures(points, LEAD_BIAS), LEAD_BIAS))
+    assert next(line for line in lines if line.startswith("phase_at_ugf: ")).startswith(f"phase_at_ugf: {row} ")
+    line = next(line for line in lines if line.startswith("phase at Ibias 0.1 and 3 uA"))
+    assert (f"farthest from -90, -84.00 deg at tt, {other}, -40 C (0.1 uA) and -95.00 deg at tt, {other}, -40 C "
+            "(3 uA)") in line, line
 
 
 def test_summaries_of_one_supply_leave_the_drift_out():
