@@ -826,35 +826,42 @@ def test_table_of_one_condition_reads_back(tmp_path):
 def lead_run(tmp_path_factory):
     record = records.load(LEAD)
     folder = tmp_path_factory.mktemp("lead")
-    points = attempt.simulate(record, LEAD_BIAS, folder, corners=("tt",), supplies=(1.5,), temperatures=(27,),
-                              say=lambda line: None)
-    return record, points, attempt.figures(points, LEAD_BIAS)[0]
+    points = attempt.simulate(record, LEAD_BIAS, folder, corners=("tt",), supplies=(1.5,), say=lambda line: None)
+    return record, points, attempt.figures(points, LEAD_BIAS)
+
+
+def at_27(found):
+    return next(figure for figure in found if figure["temperature"] == 27)
 
 
 def test_simulate_the_lead_record(lead_run):
-    _, points, figure = lead_run
-    assert set(points) == {("tt", 1.5, 27, current) for current in attempt.IBIAS}
-    assert attempt.works(figure)
-    assert abs(figure["replica_error_top"]) <= 0.02
-    assert abs(figure["loop_error_top"]) <= attempt.LOOP_TOLERANCE
+    _, points, found = lead_run
+    assert set(points) == {("tt", 1.5, temperature, current) for temperature in devices.TEMPERATURES
+                           for current in attempt.IBIAS}
     for (_, _, _, current), figures in points.items():
-        # the core carries four replicas' current, and vdd carries MP8's Ibias/8, MP9 and MP10's replica and core
-        assert figures["i_core"] == pytest.approx(4 * figures["i_replica"], rel=0.01)
+        # the core carries four replicas' current, and vdd carries MP8's Ibias/8, MP9 and MP10's replica and core;
+        # vrb reads the replica below its N drains, whose junction leakage at 125 C and 0.1 uA is 1.6 to 1.7% of it
+        assert figures["i_core"] == pytest.approx(4 * figures["i_replica"], rel=0.02)
         own = figures["i_core"] + figures["i_replica"] + figures["i_mp9"] + current / 8
         assert figures["i_vdd"] == pytest.approx(own, rel=0.03)
         assert abs(figures["vm"] - figures["vmref"]) <= attempt.LOOP_TOLERANCE
-    # CP is capacitive, so vpos gives lead
-    assert figure["lead_vpos"] > 0
-    assert -95 < figure["phase_deg"] < -85
-    # the stacks' phase read twice: the ideal integrator less its finite-gain lead, and the held core
-    assert figure["lead_core"] == pytest.approx(figure["core_deg"], abs=0.1)
+    for figure in found:
+        assert attempt.works(figure)
+        assert abs(figure["replica_error_top"]) <= 0.02
+        assert abs(figure["loop_error_top"]) <= attempt.LOOP_TOLERANCE
+        # CP is capacitive, so vpos gives lead
+        assert figure["lead_vpos"] > 0
+        assert -95 < figure["phase_deg"] < -85
+        # the stacks' phase read twice: the ideal integrator less its finite-gain lead, and the held core
+        assert figure["lead_core"] == pytest.approx(figure["core_deg"], abs=0.1)
 
 
 def test_vpos_part_against_a_hand_calculation(lead_run, tables_27):
     # the P share of gm turns by atan(g |Z|), with |Z| of CP alone at f_u and g the P stack's diode conductance: the
     # four units of MP1 over MP2 as one device of W/L = 1 / (L1/W1 + L2/W2), its gm/ID from the table at its
     # current density, the well forward-biased by the law at 27 C
-    record, _, figure = lead_run
+    record, _, found = lead_run
+    figure = at_27(found)
     mp1, mp2 = record["MP1"], record["MP2"]
     assert mp1.l == mp2.l
     width = 1 / (1 / mp1.w + 1 / mp2.w)
@@ -993,7 +1000,7 @@ def test_half_cap_runs_the_worst_condition(tmp_path, capsys, lead_run):
     assert [folder.name for folder in (copy / "build" / "attempt").iterdir() if folder.is_dir()] == ["tt_1.5v"]
     # half the load doubles f_u against the unpatched bench at the same condition
     row = attempt.read_table(copy / "build" / "attempt" / "attempt.tsv", records.load(LEAD), ("tt",), (1.5,), (27,))[0]
-    assert row["ugf_hz"] / lead_run[2]["ugf_hz"] == pytest.approx(2, rel=0.1)
+    assert row["ugf_hz"] / at_27(lead_run[2])["ugf_hz"] == pytest.approx(2, rel=0.1)
     shift = row["phase_deg"] + 92.5
     assert f"{row['phase_deg']:.2f} deg after, a shift of {shift:+.2f} deg" in said
     # the product keeps its load
