@@ -185,9 +185,8 @@ class CornerSpread:
         return self.tool - self.bench
 
 
-def bench_phase(figure):
-    # the bench's vpos is ideal, so the capacitor's budgeted lead is added as attempt.summary does
-    return figure["phase_deg"] + sizing.PHASE_VPOS_DEG
+def bench_phase(figure, structure):
+    return attempt.phase_total(figure, structure)
 
 
 def corner_spreads(tool_figures, bench_found):
@@ -216,15 +215,15 @@ def greatest(spreads):
     return chosen_one
 
 
-def compare(tool_rows, bench_found, tool_figures):
+def compare(tool_rows, bench_found, tool_figures, structure):
     """Each figure's Agreement, the tool's row figure against the bench's worst condition, and the greatest
     CornerSpread of the spread."""
     spread = attempt.worst(bench_found, "spread_pct")
-    phase = attempt.worst(bench_found, "phase_deg", value=lambda figure: abs(bench_phase(figure) + 90))
+    phase = attempt.worst(bench_found, "phase_deg", value=lambda figure: abs(bench_phase(figure, structure) + 90))
     found = {
         "gm_flatness": Agreement("gm_flatness", tool_rows["gm_flatness"]["value"], spread["spread_pct"],
                                  tool_rows["gm_flatness"]["corner"], attempt.where(spread)),
-        "phase_at_ugf": Agreement("phase_at_ugf", tool_rows["phase_at_ugf"]["value"], bench_phase(phase),
+        "phase_at_ugf": Agreement("phase_at_ugf", tool_rows["phase_at_ugf"]["value"], bench_phase(phase, structure),
                                   tool_rows["phase_at_ugf"]["corner"], attempt.where(phase)),
     }
     for agreement in found.values():

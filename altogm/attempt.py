@@ -20,6 +20,9 @@ GAIN_POINT = min(IBIAS, key=lambda value: abs(value - sizing.GAIN_IBIAS))
 FLAT_POINTS = [IBIAS[column] for column in sizing.flat_columns(IBIAS, *sizing.IBIAS_LIMITS)]
 SIMULATED = ("MP8", "MP9", "MP10", "core")   # supply branches the bench runs; every other branch is a budget
 LOOP_TOLERANCE = 0.005          # V, the replica's vm against vmref where the core shares vpos
+# The cell's loop amplifier has two stages and holds vm within a few tens of uV of vmref; a gain of 1000 left
+# 0.7 mV, 3% of the replica's current at 0.1 uA
+LOOP_GAIN = 1e5                 # of the ideal amplifier of the lead structure's loop
 QUIET_POLE_HZ = 1e-3            # of the low-pass behind the loop amplifier and the AC-quiet copies
 QUIET_OHM = 1e6
 LEAD_INTEGRATOR_POINTS = (IBIAS[0], GAIN_POINT, IBIAS[-1])
@@ -318,7 +321,7 @@ def lead_deck(record, bias, corner, vdd, library, ibias=IBIAS, temperatures=devi
         # The real loop crosses over at 10 to 40 kHz, far below f_u (0.17 to 5 MHz), so the ideal amplifier sits
         # behind a low-pass at 1 mHz: the operating point is the loop's, and at f_u vpos sees CP alone.
         _device("MP10", "pfet_01v8_lvt", "vrep", "g10", "vdd", "vdd", bias.mp10_w, bias.mp10_l),
-        f"bg10 g10_in 0 v = max(0, min(v(vdd), 0.6 + {HOLD_GAIN} * (v(vm) - v(vmref))))",
+        f"bg10 g10_in 0 v = max(0, min(v(vdd), 0.6 + {LOOP_GAIN:g} * (v(vm) - v(vmref))))",
         f"r10 g10_in g10 {QUIET_OHM:g}",
         f"c10 g10 0 {hold:.6g}",
         *[f"XCP_{unit} vrep 0 sky130_fd_pr__{records.LEAD_MODEL} w={cp_w} l={cp_l}" for unit in range(cp_units)],
@@ -545,6 +548,12 @@ def lead_figures(points, bias, ibias=IBIAS):
 def budget_branches(structure):
     """The supply branches that the bench does not run, each as a share of Ibias."""
     return {name: share for name, share in sizing.supply_branches(structure).items() if name not in SIMULATED}
+
+
+def phase_total(figure, structure):
+    """The integrator's whole phase: the bench's own where the lead structure's integrator sits on the real vpos,
+    else the bench's on an ideal vpos with the vpos capacitor's budgeted lead added."""
+    return figure["phase_deg"] if structure.shared else figure["phase_deg"] + sizing.PHASE_VPOS_DEG
 
 
 def works(figure):

@@ -407,7 +407,8 @@ def agree(arguments):
         measured = records.load(variant.path)
         _write_text(folder / "attempt.tsv", bench.table_text(found, bench.bias_of(measured).structure, measured))
         figures, rows = agreement.tool_figures(variant.path, tables, avt)
-        outcomes.append(agreement.Outcome(variant, *agreement.compare(rows, found, figures)))
+        outcomes.append(agreement.Outcome(variant, *agreement.compare(rows, found, figures,
+                                                                      bench.bias_of(measured).structure)))
     for line in agreement.summary(outcomes):
         print(f"altogm: {line}")
     table = out / "agreement.tsv"

@@ -121,9 +121,13 @@ def tool(spread=40.0, phase=-91.0, corner="ff", temperature=27):
     return rows, [{"corner": corner, "temperature": temperature, "spread_pct": spread}]
 
 
-def compared(spread, phase, found=None):
+BODY = sizing.Structure("body", (0.5, 0.2, -0.2))
+LEAD = sizing.Structure("lead", (0.4, 0.0, -0.6), (6.0, 3.0), ("na", 10.0))
+
+
+def compared(spread, phase, found=None, structure=BODY):
     rows, figures = tool(spread, phase)
-    return agreement.compare(rows, found or bench(), figures)
+    return agreement.compare(rows, found or bench(), figures, structure)
 
 
 # the bench's worst spread is 40 %, and its worst phase -92 + 1 = -91 deg
@@ -152,6 +156,13 @@ def test_bench_worst_in_both_orders(spreads, phases):
     assert found["gm_flatness"].bench == 40.0
     # -92 + 1 is 1 deg from -90, -90.5 + 1 only 0.5
     assert found["phase_at_ugf"].bench == pytest.approx(-91.0)
+
+
+def test_lead_bench_phase_has_no_budget_added():
+    # the lead bench's integrator sits on the real vpos with CP, so its phase is taken whole
+    found, _ = compared(40.0, -91.0, bench(((40.0, 38.0),), ((-92.0, -90.5),)), LEAD)
+    assert found["phase_at_ugf"].bench == pytest.approx(-92.0)
+    assert found["phase_at_ugf"].difference == pytest.approx(1.0)
 
 
 def test_bench_phase_worst_by_its_distance_from_90():
@@ -187,10 +198,10 @@ def test_corner_spread_takes_the_worst_supply_in_both_orders(bench_values):
 ])
 def test_greatest_corner_difference(tool_values, corner, difference):
     figures, found = corners(tool_values, ((30.0, 33.0), (20.0, 21.0), (44.0, 40.0)))
-    _, greatest = agreement.compare(tool(40.0, -91.0)[0], found, figures)
+    _, greatest = agreement.compare(tool(40.0, -91.0)[0], found, figures, BODY)
     assert (greatest.corner, greatest.difference) == (corner, pytest.approx(difference))
     # the same figures in the other order
-    _, greatest = agreement.compare(tool(40.0, -91.0)[0], list(reversed(found)), list(reversed(figures)))
+    _, greatest = agreement.compare(tool(40.0, -91.0)[0], list(reversed(found)), list(reversed(figures)), BODY)
     assert (greatest.corner, greatest.difference) == (corner, pytest.approx(difference))
 
 
@@ -213,7 +224,7 @@ def test_corners_on_one_side_only_fail():
 def test_nothing_from_the_bench_fails():
     from altogm import attempt
     with pytest.raises(attempt.AttemptError, match="no figures"):
-        agreement.compare(tool()[0], [], tool()[1])
+        agreement.compare(tool()[0], [], tool()[1], BODY)
 
 
 def test_summary_lines():
