@@ -346,6 +346,33 @@ def generator(arguments):
     return 1 if faults else 0
 
 
+def offset(arguments):
+    import time
+    from altogm import devices, offset as bench
+    start = time.monotonic()
+    conditions = bench.parse_samples(arguments.samples)
+    runs = bench.plan_runs(conditions, arguments.per_run, arguments.seed)
+    if arguments.jobs < 0:
+        raise ValueError(f"--jobs must be 1 or more, or 0 for every core, not {arguments.jobs}")
+    jobs = arguments.jobs or devices.default_jobs()
+    design = bench.read_bench(arguments.record)
+    out = Path(arguments.out)
+    # the tool's figures first, so that a missing table stops the command before the runs
+    tool = bench.tool_figures(design, arguments.tables, conditions)
+    print(f"altogm: offset bench of {arguments.record} in {out}, "
+          + ", ".join(f"{item.count} samples at {item.corner}, {item.temperature} C" for item in conditions)
+          + f", {len(runs)} ngspice runs of up to {arguments.per_run}, {jobs} side by side", flush=True)
+    found = bench.simulate(design, runs, out / "runs", jobs, say=lambda line: print(f"altogm: {line}", flush=True))
+    rows = bench.summarize(found, tool, conditions)
+    _write_text(out / "offset.tsv", bench.table_text(found, design))
+    _write_text(out / "summary.tsv", bench.summary_text(rows, design))
+    for line in bench.summary_lines(rows):
+        print(f"altogm: {line}")
+    misses = sum(not row["tool_meets"] for row in rows)
+    print(f"altogm: the tool misses the bench at {misses} of {len(rows)} conditions; wrote {out / 'offset.tsv'} and "
+          f"{out / 'summary.tsv'} in {time.monotonic() - start:.0f} s")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="altogm", description="gm_cell sizing tool")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -437,6 +464,18 @@ def main(argv=None):
                          help="comma-separated: supply, vpos_step, power_up, and loop_break, integrator and "
                               "follower_drift from altogm.loop_bench")
     command.set_defaults(run=generator)
+
+    command = commands.add_parser("offset", help="Monte Carlo of the core's and the replica's input offset with the "
+                                                 "kit's mismatch, against the tool's 3 sigma")
+    command.add_argument("--record", default=DEFAULT_RECORD)
+    command.add_argument("--tables", default="build/tables")
+    command.add_argument("--out", default="build/offset")
+    command.add_argument("--samples", default="tt:27:200,ss:-40:100,ff:125:100",
+                         help="corner:temperature:count, comma-separated")
+    command.add_argument("--per-run", type=int, default=25, help="samples in one ngspice run")
+    command.add_argument("--seed", type=int, default=20261223, help="run k draws with seed SEED + k")
+    command.add_argument("--jobs", type=int, default=0, help="ngspice runs side by side (default: every core)")
+    command.set_defaults(run=offset)
 
     arguments = parser.parse_args(argv)
     try:
