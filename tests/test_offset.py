@@ -5,7 +5,7 @@ import tomllib
 
 import pytest
 
-from altogm import cli, devices, kit, offset
+from altogm import cli, devices, kit, netlists, offset
 from altogm.offset import OffsetError
 from conftest import CASES, ROOT
 
@@ -53,6 +53,8 @@ def test_deck_takes_the_record_and_its_laws(bench):
     assert float(re.search(r"^vcasn vcn vcnx dc (\S+)$", text, re.M).group(1)) == pytest.approx(6 * ut, rel=1e-5)
     assert float(re.search(r"^vcasp vcpx vcp dc (\S+)$", text, re.M).group(1)) == pytest.approx(3 * ut, rel=1e-5)
     assert re.search(r"^iref vdd vmref dc 2\.5e-07$", text, re.M)
+    assert re.search(r"^evnw vnwx 0 vpos 0 1$", text, re.M)
+    assert re.search(r"^evbn vbn 0 vm 0 1$", text, re.M) and re.search(r"^evbp vbp 0 vm 0 1$", text, re.M)
     assert re.search(r"^XMP10_0 vpos g10 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32\.0 l=8\.0 ", text, re.M)
     assert re.search(r"^xcore in out vbn vbp vpos vnw vcn vcp 0 transconductor$", text, re.M)
     assert re.search(r"^XMP3 xp vm vpos vnw sky130_fd_pr__pfet_01v8_lvt w=8\.0 l=4\.0 ", text, re.M)
@@ -348,6 +350,18 @@ def test_copies_draw_their_own_devices(two_runs):
     first, _ = two_runs
     values = [first[1.2, sample] for sample in range(4)]
     assert len({round(value, 3) for value in values}) == 4
+
+
+def test_no_offset_without_mismatch(bench, tmp_path):
+    # the same deck on the plain corner, whose devices carry no mismatch: the core at four replicas leaves no
+    # systematic offset, while vbn on vmref in place of vm would leave about 0.3 mV at 1.8 V
+    text = offset.render_deck(bench, "tt", 27, [0], SEED, kit.model_library())
+    plain = text.replace(" tt_mm\n", " tt\n")
+    assert plain != text
+    devices.run_ngspice(plain, tmp_path, [], offset.MARKER, files={
+        "transconductor.spice": netlists.render_transconductor(bench.record, bench.path)})
+    found = offset.parse_log((tmp_path / "run.log").read_text(), [0])
+    assert all(abs(value) < 0.01 for value in found.values()), found
 
 
 def test_servo_against_sweep(bench, tmp_path):
