@@ -53,6 +53,11 @@ vsweep dv 0 dc 0
 {%- endif %}
 
 * SAMPLES
+{%- if method == "servo" %}
+* hs moves each sample's input until its output, held at vm through vo, carries no current
+{%- else %}
+* every sample's input on one swept source, its output held at vm through vo
+{%- endif %}
 {%- for sample in samples %}
 xs{{ sample }} vdd {{ "dv" if method == "sweep" else "dv_%d" % sample }} out_{{ sample }} vm_{{ sample }} offset_sample
 eo_{{ sample }} od_{{ sample }} 0 vm_{{ sample }} 0 1
