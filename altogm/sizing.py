@@ -379,13 +379,17 @@ def _cascoded_figures(table, candidates, per_unit, columns, lower, upper, fits, 
     shape = point.voltage.shape
     spread = lambda values: _in_columns(values, columns, shape)
     drain = laws.curve_values(table, w, l, swept, current, "cdd")
+    # the cascode's source node holds the saturated device's drain, the cascode's own junction and overlap, and its
+    # source-to-gate charge; without that last term the lead structure's stacks lagged the attempt bench by 1.5 to
+    # 2 degrees more than the tool said
     return Stack(point.voltage, point.middle, point.gm_saturated, point.gm_triode, point.gs, point.gd,
                  spread(below * gd_cascode / (below + gs_cascode)), point.gm_upper,
                  spread(laws.curve_values(table, w_lower, l_lower, np.maximum(middle, lowest), current, "cdd") + drain),
                  spread(laws.curve_values(table, w, l, swept, current, "csg")),
                  spread(laws.curve_values(table, w, l, swept, current, "cdg")),
                  g_below=spread(below), gs_cascode=spread(gs_cascode),
-                 c_cascode=spread(drain + laws.curve_values(table, w_cascode, l_cascode, swept_cascode, current, "cdd")),
+                 c_cascode=spread(drain + laws.curve_values(table, w_cascode, l_cascode, swept_cascode, current, "cdd")
+                                  + laws.curve_values(table, w_cascode, l_cascode, swept_cascode, current, "csg")),
                  cascode_source=source)
 
 
