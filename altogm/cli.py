@@ -536,7 +536,7 @@ def main(argv=None):
     command.add_argument("--tables", default="build/tables")
     command.add_argument("--ibias", type=_ibias, default=(0.1e-6, 3e-6), help="least,greatest in uA")
     command.add_argument("--kit", default="sky130A")
-    command.add_argument("--count", type=int, default=8, help="records to write, the best first")
+    command.add_argument("--count", type=int, default=12, help="records to write, the best first")
     command.add_argument("--out", default="build/pick", help="folder of rank_N/gm_cell.toml")
     command.add_argument("--work", help="folder for the leakage screen (default: build/size/lead)")
     command.set_defaults(run=rank)

@@ -74,7 +74,7 @@ COMPOSITE_N = ((4.0, 4.0), (64.0, 4.0))   # MN7/MN16 and MN9/MN10, lower and upp
 # saturated, so the upper unit's DIBL and the lower unit's four UT set MP9's error: 1/8 under 4/2 um gave +2.5 and
 # +3.0% at 1.2 and 1.8 V, 1/12 under 16/8 um gives +0.9 and +1.2% with 1.05 V of VSG at ss, -40 C, 3 uA (X7)
 COMPOSITE_P = ((1.0, 12.0), (16.0, 8.0))
-RANK_COUNT = 8                       # sizings that the tool puts forward for the attempt bench
+RANK_COUNT = 12                      # sizings, each another pair of stacks, that the tool puts forward for the bench
 INSIDE_OFFSET_MV = 10.0              # offset_3sigma's limit, where the pool for the lead search is cut
 DRIFT_LOOP_PCT = 1.0                 # the replica loop's own error over supply, where no follower is left
 
@@ -735,7 +735,8 @@ def search(tables, low, high, avt, corners=devices.CORNERS, units=UNITS, report=
         while remaining.any() and len(picks) < max(rank, RANK_COUNT if shared else 1):
             pick, short = choose(remaining, chain, spread_high)
             picks.append((pick, short))
-            remaining[pick] = False
+            # the next is another pair of stacks, not the same devices under another well law
+            remaining[:, pick[1], pick[2]] = False
     else:
         short = ["headroom"] + [name for name, *_ in chain]
         picks.append((tuple(int(index) for index in np.unravel_index(np.argmax(headroom), headroom.shape)), short))

@@ -215,7 +215,8 @@ def test_search_ranks_distinct_sizings_in_order(small_search):
     ranked = small_search.ranked
     assert small_search is ranked[0] and [one.window["rank"] for one in ranked] == list(range(1, len(ranked) + 1))
     assert 1 < len(ranked) <= sizing.RANK_COUNT
-    keys = {(one.lower_n, one.upper_n, one.lower_p, one.upper_p, one.structure.well) for one in ranked}
+    # each another pair of stacks, not the same devices under another well law
+    keys = {(one.lower_n, one.upper_n, one.lower_p, one.upper_p) for one in ranked}
     assert len(keys) == len(ranked)
     for one in ranked:
         assert one.structure.shared and one.structure.lead[0] in sizing.LEAD_NODES
