@@ -4,19 +4,23 @@ BIN := $(VENV)/bin
 ALTOGM := $(BIN)/altogm
 RECORD := design/gm_cell.toml
 BUILT_RECORD := build/design/gm_cell.toml
+LEAD_RECORD := design/lead.toml
+BUILT_LEAD := build/design/lead.toml
 RUN := PYTHONPATH=$(CURDIR) $(BIN)/python -m altogm.cli
 STRUCTURE := body          # the chosen design point (doc/window.md)
+LEAD_RANK := 1             # attempt 5's pick among the lead search's ranked sizings, made on the attempt bench
 ATTEMPTS := letter regulated body cascode
 JOBS :=                        # ngspice runs side by side in `make agree` and `make generator` (empty: every core)
 SOURCES := $(wildcard altogm/*.py altogm/layout/*.py altogm/templates/*.j2)
 
-.PHONY: all venv tables plots record netlist schematic layout predict attempt attempts agree generator test signoff check clean
+.PHONY: all venv tables plots record netlist schematic layout predict attempt attempts agree generator test signoff check clean \
+	rank pick attempt-lead offset agree-lead
 
 CELLS := transconductor bias_generator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 VIEWS := $(foreach cell,$(CELLS),build/xschem/$(cell).sch build/xschem/$(cell).sym)
 
-all: build/tables/.built $(BUILT_RECORD) $(NETLISTS) $(VIEWS) build/gds/transconductor.gds
+all: build/tables/.built $(BUILT_RECORD) $(BUILT_LEAD) $(NETLISTS) $(VIEWS) build/gds/transconductor.gds
 
 $(BIN)/.installed: requirements.txt pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -43,8 +47,14 @@ plots: build/tables/.built
 $(BUILT_RECORD): build/tables/.built $(SOURCES) | venv
 	$(ALTOGM) size --structure $(strip $(STRUCTURE)) --tables build/tables --out $@
 
-record: $(BUILT_RECORD)
+# Attempt 5's pick (doc/window.md): the lead search's sizing of rank LEAD_RANK, which
+# `make rank pick` chose on the attempt bench.
+$(BUILT_LEAD): build/tables/.built $(SOURCES) | venv
+	$(ALTOGM) size --structure lead --rank $(strip $(LEAD_RANK)) --tables build/tables --out $@
+
+record: $(BUILT_RECORD) $(BUILT_LEAD)
 	cp $(BUILT_RECORD) $(RECORD)
+	cp $(BUILT_LEAD) $(LEAD_RECORD)
 
 # NETLISTS
 # One run writes the netlist of every cell under build/; `make netlist` renews
@@ -90,6 +100,28 @@ agree: | build/tables/.built venv
 generator: | venv
 	$(RUN) generator --record $(RECORD) --out build/generator $(if $(strip $(JOBS)),--jobs $(strip $(JOBS)))
 
+# Attempt 5: the lead search's ranked sizings, each a record in build/pick/rank_N, then
+# each on the attempt bench and the pick among them.
+rank: build/tables/.built | venv
+	$(RUN) rank --tables build/tables --out build/pick
+
+pick: | venv
+	$(RUN) pick --out build/pick $(if $(strip $(JOBS)),--jobs $(strip $(JOBS)))
+
+# Attempt 5's pick on the attempt bench, its offset on the Monte Carlo bench, and the
+# tool's spread and phase against the bench at the pick and two other N stack lengths.
+attempt-lead: | venv
+	$(RUN) attempt --record $(LEAD_RECORD) --out build/attempt_lead --png build/plots/attempt_lead.png \
+		$(if $(strip $(JOBS)),--jobs $(strip $(JOBS)))
+
+offset: | venv
+	$(RUN) offset --record $(LEAD_RECORD) --tables build/tables --out build/offset \
+		$(if $(strip $(JOBS)),--jobs $(strip $(JOBS)))
+
+agree-lead: | build/tables/.built venv
+	$(RUN) agree --record $(LEAD_RECORD) --tables build/tables --out build/agreement_lead \
+		$(if $(strip $(JOBS)),--jobs $(strip $(JOBS)))
+
 # The three attempts at the window (doc/window.md), each sized and then checked.
 attempts: build/tables/.built | venv
 	for structure in $(ATTEMPTS); do \
@@ -100,19 +132,19 @@ attempts: build/tables/.built | venv
 	done
 
 # The half_integrator_cap fault on the attempt bench. A copy of the committed tree is
-# patched and runs its bench at the phase row's worst condition in ATTEMPT_TABLE, an
-# unpatched run of RECORD (a lead record); nothing outside the copy changes.
-ATTEMPT_TABLE := build/attempt/attempt.tsv
+# patched and runs its bench at the phase row's worst condition in ATTEMPT_TABLE, the
+# unpatched run of LEAD_RECORD that attempt-lead writes; nothing outside the copy changes.
+ATTEMPT_TABLE := build/attempt_lead/attempt.tsv
 HALF_CAP_COPY := build/faults/half_integrator_cap
 
 .PHONY: half-cap
-half-cap: | venv
+half-cap: attempt-lead | venv
 	rm -rf $(HALF_CAP_COPY)
 	mkdir -p $(HALF_CAP_COPY)
 	git ls-files -z | tar --null -T - -cf - | tar -xf - -C $(HALF_CAP_COPY)
 	patch -p1 --batch --forward --fuzz=0 --no-backup-if-mismatch -d $(HALF_CAP_COPY) \
 		-i $(CURDIR)/tests/faults/half_integrator_cap.patch
-	$(RUN) half-cap --record $(RECORD) --table $(ATTEMPT_TABLE) --copy $(HALF_CAP_COPY)
+	$(RUN) half-cap --record $(LEAD_RECORD) --table $(ATTEMPT_TABLE) --copy $(HALF_CAP_COPY)
 
 test: all predict attempt generator
 	$(BIN)/pytest -q

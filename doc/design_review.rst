@@ -9,7 +9,8 @@ D2 and D3 were rerun independently before the plan was fixed, and no requirement
 
 The findings are given in full in *Design review of the gm_cell plan*.
 Parts are numbered and titled as in *gm_cell architecture*, section Order of work.
-The work so far is part 1, the transconductor cell through layout and signoff in CI, part 2, the device tables, part 3, laws, sizing and the four attempts at the window (doc/sizing.md, doc/window.md), and the first step of part 4, the bias generator's vpos path on the schematic (doc/bias_generator.md).
+The work so far is part 1, the transconductor cell through layout and signoff in CI, part 2, the device tables, part 3, laws, sizing and the four attempts at the window (doc/sizing.md, doc/window.md), part 4, the first step of the bias generator, its vpos path on the schematic (doc/bias_generator.md), and part 5, attempt 5 on the schematic (doc/window.md).
+Part 6 carries the chosen point through and re-draws the bias generator, part 7 lays gm_cell out whole and judges every row on its extracted netlist with the supply and phase faults, part 8 brings the hand-over views and the datasheet, and part 9 the crossings and the stretch rows.
 A test that belongs to a later part is marked as not built yet.
 
 .. list-table::
@@ -25,32 +26,32 @@ A test that belongs to a later part is marked as not built yet.
      - At tt, 27 C, Ibias 1 uA the replica current rose 7.6 to 10.4% from VDD 1.2 to 1.8 V with uncascoded mirrors at L of 4 to 8 um.
      - Blocks binding row ``ugf_supply_drift``.
      - MN9 is cascoded and MP9 uses L of 8 um or more. The drift is budgeted stage by stage.
-     - A DC sweep of the bias generator with ``Ir(1.8 V)/Ir(1.2 V) - 1`` at most 3% at every corner and temperature comes with part 4, the bias generator and gm_cell. The supply_sweep bench follows in part 5, benches and every spec row after extraction. Neither is built yet.
+     - A DC sweep of the bias generator with ``Ir(1.8 V)/Ir(1.2 V) - 1`` at most 3% at every corner and temperature comes with part 6, the bias generator re-drawn and gm_cell joined. The supply_sweep bench follows in part 7, every row on the extracted netlist. Neither is built yet.
    * - D2
      - At tt, 27 C and -40 C, 1.2 to 1.5 V, Ibias 1 uA, 10 kohm inductive at vpos at the unity-gain frequency took the phase to -93.4 to -97.5 degrees.
      - Blocks binding row ``phase_at_ugf``.
      - ``|Z_vpos(f_u)|`` is bounded at 0.035/gs (about 1.2 kohm) as a line of its own in the phase budget. The follower gets about 0.35 uA, paid for by running MP8 and MN9 at Ibias/8.
-     - An AC current injected at vpos, printing ``|Z(f_u)|`` at every corner, comes with part 4, the bias generator and gm_cell. The integrator bench with the real follower against an ideal vpos, within 0.8 degrees at tt, comes with part 5, benches and every spec row after extraction. Neither is built yet.
+     - An AC current injected at vpos, printing ``|Z(f_u)|`` at every corner, comes with part 6, the bias generator re-drawn and gm_cell joined. The integrator bench on the real vpos against an ideal vpos comes with part 7, every row on the extracted netlist; the lead structure's attempt bench already sets its integrator on the shared vpos beside one on an ideal vpos (doc/window.md, attempt 5). The follower is gone from the plan since attempt 5.
    * - D3
      - With nfet_01v8_lvt filters (1/0.35 um) vbn - vm was -207 mV at -40 C, -93 mV at 27 C and -51 mV at 125 C, an input offset of 25 to 90 mV.
      - Blocks ``offset_3sigma`` through its mean and moves the bias point at -40 C.
      - Both filters are anti-parallel pfet_01v8_lvt pairs with L of about 4 um in an n-well tied to vm. The DC error budget is 0.3 mV.
-     - The operating-point figures vm - vbn and vm - vbp must stay under 0.3 mV at ss/-40 C and ff/125 C on the extracted bias generator, in part 4, the bias generator and gm_cell. The offset bench at ff/125 C follows in part 5, benches and every spec row after extraction. Neither is built yet.
+     - The operating-point figures vm - vbn and vm - vbp must stay under 0.3 mV at ss/-40 C and ff/125 C on the extracted bias generator, in part 6, the bias generator re-drawn with its filters. The offset bench at ff/125 C follows in part 7, every row on the extracted netlist. Neither is built yet.
    * - D4
      - 40 dB needs vrep of 1.076 V or more at ss, -40 C, 3 uA, and at ff, 125 C, 0.1 uA vrep falls to 0.14 to 0.27 V, too low for an NMOS-pair follower.
      - Blocks ``dc_gain`` at ff/125 C or ``gm_flatness`` at ss/-40 C/1.2 V.
      - Sizing starts with the two-ended window check from the tables, which stops with a clear message when the window is empty. The follower form is chosen by simulation. A row that can't be met is recorded as out of reach after analysis and three recorded attempts.
-     - ``altogm window`` and ``altogm size`` report both ends of the check (doc/sizing.md). The three recorded attempts are in doc/window.md, each run on the schematic at 27 conditions by ``make attempts``. The letter's structure reaches 9.6 dB, a replica-regulated vpos 35.5 dB, and the regulated structure with the P stacks' n-well biased forward at cold and reverse at hot 41.6 dB with -91.0 degrees, which is the chosen point. gm_flatness stays out of reach (best 40.6%, the chosen point 46.5%). The NMOS-pair follower is not used: with the regulated vpos the follower must take vrep from 0.40 to 1.19 V, so its input must reach both rails. The vpos operating point at ss, -40 C, 1.2 V, 3 uA with the designed follower, and the integrator and gm_sweep benches on the schematic and then extracted, come with parts 4 and 5.
+     - ``altogm window`` and ``altogm size`` report both ends of the check (doc/sizing.md). The three recorded attempts are in doc/window.md, each run on the schematic at 27 conditions by ``make attempts``. The letter's structure reaches 9.6 dB, a replica-regulated vpos 35.5 dB, and the regulated structure with the P stacks' n-well biased forward at cold and reverse at hot 41.6 dB with -91.0 degrees, which is the chosen point. gm_flatness stays out of reach (best 40.6%, the chosen point 46.5%). The NMOS-pair follower is not used: with the regulated vpos the follower must take vrep from 0.40 to 1.19 V, so its input must reach both rails. The vpos operating point at ss, -40 C, 1.2 V, 3 uA with the designed follower, and the integrator and gm_sweep benches on the schematic and then extracted, come with parts 6 and 7.
    * - D5
      - With the input on the saturated devices, halving the load moved the phase from -89.6 to -90.2 degrees at tt/27 C and from -85.6 to -86.6 at ff/125 C, so the row never fails.
      - Blocks an acceptance item, not a binding row.
      - No design change, because the better design is not weakened to catch a fault. If the fault survives, ``design:fault:half_integrator_cap`` stays on the pending list with its measured shift.
-     - The fault run at every corner, with its figures recorded, comes with part 7, the remaining faults, and is not built yet.
+     - The fault run at every corner on the extracted cell, with its figures recorded, comes with part 7. On the attempt bench it is run at the phase row's worst condition in part 5 (X6 below).
    * - D6
      - A replica four times denser kept the core-to-replica ratio at 16.31 to 16.23 over 0.1 to 3 uA, and the core alone spread 22% at tt against the 15% limit.
      - Blocks ``gm_flatness`` at nominal conditions.
      - The density lever is removed. Core and replica are identical units at one L, and flatness comes from weak inversion and from weighting gm toward the N stack. In part 1 every core device is built from four identical units in the netlist and in the layout.
-     - ``make predict`` holds the core-to-replica ratio within 1% of the unit count and the N and P stack currents equal at out = vm, at 0.1 and 3 uA at every corner. The ratio misses by up to 1.4% at 125 C and 0.1 uA, listed as ``design:prediction:ratio``. The gm_sweep bench at tt/27 C and ss/-40 C/1.2 V comes with part 5, benches and every spec row after extraction, and is not built yet.
+     - ``make predict`` holds the core-to-replica ratio within 1% of the unit count and the N and P stack currents equal at out = vm, at 0.1 and 3 uA at every corner. The ratio misses by up to 1.4% at 125 C and 0.1 uA, listed as ``design:prediction:ratio``. The gm_sweep bench at tt/27 C and ss/-40 C/1.2 V comes with part 7, every row on the extracted netlist, and is not built yet.
    * - D7
      - Lengthening only the saturated devices moved gm from the equal-device law's 22.7 uS to 28.3, 20.7 and 16.7 uS.
      - Blocks the prediction requirement. The ``slope_factor_one`` fault would be judged against the wrong law.
@@ -60,7 +61,7 @@ A test that belongs to a later part is marked as not built yet.
      - At tt, 27 C, Ibias 1 uA vrep was 0.823 V at 1.2 V and 0.919 V at 1.8 V with the P wells at vdd, against 0.732 V at both with the wells at vrep.
      - Degrades headroom, gain and drift margins, and puts a few percent of error into n and gm.
      - Every P stack's n-well is tied to its top node, and the tables carry a VSB axis. In part 1 the body terminals of MP1 and MP2 are on vpos in ``netlist/transconductor.spice``, and the layout ties their n-well to vpos.
-     - The lvs check of signoff compares the extracted transconductor layout with that netlist, which covers the well tie in part 1. The device tables of part 2 carry VSB of 0, 0.1 and 0.2 V (doc/devices.md), and tests/test_devices.py compares them at VSB 0.2 V with a second simulation at tt, ss and ff. ``make predict`` holds the predicted vrep within 20 mV of ngspice at every corner (worst 6.6 mV). Its replica is fed by an ideal source, so the supply does not enter it until MP9 is built in part 4.
+     - The lvs check of signoff compares the extracted transconductor layout with that netlist, which covers the well tie in part 1. The device tables of part 2 carry VSB of 0, 0.1 and 0.2 V (doc/devices.md), and tests/test_devices.py compares them at VSB 0.2 V with a second simulation at tt, ss and ff. ``make predict`` holds the predicted vrep within 20 mV of ngspice at every corner (worst 6.6 mV). Its replica is fed by an ideal source, so the supply does not enter it; MP9 is built in part 4 and stands on the lead structure's attempt bench in part 5.
    * - D9
      - The locked table implies about 738 runs, and 4.5 s of model loading each makes 55 CPU-minutes (28 minutes on 2 cores) before tables, DRC, LVS, extraction and the tests.
      - Erodes the 60-minute CI margin.
@@ -68,7 +69,7 @@ A test that belongs to a later part is marked as not built yet.
      - Part 1 times ``make check`` pinned to two cores (``taskset -c 0,1``) and keeps the record in doc/ci_time.md. The timing is repeated whenever the run count grows.
 
 A second review raised three cases about the bias generator, which the plan took in as R1 to R3 (*Design review of the gm_cell plan*, section Second review).
-The bias generator is part 4. Its first step, the vpos path, is built on the schematic (doc/bias_generator.md), and each case stands as a rule of the plan, as a row of signoff/gm_cell.toml where it has one, and as a row of signoff/pending until gm_cell is built.
+The bias generator's first step, the vpos path, is part 4 and is built on the schematic (doc/bias_generator.md), and part 6 re-draws it for the shared vpos of attempt 5. Each case stands as a rule of the plan, as a row of signoff/gm_cell.toml where it has one, and as a row of signoff/pending until gm_cell is built.
 
 .. list-table::
    :header-rows: 1
@@ -83,7 +84,7 @@ The bias generator is part 4. Its first step, the vpos path, is built on the sch
      - After an Ibias step from 3 to 0.1 uA at ss, -40 C, vm falls by about 90 mV and the zero-biased filter pairs pull vbn and vbp after it very slowly. Every bench starts from a solved operating point, so every row passes while the block sits mis-biased.
      - The block is mis-biased for seconds to minutes after power-up or retuning at cold corners.
      - The filters stay sized to filter at every corner, and a bypass closed by input settle for at least 300 us takes the fast path. The own row ``bias_settle`` holds vbn and vbp within 1 mV of vm and vpos within 1 mV of its final value by 1 ms, with gmin of 1e-18 S or less.
-     - A single-filter transient at ss, -40 C (doc/studies/filter_settle.sp: 1/4 um pfet_01v8_lvt pair, 2 pF, 90 mV step, ideal vm) took 9.0 s to come within 1 mV with gmin 1e-18 S and 2.9 s with the default 1e-12 S, so the case holds against the 1 ms limit and gmin moves the figure threefold. The filter's conductance at zero bias in the same study (7.4e-13 S) came from the junctions of vbn toward the n-well (3.65e-13 S each) and not from the channels (3.0e-15 S each), although the deck gives no diffusion areas. That junction term is larger at ss, -40 C than at ff, 125 C (2.1e-13 S), its source in the model is not found yet, and an estimate from the channels' conductance alone gives about 1500 s, as in the review. The bias_settle bench comes with part 4 and is not built yet.
+     - A single-filter transient at ss, -40 C (doc/studies/filter_settle.sp: 1/4 um pfet_01v8_lvt pair, 2 pF, 90 mV step, ideal vm) took 9.0 s to come within 1 mV with gmin 1e-18 S and 2.9 s with the default 1e-12 S, so the case holds against the 1 ms limit and gmin moves the figure threefold. The filter's conductance at zero bias in the same study (7.4e-13 S) came from the junctions of vbn toward the n-well (3.65e-13 S each) and not from the channels (3.0e-15 S each), although the deck gives no diffusion areas. That junction term is larger at ss, -40 C than at ff, 125 C (2.1e-13 S), its source in the model is not found yet, and an estimate from the channels' conductance alone gives about 1500 s, as in the review. The bias_settle bench comes with part 6 and is not built yet.
    * - R2
      - The supply, gm_sweep and offset benches are DC and the integrator bench is AC, so a vpos loop that rings or oscillates passes every row.
      - The cell can oscillate on vpos with every binding row met.
@@ -98,7 +99,7 @@ The bias generator is part 4. Its first step, the vpos path, is built on the sch
      - A 10 us settle pulse leaves 2.4 mV on vbn at ss, -40 C after a step to 0.1 uA.
      - The error stays for minutes.
      - A 300 us pulse, a bypass of about 10 um, and bias_settle also holds vpos within 1 mV.
-     - Step 2 (the filters and their bypass). Not built yet.
+     - Part 6 (the filters and their bypass). Not built yet.
    * - R5
      - A driver gain of 10 takes the 100 pF loop's margin from 75 to about 34 deg.
      - vpos rings, and the overshoot passes 25%.
@@ -121,7 +122,7 @@ The bias generator is part 4. Its first step, the vpos path, is built on the sch
      - The supply bench at all 27 conditions (the D1 sweep): MP9's current rises 0.67 to 0.91% from 1.2 to 1.8 V, of which 0.17 to 0.29% is MP8's own, against its 3% budget. The tool's MP9 figure (0.05 to 0.14%) lies 4 to 10 times under the bench's, a listed miss (doc/bias_generator.md).
 
 The window after three attempts and the review of attempt 4's plan raised W1 to W11 (*Design review of the gm_cell plan*, sections The window after three attempts and Review of attempt 4's plan).
-W1 to W5, W7 and W8 belong to attempt 4 of the window (doc/window.md), and W6 and W9 to W11 to the bias generator, part 4, whose first step is built on the schematic (doc/bias_generator.md).
+W1 to W5, W7 and W8 belong to attempt 4 of the window (doc/window.md), and W6 and W9 to W11 to the bias generator, whose first step is part 4 (doc/bias_generator.md) and whose re-drawing is part 6.
 
 .. list-table::
    :header-rows: 1
@@ -171,7 +172,7 @@ W1 to W5, W7 and W8 belong to attempt 4 of the window (doc/window.md), and W6 an
      - The forward well bias at ss, -40 C must stay between about 0.2 and 0.6 V over the whole Ibias range, and a source built from Ibias moves it by +0.12 and -0.25 V.
      - vrep passes the supply, or the wells conduct.
      - The well law's forward bias at -40 C is one of 0.3, 0.4 and 0.5 V, held at every Ibias on the bench. F(T, Ibias) of a real source comes with the n-well driver.
-     - The attempt bench prints the greatest well current at each temperature (doc/window.md). The n-well driver's F at the three temperatures and at 0.1 and 3 uA, and bias_settle, come with part 4. Not built yet.
+     - The attempt bench prints the greatest well current at each temperature (doc/window.md). The n-well driver's F at the three temperatures and at 0.1 and 3 uA, and bias_settle, come with part 6. Not built yet.
    * - W9
      - Closing the settle bypasses moves the replica loop's lower pole from about 200 kHz to 30 kHz at ss, -40 C, 0.1 uA.
      - A ringing loop while settle is high leaves an error the filters keep for minutes.
@@ -181,7 +182,7 @@ W1 to W5, W7 and W8 belong to attempt 4 of the window (doc/window.md), and W6 an
      - The input P device's gate-body capacitance drives vnw to about a third of vin above the n-well driver's corner.
      - gm at f_u about 12% high and a lead doublet of about 1.5 degrees at a P share of 0.25.
      - vnw is decoupled to vpos by about 1.5 pF, outside the area row.
-     - Part 4, the integrator bench with the real n-well driver against an ideal vnw. Not built yet.
+     - Part 6, the integrator bench with the real n-well driver against an ideal vnw. Not built yet.
    * - W11
      - Without vnw the vpos-path step's vrep at ss, -40 C, 3 uA is 1.228 V, and its supply figure lacks 0.094 uA of unbuilt branches.
      - The step can't run or under-reads the supply.
