@@ -8,7 +8,7 @@ LEAD_RECORD := design/lead.toml
 BUILT_LEAD := build/design/lead.toml
 RUN := PYTHONPATH=$(CURDIR) $(BIN)/python -m altogm.cli
 STRUCTURE := body          # the chosen design point (doc/window.md)
-LEAD_RANK := 1             # attempt 5's pick among the lead search's ranked sizings, made on the attempt bench
+LEAD_RANK := 11            # attempt 5's pick among the lead search's ranked sizings, made on the attempt bench
 ATTEMPTS := letter regulated body cascode
 JOBS :=                        # ngspice runs side by side in `make agree` and `make generator` (empty: every core)
 SOURCES := $(wildcard altogm/*.py altogm/layout/*.py altogm/templates/*.j2)
