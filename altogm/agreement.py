@@ -310,18 +310,28 @@ def misses(table_rows):
     return found
 
 
-def pending_line(figure, listed):
+def row_prefix(structure):
+    """The prefix of the design:prediction rows of a record of `structure` (prediction.RECORD_PREFIXES)."""
+    return prediction.RECORD_PREFIXES.get(structure.name, "")
+
+
+def pending_line(figure, listed, prefix=""):
     """A design:prediction row for a miss in the form that the pending readers take."""
     unit = UNITS[figure]
-    return (f"design:prediction:{figure}   the tool's {figure} lies up to {listed.value:.{listed.decimals}f} {unit} "
-            f"from the attempt bench against {LIMITS[figure]:g} {unit}, at {listed.count} points (sizings of "
-            f"`make agree`)")
+    return (f"design:prediction:{prefix}{figure}   the tool's {figure} lies up to "
+            f"{listed.value:.{listed.decimals}f} {unit} from the attempt bench against {LIMITS[figure]:g} {unit}, at "
+            f"{listed.count} points (sizings of `make agree`)")
 
 
-def listed_figures(pending):
-    """{figure: Listed} of the design:prediction rows of gm_flatness and phase_at_ugf, in the form that
-    prediction.listed_figures reads for its own figures."""
-    return read_listed(pending, UNITS, tuple(prediction.UNITS), AgreementError, "sizings")
+def listed_figures(pending, prefix=""):
+    """{figure: Listed} of the design:prediction rows of gm_flatness and phase_at_ugf with `prefix` (those of one
+    record), in the form that prediction.listed_figures reads for its own figures; the other records' rows are left
+    out."""
+    units = {prefix + figure: unit for figure, unit in UNITS.items()}
+    others = tuple(prediction.UNITS) + tuple(other + figure for other in ("", *prediction.RECORD_PREFIXES.values())
+                                             if other != prefix for figure in UNITS)
+    found = read_listed(pending, units, others, AgreementError, "sizings")
+    return {figure.removeprefix(prefix): listed for figure, listed in found.items()}
 
 
 def held_to_rows(table_rows, listed):

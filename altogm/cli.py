@@ -414,9 +414,10 @@ def agree(arguments):
     table = out / "agreement.tsv"
     _write_text(table, agreement.table_text(outcomes, design))
     rows = agreement.read_table(table, design)
+    prefix = agreement.row_prefix(bench.bias_of(design).structure)
     for figure, listed in agreement.misses(rows).items():
         print(f"altogm: {figure} misses at {listed.count} of {len(rows)} sizings; its pending row: "
-              f"{agreement.pending_line(figure, listed)}")
+              f"{agreement.pending_line(figure, listed, prefix)}")
     print(f"altogm: wrote {table} in {time.monotonic() - start:.0f} s")
 
 

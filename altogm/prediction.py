@@ -20,6 +20,9 @@ SUPPLY = 3.0               # V behind the ideal replica current
 
 
 AGREEMENT_FIGURES = ("gm_flatness", "phase_at_ugf")   # design:prediction rows that altogm.agreement holds
+# Rows of another record than design/gm_cell.toml name their figure with its structure's prefix, such as
+# design:prediction:lead_phase_at_ugf for attempt 5's design/lead.toml.
+RECORD_PREFIXES = {"lead": "lead_"}
 
 
 class PredictionError(RuntimeError):
@@ -369,7 +372,8 @@ def read_listed(pending, units, others, error, counted="points"):
 def listed_figures(pending):
     """Figures whose misses signoff/pending names as design:prediction:FIGURE rows, each with the most it may miss
     by and at how many points."""
-    return read_listed(pending, UNITS, AGREEMENT_FIGURES, PredictionError)
+    others = tuple(prefix + figure for prefix in ("", *RECORD_PREFIXES.values()) for figure in AGREEMENT_FIGURES)
+    return read_listed(pending, UNITS, others, PredictionError)
 
 
 def held_to_rows(errors, misses, listed):

@@ -423,6 +423,39 @@ def test_signoff_pending_holds_the_committed_table(committed):
     assert agreement.held_to_rows(committed, agreement.listed_figures(ROOT / "signoff" / "pending")) == []
 
 
+# ATTEMPT 5'S TABLE (make agree-lead at b1d54f4 on design/lead.toml)
+
+LEAD_TABLE = CASES / "agreement_lead.tsv"
+
+
+@pytest.fixture(scope="module")
+def lead_table():
+    return agreement.read_table(LEAD_TABLE, records.load(ROOT / "design" / "lead.toml"))
+
+
+def test_lead_table_misses(lead_table):
+    assert [(row["mn1_l_um"], row["mn2_l_um"]) for row in lead_table] == [(0.35, 0.5), (0.5, 1.0), (1.0, 2.0)]
+    assert agreement.misses(lead_table) == {"gm_flatness": Listed(6.9, 1, 3), "phase_at_ugf": Listed(1.11, 2, 2)}
+
+
+def test_signoff_pending_holds_the_lead_table(lead_table):
+    listed = agreement.listed_figures(ROOT / "signoff" / "pending", "lead_")
+    assert set(listed) == {"gm_flatness", "phase_at_ugf"}
+    assert agreement.held_to_rows(lead_table, listed) == []
+
+
+def test_rows_of_each_record_apart(tmp_path):
+    plain = agreement.pending_line("phase_at_ugf", Listed(1.42, 2, 2))
+    lead = agreement.pending_line("phase_at_ugf", Listed(1.11, 2, 2), "lead_")
+    assert lead.startswith("design:prediction:lead_phase_at_ugf ")
+    pending = pending_with(tmp_path, plain, lead)
+    assert agreement.listed_figures(pending) == {"phase_at_ugf": Listed(1.42, 2, 2)}
+    assert agreement.listed_figures(pending, "lead_") == {"phase_at_ugf": Listed(1.11, 2, 2)}
+    from altogm import prediction
+    assert not set(prediction.listed_figures(pending)) & {"phase_at_ugf", "lead_phase_at_ugf"}
+    assert agreement.row_prefix(LEAD) == "lead_" and agreement.row_prefix(BODY) == ""
+
+
 # COMMAND LINE
 
 @pytest.mark.parametrize("record_path, message", [
