@@ -44,7 +44,7 @@ These are gm/Ibias from `make predict` at 0783c59 on 2026-12-23. The charge law 
 
 ## Window check
 
-The check comes first. Its high end is the greatest vrep (ss, -40 C, Ibias 3 uA) plus the room that the structure's supply devices need, against 1.2 V. Its low end is the DC gain at ff, 125 C, Ibias 1 uA from the two stacks' voltages. The tool evaluates 735 candidates of each stack (L of 0.35 to 4 um with the saturated device's L at least the triode's, W of 1 to 64 um per unit, four units) at all nine corners and temperatures, and every pair of an N and a P candidate. `altogm size --structure NAME` takes one of three structures (doc/window.md): letter (MP9 feeds the replica), regulated (MP9 feeds a reference diode and MP10, at full gate drive, feeds the replica) and body (regulated, with the P stacks' n-well on vnw under a law that falls with temperature). The body structure tries nine well laws, 4862025 sizings in all. A fourth, cascode, is the body structure with a cascode in each stack (MN13 and MP11, gates on vcn and vcp). Its search takes widths to 256 um a unit, 1215 candidates a stack, and gives each candidate the cascode of its saturated device's width, at L of 0.35 or 1 um and a gate law of 3 to 6 UT from vm, that has the greatest least gain of the stack alone while its source pole lies 100 times or more above the stack's gm over the load. The cascode's source and the diode's top are solved in turn, three passes. MP7 and MP10 are then chosen for the least drop among devices that leak under a tenth of their least current at ff, 125 C (W4), and the output range is estimated from the laws as the width over which gm stays within 10% of its value at vm (the stretch row output_range). The search took 287 s at 0334a6e, and doc/window.md gives attempt 4.
+The check comes first. Its high end is the greatest vrep (ss, -40 C, Ibias 3 uA) plus the room that the structure's supply devices need, against 1.2 V. Its low end is the DC gain at ff, 125 C, Ibias 1 uA from the two stacks' voltages. The tool evaluates 735 candidates of each stack (L of 0.35 to 4 um with the saturated device's L at least the triode's, W of 1 to 64 um per unit, four units) at all nine corners and temperatures, and every pair of an N and a P candidate. `altogm size --structure NAME` takes one of three structures (doc/window.md): letter (MP9 feeds the replica), regulated (MP9 feeds a reference diode and MP10, at full gate drive, feeds the replica) and body (regulated, with the P stacks' n-well on vnw under a law that falls with temperature). The body structure tries nine well laws, 4862025 sizings in all. A fourth, cascode, is the body structure with a cascode in each stack (MN13 and MP11, gates on vcn and vcp). Its search takes widths to 256 um a unit, 1215 candidates a stack, and gives each candidate the cascode of its saturated device's width, at L of 0.35 or 1 um and a gate law of 3 to 6 UT from vm, that has the greatest least gain of the stack alone while its source pole lies 100 times or more above the stack's gm over the load. The cascode's source and the diode's top are solved in turn, three passes. MP7 and MP10 are then chosen for the least drop among devices that leak under a tenth of their least current at ff, 125 C (W4), and the output range is estimated from the laws as the width over which gm stays within 10% of its value at vm (the stretch row output_range). The search took 287 s at 0334a6e, and doc/window.md gives attempt 4. A fifth, lead, is the cascode structure with a lead capacitor (a square cap_mim_m3_1 of 4 to 14 um) on a degeneration node of every core unit, the core on the replica's own vpos, which MP10 alone feeds, and composite MP8 and MP9. Its MP10 is the device of least drop whose leakage at ff, 125 C, 1.8 V, read by one ngspice run of every candidate, stays under a tenth of its least current. Its search takes the phase, with each lead capacitor, only for the sizings inside the DC rows, counts the cascode node's source-to-gate charge, and ranks twelve pairs of stacks for the attempt bench, which makes the pick (`altogm rank`, `altogm pick`). It took 6.5 minutes and 1.8 GB at b113716, and doc/window.md gives attempt 5.
 
 | end | figure, body structure | against |
 |---|---|---|

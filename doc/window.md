@@ -1,8 +1,8 @@
 # The design window
 
-The review's schematic map found no sizing of the letter's core that holds the headroom at ss, -40 C, 1.2 V, 3 uA, 40 dB of DC gain at ff, 125 C and a gm/Ibias spread of 15% at once (design_review.rst, D4 revisited). We made four attempts at closing that window, each a change of structure and not a resizing alone. Each was sized by `altogm size --structure NAME` and then checked on the schematic by `altogm attempt` at tt, ss and ff, -40, 27 and 125 C, 1.2, 1.5 and 1.8 V, with nine values of Ibias from 0.1 to 3 uA. `make attempts` runs all four into build/window/, with a plot of gm/Ibias at every condition in build/window/NAME.png.
+The review's schematic map found no sizing of the letter's core that holds the headroom at ss, -40 C, 1.2 V, 3 uA, 40 dB of DC gain at ff, 125 C and a gm/Ibias spread of 15% at once (design_review.rst, D4 revisited). We made five attempts at closing that window, each a change of structure and not a resizing alone. Each was sized by `altogm size --structure NAME` and then checked on the schematic by `altogm attempt` at tt, ss and ff, -40, 27 and 125 C, 1.2, 1.5 and 1.8 V, with nine values of Ibias from 0.1 to 3 uA. `make attempts` runs the first four into build/window/, with a plot of gm/Ibias at every condition in build/window/NAME.png, and `make rank pick` the fifth, whose pick the bench makes among the tool's ranked sizings.
 
-Every figure in this note is from `make attempts` at 3cb2bbf on 2026-12-23, and the chosen point's from `make attempt` and `make predict` at the same commit, except the supply current and MP9's current. Those are from `make attempts` and `make attempt` at 0783c59, where the bench's leakage probes left vdd and MP9's current was first printed, and every other figure of that run is the same as at 3cb2bbf. Attempt 4 was sized by `altogm size --structure cascode` at 0334a6e and checked by `altogm attempt` and `altogm predict` at 3f7ddb5, with the code that `make attempts` runs at 3f7ddb5 (the sizing did not change between the two), and its study with the offset at its limit was made the same way in build/window/cascode_offset. The design record, the netlist, the schematic and the transconductor layout are built from the chosen point, the body-biased structure of attempt 3.
+Every figure in this note is from `make attempts` at 3cb2bbf on 2026-12-23, and the chosen point's from `make attempt` and `make predict` at the same commit, except the supply current and MP9's current. Those are from `make attempts` and `make attempt` at 0783c59, where the bench's leakage probes left vdd and MP9's current was first printed, and every other figure of that run is the same as at 3cb2bbf. Attempt 4 was sized by `altogm size --structure cascode` at 0334a6e and checked by `altogm attempt` and `altogm predict` at 3f7ddb5, with the code that `make attempts` runs at 3f7ddb5 (the sizing did not change between the two), and its study with the offset at its limit was made the same way in build/window/cascode_offset. Attempt 5 was ranked by `make rank` at 34c19db and picked on the bench by `make pick` with the same code, and its pick's own figures are from `make half-cap` (with `make attempt-lead`), `make offset` and `make agree-lead` at b1d54f4. The committed design/gm_cell.toml, the netlist, the schematic and the transconductor layout are still built from attempt 3, the body-biased structure, until part 6 carries attempt 5's pick through.
 
 ## The attempt bench
 
@@ -126,32 +126,123 @@ With the offset held at its 10 mV limit in place of the 8 mV target, the same se
 
 The well law there is +0.4, 0.0 and -0.6 V. This sizing meets gm_flatness on the schematic with 4.5 points to spare, so the row is no longer out of reach. It is not the chosen point, because it misses phase_at_ugf by 0.24 degree and the works rule at 1.2 V, and its offset of 9.98 mV by the tool leaves no margin. The tool put its phase at -91.4 degrees, 1.8 degrees short of the bench, which is where the tool's phase is least trusted (the stacks' part with the cascodes' poles).
 
+## Attempt 5: lead capacitors on the replica's own vpos
+
+Attempt 4's cascoded stacks met gm_flatness and dc_gain together, but its phase, its offset and its bias path were short (design_review.rst, X1 to X3). Attempt 5 (`altogm size --structure lead`) keeps the cascoded stacks and changes four things.
+
+- Each core unit carries a lead capacitor, one cap_mim_m3_1 from a degeneration node to its stack's rail (na to vss, or pa to vpos). At f_u it bypasses the triode device's degeneration and gives lead, against the lag of the cascode node, and it touches no DC figure. The search tries both nodes with square capacitors of 4 to 14 um a side (35 to 406 fF from the kit's typical camimc and cpmimc).
+- The core sits on the replica's own top, so vrep is vpos. MP10 alone feeds it, carrying the replica's Ibias/4 and the core's Ibias, and the follower, its offset and MP7 are gone.
+- MP8 and MP9 are composite mirrors as in the generator, and the reference is a complete cascoded N unit.
+- MP10 is the device of least drop at ss, -40 C, 1.2 V among L of 2, 4 and 8 um whose leakage off at ff, 125 C, 1.8 V, read by one ngspice run of every candidate at VDS 1.6 V, stays under a tenth of the 125 nA it carries at 0.1 uA (W4). The record's own leakage is then run at the pick's vrep.
+
+The tool's phase now counts five parts, each printed with its sign: the finite gain, the stacks' middle nodes and gates, the cascode nodes' poles, the lead capacitor and vpos with CP (five 40 x 40 um units, 16.1 pF, as the first generator step drew it). vpos turns the P stacks' current by 1/(1 + g Z), g the four P units' diode conductance and Z the capacitor beside the replica, since the loop crosses over far below f_u. The cascode node's capacitance now holds the cascode's own source-to-gate charge as well. Without it the lead structure's stacks lagged the attempt bench by 1.5 to 2 degrees more than the tool said. The offset drops the follower's term and counts the replica unit whole, as the core's four units averaged. The phase error at Ibias 0.1 and 3 uA is printed beside the 1 uA row.
+
+The search evaluates the DC rows of 13286025 sizings (1215 stacks of each kind under nine well laws) as attempt 4 did, and takes the phase with each of the 22 lead capacitors only for those inside dc_gain, offset_3sigma and gm_flatness (101 sizings). Each keeps the capacitor of least worst error over the nine corners and temperatures. The search then ranks twelve pairs of stacks by the priority, each pair once under its best well law, and `altogm rank` writes a record for each.
+
+### The bench for attempt 5
+
+The attempt bench runs the lead structure with these parts real: the composite mirrors from an ideal Ibias (MN7/MN16, MN9/MN10, MP8/MP14, MP9/MP13), the reference, the replica, MP10, CP as five kit capacitors, and the integrator's core with its lead capacitors on vpos. The loop amplifier is an ideal source of gain 1e5 behind a 1 mHz low-pass, so the operating point is the loop's and at f_u vpos sees CP alone. The n-well driver, the bias filters and the cascode gate bias are ideal, with their budgets in the supply figure (the loop amplifier Ibias/16, its folding-cascode bias Ibias/32, the stack cascode bias Ibias/16 and the n-well driver Ibias/32). A second integrator on an ideal vpos gives the vpos part of the phase as the difference of the two, and every core takes its bias from copies of vm and vrep that are quiet at AC, because the replica's vm moves at f_u where the cell's filters hold vbn and vbp still. A condition works when at 3 uA the replica carries at least 98% of its share and its vm lies within 5 mV of vmref.
+
+### The pick
+
+`altogm pick` runs each ranked record on the bench at all 27 conditions and takes the sizing that meets all six binding rows with the greatest least margin (each row's distance to its limit as a share of the limit, the phase's limit being its 3 degrees). The offset is the tool's there, since the bench does not draw mismatch. These are from `make rank pick` at 34c19db.
+
+| rank | MN1, MN2, MN13 (um) | MP1, MP2, MP11 (um) | CL | spread | gain | phase, worst | least margin |
+|---|---|---|---|---|---|---|---|
+| 1 | 64/0.35, 32/0.5, 32/0.35 | 8/4, 32/4, 32/1 | 7 x 7 um on pa | 9.2% | 41.3 dB | -91.59 deg | +3.2% (dc_gain) |
+| 2 | 64/1, 64/2, 64/0.35 | 8/4, 256/4, 256/0.35 | 12 x 12 um on pa | 15.0% | 41.8 dB | -83.69 deg | misses phase_at_ugf, gm_flatness |
+| 3 | 64/1, 64/2, 64/0.35 | 8/4, 128/4, 128/0.35 | 12 x 12 um on pa | 13.3% | 41.8 dB | -84.41 deg | misses phase_at_ugf |
+| 4 | 64/1, 64/2, 64/0.35 | 4/4, 64/4, 64/1 | 13 x 13 um on pa | 16.3% | 41.4 dB | -95.45 deg | misses phase_at_ugf, gm_flatness |
+| 5 | 64/1, 64/2, 64/0.35 | 8/4, 64/4, 64/0.35 | 13 x 13 um on pa | 12.1% | 41.5 dB | -84.85 deg | misses phase_at_ugf |
+| 6 | 32/0.35, 16/0.5, 16/0.35 | 32/4, 64/4, 64/0.35 | 7 x 7 um on pa | 12.3% | 43.2 dB | -88.99 deg | +8.0% (dc_gain) |
+| 7 | 32/0.5, 32/0.5, 32/0.35 | 8/4, 32/4, 32/1 | 8 x 8 um on na | 11.6% | 42.0 dB | -91.95 deg | +4.9% (dc_gain) |
+| 8 | 32/0.35, 16/0.5, 16/0.35 | 16/2, 64/4, 64/0.35 | 8 x 8 um on pa | 10.8% | 43.3 dB | -88.00 deg | +8.3% (dc_gain) |
+| 9 | 32/0.35, 16/0.35, 16/0.35 | 32/4, 64/4, 64/0.35 | 7 x 7 um on pa | 11.9% | 42.6 dB | -88.62 deg | +6.4% (dc_gain) |
+| 10 | 32/0.35, 16/0.35, 16/0.35 | 16/2, 64/4, 64/0.35 | 8 x 8 um on pa | 10.4% | 42.7 dB | -88.19 deg | +6.6% (dc_gain) |
+| 11, the pick | 64/0.35, 16/0.5, 16/0.35 | 8/4, 64/4, 64/0.35 | 4 x 4 um on pa | 10.3% | 46.15 dB | -89.54 deg | +15.4% (dc_gain) |
+| 12 | 64/0.5, 32/0.5, 32/0.35 | 8/4, 32/4, 32/1 | 7 x 7 um on pa | 11.0% | 41.3 dB | -92.01 deg | +3.2% (dc_gain) |
+
+Every one draws 1.82 uA and drifts 1.49 to 1.56% with the loop's budget on the bench, and works at all 27 conditions. Eight of the twelve meet every row on the bench, and rank 11 does so with the most margin. The four that miss share an N stack of 64/1 under 64/2 um. For them the tool's phase error lies from 5.7 degrees under to 4.2 degrees over the bench's at single conditions, and its unity-gain frequency up to 1.63 times the bench's, so the tool's laws are off for those longer N devices (design:sizing in signoff/pending). For the eight that meet, the tool's phase lies within -1.95 to +1.58 degrees of the bench's at single conditions, and at the pick within -0.72 to -0.27 degree.
+
+A first ranking with the cascode node's capacitance as attempt 4 counted it (`altogm rank` at 8c5f446, eight sizings, benched at af9f402) put the tool's phase about 2 degrees ahead of the bench's on its first sizing (an error of +0.52 against -1.51 degrees at tt, 1.8 V, 27 C), which led to the correction above. Its pick (MN1 32/0.35, MN2 16/0.5, MP1 16/4 and MP2 64/4 um, 12.1% least margin) is not among the twelve of the corrected ranking, and the pick below has more margin.
+
+### Attempt 5 on the bench
+
+The pick is rank 11, `altogm size --structure lead --rank 11`, committed as design/lead.toml beside the chosen record. The bench figures are from `make half-cap` (which runs `make attempt-lead`) at b1d54f4, the tool's from the record, which `make build/design/lead.toml` rebuilds byte for byte.
+
+| figure | tool | schematic | worst at (schematic) |
+|---|---|---|---|
+| vrep at 3 uA, and the room under vdd | 1.166 V + 0.022 V of room, 12 mV to spare | 1.168 V; 32 mV of room, the replica 0.5% short, MP10's gate at 0.171 V | ss, 1.2 V, -40 C (vrep at 1.8 V) |
+| works | | 27 of 27 conditions | |
+| dc_gain | 44.1 dB | 46.2 dB | ff, 1.2 V, 125 C |
+| gm_flatness | 14.8% | 10.3% | ff, 1.8 V, -40 C |
+| P share of gm | 0.08 to 0.11 | 0.10 at most | ff, 1.8 V, 125 C |
+| supply_current | 1.81 uA | 1.82 uA (1.63 simulated) | ff, 1.8 V, 125 C |
+| phase_at_ugf | -90.65 deg: finite gain +0.09, stacks -0.80, cascode nodes -2.86, lead capacitor +2.22, vpos +0.70 (ss, 125 C) | -89.54 deg: finite gain +0.28, the stacks with cascodes and lead capacitor -0.41, vpos +0.59 | ff, 1.2 V, 125 C |
+| phase at 0.1 and 3 uA (printed, not a row) | +0.86 to +6.02 and -1.43 to -2.54 deg of error | -85.51 and -91.90 deg | ff, 1.2 V, 125 C and ff, 1.8 V, -40 C |
+| ugf_supply_drift | 1.53% with the budgets of MN9 (0.5%) and the loop (1%) | 0.53%, 1.53% with the loop's 1% budget | tt, -40 C |
+| MP9's current from 1.2 to 1.8 V at 1 uA | +0.00 to +0.03% | +0.50% | ff, -40 C |
+| offset_3sigma | 7.90 mV | 7.36 mV on 200 Monte Carlo samples, 7.66 mV with the filters' budget | tt, 27 C |
+| MP10 (32/8 um) off | 10.1 nA at ff, 125 C, 1.8 V against 12.5 nA | 9.9 to 10.1 nA against the 126 nA it carries | ff, 125 C, 0.1 uA |
+| output_range (stretch) | 27.3% (0.492 V wide) | not simulated | ff, 1.8 V, 125 C (tool) |
+
+The sizing is MN1 64/0.35, MN2 16/0.5, MP1 8/4 and MP2 64/4 um, four units each, with the cascodes MN13 16/0.35 um at vcn = vm + 6 UT and MP11 64/0.35 um at vcp = vm - 3 UT (121 and 60 mV at -40 C, 155 and 78 mV at 27 C, 206 and 103 mV at 125 C). Each unit carries a 4 x 4 um lead capacitor (34.6 fF) from pa to vpos. The well law is +0.4, +0.1 and -0.4 V at -40, 27 and 125 C, and the wells pass at most 7 pA out at -40 C and 76 pA of reverse leakage at 125 C. MP10 is 32/8 um with 22 mV of drop, the composite MP8 and MP9 are 1/12 um under 16/8 um, and the N composites 4/4 um under 64/4 um.
+
+The pick meets all six binding rows on the schematic, so it becomes the chosen point. Its least margin is the gain's, 6.2 dB at ff, 1.2 V, 125 C. The phase at 1 uA lies within 0.46 degree of -90 at every condition, and the capacitor's lead does not follow Ibias while the lag does, so at 0.1 uA the phase leads by up to 4.5 degrees and at 3 uA lags by up to 1.9 degrees. The committed design/gm_cell.toml, its netlists, schematic and layout stay attempt 3 until part 6 carries the pick through (the schematic and layout of a cascoded record are not drawn yet, and `altogm schematic` and `altogm layout` stop on it).
+
+### The offset on the Monte Carlo bench
+
+`make offset` (`altogm offset`, at b1d54f4) runs the core and the replica of design/lead.toml with the kit's mismatch (the `_mm` corners, a seed for each run of 25 samples), 200 samples at tt, 27 C and 100 each at ss, -40 C and ff, 125 C. Each sample is a complete copy with its own reference, MP10, ideal loop and filters, and a servo drives its input until its output, held at vm, carries no current. It took 92 s with three runs side by side.
+
+| condition | mean | sigma | mean -/+ 3 sigma | the tool's 3 sigma against the bench's |
+|---|---|---|---|---|
+| tt, 27 C (1.2 and 1.8 V) | -0.27 mV | 2.36 mV | -7.36 / +6.81 mV | 7.34 against 7.08 mV, 1.04 |
+| ss, -40 C | -0.02 mV | 2.22 mV | -6.68 / +6.65 mV | 7.29 against 6.67 mV, 1.09 |
+| ff, 125 C | -0.35 mV | 2.32 mV | -7.31 / +6.61 mV | 7.49 against 6.96 mV, 1.08 |
+
+The tool's 3 sigma lies 4 to 9% above the bench's, within the 15% that the plan asks. The two supplies give the same figure within 0.01 mV, since the ideal loop leaves vdd only to MP10. On the first test record (a search over 45 stacks, tests/cases/lead_record.toml) the same bench put the tool 12 to 25% above it.
+
+### The half_integrator_cap fault
+
+`make half-cap` patches a copy of the tree (tests/faults/half_integrator_cap.patch halves the integrator's load) and runs it at the phase row's worst condition. At ff, 1.2 V, 125 C the phase moves from -89.54 to -90.68 degrees, a shift of -1.14 degrees, as f_u goes from 1.22 to 2.16 MHz. The row does not catch it, as X6 foresaw, and the design is not de-tuned for it.
+
+### MP9 at the hot, low-current end
+
+The first generator step's reference was 2.5% high at ff, 1.8 V, 125 C, 0.1 uA (X7). There MP8's diode carries 12.5 nA with 0.19 V of VSG, its upper unit sits at its own VSG, two UT, while MP9's upper unit is saturated, and the lower units have only 3.5 UT. The upper unit's DIBL then sets MP9's source 15 mV lower than MP8's, and MP9's lower unit carries more. A study of the mirror alone (doc/studies/composite_mirror_ff125.sp and composite_mirror_ss_m40.sp) gives MP9's error for four sizes of the P units:
+
+| P units, lower under upper | ff, 125 C, 0.1 uA at 1.2 / 1.8 V | ss, -40 C, 3 uA at 1.2 / 1.8 V | MP8's VSG there |
+|---|---|---|---|
+| 1/8 under 4/2 um (the generator's) | +2.46 / +3.03% | -0.42 / +0.38% | 0.19 and 0.98 V |
+| 1/8 under 8/8 um | +1.63 / +2.32% | -0.33 / +0.25% | 0.20 and 1.00 V |
+| 1/12 under 16/8 um (attempt 5) | +0.88 / +1.23% | -0.44 / +0.17% | 0.22 and 1.05 V |
+| 1/12 under 32/8 um | +0.75 / +1.00% | -0.39 / +0.16% | 0.22 and 1.04 V |
+
+A long upper unit removes most of the DIBL, and a longer lower unit raises the VSG. Attempt 5 takes 1/12 under 16/8 um, at half the area of the widest, and on the bench MP9 lies at most 1.26% over Ibias/4 at ff, 1.8 V, 125 C, 0.1 uA, inside the 2% share rule at all 27 conditions. More VSG at the hot end costs room at the cold one, where MP8's 1.05 V leaves MN9 and MN10 0.15 V at 1.2 V.
+
 ## The chosen point
 
-The design record is attempt 3, written by `make record` (`altogm size --structure body`). On the schematic every binding row that the bench can show holds but one:
+Attempt 5's pick meets all six binding rows on the schematic and is the chosen point, recorded as design/lead.toml (`make record` writes it with `altogm size --structure lead --rank 11`). Part 6 carries it into design/gm_cell.toml, the transconductor's netlist, schematic and layout, and re-draws the bias generator for the shared vpos. Until then the committed design/gm_cell.toml, from which the netlists, schematics and layout are built, stays attempt 3.
 
-| row | chosen point | limit | |
+| row | attempt 5's pick on the schematic | limit | attempt 3 (design/gm_cell.toml) |
 |---|---|---|---|
-| supply_current | 2.05 uA, of which 0.34 uA are budgets | 2.2 uA | met on the schematic with budgets |
-| dc_gain | 41.6 dB | 40 dB | met on the schematic |
-| phase_at_ugf | -91.0 deg, with the vpos capacitor's +1.00 | -93 to -87 deg | met on the schematic, layout not counted |
-| ugf_supply_drift | 3.33% from MP9 and the core, 4.83% with the budgets of MN9 and the follower | 5% | met with 0.17% to spare |
-| offset_3sigma | 7.72 mV predicted | 10 mV | not simulated |
-| gm_flatness | 46.5% | 15% | missed; attempt 4's study reaches 10.5% |
+| supply_current | 1.82 uA, of which 0.19 uA are budgets | 2.2 uA | 2.05 uA, of which 0.34 uA are budgets |
+| dc_gain | 46.2 dB | 40 dB | 41.6 dB |
+| phase_at_ugf | -89.54 deg with vpos simulated | -93 to -87 deg | -91.0 deg with the vpos capacitor's budgeted +1.00 |
+| ugf_supply_drift | 0.53% from the mirrors, MP10 and the core, 1.53% with the loop's budget | 5% | 3.33% from MP9 and the core, 4.83% with the budgets of MN9 and the follower |
+| offset_3sigma | 7.36 mV on the Monte Carlo bench, 7.66 mV with the filters' budget | 10 mV | 7.72 mV predicted |
+| gm_flatness | 10.3% | 15% | 46.5% |
 
-bias_settle and vpos_step wait for the bias generator. The chosen point changes the transconductor by one port, vnw, which carries the bulks of MP1 and MP2 and the P stack's n-well and guard ring (README, P well). It changes the bias generator in these parts, which its design step takes up:
+Layout is not counted in either, and bias_settle and vpos_step wait for the bias generator. Attempt 3's record changed the transconductor by one port, vnw (README, P well). Attempt 5 adds the cascodes MN13 and MP11 on ports vcn and vcp and the lead capacitors, and it changes the bias generator in these parts, which part 6 takes up:
 
-- MP9 feeds the reference composite diode MN11/MN12 (one unit of MN1 and MN2) at Ibias/4 in place of the replica, and MP8 and MP9 are units of 4/8 um in place of 80/8 um.
-- The replica is fed by the pass device MP10 (1.25/1 um), whose gate an amplifier drives to set the replica's vm to the reference's. The amplifier has a budget of Ibias/16.
-- MP7's driver must pull its gate to vss (0.105 V at ss, -40 C, 1.2 V, 3 uA) and hold it within 73 mV of vdd at ff, 125 C, 0.1 uA (1.727 V at 1.8 V), and the follower's input must cover vrep from 0.40 to 1.19 V.
-- The follower's tail MN8 goes from three units to two (Ibias/4).
-- An n-well driver holds vnw at vrep less 0.5, 0.2 and -0.2 V at -40, 27 and 125 C, for the core and the replica alike, with a budget of Ibias/32. It passes 23 pA at most.
+- the follower, its level shifters and MP7 go, and MP10 (32/8 um) feeds vpos, which is the replica's top and the core's supply, with CP on vpos;
+- MP10's gate must follow vdd by construction (X4, X8), and the driver's bias and slewing must serve an Ibias step down and a hot power-up (X5);
+- MP8 and MP9 are composites of 1/12 um under 16/8 um, and the reference is a complete cascoded N unit with its cascode on vcn;
+- a bias branch within Ibias/16 makes vcn at vm plus 6 UT and vcp at vm less 3 UT;
+- the n-well driver holds vnw at vpos less 0.4, 0.1 and -0.4 V at -40, 27 and 125 C, within Ibias/32, clipped below vdd at 125 C (X10).
 
-MP9 still moves the unity-gain frequency by 3.3% over the supply range at ss, -40 C. Its budget in the plan is 3%, and the regulated structure leaves it 0.6 V of room for a cascode, which the bias generator step can use.
+## gm_flatness after five attempts
 
-## gm_flatness after four attempts
-
-Attempts 1 to 3 miss gm_flatness with the rows of higher priority, and attempt 4 misses it by the priority too (19.2%). The study of attempt 4 with the offset held at its limit reaches 10.5% on the schematic with 41.9 dB, so the row is not recorded as out of reach. The four records in the form of signoff's out_of_reach key are kept here for the specification's table, and none is added to it while a sizing meets the row:
+Attempts 1 to 3 miss gm_flatness with the rows of higher priority, and attempt 4 misses it by the priority too (19.2%), while its study with the offset held at its limit reached 10.5%. Attempt 5 meets it with every other binding row (10.3% at ff, 1.8 V, -40 C), so the row is not out of reach, and no out_of_reach record is proposed for the specification's table. The four earlier attempts' records in that form stay here as the history of the row:
 
     out_of_reach = [
       "attempt 1, letter (make attempts at 3cb2bbf): 192% at ff, 1.8 V, 125 C; MP8's 80/8 um diode in triode at 0.1 uA; 9.6 dB, -109.0 deg",
@@ -160,20 +251,20 @@ Attempts 1 to 3 miss gm_flatness with the rows of higher priority, and attempt 4
       "attempt 4, cascoded stacks (make attempts at 3f7ddb5): 19.2% at ff, 1.8 V, -40 C, with 50.8 dB and -92.68 deg; 10.5% with the offset at its 10 mV limit",
     ]
 
-What is left before the row can be met is the phase of the flat sizings (the stacks' lag with the cascodes' poles, 4.3 degrees on the bench), MP9's cascode bias and the offset margin, then the bias generator and extraction.
-
 ## The tool against the schematic
 
-| figure | attempt 1 | attempt 2 | attempt 3 | attempt 4 |
-|---|---|---|---|---|
-| vrep at ss, -40 C, 3 uA | 1.052 against 1.055 V | 1.183 against 1.179 V | 1.179 against 1.188 V | 1.146 against 1.149 V |
-| DC gain | 7.0 against 9.6 dB | 32.1 against 35.5 dB | 40.5 against 41.6 dB | 45.9 against 50.8 dB |
-| phase error | -19 against -19.0 deg | -24 against -23.2 deg | -1.3 against -1.0 deg | -2.6 against -2.68 deg |
-| spread | 33.0 against 192% | 33.2 against 40.6% | 44.9 against 46.5% | 22.8 against 19.2% |
-| MP9's current from 1.2 to 1.8 V at ss, -40 C | +4.53 against +4.69% | +1.85 against +1.83% | +1.85 against +1.86% | +0.00 against +0.01% at most, cascoded |
-| the unity-gain frequency's drift over supply, MP9 and the core, schematic only | 4.98% | 4.08% | 3.33% | 1.96% |
+| figure | attempt 1 | attempt 2 | attempt 3 | attempt 4 | attempt 5 |
+|---|---|---|---|---|---|
+| vrep at ss, -40 C, 3 uA | 1.052 against 1.055 V | 1.183 against 1.179 V | 1.179 against 1.188 V | 1.146 against 1.149 V | 1.166 against 1.168 V |
+| DC gain | 7.0 against 9.6 dB | 32.1 against 35.5 dB | 40.5 against 41.6 dB | 45.9 against 50.8 dB | 44.1 against 46.2 dB |
+| phase error | -19 against -19.0 deg | -24 against -23.2 deg | -1.3 against -1.0 deg | -2.6 against -2.68 deg | -0.65 against +0.46 deg, vpos simulated |
+| spread | 33.0 against 192% | 33.2 against 40.6% | 44.9 against 46.5% | 22.8 against 19.2% | 14.8 against 10.3% |
+| MP9's current from 1.2 to 1.8 V at ss, -40 C | +4.53 against +4.69% | +1.85 against +1.83% | +1.85 against +1.86% | +0.00 against +0.01% at most, cascoded | +0.01 against +0.50%, composite |
+| the unity-gain frequency's drift over supply, MP9 and the core, schematic only | 4.98% | 4.08% | 3.33% | 1.96% | 0.53%, with the mirrors and MP10 |
 
 The tool's gain lies below the schematic's, so it carries no margin. Its spread misses attempt 1's mirror fault, which it does not model, and falls up to 7 points short elsewhere. Its MP9 drift, read from the tables with the Early effect taken straight beyond VDS 0.9 V, is MP9's current at the two supply ends, and the bench's own reading of MP9's current agrees with it within 0.2 points. Until 0783c59 this note set it against the bench's drift of the unity-gain frequency, which also holds the core's own drift, and called it half the bench's. The tool's drift row adds the budgets of MN9 and the follower to MP9's share, and the schematic's figure holds MP9 and the core with those two ideal, so that row compares a prediction with a part of what it predicts. The stacks' phase counts each saturated device's drain and source charge, from the tables' cdg and csg columns, and the table above shows it within 1 degree of the bench for all four attempts. With the cascodes the tool's gain lies 4.9 dB under the bench at attempt 4, and the prediction bench puts it up to 5.7 dB under ngspice over the Ibias range. The earlier count of the middle node's drain capacitance alone had given attempt 1's stacks a small lead where the bench shows 22 degrees of lag.
+
+Attempt 5's tool lies 2.1 dB under the bench's gain and 4.5 points over its spread, with its unity-gain frequency 5 to 18% above the bench's. Its MP9 drift, from the composite's inner node, lies about 20 times under the bench's, as it did in the first generator step (R8), and the bench's +0.50% stays far inside MP9's 3% budget.
 
 ## The tool at three sizings
 
@@ -198,3 +289,13 @@ The same comparison on attempt 4's record (`altogm agree --record build/window/c
 | two steps | 2, 4 um | 32.71 against 29.99% (ff, 1.8 V, -40 C), +2.72 points | -105.36 against -104.62 deg (ss, 1.8 V, -40 C), -0.74 deg | +5.57 points at ss, 27 C |
 
 With the cascodes the tool's spread lies above the bench's, where without them it lay below, and misses by up to 3.64 points at two sizings. The phase misses by up to 0.88 degree at the two other sizings. These misses stand on the design:sizing row of signoff/pending while attempt 3 is the record, since the design:prediction rows are held to the record's own table.
+
+The same comparison on attempt 5's pick (`make agree-lead` at b1d54f4, build/agreement_lead, tests/cases/agreement_lead.tsv). The vpos part is simulated on both sides there, and the two other sizings keep the pick's lead capacitor and cascodes:
+
+| sizing | MN1, MN2 L | gm_flatness, tool against bench | phase_at_ugf, tool against bench | spread at one corner, greatest |
+|---|---|---|---|---|
+| attempt 5's pick | 0.35, 0.5 um | 14.84 against 10.33% (ff, 1.8 V, -40 C), +4.51 points | -90.65 against -89.54 deg (ff, 1.2 V, 125 C), -1.11 deg | +4.94 points at ss, -40 C |
+| one step | 0.5, 1 um | 21.08 against 15.57% (ff, 1.8 V, -40 C), +5.51 points | -92.11 against -91.79 deg (ff, 1.8 V, -40 C), -0.32 deg | +7.03 points at ss, 125 C |
+| two steps | 1, 2 um | 28.03 against 21.15% (ff, 1.8 V, -40 C), +6.88 points | -96.13 against -95.44 deg (ss, 1.8 V, -40 C), -0.69 deg | +6.88 points at ff, -40 C |
+
+The tool's spread lies 4.5 to 6.9 points above the bench's at all three, and its phase misses by 1.11 and 0.69 degree at two. Both stand as design:prediction rows of the lead record in signoff/pending. At the pick the row figures compare the tool's worst corner (ss, 125 C) with the bench's (ff, 1.2 V, 125 C), and condition by condition the tool's phase error lies 0.27 to 0.72 degree under the bench's. The pick was made on the bench, so these misses do not move it, but the search is not yet to be trusted on flatness to within 3 points.
