@@ -188,3 +188,71 @@ W1 to W5, W7 and W8 belong to attempt 4 of the window (doc/window.md), and W6 an
      - The step can't run or under-reads the supply.
      - The step's bench drives vnw, vcn and vcp from sources that follow the plan's laws and adds the budgets of the unbuilt branches.
      - benches/bias_generator/circuit.spice drives vnw from a law source at vrep less the record's forward bias and vbn, vbp at vm, and draws the n-well driver's Ibias/32 from vdd. The supply bench prints that budget line beside the simulated branches (doc/bias_generator.md).
+
+Attempt 4's results, runs of the first generator step apart from the project and the review of attempt 5's plan raised X1 to X11 (*Design review of the gm_cell plan*, sections Attempt 4 and the first generator step, run apart from the project, and Review of attempt 5's plan).
+X1 to X3, X6 and X7 belong to attempt 5, part 5 (doc/window.md), X4, X5, X8 and X10 to the bias generator's re-drawing in part 6, and X9 and X11 to the CI time table (doc/ci_time.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 16 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - X1
+     - Attempt 4's bench held MP9's cascode 0.35 V under MP8's gate, and at ss and tt, 1.2 V, 3 uA the reference was 2 to 3.4% short.
+     - The replica misses its 2% share rule at 1.2 V.
+     - Composite MP8 and MP9, as in the generator, on the attempt bench.
+     - The lead structure's attempt bench runs the composite mirrors as kit devices from an ideal Ibias. At attempt 5's pick it works at all 27 conditions, the replica 0.5% short at its tightest (ss, 1.2 V, -40 C, 3 uA, 32 mV of room), ``make attempt-lead`` at b1d54f4. tests/test_attempt.py holds the works rule just past 98% and 5 mV.
+   * - X2
+     - The cascode node's pole lags the integrator by 3 to 4 degrees at f_u (-4.23 degrees at ff, -40 C, 1 uA for attempt 4's study sizing).
+     - Blocks ``phase_at_ugf``.
+     - A lead capacitor on a degeneration node of every core unit, searched by the tool, which now counts the cascode node's source-to-gate charge.
+     - Attempt 5's pick carries 4 x 4 um on pa and lies at -89.54 degrees at worst on the attempt bench with vpos simulated (ff, 1.2 V, 125 C), and its error at 0.1 and 3 uA is printed (+4.5 and -1.9 degrees at worst). ``make agree-lead`` holds the tool's phase against the bench at three sizings and misses by up to 1.11 degrees, a row of signoff/pending. tests/test_lead.py holds the parts' signs and sum.
+   * - X3
+     - The follower's offset reached the input at 1.16 to 1.28 mV per mV with cascodes, and the study's offset came to 11.5 to 12.0 mV.
+     - Blocks ``offset_3sigma``.
+     - The core shares the replica's regulated top, and the tool's offset is held to a Monte Carlo within 15%.
+     - ``make offset`` at b1d54f4: 200 samples at tt, 27 C and 100 each at ss, -40 C and ff, 125 C give 7.36 mV at worst, 7.66 mV with the filters' budget, and the tool's 3 sigma lies 4 to 9% above the bench's. tests/test_offset.py holds the statistics, the servo against a sweep, and the 15% limit.
+   * - X4
+     - A 1 us supply step from 1.2 to 1.8 V threw vpos by 714 mV at tt, 27 C, 1 uA, and vpos took up to 1.8 ms to settle.
+     - Breaks ``bias_settle``.
+     - MP10's driver referenced to vdd; bias_settle includes vdd steps both ways.
+     - Part 6, the re-drawn driver and the bias_settle bench. Not built yet.
+   * - X5
+     - An Ibias step from 3 to 0.1 uA took vpos 1.54 to 2.15 ms to settle, and a hot power-up overshot vpos to 1.11 V for about 1.3 ms.
+     - Breaks ``bias_settle``.
+     - The driver's bias and slewing are designed against these events.
+     - Part 6, the bias_settle bench at every condition. Not built yet.
+   * - X6
+     - Halving the load doubles f_u, so a centred design moves only by the doubled difference of lag and lead.
+     - The half_integrator_cap fault may survive.
+     - None in the design, which is never de-tuned to catch a fault.
+     - ``make half-cap`` at b1d54f4 on attempt 5's pick: the phase at ff, 1.2 V, 125 C moves from -89.54 to -90.68 degrees, and the row does not catch it. It stays on signoff/pending with its shift.
+   * - X7
+     - The first generator step's reference was 2.5% high at ff, 1.8 V, 125 C, 0.1 uA.
+     - The replica misses its 2% share rule at the hot end.
+     - The cause is the composite diode: its upper unit sits at its own VSG, two UT, while MP9's is saturated, so the upper unit's DIBL and the lower unit's 3.5 UT set MP9's error. Attempt 5 sizes the P units 1/12 um under 16/8 um.
+     - doc/studies/composite_mirror_ff125.sp and composite_mirror_ss_m40.sp give +2.46 and +3.03% for the generator's units and +0.88 and +1.23% for attempt 5's, at 1.2 and 1.8 V. On the attempt bench at the pick MP9 lies at most 1.26% over Ibias/4 at 0.1 uA over all 27 conditions (``make attempt-lead`` at b1d54f4).
+   * - X8
+     - 20 pF from each pass gate to vdd still left a 691 mV jump, because the Miller capacitor returns to a node tied to vss.
+     - Breaks ``bias_settle``.
+     - MP10's gate follows vdd by construction.
+     - Part 6, bias_settle's vdd steps at every corner and temperature. Not built yet.
+   * - X9
+     - About 1000 signoff runs at 5.8 CPU-seconds each take 49 minutes on two cores, on top of about 20 minutes for the rest of CI.
+     - Erodes the 60-minute CI limit.
+     - The plan's CI table is priced at the measured rate, and a block's schematic benches leave ``make check`` once signoff judges the same figure on its extracted netlist.
+     - doc/ci_time.md keeps ``make check`` timed pinned to two cores at each growth of the run count.
+   * - X10
+     - With vnw at vpos less F, ss, 125 C, 3 uA asks 1.34 V with F = -0.4 V, above a 1.2 V supply.
+     - Minor at these sizes.
+     - The tool clips F at vdd less the driver's drop at 1.2 V.
+     - Part 6, with the n-well driver. Not built yet; the attempt bench's ideal vnw is not clipped.
+   * - X11
+     - The CI table counted vpos_step in one settle state and bias_settle with three events.
+     - Minor.
+     - The table was updated with X9.
+     - doc/ci_time.md.
