@@ -146,7 +146,7 @@ half-cap: attempt-lead | venv
 		-i $(CURDIR)/tests/faults/half_integrator_cap.patch
 	$(RUN) half-cap --record $(LEAD_RECORD) --table $(ATTEMPT_TABLE) --copy $(HALF_CAP_COPY)
 
-test: all predict attempt generator
+test: all predict attempt half-cap generator
 	$(BIN)/pytest -q
 	$(ALTOGM) schematic --check --out build/xschem $(NETLISTS:%=--netlist %)
 

@@ -6,12 +6,25 @@ The specification is locked in signoff/gm_cell.limits.toml. Everything not met y
 
 ## On a fresh machine
 
-    make            # virtual environment in .venv, then the device tables, the design record, the netlist, the schematic and the layout under build/
+    make            # virtual environment in .venv, then the device tables, the design records, the netlists, the schematics and the layout under build/
     make check      # the prediction check, the attempt bench, the bias generator's benches, pytest and the schematic check, then `signoff run signoff/gm_cell.toml`, then signoff/pending
 
 `make tables` builds the device tables in build/tables (doc/devices.md), `make record` sizes the cells, runs MP7 and MP10 off at ff, 125 C in ngspice for their leakage, and renews the committed design/gm_cell.toml (doc/sizing.md), `make predict` compares the tool's gm, gain and vrep with ngspice at every corner and temperature and prints the letter's weak- and strong-inversion laws against ngspice at tt, 27 C (build/prediction/laws.tsv, build/plots/laws.png), `make attempt` runs the record's structure on the schematic at every corner, temperature and supply (build/attempt). The tables that `make predict` and `make attempt` write name the record and its SHA-256, and the tests refuse a table of another record.
 
 `make attempts` sizes and runs the four structures of doc/window.md into build/window (the cascode search takes about 5 minutes), `make agree` holds the tool's spread and phase to the attempt bench at the record and at two other lengths of its N stack (build/agreement, doc/window.md), `make generator` runs the bias generator's benches in benches/bias_generator (the supply current at every corner, supply and temperature, vpos after 10% Ibias steps with settle low and high, power-up at ss, -40 C and ff, 125 C, the loop-break margins of both loops, the integrator on the real vpos and the follower's drift on 30 mismatch samples) with JOBS runs side by side, every core when JOBS is empty, and writes their tables in build/generator (doc/bias_generator.md). It fails when the supply current passes 2.2 uA, an overshoot passes 25%, a loop's margin falls under 60 deg, the integrator's phase leaves -90 +- 3 deg, the follower's drift share passes 1%, vpos or vm ends a power-up more than 1 mV from its operating point, or a run fails. `make plots` draws the tables' gm/ID curves in build/plots for the core devices of the design record, `make netlist` renews the committed netlists of the transconductor and the bias generator in netlist/ from the record, `make schematic` renews the committed schematics and symbols of both cells in xschem/, and `make layout` writes build/gds/transconductor.gds with a picture of it in build/plots/transconductor.png. `bash .ci/run` is what CI runs: it installs the system packages that a fresh machine lacks and runs both commands with an empty HOME. PDK_ROOT must name the folder that holds sky130A, and .ci/run stops with a message when it is not set.
+
+## Attempt 5
+
+design/lead.toml is attempt 5 of doc/window.md, the lead structure: cascoded stacks with a lead capacitor in every core unit, the core on the replica's own vpos fed by MP10 alone, and composite MP8 and MP9. It meets all six binding rows on the schematic and is the chosen point, which part 6 of the plan carries into design/gm_cell.toml and the views. `make` rebuilds it with `altogm size --structure lead --rank LEAD_RANK`, where LEAD_RANK (Makefile) is the place of the bench's pick in the search's order, and signoff's rebuilt check holds the committed copy to it.
+
+- `make rank` searches the lead structure once (about 7 minutes and 1.8 GB) and writes a record for each of the twelve pairs of stacks it ranks, in build/pick/rank_N.
+- `make pick` runs each of them on the attempt bench at every condition and prints the pick, the sizing that meets every row with the greatest least margin, in build/pick/pick.tsv.
+- `make attempt-lead` runs design/lead.toml on the attempt bench (build/attempt_lead).
+- `make offset` runs the Monte Carlo offset bench of its core and replica with the kit's mismatch (benches/offset, build/offset), 200 samples at tt, 27 C and 100 each at ss, -40 C and ff, 125 C, against the tool's figure.
+- `make agree-lead` holds the tool's spread and phase to the attempt bench at design/lead.toml and two other N stack lengths (build/agreement_lead).
+- `make half-cap` copies the committed tree to build/faults/half_integrator_cap, applies tests/faults/half_integrator_cap.patch, a deliberate test bug that halves the integrator's load, and runs the copy's bench at the phase row's worst condition of `make attempt-lead`. It prints the shift and changes nothing outside the copy.
+
+`altogm schematic` and `altogm layout` stop on a cascoded record, whose views are not drawn yet, and `altogm netlist` draws its cascodes and lead capacitors.
 
 ## Schematics
 
@@ -71,7 +84,7 @@ With "vnw" the netlist's .subckt line and the symbol's pins are in, out, vbn, vb
 | path | holds |
 |---|---|
 | altogm/ | the tool, with templates/ for Jinja2 and layout/ for the laygo2 technology and generators |
-| design/ | the design record, written by `altogm size` and held to a rebuild by signoff |
+| design/ | the design records (gm_cell.toml, and attempt 5's lead.toml), written by `altogm size` and held to a rebuild by signoff |
 | netlist/ | generated netlists, committed and held to a rebuild by signoff |
 | xschem/ | generated schematics and symbols, committed and held to a rebuild by signoff |
 | signoff/ | gm_cell.toml, the locked limits and pending |
