@@ -76,7 +76,7 @@ def test_garbled_and_missing_records_stop(tmp_path):
 
 def test_capacitor_against_a_hand_calculation():
     # P share 0.1, gs 30 uS, f_u 1.8 MHz: C = gs / (2 pi f_u tan(1 deg / 0.1)) = 30e-6 / (1.131e7 * 0.17633)
-    assert generator.needed_capacitor(0.1, 30e-6, 1.8e6) == pytest.approx(15.043e-12, rel=1e-3)
+    assert generator.needed_capacitor(0.1, 30e-6, 1.8e6) == pytest.approx(15.043e-12, rel=1e-3, abs=0)
     # the share times atan(gs |Z|) of that capacitor is the budget's degree
     impedance = 1 / (2 * math.pi * 1.8e6 * 15.043e-12)
     assert generator.vpos_lead(0.1, 30e-6, impedance, -89.0) == pytest.approx(1.0, rel=1e-3)

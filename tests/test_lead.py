@@ -38,8 +38,10 @@ def structure(node="na", side=10.0):
 
 def test_mim_capacitance_by_hand():
     # 10 x 10 um drawn, 9.975 um after the model's bias: 2 fF/um2 on the area and 0.19 fF/um on the edge
-    assert kit.mim_capacitance(10.0, 10.0) == pytest.approx(2e-15 * 9.975 ** 2 + 0.19e-15 * 4 * 9.975, rel=1e-12)
-    assert kit.mim_capacitance(10.0, 10.0) == pytest.approx(206.6e-15, rel=1e-3)
+    # in fF, since pytest.approx's default absolute tolerance of 1e-12 would pass any femtofarad figure
+    femtofarads = kit.mim_capacitance(10.0, 10.0) * 1e15
+    assert femtofarads == pytest.approx(2 * 9.975 ** 2 + 0.19 * 4 * 9.975, rel=1e-12)
+    assert femtofarads == pytest.approx(206.6, rel=1e-3)
 
 
 @pytest.mark.parametrize("w, l", [(0.99, 5.0), (5.0, 0.99), (0.0, 0.0), (float("nan"), 4.0)])
@@ -49,7 +51,7 @@ def test_mim_capacitance_refuses_a_side_under_the_rule(w, l):
 
 
 def test_vpos_capacitor_is_five_40_um_units():
-    assert sizing.vpos_capacitance() == pytest.approx(5 * (2e-15 * 39.975 ** 2 + 0.19e-15 * 4 * 39.975), rel=1e-12)
+    assert sizing.vpos_capacitance() * 1e15 == pytest.approx(5 * (2 * 39.975 ** 2 + 0.19 * 4 * 39.975), rel=1e-12)
 
 
 # STRUCTURE
@@ -57,7 +59,7 @@ def test_vpos_capacitor_is_five_40_um_units():
 def test_lead_structure_is_cascoded_shared_and_on_vnw():
     found = structure()
     assert found.cascoded and found.shared and found.regulated and found.p_well == "vnw"
-    assert found.lead_farads == pytest.approx(kit.mim_capacitance(10.0, 10.0))
+    assert found.lead_farads == pytest.approx(kit.mim_capacitance(10.0, 10.0), rel=1e-12, abs=0)
     assert not sizing.Structure("cascode", (0.4, 0.0, -0.6), (6.0, 3.0)).shared
     assert sizing.Structure("cascode", (0.4, 0.0, -0.6), (6.0, 3.0)).lead_farads == 0.0
 
@@ -129,6 +131,33 @@ def test_vpos_lead_by_hand(all_tables):
     conductance = 4 * (p.gm[0, AT] + p.gm_triode[0, AT])
     hand = share * math.degrees(math.atan(conductance / (omega * sizing.vpos_capacitance())))
     assert part == pytest.approx(hand, rel=0.25)
+
+
+@pytest.mark.parametrize("omega", [1e5, 1.2e7])
+def test_vpos_turn_by_hand(all_tables, omega):
+    # CP beside the replica's series diodes: at 1e5 rad/s the replica's conductance sets most of Z
+    n, p = stacks(all_tables, "tt", 27)
+    rows = np.array([0])
+    gp = p.gm[0, AT] + p.gm_triode[0, AT]
+    gn = n.gm[0, AT] + n.gm_triode[0, AT]
+    impedance = 1 / (gp * gn / (gp + gn) + 1j * omega * 5 * kit.mim_capacitance(40.0, 40.0))
+    turn = sizing.vpos_turn(n, p, rows, rows, AT, 4, np.array([omega]))[0]
+    assert turn.real == pytest.approx((1 / (1 + 4 * gp * impedance)).real, rel=1e-9)
+    assert turn.imag == pytest.approx((1 / (1 + 4 * gp * impedance)).imag, rel=1e-9)
+    assert turn.imag > 0
+
+
+def test_cascode_node_holds_the_cascodes_source_charge(all_tables):
+    table = all_tables["nfet_01v8_lvt", "tt", 27]
+    n, _ = stacks(all_tables, "tt", 27)
+    top, middle, node = n.voltage[0, AT], n.middle[0, AT], n.cascode_source[0, AT]
+    current = np.array([[CURRENTS[AT] * sizing.REPLICA_SHARE]])
+    low = devices.VDS[0]
+    at = lambda w, l, vds, column: float(sizing.laws.curve_values(table, np.array([[w]]), np.array([[l]]),
+                                                                  np.array([[max(vds, low)]]), current, column)[0, 0])
+    (w, l), (wc, lc, _) = N_PAIR[1], N_CASCODE
+    by_hand = at(w, l, node - middle, "cdd") + at(wc, lc, top - node, "cdd") + at(wc, lc, top - node, "csg")
+    assert n.c_cascode[0, AT] == pytest.approx(by_hand, rel=1e-9, abs=0)
 
 
 def test_vpos_turn_leaves_the_current_whole_without_impedance(all_tables, monkeypatch):
@@ -248,6 +277,8 @@ def test_evaluate_has_no_follower_and_prints_both_ends(all_tables, avt, small_se
             3 * math.sqrt(sum(value ** 2 for value in sigma.values())) + sizing.FILTER_ERROR_MV)
     assert rows["supply_current"]["value"] == pytest.approx(1.8125)
     assert "loop" in rows["ugf_supply_drift"]["note"]
+    # the search's offset, from its arrays, is the evaluation's at the worst corner
+    assert small_search.window["offset_3sigma_mv"] == pytest.approx(rows["offset_3sigma"]["value"], rel=1e-9)
 
 
 # COMPOSITE MP9
