@@ -16,7 +16,8 @@ MARKER = "altogm offset finished"
 STRUCTURE = "lead"
 SUPPLIES = (1.2, 1.8)                # V, the ends of offset_3sigma's supply range
 IBIAS = sizing.GAIN_IBIAS            # A, where offset_3sigma is held
-HOLD_GAIN = 1000                     # of the ideal loop on MP10's gate, as in the attempt bench
+# The loop's error in vm reaches the core and the replica alike, so its finite gain moves no offset
+HOLD_GAIN = 1000                     # of the ideal loop on MP10's gate
 # The servo leaves the offset short by 1 / (1 + SERVO_GAIN gm), 6e-5 of it at Ibias 1 uA, which we keep
 # rather than correct.
 SERVO_GAIN = 1e9                     # V/A, output current to input
