@@ -15,10 +15,10 @@ PORTS = ("ibias", "vpos", "vm", "vrep", "vnw", "vdd", "vss")
 # UNITS
 # The N mirrors are composites: a lower unit under a wide upper unit with both gates on ibias, which holds the
 # lower unit's drain at about 3 UT without a bias branch, so MN9 follows MN7 within 0.3% from 0.65 to 1.25 V.
-MIRROR_N_LOWER = (4.0, 4.0)
-MIRROR_N_UPPER = (64.0, 4.0)
+MIRROR_N_LOWER, MIRROR_N_UPPER = sizing.COMPOSITE_N
 # MP8 and MP9 are composites alike; the narrow lower unit keeps MP8's diode at 5 UT or more at ff, 125 C,
-# 0.1 uA, where a 4/8 um unit sat at 3.7 UT and put the reference 4.5% high.
+# 0.1 uA, where a 4/8 um unit sat at 3.7 UT and put the reference 4.5% high. Attempt 5 takes longer units
+# (sizing.COMPOSITE_P, X7), which this step's drawing does not yet.
 MIRROR_P_LOWER = (1.0, 8.0)
 MIRROR_P_UPPER = (4.0, 2.0)
 SINK = (2.5, 20.0)                   # one current sink on ibias, about Ibias/64; L of 20 um for its low DIBL

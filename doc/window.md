@@ -164,7 +164,7 @@ The attempt bench runs the lead structure with these parts real: the composite m
 
 Every one draws 1.82 uA and drifts 1.49 to 1.56% with the loop's budget on the bench, and works at all 27 conditions. Eight of the twelve meet every row on the bench, and rank 11 does so with the most margin. The four that miss share an N stack of 64/1 under 64/2 um. For them the tool's phase error lies from 5.7 degrees under to 4.2 degrees over the bench's at single conditions, and its unity-gain frequency up to 1.63 times the bench's, so the tool's laws are off for those longer N devices (design:sizing in signoff/pending). For the eight that meet, the tool's phase lies within -1.95 to +1.58 degrees of the bench's at single conditions, and at the pick within -0.72 to -0.27 degree.
 
-A first ranking with the cascode node's capacitance as attempt 4 counted it (`altogm rank` at 8c5f446, eight sizings, benched at af9f402) put the tool's phase about 2 degrees ahead of the bench's on its first sizing (an error of +0.52 against -1.51 degrees at tt, 1.8 V, 27 C), which led to the correction above. Its pick (MN1 32/0.35, MN2 16/0.5, MP1 16/4 and MP2 64/4 um, 12.1% least margin) is not among the twelve of the corrected ranking, and the pick below has more margin.
+A first ranking with the cascode node's capacitance as attempt 4 counted it (`altogm rank` at 8c5f446, eight sizings, benched at af9f402) put the tool's phase about 2 degrees ahead of the bench's on its first sizing (an error of +0.52 against -1.51 degrees at tt, 1.8 V, 27 C), which led to the correction above. Attempt 4's tool figures in this note are from before it. Its pick (MN1 32/0.35, MN2 16/0.5, MP1 16/4 and MP2 64/4 um, 12.1% least margin) is not among the twelve of the corrected ranking, and the pick below has more margin.
 
 ### Attempt 5 on the bench
 
