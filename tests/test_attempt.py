@@ -563,8 +563,8 @@ def test_lead_deck_feeds_vrep_from_mp10_alone():
     assert "vcore vrep vpos 0" in lines
     assert [line for line in lines if " vpos " in f" {line} "] == [
         "vcore vrep vpos 0", "x3 in3 out3 vmq vmq vpos vnw vcnq vcpq 0 transconductor"]
-    # the loop: gain 1000 between vss and vdd, behind a low-pass near 1 mHz
-    assert "bg10 g10_in 0 v = max(0, min(v(vdd), 0.6 + 1000 * (v(vm) - v(vmref))))" in lines
+    # the loop: gain 1e5 between vss and vdd, behind a low-pass near 1 mHz
+    assert "bg10 g10_in 0 v = max(0, min(v(vdd), 0.6 + 100000 * (v(vm) - v(vmref))))" in lines
     assert pole_hz(lines, "r10", "c10") == pytest.approx(1e-3, rel=1e-3)
     # ML10 off on its own supply, its drain at vrep
     assert "vddl vddl 0 1.2" in lines and "eleak lk 0 vrep 0 1" in lines
