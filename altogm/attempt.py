@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from altogm import devices, kit, netlists, record as records, sizing
+from altogm import devices, generator, kit, netlists, record as records, sizing
 from altogm.prediction import (IBIAS, _device, driven_cores, instance, law_lines, read_echoes, read_run_table,
                                replica_lines)
 
@@ -26,16 +26,10 @@ LOOP_GAIN = 1e5                 # of the ideal amplifier of the lead structure's
 QUIET_POLE_HZ = 1e-3            # of the low-pass behind the loop amplifier and the AC-quiet copies
 QUIET_OHM = 1e6
 LEAD_INTEGRATOR_POINTS = (IBIAS[0], GAIN_POINT, IBIAS[-1])
-COMPOSITE_PINS = {   # drain, gate, source, bulk of each unit of the composite mirrors
-    "MN7": ("x7", "ibias", "0", "0"),
-    "MN16": ("ibias", "ibias", "x7", "0"),
-    "MN9": ("x9", "ibias", "0", "0"),
-    "MN10": ("g8", "ibias", "x9", "0"),
-    "MP8": ("x8", "g8", "vdd", "vdd"),
-    "MP14": ("g8", "g8", "x8", "vdd"),
-    "MP9": ("x13", "g8", "vdd", "vdd"),
-    "MP13": ("f9", "g8", "x13", "vdd"),
-}
+# drain, gate, source and bulk of each unit of the composite mirrors, as the generator wires them, with MP13's
+# drain on f9 so that v9 reads MP9's current into vmref
+COMPOSITE_PINS = {part: tuple({"vss": "0", "vmref": "f9"}.get(net, net) for net in generator.TOPOLOGY[part][1:5])
+                  for part in sizing.SHARED_PARTS}
 
 
 class AttemptError(RuntimeError):
@@ -614,7 +608,7 @@ def summary(found, bias):
         yield from lead_summary(found, bias)
         return
     for figure in found:
-        figure["phase_total_deg"] = figure["phase_deg"] + sizing.PHASE_VPOS_DEG
+        figure["phase_total_deg"] = phase_total(figure, structure)
     high = worst(found, "vrep_top")
     tight = worst(found, "room_top", least=True)
     gain = worst(found, "gain_db", least=True)

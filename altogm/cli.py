@@ -572,8 +572,8 @@ def main(argv=None):
 
     command = commands.add_parser("half-cap", help="the half_integrator_cap fault: run a patched copy's attempt bench "
                                                    "at the phase row's worst condition of an unpatched run")
-    command.add_argument("--record", default=DEFAULT_RECORD)
-    command.add_argument("--table", default="build/attempt/attempt.tsv", help="the unpatched run's attempt.tsv")
+    command.add_argument("--record", default="design/lead.toml", help="a lead record")
+    command.add_argument("--table", default="build/attempt_lead/attempt.tsv", help="the unpatched run's attempt.tsv")
     command.add_argument("--copy", default="build/faults/half_integrator_cap", help="the patched copy of the tree")
     command.add_argument("--limits", default="signoff/gm_cell.limits.toml")
     command.set_defaults(run=half_cap)
