@@ -52,7 +52,7 @@ The benches are ngspice decks in benches/bias_generator/. Each includes circuit.
 | follower's drift share, 30 samples | 0.053% | tt, -40 C | 1% | |
 | follower's offset, 30 samples | sigma 2.41 mV | tt, -40 C | 1.5 mV assumed | |
 
-- The loop-break runs cover Ibias 0.1, 1 and 3 uA at ss, -40 C and ff, 125 C at 1.2 and 1.8 V, with settle low and high, 48 runs in all. Settle high lowers the replica loop's margin by 1.6 to 2.6 deg and leaves the vpos loop unchanged.
+- The loop-break runs cover Ibias 0.1, 1 and 3 uA at ss, -40 C and ff, 125 C at 1.2 and 1.8 V, with settle low and high, 48 runs in all. Settle high lowers the replica loop's margin by 1.6 to 2.6 deg and leaves the vpos loop unchanged. These margins are with out held at vm. With out on the integrator's capacitor alone the vpos loop falls under the 60 deg rule, most at ff, 125 C, 0.1 uA.
 - The integrator runs at the record's worst corner of phase_at_ugf (tt, 125 C) and at ss, -40 C and ff, 125 C, at both supplies. The phase is the bench's, with the stacks' own error in it. With the ideal vpos it lies within 0.04 deg of the attempt bench's (`make attempt` on the same record: -91.57, -90.35 and -91.97 deg at 1.2 V), a second simulation with its own mirror and drivers.
 - The overshoot, change and settled figures of vpos_step.sp are held by tests/test_generator_bench.py to a second-order step of damping 0.5 run through the same deck, whose overshoot is 16.30% up and down.
 - Power-up ramps vdd from 0 in 10 us with Ibias on, and turns Ibias on 50 us after vdd, at ss, -40 C and ff, 125 C, 1.2 and 1.8 V, 0.1, 1 and 3 uA. No run latched. At ss, -40 C, 1.2 V, 3 uA both pass devices' drivers sit on their rail and take about 600 us to settle, so the runs are long enough for that.
